@@ -1,0 +1,1 @@
+"""Inura, adaptive gate bias sizing and calibration."""

@@ -1,0 +1,266 @@
+"""Batch ngspice runner"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections.abc import Callable, Iterable, Sequence
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = "/opt/pdk"
+RUNS_FOLDER = Path("build", "runs")
+
+# Problem lines, matched on the stripped line
+# A failed measure prints "Error: measure ..." on stderr and then "meas ... failed!".
+# A meas of an unknown vector prints an error line and still a value of 0, so
+# fail the run on any error line even when values came out.
+MEASURE_FAILURES = (
+    re.compile(r"^error:\s+measure\b", re.IGNORECASE),
+    re.compile(r"^\.?meas(ure)?\b.*\bfailed!$", re.IGNORECASE),
+)
+ERRORS = (
+    # Match "Error:", "ERROR," and "Error on line", but not a value named error
+    re.compile(r"^error\b(?!\s*=)", re.IGNORECASE),
+    re.compile(r"^pperror:", re.IGNORECASE),
+    re.compile(r"no such command available in ngspice", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"simulation interrupted due to error", re.IGNORECASE),
+    # ngspice drops a malformed netlist line with only a warning
+    re.compile(r"is not a valid .* line, ignored", re.IGNORECASE),
+    # ngspice prints nothing but this warning for a print of a missing vector
+    re.compile(r"^warning from checkvalid: vector .* is not available", re.IGNORECASE),
+)
+
+# Value lines
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(r"^\s*([^\s=]+)\s*=\s*(.*?)\s*$")
+VALUE = re.compile(rf"^({NUMBER})(?:\s+[A-Za-z]\w*=\s*{NUMBER})*$")
+
+# Skip ngspice's resource report, whose "Stack = 0 bytes." looks like a value
+REPORT = re.compile(
+    r"^(Total analysis time|Total elapsed time|Total DRAM available"
+    r"|DRAM currently available|Maximum ngspice program size"
+    r"|Current ngspice program size|Shared ngspice pages|Text \(code\) pages"
+    r"|Stack|Library pages)\b"
+)
+
+DECK_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.-]*$")
+
+
+class NgspiceError(Exception):
+    """A deck that gave no clean set of values"""
+
+    def __init__(self, deck: str, reason: str, line: str | None = None):
+        self.deck = deck
+        self.reason = reason
+        self.line = line
+        message = f"{deck}: {reason}"
+        if line is not None:
+            message += f": {line}"
+        super().__init__(message)
+
+
+@dataclass(frozen=True)
+class Deck:
+    """A netlist to run, its run-folder name and the values it must print"""
+
+    name: str
+    text: str
+    expect: tuple[str, ...] = ()
+
+    def __post_init__(self):
+        object.__setattr__(self, "expect", tuple(self.expect))
+
+
+def project_root(root: str | os.PathLike | None = None) -> Path:
+    """The given root, or else the current directory"""
+    return Path.cwd() if root is None else Path(root).resolve()
+
+
+def run_folder(name: str, root: str | os.PathLike | None = None) -> Path:
+    """The run folder ROOT/build/runs/NAME of a deck"""
+    if not DECK_NAME.match(name):
+        raise NgspiceError(name, "a deck name is letters, digits, '_', '.' and '-' only")
+    return project_root(root) / RUNS_FOLDER / name
+
+
+def kit_spiceinit(kit: str = KIT, deck: str = "") -> Path:
+    """The kit's ngspice start-up file under $PDK_ROOT"""
+    if kit != KIT:
+        raise NgspiceError(deck, f"unknown kit {kit}, Inura knows only {KIT}")
+    return pdk_root() / kit / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def pdk_root() -> Path:
+    """$PDK_ROOT, or else /opt/pdk"""
+    return Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+
+
+def available_cores() -> int:
+    """Cores that this process may run on"""
+    return len(os.sched_getaffinity(0))
+
+
+def read_deck(path: str | os.PathLike, expect: Iterable[str] = ()) -> Deck:
+    """A deck from a file, named after the file's stem"""
+    path = Path(path)
+    return Deck(path.stem, path.read_text(), tuple(expect))
+
+
+def run_deck(
+    deck: Deck, *, kit: str = KIT, root: str | os.PathLike | None = None
+) -> dict[str, float]:
+    """Run one deck with ngspice -b and return the values it printed.
+
+    The deck runs in ROOT/build/runs/NAME, which is emptied first. Relative
+    paths in the deck resolve against that folder, so give absolute ones.
+    End a .control section with quit, since ngspice -b otherwise runs the
+    analyses a second time after it.
+    """
+    spiceinit = kit_spiceinit(kit, deck.name)
+    folder = run_folder(deck.name, root)
+
+    # Find the tools
+    if not spiceinit.is_file():
+        raise NgspiceError(deck.name, f"the kit has no ngspice start-up file {spiceinit}")
+    environment = dict(os.environ)
+    environment["PDK_ROOT"] = str(pdk_root())
+    environment["PDK"] = kit
+    environment["OMP_NUM_THREADS"] = "1"
+    program = shutil.which("ngspice", path=environment.get("PATH"))
+    if program is None:
+        raise NgspiceError(deck.name, "ngspice is not on PATH")
+
+    # Lay out the run folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck_file = folder / f"{deck.name}.cir"
+    deck_file.write_text(deck.text)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+
+    # Pin ngspice to one thread. ngspice built with OpenMP ignores
+    # OMP_NUM_THREADS and starts two threads unless num_threads is set.
+    with open(folder / ".spiceinit", "a") as start_up:
+        start_up.write("\nset num_threads=1\n")
+
+    # Run ngspice, which reads .spiceinit from its working folder
+    finished = subprocess.run(
+        [program, "-b", deck_file.name],
+        cwd=folder,
+        env=environment,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        errors="replace",
+    )
+    (folder / "stdout.txt").write_text(finished.stdout)
+    (folder / "stderr.txt").write_text(finished.stderr)
+
+    return parse_output(
+        deck.name, finished.stdout, finished.stderr, finished.returncode, deck.expect
+    )
+
+
+def parse_output(
+    deck: str, stdout: str, stderr: str, returncode: int, expect: Iterable[str] = ()
+) -> dict[str, float]:
+    """Check ngspice's output and return its "name = value" lines as floats"""
+
+    # Check for problem lines
+    for line in stderr.splitlines() + stdout.splitlines():
+        line = line.strip()
+        if any(pattern.search(line) for pattern in MEASURE_FAILURES):
+            raise NgspiceError(deck, "failed measure", line)
+        if any(pattern.search(line) for pattern in ERRORS):
+            raise NgspiceError(deck, "error in the output", line)
+
+    # Check the exit status
+    if returncode != 0:
+        last_lines = [line.strip() for line in (stderr + stdout).splitlines() if line.strip()]
+        last_line = last_lines[-1] if last_lines else None
+        if returncode < 0:
+            raise NgspiceError(deck, f"ngspice was killed by signal {-returncode}", last_line)
+        raise NgspiceError(deck, f"ngspice exited with code {returncode}", last_line)
+
+    # Read the values
+    values: dict[str, float] = {}
+    for line in stdout.splitlines():
+        if REPORT.match(line.strip()):
+            continue
+        found = VALUE_LINE.match(line)
+        if found is None:
+            continue
+        name, text = found.groups()
+        number = VALUE.match(text)
+        value = float(number.group(1)) if number else math.nan
+        if not math.isfinite(value):
+            raise NgspiceError(deck, f"value of {name} is not a finite real number", line.strip())
+        if name in values and values[name] != value:
+            raise NgspiceError(deck, f"{name} printed twice with different values", line.strip())
+        values[name] = value
+
+    # Check the expected names
+    for name in expect:
+        if name not in values:
+            raise NgspiceError(deck, f"missing value, the deck printed no {name}")
+    return values
+
+
+def print_progress(message: str) -> None:
+    print(message, file=sys.stderr, flush=True)
+
+
+def run_decks(
+    decks: Sequence[Deck],
+    *,
+    kit: str = KIT,
+    root: str | os.PathLike | None = None,
+    workers: int | None = None,
+    report: Callable[[str], None] = print_progress,
+) -> list[dict[str, float]]:
+    """Run decks in parallel, one ngspice each, and return their values in order.
+
+    At most WORKERS run at once, by default as many as the cores this process
+    may use. The first failure cancels the decks not yet started, waits for
+    those running and is raised.
+    """
+    decks = list(decks)
+
+    # Check the batch before starting anything
+    kit_spiceinit(kit, decks[0].name if decks else "")
+    names = [deck.name for deck in decks]
+    seen: set[str] = set()
+    for name in names:
+        run_folder(name, root)
+        if name in seen:
+            raise NgspiceError(name, "two decks of one batch have this name")
+        seen.add(name)
+    if not decks:
+        return []
+
+    # Run the decks
+    workers = min(workers or available_cores(), len(decks))
+    results: list[dict[str, float]] = [{} for _ in decks]
+    finished = 0
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {
+            pool.submit(run_deck, deck, kit=kit, root=root): index
+            for index, deck in enumerate(decks)
+        }
+        for future in as_completed(futures):
+            index = futures[future]
+            finished += 1
+            try:
+                results[index] = future.result()
+            except Exception:
+                report(f"ngspice {finished}/{len(decks)} {names[index]} failed")
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+            report(f"ngspice {finished}/{len(decks)} {names[index]} done")
+    return results
