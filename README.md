@@ -1,0 +1,64 @@
+# Inura
+
+Inura sizes and calibrates the adaptive gate bias of a CMOS RF driver stage. It follows the reference paper, An Adaptive Bias Circuits for High Efficiency Power AMP (sections II and III): a small detector biased near threshold turns rising input power into a DC shift, an RC filter removes the carrier, and a gate-control stage moves the driver's gate along the paper's equation (2). A 3-bit trim of the detector bias is picked by a calibration routine.
+
+The method is proved on one block in IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos, `adaptive_bias_driver`, a 2.4 GHz driver with its bias circuit.
+
+| Port | Direction | Function |
+|---|---|---|
+| RF_IN | input | 2.4 GHz input, DC-blocked inside the block |
+| RF_OUT | output | driver drain, fed through an external choke and output match |
+| VGB | analog | gate-bias node, left open in use and forced only in test |
+| TRIM0, TRIM1, TRIM2 | input | trim code, 1.2 V logic, TRIM2 is the most significant bit |
+| VDD | supply | 1.2 V for the detector, trim and gate control |
+| VSS | ground | common ground and substrate |
+
+## Getting started
+
+On a fresh machine, two commands do all the set-up.
+
+    make          # build every netlist and layout, then run sign-off
+    make test     # run the tests
+
+Both create a Python environment in `.venv` inside the clone and install Inura and its Python dependencies into it the first time they run. `bash .ci/run` is what CI runs: it installs the system packages, runs the tests, builds everything from source and runs sign-off.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/adaptive_bias_driver.toml`. It runs the kit's DRC and LVS on each layout, extracts parasitics with Magic, simulates the benches and holds every figure against the specification's table. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed as open in `signoff/pending`, which CI prints.
+
+## Dependencies
+
+| Dependency | Used for | How it is installed |
+|---|---|---|
+| signoff | sign-off | on the machine's PATH |
+| IHP SG13G2 process kit | models, PCells, DRC and LVS decks | in `$PDK_ROOT` (default `/opt/pdk`) |
+| ngspice 45 | every simulation | on the machine's PATH |
+| xschem | schematics and netlists | on the machine's PATH |
+| KLayout | layouts | on the machine's PATH |
+| Magic and Netgen | extraction and LVS inside sign-off | on the machine's PATH |
+| make, patch | the build, and sign-off's planted faults | Debian packages, installed by `.ci/run` |
+| Python 3.11 or newer with venv | the `inura` package | Debian package `python3-venv`, installed by `.ci/run` |
+| numpy, scipy, sympy, optuna, matplotlib | the `inura` package | from PyPI into `.venv` by `make` |
+| pytest | the tests | from PyPI into `.venv` by `make test` |
+
+## Working on the block
+
+The xschem schematics in `xschem/` are the one source of device sizes. After you change a schematic, run `make cells` to write its netlist into `cells/` and commit both. Sign-off compares the committed netlists with fresh ones, so a stale netlist fails.
+
+`make layout` draws the leaf cells `detector_core` and `driver_core` into `build/gds/` with the KLayout script `layout/draw_cores.py`. The script reads every device size from `cells/`. The block cell itself is not laid out yet.
+
+`make rate` extracts the driver and times a 2.4 GHz transient of it against its schematic. The figures go into doc/timing.md.
+
+| Folder | What it holds |
+|---|---|
+| `xschem/` | schematics and symbols |
+| `cells/` | netlists written by xschem (generated, committed) |
+| `layout/` | the KLayout script that draws the leaf cells |
+| `signoff/` | the sign-off configuration, the locked specification table and the open items |
+| `inura/` | the Python package: the batch ngspice runner and the rate bench |
+| `tests/` | tests, with their inputs in `tests/cases/` |
+| `doc/` | starting sizes, timing, and the design review |
+
+## The inura command
+
+`inura run DECK` runs an ngspice deck in `build/runs/NAME` with the kit's start-up file and one thread, and prints the `name = value` lines it printed. It stops with an error on any ngspice error line, a failed measure, a missing or garbled value, or a non-zero exit. `inura rate` is the timing run behind `make rate`.
