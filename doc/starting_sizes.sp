@@ -30,6 +30,9 @@ bin rf_in 0 v = pwl(time,
 
 xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 
+* Keep the saturation voltage of one M1 unit for the headroom margin
+.save all @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+
 .control
 * No-input operating point at every code
 foreach code 0 1 2 3 4 5 6 7
@@ -57,6 +60,7 @@ alter vtrim2 dc = 1.2
 
 * Staircase
 tran 26p 11u
+let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
 foreach level 1 2 3 4 5 6 7 8 9 10
   let t1 = $level * 1u + 0.7u
   let t2 = $level * 1u + 0.99u
@@ -65,6 +69,7 @@ foreach level 1 2 3 4 5 6 7 8 9 10
   meas tran control_source_$level avg v(xdut.control_source) from=$&t1 to=$&t2
   meas tran crest_$level max v(xdut.detector_gate) from=$&t1 to=$&t2
   meas tran vdd_current_$level avg i(vdd) from=$&t1 to=$&t2
+  meas tran saturation_margin_$level min saturation_margin from=$&t1 to=$&t2
 end
 meas tran drain_peak max v(rf_out) from=9.7u to=9.99u
 meas tran gate_peak max v(xdut.driver_gate) from=9.7u to=9.99u

@@ -43,7 +43,7 @@ The project needs the command `signoff`, which is installed on the machine and i
 
 ## Working on the block
 
-The xschem schematics in `xschem/` are the one source of device sizes. After you change a schematic, run `make cells` to write its netlist into `cells/` and commit both. Sign-off compares the committed netlists with fresh ones, so a stale netlist fails.
+The xschem schematics in `xschem/` are the one source of device sizes. After you change a schematic, run `make netlist` to write its netlist into `cells/` and commit both. `make` and CI write fresh netlists into `build/netlist/` with `make build-netlist`, and sign-off compares them with the committed ones, so a stale netlist fails.
 
 `make layout` draws the leaf cells `detector_core` and `driver_core` into `build/gds/` with the KLayout script `layout/draw_cores.py`. The script reads every device size from `cells/`. The block cell itself is not laid out yet.
 
