@@ -27,7 +27,7 @@ The times below are from `bash .ci/run` on a fresh clone on 2026-12-22, with an 
 
 | Step | Wall time |
 |---|---|
-| drc, kit's KLayout deck, both cells | 6.0 s |
-| lvs, Magic and Netgen, both cells | 1.2 s |
-| pex, Magic R/C extraction, both cells | 3.2 s |
-| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 44 s |
+| drc, kit's KLayout deck, both cells | 6.7 s |
+| lvs, Magic and Netgen, both cells | 1.0 s |
+| pex, Magic R/C extraction, both cells | 3.3 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 41 s |
