@@ -2,23 +2,9 @@ Hold check, 0.3 us levels at tt
 * Run from the project root with: inura run doc/hold_check.sp
 * Levels 6 to 9 of the starting-sizes staircase (0.49 V at the top, 2.5 dB
 * apart). Level 6 settles for 1 us, levels 7, 8 and 9 are held 0.3 us each,
-* and level 9 then runs on to 1.9 us for its settled value.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../../cells/adaptive_bias_driver.spice
-
-* Supplies and trim code 4
-vdd vdd 0 1.2
-vtrim2 trim2 0 1.2
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-
-* Ideal choke from its own supply, and the Z_opt load
-vdrain drain_supply 0 1.2
-lchoke drain_supply rf_out 1u
-cblock rf_out load 100p
-rload load 0 11
+* and level 9 then runs on to 2.9 us for its settled value.
+* Models, block, supplies at code 4, choke and load
+.include ../../../doc/starting_bench.inc
 
 * Amplitude steps
 .param top=0.49 step=0.7499

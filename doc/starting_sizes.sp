@@ -2,22 +2,8 @@ Starting sizes, headroom check at tt
 * Run from the project root with: inura run doc/starting_sizes.sp
 * RF_IN is driven by an ideal source whose amplitude steps through the
 * nine levels, 2.5 dB apart from 0.49 V at the top, and then 6 dB above the top.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../../cells/adaptive_bias_driver.spice
-
-* Supplies and trim code 4
-vdd vdd 0 1.2
-vtrim2 trim2 0 1.2
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-
-* Ideal choke from its own supply, and the Z_opt load
-vdrain drain_supply 0 1.2
-lchoke drain_supply rf_out 1u
-cblock rf_out load 100p
-rload load 0 11
+* Models, block, supplies at code 4, choke and load
+.include ../../../doc/starting_bench.inc
 
 * Amplitude staircase, 1 us a level
 .param top=0.49 step=0.7499

@@ -3,22 +3,10 @@ Starting sizes, driver current and gain against gate bias at tt
 * VGB is forced through 1 mohm. The 50 ohm port drives RF_IN through a
 * series inductor that resonates the input at 0.79 V, and the drain sees
 * 11 ohm through an ideal choke and blocking capacitor.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../../cells/adaptive_bias_driver.spice
+* Models, block, supplies at code 4, choke and load
+.include ../../../doc/starting_bench.inc
 
-* Supplies and trim code 4
-vdd vdd 0 1.2
-vtrim2 trim2 0 1.2
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-
-* Ideal networks
-vdrain drain_supply 0 1.2
-lchoke drain_supply rf_out 1u
-cblock rf_out load 100p
-rload load 0 11
+* 50 ohm port and series match
 vsource port 0 dc 0 ac 1
 rsource port match 50
 lmatch match rf_in 5.24n

@@ -1,0 +1,19 @@
+* Starting-sizes bench, shared part
+* Models at tt, the block, supplies at trim code 4, and the driver's ideal
+* choke from its own supply with the 11 ohm Z_opt load.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/adaptive_bias_driver.spice
+
+* Supplies and trim code 4
+vdd vdd 0 1.2
+vtrim2 trim2 0 1.2
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* Ideal choke and load
+vdrain drain_supply 0 1.2
+lchoke drain_supply rf_out 1u
+cblock rf_out load 100p
+rload load 0 11
