@@ -29,19 +29,25 @@ METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 
 # Kit rules, in um
-GRID = 0.005
-POLY_ENDCAP = 0.18
-CONT_SIZE = 0.16
-CONT_SPACE = 0.20
-CONT_IN_POLY = 0.07
-VIA_SIZE = 0.19
-VIA_SPACE = 0.22
-VIA_ARRAY_SPACE = 0.29
-VIA_ARRAY_LIMIT = 3
-VIA_ENCLOSURE = 0.01
-VIA_ENDCAP = 0.05
-METAL1_SPACE = 0.22
+GRID = 0.005  # grid
+POLY_ENDCAP = 0.18  # Gat_c
+CONT_SIZE = 0.16  # Cnt_a
+CONT_SPACE = 0.20  # Cnt_b1
+CONT_IN_POLY = 0.07  # Cnt_d
+VIA_SIZE = 0.19  # V1_a, Vn_a
+VIA_SPACE = 0.22  # V1_b, Vn_b
+VIA_ARRAY_SPACE = 0.29  # V1_b1, Vn_b1
+VIA_ARRAY_LIMIT = 3  # V1_b1_nr, Vn_b1_nr
+VIA_ENCLOSURE = 0.01  # V1_c
+VIA_ENDCAP = 0.05  # V1_c1, Vn_c1
+METAL1_SPACE = 0.22  # M1_e
 PSD_OVER_TAP = 0.10
+
+# Kit sheet resistances, typical, in ohm per square
+# Take them from the kit's Magic extraction rules, which also give the pex netlist its wire resistors.
+METAL1_SHEET = 0.110
+METAL2_SHEET = 0.088
+METAL3_SHEET = 0.088
 
 # Layout choices, in um
 # Widen the contact strips from 0.16 to 0.26 um, so that a Via1 fits on them.
@@ -57,16 +63,18 @@ GATE_CONT_BOTTOM = 0.30
 GATE_PAD_TOP = 0.65
 GATE_TRACK = (0.30, 0.80)
 DRIVER_BAND_GAP = 0.60
-DRIVER_GATE_BAR = (-1.80, -0.22)
-DRIVER_POLY_BAR = (-0.50, -0.15)
-DRIVER_GATE_CONT_BOTTOM = -0.43
+# Measure the gate ties from the channel edge outwards, so that one set serves both ends of the fingers.
+DRIVER_GATE_BAR = (0.22, 1.80)
+DRIVER_POLY_BAR = (0.15, 0.50)
+DRIVER_GATE_CONT = 0.27
 DRIVER_DRAIN_RAIL = 6.40
 DRIVER_RS_GAP = 3.00
 DRIVER_RS_INSET = 0.20
 DRIVER_RAIL_OVERHANG = 0.10
 DRIVER_HEAD_EXTENSION = 2.00
 DRIVER_VSS_WIDTH = 6.00
-DRIVER_GATE_PAD = (1.00, 2.40)
+# Make the gate riser 5 um wide, so that the path to the far ends of the fingers stays well under 1 ohm.
+DRIVER_RISER = (1.00, 6.00)
 
 SI_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -441,6 +449,26 @@ def driver_plan(ports, devices):
     }
 
 
+def draw_gate_tie(painter, poly_left, poly_right, right, edge, outward):
+    """Ties the fingers beyond one channel edge and straps them in Metal1 out to right. Outward is 1 above the channel and -1 below it."""
+    def span(near, far):
+        y0, y1 = edge + outward * near, edge + outward * far
+        return min(y0, y1), max(y0, y1)
+
+    # Join the fingers in poly
+    y0, y1 = span(*DRIVER_POLY_BAR)
+    painter.box(GATPOLY, poly_left, y0, poly_right, y1)
+
+    # Contact the poly bar
+    y0, y1 = span(DRIVER_GATE_CONT, DRIVER_GATE_CONT + CONT_SIZE)
+    painter.cuts(CONT, db.DBox(poly_left, y0, poly_right, y1), CONT_SIZE, CONT_SPACE, CONT_IN_POLY, 0.0)
+
+    # Draw the strap
+    y0, y1 = span(*DRIVER_GATE_BAR)
+    painter.box(METAL1, poly_left, y0, right, y1)
+    return db.DBox(poly_left, y0, right, y1)
+
+
 def draw_driver(layout, plan):
     cell = layout.create_cell("driver_core")
     painter = Painter(layout, cell)
@@ -470,19 +498,30 @@ def draw_driver(layout, plan):
         band = (activ.bottom, source_top) if number % 2 == 0 else (drain_bottom, top)
         painter.vias(VIA1, db.DBox(x0, band[0], x1, band[1]), VIA_ENCLOSURE, VIA_ENDCAP)
 
-    # Tie the fingers under the channel
-    # Strap the poly bar in Metal1 along its whole length, since poly alone adds ohms towards the far fingers.
+    # Tie the fingers at both ends
+    # Strap each poly bar in Metal1 along its whole length, since poly alone adds ohms towards the far fingers.
     poly_left, poly_right = polys[0].left, polys[-1].right
-    painter.box(GATPOLY, poly_left, DRIVER_POLY_BAR[0], poly_right, DRIVER_POLY_BAR[1])
-    contacts = db.DBox(poly_left, DRIVER_GATE_CONT_BOTTOM, poly_right, DRIVER_GATE_CONT_BOTTOM + CONT_SIZE)
-    painter.cuts(CONT, contacts, CONT_SIZE, CONT_SPACE, CONT_IN_POLY, 0.0)
+    riser_left, riser_right = activ.right + DRIVER_RISER[0], activ.right + DRIVER_RISER[1]
+    bottom_strap = draw_gate_tie(painter, poly_left, poly_right, riser_right, activ.bottom, -1)
+    top_strap = draw_gate_tie(painter, poly_left, poly_right, riser_right, top, 1)
 
-    # Draw the gate pad
-    gate_pad = db.DBox(activ.right + DRIVER_GATE_PAD[0], DRIVER_GATE_BAR[0], activ.right + DRIVER_GATE_PAD[1], DRIVER_GATE_BAR[1])
-    painter.box(METAL1, poly_left, DRIVER_GATE_BAR[0], gate_pad.right, DRIVER_GATE_BAR[1])
-    painter.box(METAL2, gate_pad.left, gate_pad.bottom, gate_pad.right, gate_pad.top)
-    painter.vias(VIA1, gate_pad, VIA_ENDCAP, VIA_ENCLOSURE)
+    # Raise the gate to the top strap
+    # Stack Metal1 to Metal3 in the riser to keep it low in ohms. The top strap stays on Metal1 alone, since the drain rail covers it on Metal2 and Metal3.
+    riser = db.DBox(riser_left, bottom_strap.bottom, riser_right, top_strap.top)
+    for layer in (METAL1, METAL2, METAL3):
+        painter.box(layer, riser.left, riser.bottom, riser.right, riser.top)
+    painter.vias(VIA1, riser)
+    painter.vias(VIA2, riser)
+
+    # Label the gate pad
+    gate_pad = db.DBox(riser.left, bottom_strap.bottom, riser.right, bottom_strap.top)
     painter.pin(plan["gate"], gate_pad)
+
+    # Estimate the gate wiring
+    riser_sheet = 1 / (1 / METAL1_SHEET + 1 / METAL2_SHEET + 1 / METAL3_SHEET)
+    riser_ohm = riser_sheet * (top_strap.center().y - bottom_strap.center().y) / riser.width()
+    strap_ohm = METAL1_SHEET * (riser.left - poly_left) / top_strap.height()
+    print(f"driver_core: gate riser {riser_ohm:.2f} ohm, top strap {strap_ohm:.2f} ohm from the riser to the far finger")
 
     # Place RS on its side
     # Turn RS by 90 degrees, so that its body lies left of the transistor and its head meets the source rail.
@@ -500,8 +539,8 @@ def draw_driver(layout, plan):
     # Ring the transistor and RS
     # Leave room on the left for a ground rail of DRIVER_VSS_WIDTH, which carries the full drain current.
     ring_left = min(rs_box.left - TAP_CLEARANCE, vss_head.right + DRIVER_RAIL_OVERHANG - DRIVER_VSS_WIDTH + TAP_WIDTH)
-    inner = db.DBox(ring_left, min(rs_box.bottom, DRIVER_GATE_BAR[0]) - TAP_CLEARANCE,
-                    gate_pad.right + TAP_CLEARANCE, max(top + POLY_ENDCAP, rs_box.top) + TAP_CLEARANCE)
+    inner = db.DBox(ring_left, min(rs_box.bottom, riser.bottom) - TAP_CLEARANCE,
+                    riser.right + TAP_CLEARANCE, max(riser.top, rs_box.top) + TAP_CLEARANCE)
     outer = draw_tap_ring(painter, inner)
 
     # Widen the resistor heads
@@ -511,7 +550,8 @@ def draw_driver(layout, plan):
         painter.box(METAL1, box.left, box.bottom, box.right, box.top)
 
     # Draw the rails
-    source_rail = db.DBox(source_head.left - DRIVER_RAIL_OVERHANG, rs_box.bottom, activ.right, source_top)
+    # Run the source rail down to the channel's bottom as well, since long fingers reach below RS.
+    source_rail = db.DBox(source_head.left - DRIVER_RAIL_OVERHANG, min(rs_box.bottom, activ.bottom), activ.right, source_top)
     drain_rail = db.DBox(activ.left, drain_bottom, activ.right, top + DRIVER_DRAIN_RAIL)
     vss_rail = db.DBox(outer.left, outer.bottom, vss_head.right + DRIVER_RAIL_OVERHANG, outer.top)
     for rail in (source_rail, drain_rail, vss_rail):
