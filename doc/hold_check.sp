@@ -15,7 +15,7 @@ bin rf_in 0 v = pwl(time,
 xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 
 .control
-tran 26p 2.9u
+tran $tran_step 2.9u 0 $tran_step
 * Mean over the last 20 carrier cycles (8.33 ns) of each hold, and over the
 * 20 cycles that start 60 ns before the end
 foreach level 7 8 9

@@ -1,9 +1,6 @@
 * Starting-sizes bench, shared part
-* Models at tt, the block, supplies at trim code 4, and the driver's ideal
-* choke from its own supply with the 11 ohm Z_opt load.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+* The block, supplies at trim code 4, and the driver's ideal choke from its
+* own supply with the 11 ohm Z_opt load. The runner adds the corner's models.
 .include ../cells/adaptive_bias_driver.spice
 
 * Supplies and trim code 4

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from inura import ngspice, rate
+from inura import convergence, ngspice, rate, solvers
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -32,6 +32,11 @@ def main(argv: list[str] | None = None) -> int:
     )
     run.add_argument("--root", type=Path, help="project root, by default the current directory")
     run.add_argument("--kit", default=ngspice.KIT, help=f"process kit, by default {ngspice.KIT}")
+    run.add_argument(
+        "--corner",
+        default=ngspice.DEFAULT_CORNER,
+        help=f"corner of the specification table, by default {ngspice.DEFAULT_CORNER}",
+    )
     run.set_defaults(handler=run_command)
 
     # Define inura rate
@@ -44,6 +49,30 @@ def main(argv: list[str] | None = None) -> int:
     timing.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
     timing.set_defaults(handler=lambda arguments: rate.report(arguments.root))
 
+    # Define inura converge
+    converge = commands.add_parser(
+        "converge",
+        help="choose the Newton tolerance and transient step against a tight reference",
+        description="Run the block's convergence bench at tt, ss and ff for every pair of "
+        "tolerance and step, compare each with reltol 1e-5 at 64 steps a period, and print "
+        "the cheapest pair that agrees.",
+    )
+    converge.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
+    converge.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
+    converge.set_defaults(handler=lambda arguments: convergence.study(arguments.root, arguments.workers))
+
+    # Define inura solvers
+    solver = commands.add_parser(
+        "solvers",
+        help="compare KLU with the default solver at tt, ss and ff",
+        description="Run the driver rate bench and doc/starting_sizes.sp at tt, ss and ff with "
+        "the shared settings, once with the default solver and once with KLU, and print how far "
+        "VGB and the drain current differ.",
+    )
+    solver.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
+    solver.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
+    solver.set_defaults(handler=lambda arguments: solvers.compare(arguments.root, arguments.workers))
+
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 
@@ -51,7 +80,7 @@ def main(argv: list[str] | None = None) -> int:
 def run_command(arguments: argparse.Namespace) -> int:
     # Read the deck
     try:
-        deck = ngspice.read_deck(arguments.deck, arguments.expect)
+        deck = ngspice.read_deck(arguments.deck, arguments.expect, arguments.corner)
     except OSError as error:
         print(f"inura: cannot read {arguments.deck}: {error.strerror}", file=sys.stderr)
         return 1

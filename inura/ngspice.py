@@ -11,7 +11,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from inura import simulation
+
 KIT = "ihp-sg13g2"
+DEFAULT_CORNER = "tt"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 RUNS_FOLDER = Path("build", "runs")
 
@@ -67,11 +70,14 @@ class NgspiceError(Exception):
 
 @dataclass(frozen=True)
 class Deck:
-    """A netlist to run, its run-folder name and the values it must print"""
+    """A netlist to run, its run-folder name, the values it must print, its
+    corner, and its settings where they are not the project's shared ones"""
 
     name: str
     text: str
     expect: tuple[str, ...] = ()
+    corner: str = DEFAULT_CORNER
+    settings: simulation.Settings | None = None
 
     def __post_init__(self):
         object.__setattr__(self, "expect", tuple(self.expect))
@@ -106,10 +112,28 @@ def available_cores() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def read_deck(path: str | os.PathLike, expect: Iterable[str] = ()) -> Deck:
+def read_deck(path: str | os.PathLike, expect: Iterable[str] = (), corner: str = DEFAULT_CORNER) -> Deck:
     """A deck from a file, named after the file's stem"""
     path = Path(path)
-    return Deck(path.stem, path.read_text(), tuple(expect))
+    return Deck(path.stem, path.read_text(), tuple(expect), corner)
+
+
+def prepare(deck: Deck) -> tuple[str, tuple[str, ...]]:
+    """The deck's text with the corner's models and the options, and the init lines"""
+    try:
+        corners = simulation.load_corners()
+        settings = simulation.load_settings() if deck.settings is None else deck.settings
+    except simulation.SettingsError as error:
+        raise NgspiceError(deck.name, str(error)) from None
+    if deck.corner not in corners:
+        raise NgspiceError(deck.name, f"unknown corner {deck.corner}, the table has {', '.join(corners)}")
+
+    # Put the models and options under the title line, as sign-off does for a bench
+    title, _, body = deck.text.partition("\n")
+    header = [corners[deck.corner].header()]
+    if settings.options:
+        header.append(f".option {settings.options}")
+    return "\n".join([title, *header, body]), settings.init
 
 
 def run_deck(
@@ -119,11 +143,16 @@ def run_deck(
 
     The deck runs in ROOT/build/runs/NAME, which is emptied first. Relative
     paths in the deck resolve against that folder, so give absolute ones.
+    The runner adds the corner's models under the title line, so a deck holds
+    none of its own. The deck's settings, by default the project's shared
+    file, give the .option line and the .spiceinit lines, such as the
+    transient step.
     End a .control section with quit, since ngspice -b otherwise runs the
     analyses a second time after it.
     """
     spiceinit = kit_spiceinit(kit, deck.name)
     folder = run_folder(deck.name, root)
+    text, init = prepare(deck)
 
     # Find the tools
     if not spiceinit.is_file():
@@ -141,13 +170,15 @@ def run_deck(
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck_file = folder / f"{deck.name}.cir"
-    deck_file.write_text(deck.text)
+    deck_file.write_text(text)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
     # Pin ngspice to one thread. ngspice built with OpenMP ignores
     # OMP_NUM_THREADS and starts two threads unless num_threads is set.
     with open(folder / ".spiceinit", "a") as start_up:
         start_up.write("\nset num_threads=1\n")
+        for line in init:
+            start_up.write(f"{line}\n")
 
     # Run ngspice, which reads .spiceinit from its working folder
     finished = subprocess.run(

@@ -66,14 +66,14 @@ def test_kit_nmos_runs_in_current_directory(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("PDK", "nokit")
 
-    values = run_deck(case("nmos_tt", ["id"]))
+    values = run_deck(case("nmos", ["id"]))
     print(f"id {values['id']:.4g} A")
     low, high = DRAIN_CURRENT_RANGE
     assert low < values["id"] < high
 
-    folder = tmp_path / "build" / "runs" / "nmos_tt"
+    folder = tmp_path / "build" / "runs" / "nmos"
     assert (folder / ".spiceinit").is_file()
-    assert (folder / "nmos_tt.cir").is_file()
+    assert (folder / "nmos.cir").is_file()
 
 
 def test_ngspice_runs_on_one_thread(tmp_path, monkeypatch):
@@ -149,7 +149,7 @@ def test_unknown_kit_raises(tmp_path):
 
 def test_parallel_runs_keep_order_and_folders(tmp_path):
     rc_step = case("rc_step", ["t_tau"])
-    decks = [rc_step, case("nmos_tt", ["id"]), Deck("rc_step_again", rc_step.text, ["t_tau"])]
+    decks = [rc_step, case("nmos", ["id"]), Deck("rc_step_again", rc_step.text, ["t_tau"])]
     progress: list[str] = []
 
     results = run_decks(decks, root=tmp_path, workers=WORKERS, report=progress.append)
