@@ -11,7 +11,7 @@ CELLS = detector_core driver_core adaptive_bias_driver
 PYTHON = .venv/bin/python
 VENV = .venv/.installed
 
-.PHONY: all netlist build-netlist layout extract rate signoff test clean FORCE
+.PHONY: all netlist build-netlist layout extract rate converge solvers signoff test clean FORCE
 all: $(VENV) build-netlist layout signoff
 
 # Python environment
@@ -47,13 +47,21 @@ layout:
 	@mkdir -p build/gds
 	klayout -zz -r layout/draw_cores.py
 
-# Extracted driver for the rate bench
+# Extracted leaf cells for the rate bench
 extract: layout
 	signoff extract $(CONFIG) driver_core
+	signoff extract $(CONFIG) detector_core
 
-# Simulation rate of the extracted driver against its schematic
+# Simulation rate of the extracted driver and block against their schematics
 rate: $(VENV) extract
 	.venv/bin/inura rate
+
+# Tolerance and step study, and KLU against the default solver
+converge: $(VENV)
+	.venv/bin/inura converge
+
+solvers: $(VENV) extract
+	.venv/bin/inura solvers
 
 # Sign-off
 signoff:

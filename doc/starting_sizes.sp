@@ -45,16 +45,18 @@ alter vtrim1 dc = 0
 alter vtrim2 dc = 1.2
 
 * Staircase
-tran 26p 11u
+tran $tran_step 11u 0 $tran_step
 let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
 foreach level 1 2 3 4 5 6 7 8 9 10
   let t1 = $level * 1u + 0.7u
   let t2 = $level * 1u + 0.99u
   meas tran vgb_$level avg v(vgb) from=$&t1 to=$&t2
   meas tran a_$level avg v(xdut.a) from=$&t1 to=$&t2
+  meas tran t_$level avg v(xdut.t) from=$&t1 to=$&t2
   meas tran control_source_$level avg v(xdut.control_source) from=$&t1 to=$&t2
   meas tran crest_$level max v(xdut.detector_gate) from=$&t1 to=$&t2
   meas tran vdd_current_$level avg i(vdd) from=$&t1 to=$&t2
+  meas tran drain_current_$level avg i(vdrain) from=$&t1 to=$&t2
   meas tran saturation_margin_$level min saturation_margin from=$&t1 to=$&t2
 end
 meas tran drain_peak max v(rf_out) from=9.7u to=9.99u

@@ -9,7 +9,7 @@ Starting sizes, driver current and gain against gate bias at tt
 * 50 ohm port and series match
 vsource port 0 dc 0 ac 1
 rsource port match 50
-lmatch match rf_in 5.24n
+lmatch match rf_in 4.17n
 
 * Forced gate bias
 vforce force 0 0.79
@@ -35,6 +35,12 @@ foreach bias 400 410 420 430 440 450 460 470 480 490 500 510 520 530 540 550 560
   let gain = db(mag(v(load))) + 10 * log10(50 / 11) + 20 * log10(2)
   echo gain_at_$bias = $&gain
 end
+
+* Capacitance that RF_IN presents at 0.79 V, which the series match resonates
+alter vforce dc = 0.79
+ac lin 1 2.4g 2.4g
+let capacitance = imag(i(lmatch) / v(rf_in)) / (2 * pi * 2.4e9)
+echo input_capacitance_at_790mv = $&capacitance
 quit
 .endc
 .end

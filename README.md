@@ -47,7 +47,15 @@ The xschem schematics in `xschem/` are the one source of device sizes. After you
 
 `make layout` draws the leaf cells `detector_core` and `driver_core` into `build/gds/` with the KLayout script `layout/draw_cores.py`. The script reads every device size from `cells/`. The block cell itself is not laid out yet.
 
-`make rate` extracts the driver and times a 2.4 GHz transient of it against its schematic. The figures go into doc/timing.md.
+## Simulation settings
+
+Every simulation runs with one Newton tolerance, one solver and one transient step, which `signoff/simulation.toml` holds. The sign-off configuration includes that file, and Inura's runner reads it too, so a bench and a hand deck see the same settings. Write each transient in a deck as `tran $tran_step STOP 0 $tran_step`. A deck holds no model library of its own, since the runner adds the corner's models as sign-off does. The timing page in `doc/` gives the study that chose the settings.
+
+| Command | What it does |
+|---|---|
+| `make converge` | compares every pair of tolerance and step with a tight reference at tt, ss and ff, and prints the cheapest pair that agrees |
+| `make solvers` | compares KLU with ngspice's default solver at tt, ss and ff |
+| `make rate` | extracts both leaf cells and times the driver and the block, each on its schematic and with extracted cells |
 
 | Folder | What it holds |
 |---|---|
@@ -55,10 +63,10 @@ The xschem schematics in `xschem/` are the one source of device sizes. After you
 | `cells/` | netlists written by xschem (generated, committed) |
 | `layout/` | the KLayout script that draws the leaf cells |
 | `signoff/` | the sign-off configuration, the locked specification table and the open items |
-| `inura/` | the Python package: the batch ngspice runner and the rate bench |
+| `inura/` | the Python package: the batch ngspice runner, the shared settings, and the convergence, solver and rate studies |
 | `tests/` | tests, with their inputs in `tests/cases/` |
-| `doc/` | starting sizes, timing, and the design review |
+| `doc/` | starting sizes, timing, the design review, and the hand decks behind them |
 
 ## The inura command
 
-`inura run DECK` runs an ngspice deck in `build/runs/NAME` with the kit's start-up file and one thread, and prints the `name = value` lines it printed. It stops with an error on any ngspice error line, a failed measure, a missing or garbled value, or a non-zero exit. `inura rate` is the timing run behind `make rate`.
+`inura run DECK` runs an ngspice deck in `build/runs/NAME` with the kit's start-up file, the shared settings and one thread, and prints the `name = value` lines it printed. `--corner ss` runs it with the models of another corner of the specification table, which is tt by default. It stops with an error on any ngspice error line, a failed measure, a missing or garbled value, or a non-zero exit. `inura converge`, `inura solvers` and `inura rate` are the studies behind `make converge`, `make solvers` and `make rate`.
