@@ -112,4 +112,9 @@ Both cases pass the plan's 40 minutes on 2 cores, by 66 min and by 13 min. One t
 
 The times below are from `bash .ci/run` on a fresh clone on 2026-12-22, with an empty HOME, read from sign-off's report.json. Each check covers both leaf cells.
 
-CI_TABLE
+| Step | Wall time |
+|---|---|
+| drc, kit's KLayout deck, both cells | 5.0 s |
+| lvs, Magic and Netgen, both cells | 0.9 s |
+| pex, Magic R/C extraction, both cells | 3.0 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 31 s |
