@@ -102,7 +102,7 @@ Review of the simulation-cost change
      - At ngspice's default tolerance the drain current and the gate DC of MD grow with the number of steps a period, so no step could be trusted.
      - high
      - Find the cause, then choose the tolerance and the step together against reltol 1e-5 at 64 steps a period at each corner, in one place that every simulation reads.
-     - ``inura run doc/tolerance_driver.sp`` puts the gate DC 4.6, 20.2 and 80.4 mV above VGB at 16, 32 and 64 steps a period at reltol 1e-3, and 0.35 to 0.52 mV at 1e-5. ``inura run doc/tolerance_block.sp`` lifts VGB by 10.2 mV at the top level and 19.7 mV 6 dB above it. ``make converge`` picks reltol 3e-5 at 32 steps a period, which agrees at tt, ss and ff, and ``make solvers`` adds KLU. ``signoff/simulation.toml`` holds the choice, and the tests check that decks run with it.
+     - ``inura run doc/tolerance_driver.sp`` puts the gate DC 4.6, 20.2 and 80.4 mV above VGB at 16, 32 and 64 steps a period at reltol 1e-3, and 0.35 to 0.67 mV at 1e-5. ``inura run doc/tolerance_block.sp`` lifts VGB by 10.1 mV at the top level and 19.6 mV 6 dB above it. ``make converge`` picks reltol 3e-5 at 32 steps a period, which agrees at tt, ss and ff, and ``make solvers`` adds KLU. ``signoff/simulation.toml`` holds the choice, and the tests check that decks run with it.
    * - C3
      - The finger count of MD rested on an assumed gate capacitance and sheet resistance, and no simulation showed the gate resistance.
      - medium

@@ -3,7 +3,8 @@ Hold check, 0.3 us levels at tt
 * Levels 6 to 9 of the starting-sizes staircase (0.49 V at the top, 2.5 dB
 * apart). Level 6 settles for 1 us, levels 7, 8 and 9 are held 0.3 us each,
 * and level 9 then runs on to 2.9 us for its settled value.
-* Models, block, supplies at code 4, choke and load
+* Block, supplies at code 4, choke and load
+.include ../../../cells/adaptive_bias_driver.spice
 .include ../../../doc/starting_bench.inc
 
 * Amplitude steps

@@ -1,7 +1,7 @@
 * Starting-sizes bench, shared part
-* The block, supplies at trim code 4, and the driver's ideal choke from its
-* own supply with the 11 ohm Z_opt load. The runner adds the corner's models.
-.include ../cells/adaptive_bias_driver.spice
+* Supplies at trim code 4, and the driver's ideal choke from its own supply
+* with the 11 ohm Z_opt load. Each deck includes the block's netlist itself,
+* and the runner adds the corner's models.
 
 * Supplies and trim code 4
 vdd vdd 0 1.2

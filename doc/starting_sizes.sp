@@ -2,7 +2,8 @@ Starting sizes, headroom check at tt
 * Run from the project root with: inura run doc/starting_sizes.sp
 * RF_IN is driven by an ideal source whose amplitude steps through the
 * nine levels, 2.5 dB apart from 0.49 V at the top, and then 6 dB above the top.
-* Models, block, supplies at code 4, choke and load
+* Block, supplies at code 4, choke and load
+.include ../../../cells/adaptive_bias_driver.spice
 .include ../../../doc/starting_bench.inc
 
 * Amplitude staircase, 1 us a level

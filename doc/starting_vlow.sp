@@ -3,7 +3,8 @@ Starting sizes, driver current and gain against gate bias at tt
 * VGB is forced through 1 mohm. The 50 ohm port drives RF_IN through a
 * series inductor that resonates the input at 0.79 V, and the drain sees
 * 11 ohm through an ideal choke and blocking capacitor.
-* Models, block, supplies at code 4, choke and load
+* Block, supplies at code 4, choke and load
+.include ../../../cells/adaptive_bias_driver.spice
 .include ../../../doc/starting_bench.inc
 
 * 50 ohm port and series match

@@ -3,7 +3,8 @@ Tolerance error, block at tt
 * RF_IN is driven by an ideal source at the starting-sizes top level of
 * 0.49 V for 1.2 us, then 6 dB above it until 2 us. VGB is read over the last
 * 20 carrier cycles of each level, at reltol 1e-3 and 1e-5, 16 steps a period.
-* Models, block, supplies at code 4, choke and load
+* Block, supplies at code 4, choke and load
+.include ../../../cells/adaptive_bias_driver.spice
 .include ../../../doc/starting_bench.inc
 
 * Top level, then 6 dB above

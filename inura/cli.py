@@ -39,42 +39,46 @@ def main(argv: list[str] | None = None) -> int:
     )
     run.set_defaults(handler=run_command)
 
-    # Define inura rate
-    timing = commands.add_parser(
+    # Define the studies
+    study(
+        commands,
         "rate",
-        help="time a 2.4 GHz transient of driver_core, schematic and extracted",
-        description="Time a 2.4 GHz transient of driver_core on its schematic and on "
-        "build/extracted/driver_core.spice, one ngspice thread each.",
+        "time the driver and the block, each on its schematic and with extracted leaf cells",
+        "Time a 2.4 GHz transient of driver_core and of the block on their schematics and with "
+        "the leaf cells from build/extracted, one ngspice thread and one run at a time.",
+        lambda arguments: rate.report(arguments.root),
+        parallel=False,
     )
-    timing.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
-    timing.set_defaults(handler=lambda arguments: rate.report(arguments.root))
-
-    # Define inura converge
-    converge = commands.add_parser(
+    study(
+        commands,
         "converge",
-        help="choose the Newton tolerance and transient step against a tight reference",
-        description="Run the block's convergence bench at tt, ss and ff for every pair of "
-        "tolerance and step, compare each with reltol 1e-5 at 64 steps a period, and print "
-        "the cheapest pair that agrees.",
+        "choose the Newton tolerance and transient step against a tight reference",
+        "Run the block's convergence bench at tt, ss and ff for every pair of tolerance and "
+        "step, compare each with reltol 1e-5 at 64 steps a period, and print the cheapest pair "
+        "that agrees.",
+        lambda arguments: convergence.study(arguments.root, arguments.workers),
     )
-    converge.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
-    converge.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
-    converge.set_defaults(handler=lambda arguments: convergence.study(arguments.root, arguments.workers))
-
-    # Define inura solvers
-    solver = commands.add_parser(
+    study(
+        commands,
         "solvers",
-        help="compare KLU with the default solver at tt, ss and ff",
-        description="Run the driver rate bench and doc/starting_sizes.sp at tt, ss and ff with "
-        "the shared settings, once with the default solver and once with KLU, and print how far "
-        "VGB and the drain current differ.",
+        "compare KLU with the default solver at tt, ss and ff",
+        "Run the driver rate bench and doc/starting_sizes.sp at tt, ss and ff with the shared "
+        "settings, once with the default solver and once with KLU, and print how far VGB and "
+        "the drain current differ.",
+        lambda arguments: solvers.compare(arguments.root, arguments.workers),
     )
-    solver.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
-    solver.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
-    solver.set_defaults(handler=lambda arguments: solvers.compare(arguments.root, arguments.workers))
 
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
+
+
+def study(commands, name: str, summary: str, description: str, handler, parallel: bool = True) -> None:
+    """Add one study command with its project root and, where it runs in parallel, its workers"""
+    command = commands.add_parser(name, help=summary, description=description)
+    command.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
+    if parallel:
+        command.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
+    command.set_defaults(handler=handler)
 
 
 def run_command(arguments: argparse.Namespace) -> int:

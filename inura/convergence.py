@@ -30,6 +30,9 @@ LIMITS = {
 # was largest in the starting-sizes run.
 TOP_V = 0.42
 LEVELS = (("top", TOP_V, 1.2e-6), ("above", 2 * TOP_V, 2.0e-6))
+# Supplies at code 4, choke and load, shared with the starting-sizes decks
+BENCH = Path("doc", "starting_bench.inc")
+
 # Series match that resonates RF_IN at the upper bias
 MATCH_H = 4.17e-9
 WINDOW_PERIODS = 20
@@ -40,14 +43,7 @@ BLOCK = """Convergence bench, {corner}, reltol {reltol:g}, {steps} steps a perio
 * Block with code 4, the ideal choke, the 11 ohm load and the 50 ohm port
 * with its series match. The port holds the top level, then 6 dB more.
 .include {netlist}
-vdd vdd 0 {{vdd}}
-vtrim2 trim2 0 {{vdd}}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vdrain drain_supply 0 {{vdd}}
-lchoke drain_supply rf_out 1u
-cblock rf_out load 100p
-rload load 0 11
+.include {bench}
 bsource port 0 v = pwl(time, {envelope}) * sin(2*pi*{carrier:g}*time)
 rsource port match 50
 lmatch match rf_in {match:g}
@@ -139,6 +135,7 @@ def deck(corner: str, reltol: float, steps: int, root: Path) -> ngspice.Deck:
         reltol=reltol,
         steps=steps,
         netlist=(root / "cells" / "adaptive_bias_driver.spice").resolve(),
+        bench=(root / BENCH).resolve(),
         envelope=envelope(),
         carrier=CARRIER_HZ,
         match=MATCH_H,

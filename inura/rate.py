@@ -49,14 +49,7 @@ quit
 # Block at code 4 with the convergence bench's networks and top level
 BLOCK_DECK = """Block rate bench, {label}, {stop_us} us
 .include {netlist}
-vdd vdd 0 1.2
-vtrim2 trim2 0 1.2
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vdrain drain_supply 0 1.2
-lchoke drain_supply rf_out 1u
-cblock rf_out load 100p
-rload load 0 {load}
+.include {bench}
 vsource port 0 dc 0 sin(0 {port} {carrier})
 rsource port match 50
 lmatch match rf_in {match}
@@ -93,14 +86,15 @@ SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 
 
-def bench(item: Bench, netlist: Path, stop_us: float) -> ngspice.Deck:
+def bench(item: Bench, root: Path, stop_us: float) -> ngspice.Deck:
     """The rate bench on one netlist for one run length"""
     text = item.deck.format(
         label=item.label,
-        netlist=netlist.resolve(),
+        netlist=(root / item.netlist).resolve(),
         load=LOAD_OHM,
         bias=GATE_BIAS_V,
         amplitude=GATE_AMPLITUDE_V,
+        bench=(root / convergence.BENCH).resolve(),
         port=convergence.TOP_V,
         match=convergence.MATCH_H,
         carrier=CARRIER_HZ,
@@ -169,7 +163,7 @@ def measure(item: Bench, root: Path) -> dict[str, float]:
     for stop_us in (SHORT_US, LONG_US):
         print(f"rate: {item.label}, {stop_us} us of 2.4 GHz transient", flush=True)
         start = time.perf_counter()
-        values = ngspice.run_deck(bench(item, netlist, stop_us), root=root)
+        values = ngspice.run_deck(bench(item, root, stop_us), root=root)
         seconds[stop_us] = time.perf_counter() - start
 
     return {

@@ -52,7 +52,7 @@ def jobs(root: Path, shared: simulation.Settings) -> list[Job]:
                 item = benches[label]
                 if not (root / item.netlist).is_file():
                     raise FileNotFoundError(f"{root / item.netlist} is missing; run make extract first")
-                deck = rate.bench(item, root / item.netlist, RATE_US)
+                deck = rate.bench(item, root, RATE_US)
                 name = f"solver_{label}_{corner}_{solver}"
                 found.append(Job(label, corner, solver, replace(deck, name=name, corner=corner, settings=chosen)))
             text = (root / STARTING_SIZES).read_text()

@@ -34,7 +34,7 @@ def test_rate_refuses_bad_times(short, long):
 
 @pytest.mark.parametrize("item", rate.BENCHES, ids=lambda item: item.label)
 def test_bench_takes_shared_step(item):
-    deck = rate.bench(item, Path(item.netlist), rate.LONG_US)
+    deck = rate.bench(item, Path("."), rate.LONG_US)
     lines = [line for line in deck.text.splitlines() if line.startswith("tran ")]
     assert lines == [f"tran $tran_step {rate.LONG_US}u 0 $tran_step"]
     assert ".lib" not in deck.text

@@ -18,31 +18,31 @@ A deck writes its transients as `tran $tran_step STOP 0 $tran_step`, since the s
 
 At ngspice's default reltol of 1e-3, each Newton solution is accepted once every branch current has moved by less than a thousandth of its size. The gate of MD carries about 10 mA of displacement current at the top level, so each time point can leave an error of some microamperes in the charge of the gate node. That node is held at DC only through RG, so it integrates these errors into a shift of its DC level, and more time points a period add more error. VGB and node A are held at DC only through resistors too. The shift therefore grows with a finer step at the default tolerance, and it goes away with a tighter tolerance.
 
-`inura run doc/tolerance_driver.sp` shows it on the driver alone. The 50 ohm port drives the gate through the series match and CC, VGB is forced at 0.79 V behind RG, and the gate swings about 0.39 V. The figures are read over the last 20 carrier cycles of 0.5 us at tt.
+The two decks below set their own tolerance and step and take the shared solver, KLU. `inura run doc/tolerance_driver.sp` shows the error on the driver alone. The 50 ohm port drives the gate through the series match and CC, VGB is forced at 0.79 V behind RG, and the gate swings about 0.39 V. The figures are read over the last 20 carrier cycles of 0.5 us at tt.
 
 | reltol | Steps a period | Gate DC above VGB (mV) | Mean drain current (mA) | Transient iterations |
 |---|---|---|---|---|
 | 1e-3 | 16 | 4.6 | 20.24 | 57,615 |
 | 1e-3 | 32 | 20.2 | 20.98 | 107,943 |
 | 1e-3 | 64 | 80.4 | 23.76 | 190,186 |
-| 1e-5 | 16 | 0.52 | 20.11 | 248,326 |
-| 1e-5 | 32 | 0.52 | 20.11 | 249,758 |
-| 1e-5 | 64 | 0.35 | 20.10 | 259,233 |
+| 1e-5 | 16 | 0.67 | 20.11 | 248,236 |
+| 1e-5 | 32 | 0.59 | 20.11 | 250,222 |
+| 1e-5 | 64 | 0.35 | 20.10 | 259,222 |
 
-At reltol 1e-5 the gate sits less than 0.6 mV above VGB at every step. That small rest fits a DC gate current near 50 nA in RG, which this page did not simulate on its own.
+At reltol 1e-5 the gate sits less than 0.7 mV above VGB at every step. That small rest fits a DC gate current near 50 nA in RG, which this page did not simulate on its own.
 
 `inura run doc/tolerance_block.sp` shows the same error in the block. An ideal source drives RF_IN at the starting-sizes top level of 0.49 V for 1.2 us and then 6 dB above it until 2 us, at 16 steps a period and tt.
 
 | reltol | VGB at the top level (V) | VGB 6 dB above the top (V) | Transient iterations |
 |---|---|---|---|
-| 1e-3 | 0.7790 | 0.8124 | 266,185 |
-| 1e-5 | 0.7688 | 0.7927 | 1,513,659 |
+| 1e-3 | 0.7790 | 0.8123 | 266,228 |
+| 1e-5 | 0.7688 | 0.7927 | 1,514,252 |
 
-The default tolerance lifts VGB by 10.2 mV at the top level and by 19.7 mV 6 dB above it. The design review found 0.782 V against 0.768 V and 0.824 V against 0.793 V on the driver of 128 fingers, which this run repeats in kind on the driver of 18 fingers. The lift of VGB above the upper clamp that the first starting-sizes check reported was this error.
+The default tolerance lifts VGB by 10.1 mV at the top level and by 19.6 mV 6 dB above it. The design review found 0.782 V against 0.768 V and 0.824 V against 0.793 V on the driver of 128 fingers, which this run repeats in kind on the driver of 18 fingers. The lift of VGB above the upper clamp that the first starting-sizes check reported was this error.
 
 ## Choosing the tolerance and step
 
-`make converge` runs `inura converge`. It runs the block at code 4 with the 50 ohm port, the series match of 4.17 nH, the ideal choke and the 11 ohm load, at tt, ss and ff. The port holds the top level for 1.2 us and then 6 dB more until 2 us. Each pair of tolerance and steps a period is compared with the reference of reltol 1e-5 at 64 steps a period, over the last 20 carrier cycles of both levels. A pair agrees when cycle-averaged VGB is within 1 mV, the mean drain current within 1%, the residue within 0.2 mV and the peak stress within 5 mV, at both levels and every corner. The command picks the agreeing pair with the fewest transient iterations over the three corners.
+`make converge` runs `inura converge`. It runs the block at code 4 with the 50 ohm port, the series match of 4.17 nH, the ideal choke and the 11 ohm load, at tt, ss and ff. The port holds the top level for 1.2 us and then 6 dB more until 2 us. Each pair of tolerance and steps a period is compared with the reference of reltol 1e-5 at 64 steps a period, over the last 20 carrier cycles of both levels. A pair agrees when cycle-averaged VGB is within 1 mV, the mean drain current within 1%, the residue within 0.2 mV and the peak stress within 5 mV, at both levels and every corner. The command picks the agreeing pair with the fewest transient iterations over the three corners. The study runs with ngspice's default solver, so that the solver is compared on its own afterwards.
 
 The table below is the output of that run, with each figure given as tt / ss / ff.
 
