@@ -1,8 +1,8 @@
-Tolerance error, driver with its ideal networks at tt
+Tolerance error, driver with its ideal networks
 * Run from the project root with: inura run doc/tolerance_driver.sp
 * The 50 ohm port drives the gate of driver_core through a series match and
 * CC, and VGB is forced at 0.79 V behind RG. The port gives a gate swing of
-* about 0.39 V. Each pair of tolerance and step runs 0.5 us, and the gate's
+* about 0.40 V. Each pair of tolerance and step runs 0.5 us, and the gate's
 * DC level and the drain current are read over the last 20 carrier cycles.
 .include ../../../cells/driver_core.spice
 

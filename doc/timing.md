@@ -16,9 +16,9 @@ A deck writes its transients as `tran $tran_step STOP 0 $tran_step`, since the s
 
 ## The tolerance error
 
-At ngspice's default reltol of 1e-3, each Newton solution is accepted once every branch current has moved by less than a thousandth of its size. The gate of MD carries about 10 mA of displacement current at the top level, so each time point can leave an error of some microamperes in the charge of the gate node. That node is held at DC only through RG, so it integrates these errors into a shift of its DC level, and more time points a period add more error. VGB and node A are held at DC only through resistors too. The shift therefore grows with a finer step at the default tolerance, and it goes away with a tighter tolerance.
+At ngspice's default reltol of 1e-3, each Newton solution is accepted once every branch current has moved by less than a thousandth of its size. The gate of MD carries about 10 mA of displacement current at the top level, so each time point can leave a current error of some microamperes at the gate node. That node is held at DC only through RG, so it integrates these errors into a shift of its DC level, and more time points a period add more error. VGB and node A are held at DC only through resistors too. The shift therefore grows with a finer step at the default tolerance, and it goes away with a tighter tolerance.
 
-The two decks below set their own tolerance and step and take the shared solver, KLU. `inura run doc/tolerance_driver.sp` shows the error on the driver alone. The 50 ohm port drives the gate through the series match and CC, VGB is forced at 0.79 V behind RG, and the gate swings about 0.39 V. The figures are read over the last 20 carrier cycles of 0.5 us at tt.
+The two decks below set their own tolerance and step and take the shared solver, KLU. `inura run doc/tolerance_driver.sp` shows the error on the driver alone. The 50 ohm port drives the gate through the series match and CC, VGB is forced at 0.79 V behind RG, and the gate swings about 0.40 V. The figures are read over the last 20 carrier cycles of 0.5 us at tt.
 
 | reltol | Steps a period | Gate DC above VGB (mV) | Mean drain current (mA) | Transient iterations |
 |---|---|---|---|---|
