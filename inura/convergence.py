@@ -9,7 +9,8 @@ from pathlib import Path
 from inura import ngspice, simulation
 
 CARRIER_HZ = 2.4e9
-CORNERS = ("tt", "ss", "ff")
+# Corners of the specification table, tt and its two extremes
+CORNERS = tuple(simulation.load_corners())
 
 # Candidate pairs and the reference
 TOLERANCES = (1e-3, 1e-4, 3e-5)

@@ -5,9 +5,9 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from inura import ngspice, rate, simulation
+from inura import convergence, ngspice, rate, simulation
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS = convergence.CORNERS
 
 # Agreement of KLU with the default solver
 LIMITS = {"vgb_mv": 0.1, "drain_current_percent": 0.1}
@@ -45,6 +45,7 @@ def jobs(root: Path, shared: simulation.Settings) -> list[Job]:
     """Every deck of the comparison at every corner with both solvers"""
     settings = solver_settings(shared)
     benches = {item.label: item for item in rate.BENCHES}
+    text = (root / STARTING_SIZES).read_text()
     found = []
     for corner in CORNERS:
         for solver, chosen in settings.items():
@@ -55,7 +56,6 @@ def jobs(root: Path, shared: simulation.Settings) -> list[Job]:
                 deck = rate.bench(item, root, RATE_US)
                 name = f"solver_{label}_{corner}_{solver}"
                 found.append(Job(label, corner, solver, replace(deck, name=name, corner=corner, settings=chosen)))
-            text = (root / STARTING_SIZES).read_text()
             name = f"solver_starting_sizes_{corner}_{solver}"
             deck = ngspice.Deck(name, text, ("vgb_9",), corner, chosen)
             found.append(Job("starting_sizes", corner, solver, deck))
