@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from inura import convergence, ngspice, rate, solvers
@@ -34,9 +35,12 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--kit", default=ngspice.KIT, help=f"process kit, by default {ngspice.KIT}")
     run.add_argument(
         "--corner",
-        default=ngspice.DEFAULT_CORNER,
-        help=f"corner of the specification table, by default {ngspice.DEFAULT_CORNER}",
+        nargs="+",
+        default=[ngspice.DEFAULT_CORNER],
+        help=f"corners of the specification table, by default {ngspice.DEFAULT_CORNER}. Several "
+        "corners run at once, each in build/runs/NAME_CORNER.",
     )
+    run.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
     run.set_defaults(handler=run_command)
 
     # Define the studies
@@ -84,17 +88,32 @@ def study(commands, name: str, summary: str, description: str, handler, parallel
 def run_command(arguments: argparse.Namespace) -> int:
     # Read the deck
     try:
-        deck = ngspice.read_deck(arguments.deck, arguments.expect, arguments.corner)
+        deck = ngspice.read_deck(arguments.deck, arguments.expect)
     except OSError as error:
         print(f"inura: cannot read {arguments.deck}: {error.strerror}", file=sys.stderr)
         return 1
 
-    # Run it and print the values
+    # Name one run folder for each corner
+    corners = list(dict.fromkeys(arguments.corner))
+    if len(corners) == 1:
+        decks = [replace(deck, corner=corners[0])]
+    else:
+        decks = [replace(deck, name=f"{deck.name}_{corner}", corner=corner) for corner in corners]
+
+    # Run them and print the values
     try:
-        values = ngspice.run_deck(deck, kit=arguments.kit, root=arguments.root)
+        if len(decks) == 1:
+            results = [ngspice.run_deck(decks[0], kit=arguments.kit, root=arguments.root)]
+        else:
+            results = ngspice.run_decks(
+                decks, kit=arguments.kit, root=arguments.root, workers=arguments.workers
+            )
     except ngspice.NgspiceError as error:
         print(f"inura: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.7g}")
+    for corner, values in zip(corners, results):
+        if len(corners) > 1:
+            print(f"corner {corner}")
+        for name, value in values.items():
+            print(f"{name} = {value:.7g}")
     return 0

@@ -191,3 +191,29 @@ def test_cli_run_reports_failure(tmp_path, capsys):
     print(error)
     assert status == 1
     assert error == "inura: missing_value: missing value, the deck printed no gain\n"
+
+
+def test_cli_run_at_several_corners(tmp_path, capsys):
+    status = cli.main(
+        ["run", str(CASES / "nmos.cir"), "--expect", "id", "--corner", "ff", "ss",
+         "--workers", str(WORKERS), "--root", str(tmp_path)]
+    )
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    found = re.fullmatch(r"corner ff\nid = (\S+)\ncorner ss\nid = (\S+)\n", output)
+    assert found
+    fast, slow = (float(value) for value in found.groups())
+    assert slow < fast
+    for corner in ("ff", "ss"):
+        assert (tmp_path / "build" / "runs" / f"nmos_{corner}" / f"nmos_{corner}.cir").is_file()
+
+
+def test_cli_run_fails_on_one_unknown_corner(tmp_path, capsys):
+    status = cli.main(
+        ["run", str(CASES / "nmos.cir"), "--corner", "tt", "hot", "--root", str(tmp_path)]
+    )
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "unknown corner hot" in error

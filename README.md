@@ -69,4 +69,4 @@ Every simulation runs with one Newton tolerance, one solver and one transient st
 
 ## The inura command
 
-`inura run DECK` runs an ngspice deck in `build/runs/NAME` with the kit's start-up file, the shared settings and one thread, and prints the `name = value` lines it printed. `--corner ss` runs it with the models of another corner of the specification table, which is tt by default. It stops with an error on any ngspice error line, a failed measure, a missing or garbled value, or a non-zero exit. `inura converge`, `inura solvers` and `inura rate` are the studies behind `make converge`, `make solvers` and `make rate`.
+`inura run DECK` runs an ngspice deck in `build/runs/NAME` with the kit's start-up file, the shared settings and one thread, and prints the `name = value` lines it printed. `--corner ss` runs it with the models of another corner of the specification table, which is tt by default. With several corners, such as `--corner tt ss ff`, the runs go at once, each in `build/runs/NAME_CORNER`, and the values of each corner follow a line `corner NAME`. It stops with an error on any ngspice error line, a failed measure, a missing or garbled value, or a non-zero exit. `inura converge`, `inura solvers` and `inura rate` are the studies behind `make converge`, `make solvers` and `make rate`.
