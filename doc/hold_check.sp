@@ -1,33 +1,113 @@
-Hold check, 0.3 us levels at tt
-* Run from the project root with: inura run doc/hold_check.sp
-* Levels 6 to 9 of the starting-sizes staircase (0.49 V at the top, 2.5 dB
-* apart). Level 6 settles for 1 us, levels 7, 8 and 9 are held 0.3 us each,
-* and level 9 then runs on to 2.9 us for its settled value.
-* Block, supplies at code 4, choke and load
+Hold check, 0.15 us levels
+* Run from the project root with: inura run doc/hold_check.sp --corner tt ss ff
+* RF_IN is driven by an ideal source through the staircase of the plan's
+* tracking bench, nine levels 2.5 dB apart up to 0.6 V and one 6 dB above.
+*   hold 1     level 5, 10 dB below the top, 0.3 us from the operating point
+*   hold 2     level 9, the top, 0.5 us after a 10 dB step up
+*   hold 3     level 5 again, 0.5 us after a 10 dB step down
+*   holds 4-7  levels 1 to 4, 0.15 us each
+*   holds 8-10 levels 6 to 8, 0.15 us each
+*   hold 11    6 dB above the top, 0.15 us
+* The staircase runs at code 0 and at code 7, the two ends of the trim,
+* after the no-input operating point at every code.
+* Block, supplies, choke and load
 .include ../../../cells/adaptive_bias_driver.spice
 .include ../../../doc/starting_bench.inc
 
-* Amplitude steps
-.param top=0.49 step=0.7499
+* Amplitude staircase
+.param top=0.6 step=0.74989
 bin rf_in 0 v = pwl(time,
-+ 0, {top*step**3}, 0.999u, {top*step**3}, 1u, {top*step**2}, 1.299u, {top*step**2},
-+ 1.3u, {top*step}, 1.599u, {top*step}, 1.6u, {top}, 2.9u, {top}) * sin(2*3.14159265*2.4e9*time)
++ 0, {top*step**4}, 0.3u, {top*step**4}, 0.301u, {top}, 0.8u, {top},
++ 0.801u, {top*step**4}, 1.3u, {top*step**4}, 1.301u, {top*step**8}, 1.45u, {top*step**8},
++ 1.451u, {top*step**7}, 1.6u, {top*step**7}, 1.601u, {top*step**6}, 1.75u, {top*step**6},
++ 1.751u, {top*step**5}, 1.9u, {top*step**5}, 1.901u, {top*step**3}, 2.05u, {top*step**3},
++ 2.051u, {top*step**2}, 2.2u, {top*step**2}, 2.201u, {top*step}, 2.35u, {top*step},
++ 2.351u, {2*top}, 2.5u, {2*top}) * sin(2*3.14159265*2.4e9*time)
 
 xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 
+* Keep the saturation voltage of one M1 unit for the headroom margin
+.save all @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+
 .control
-tran $tran_step 2.9u 0 $tran_step
-* Mean over the last 20 carrier cycles (8.33 ns) of each hold, and over the
-* 20 cycles that start 60 ns before the end
-foreach level 7 8 9
-  let stop = 1u + ($level - 7) * 0.3u + 0.299u
-  let early = stop - 60n
-  let t1 = stop - 8.333n
-  let t2 = early + 8.333n
-  meas tran vgb_end_$level avg v(vgb) from=$&t1 to=$&stop
-  meas tran vgb_60ns_before_$level avg v(vgb) from=$&early to=$&t2
+let period = 1 / 2.4e9
+
+* No-input operating point at every code
+foreach code 0 1 2 3 4 5 6 7
+  alter vtrim0 dc = 1.2 * ($code % 2)
+  alter vtrim1 dc = 1.2 * (floor($code / 2) % 2)
+  alter vtrim2 dc = 1.2 * floor($code / 4)
+  op
+  let vgb_code = v(vgb)
+  let a_code = v(xdut.a)
+  let current_code = -i(vdd)
+  echo vgb_no_input_code$code = $&vgb_code
+  echo a_no_input_code$code = $&a_code
+  echo vdd_current_no_input_code$code = $&current_code
 end
-meas tran vgb_settled_9 avg v(vgb) from=2.8917u to=2.9u
+
+* Staircase at both ends of the trim
+foreach code 0 7
+  alter vtrim0 dc = 1.2 * ($code % 2)
+  alter vtrim1 dc = 1.2 * (floor($code / 2) % 2)
+  alter vtrim2 dc = 1.2 * floor($code / 4)
+  tran $tran_step 2.5u 0 $tran_step
+  let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+  let drain_source = v(rf_out) - v(xdut.xdriver.source)
+  let drain_gate = v(rf_out) - v(xdut.driver_gate)
+  let gate_source = v(xdut.driver_gate) - v(xdut.xdriver.source)
+  let supply_current = -i(vdd)
+  let drain_current = -i(vdrain)
+
+  foreach hold 1 2 3 4 5 6 7 8 9 10 11
+    * End of the hold
+    let stop = 0.3u + 0.5u * (($hold gt 1) + ($hold gt 2))
+    let stop = stop + 0.15u * ($hold - 3) * ($hold gt 3)
+    let last = stop - period
+    let early = stop - 60n
+    let early_end = early + period
+    let tail = stop - 20 * period
+    let early_tail_end = early + 20 * period
+
+    * Cycle-averaged VGB at the end and 60 ns before it
+    meas tran vgb_hold{$hold}_code$code avg v(vgb) from=$&last to=$&stop
+    meas tran vgb_early_hold{$hold}_code$code avg v(vgb) from=$&early to=$&early_end
+
+    * Mean gate of MD over the last 20 cycles and the 20 from 60 ns before the end
+    * The gate swings 0.4 V, so a one-cycle mean would carry about 1 mV of
+    * error from where the window edges fall between time points.
+    meas tran gate_hold{$hold}_code$code avg v(xdut.driver_gate) from=$&tail to=$&stop
+    meas tran gate_early_hold{$hold}_code$code avg v(xdut.driver_gate) from=$&early to=$&early_tail_end
+    let movement = vgb_hold{$hold}_code$code - vgb_early_hold{$hold}_code$code
+    let gate_movement = gate_hold{$hold}_code$code - gate_early_hold{$hold}_code$code
+    echo movement_hold{$hold}_code$code = $&movement
+    echo gate_movement_hold{$hold}_code$code = $&gate_movement
+
+    * Residue, the largest deviation from the mean over the last 20 cycles
+    meas tran mean_hold{$hold}_code$code avg v(vgb) from=$&tail to=$&stop
+    meas tran highest_hold{$hold}_code$code max v(vgb) from=$&tail to=$&stop
+    meas tran lowest_hold{$hold}_code$code min v(vgb) from=$&tail to=$&stop
+    let above = highest_hold{$hold}_code$code - mean_hold{$hold}_code$code
+    let below = mean_hold{$hold}_code$code - lowest_hold{$hold}_code$code
+    let residue = above
+    if below gt above
+      let residue = below
+    end
+    echo residue_hold{$hold}_code$code = $&residue
+
+    * Currents and headroom over the last 20 cycles
+    meas tran vdd_current_hold{$hold}_code$code avg supply_current from=$&tail to=$&stop
+    meas tran drain_current_hold{$hold}_code$code avg drain_current from=$&tail to=$&stop
+    meas tran control_hold{$hold}_code$code avg v(xdut.control) from=$&tail to=$&stop
+    meas tran a_hold{$hold}_code$code avg v(xdut.a) from=$&tail to=$&stop
+    meas tran t_hold{$hold}_code$code avg v(xdut.t) from=$&tail to=$&stop
+    meas tran control_source_hold{$hold}_code$code avg v(xdut.control_source) from=$&tail to=$&stop
+    meas tran saturation_margin_hold{$hold}_code$code min saturation_margin from=$&tail to=$&stop
+    meas tran drain_source_peak_hold{$hold}_code$code max drain_source from=$&tail to=$&stop
+    meas tran drain_gate_peak_hold{$hold}_code$code max drain_gate from=$&tail to=$&stop
+    meas tran gate_source_peak_hold{$hold}_code$code max gate_source from=$&tail to=$&stop
+  end
+end
 quit
 .endc
 .end

@@ -10,7 +10,10 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * Ideal choke and load
+* The choke and the blocking capacitor resonate near 16 MHz, inside the band
+* of the VGB buffer. Keep sqrt(L/C) at 10 ohm, near the load, so that a step
+* of drain current does not ring through the gate back into VGB.
 vdrain drain_supply 0 1.2
-lchoke drain_supply rf_out 1u
-cblock rf_out load 100p
+lchoke drain_supply rf_out 100n
+cblock rf_out load 1n
 rload load 0 11

@@ -1,13 +1,13 @@
 Starting sizes, headroom check at tt
 * Run from the project root with: inura run doc/starting_sizes.sp
 * RF_IN is driven by an ideal source whose amplitude steps through the
-* nine levels, 2.5 dB apart from 0.49 V at the top, and then 6 dB above the top.
+* nine levels, 2.5 dB apart from 0.6 V at the top, and then 6 dB above the top.
 * Block, supplies at code 4, choke and load
 .include ../../../cells/adaptive_bias_driver.spice
 .include ../../../doc/starting_bench.inc
 
 * Amplitude staircase, 1 us a level
-.param top=0.49 step=0.7499
+.param top=0.6 step=0.74989
 bin rf_in 0 v = pwl(time,
 + 0, 0, 0.999u, 0, 1u, {top*step**8}, 1.999u, {top*step**8}, 2u, {top*step**7}, 2.999u, {top*step**7},
 + 3u, {top*step**6}, 3.999u, {top*step**6}, 4u, {top*step**5}, 4.999u, {top*step**5},

@@ -10,7 +10,7 @@ Starting sizes, driver current and gain against gate bias at tt
 * 50 ohm port and series match
 vsource port 0 dc 0 ac 1
 rsource port match 50
-lmatch match rf_in 4.17n
+lmatch match rf_in 5.40n
 
 * Forced gate bias
 vforce force 0 0.79

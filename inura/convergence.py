@@ -26,7 +26,7 @@ LIMITS = {
 }
 
 # Input levels, as the 50 ohm port's amplitude
-# The top level gives about 0.49 V at RF_IN through the series match. The
+# The top level gives about 0.6 V at RF_IN through the series match. The
 # second level is 6 dB above the top, where the error of the loose tolerance
 # was largest in the starting-sizes run.
 TOP_V = 0.42
@@ -35,7 +35,7 @@ LEVELS = (("top", TOP_V, 1.2e-6), ("above", 2 * TOP_V, 2.0e-6))
 BENCH = Path("doc", "starting_bench.inc")
 
 # Series match that resonates RF_IN at the upper bias
-MATCH_H = 4.17e-9
+MATCH_H = 5.40e-9
 WINDOW_PERIODS = 20
 
 ITERATIONS = re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.MULTILINE)

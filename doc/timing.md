@@ -1,6 +1,6 @@
 # Timing
 
-This page gives the Newton tolerance, solver and transient step that every simulation uses, why the tolerance is tighter than ngspice's default, the simulation rates of the extracted driver and block at those settings, and the projection of a whole sign-off. Every figure names the run that made it. The runs were made on 2026-12-22 on a machine with 8 usable cores, one ngspice thread a run, on the schematic of the commit that carries this page (MD of 18 fingers of 71.1 um).
+This page gives the Newton tolerance, solver and transient step that every simulation uses, why the tolerance is tighter than ngspice's default, the simulation rates of the extracted driver and block at those settings, and the projection of a whole sign-off. Every figure names the run that made it. The runs were made on 2026-12-22 and 2026-12-23 on a machine with 8 usable cores, one ngspice thread a run, on the schematic of the commit that carries this page (MD of 18 fingers of 71.1 um, and VGB driven by the unity-gain buffer that the starting-sizes page describes). The first tolerance deck below models the coupling and gate feed of the first sizes on its own.
 
 ## Shared settings
 
@@ -8,7 +8,7 @@ You find the settings in `signoff/simulation.toml`. The sign-off configuration i
 
 | Setting | Value |
 |---|---|
-| Newton tolerance | reltol 3e-5 |
+| Newton tolerance | reltol 1e-4 |
 | Solver | KLU |
 | Transient step and largest step | 13.02 ps, one 32nd of the 2.4 GHz carrier period |
 
@@ -16,9 +16,9 @@ A deck writes its transients as `tran $tran_step STOP 0 $tran_step`, since the s
 
 ## The tolerance error
 
-At ngspice's default reltol of 1e-3, each Newton solution is accepted once every branch current has moved by less than a thousandth of its size. The gate of MD carries about 10 mA of displacement current at the top level, so each time point can leave a current error of some microamperes at the gate node. That node is held at DC only through RG, so it integrates these errors into a shift of its DC level, and more time points a period add more error. VGB and node A are held at DC only through resistors too. The shift therefore grows with a finer step at the default tolerance, and it goes away with a tighter tolerance.
+At ngspice's default reltol of 1e-3, each Newton solution is accepted once every branch current has moved by less than a thousandth of its size. The gate of MD carries about 10 mA of displacement current at the top level, so each time point can leave a current error of some microamperes at the gate node. That node is held at DC only through its gate feed, so it integrates these errors into a shift of its DC level, and more time points a period add more error. Node A is held at DC only through R1 too, and so was VGB before the buffer drove it. The shift therefore grows with a finer step at the default tolerance, and it goes away with a tighter tolerance.
 
-The two decks below set their own tolerance and step and take the shared solver, KLU. `inura run doc/tolerance_driver.sp` shows the error on the driver alone. The 50 ohm port drives the gate through the series match and CC, VGB is forced at 0.79 V behind RG, and the gate swings about 0.40 V. The figures are read over the last 20 carrier cycles of 0.5 us at tt.
+The two decks below set their own tolerance and step and take the shared solver, KLU. `inura run doc/tolerance_driver.sp` shows the error on the driver alone, with CC of 4 pF and RG of 10 kohm as at the first sizes. The 50 ohm port drives the gate through the series match and CC, VGB is forced at 0.79 V behind RG, and the gate swings about 0.40 V. The figures are read over the last 20 carrier cycles of 0.5 us at tt.
 
 | reltol | Steps a period | Gate DC above VGB (mV) | Mean drain current (mA) | Transient iterations |
 |---|---|---|---|---|
@@ -31,44 +31,46 @@ The two decks below set their own tolerance and step and take the shared solver,
 
 At reltol 1e-5 the gate sits less than 0.7 mV above VGB at every step. That small rest fits a DC gate current near 50 nA in RG, which this page did not simulate on its own.
 
-`inura run doc/tolerance_block.sp` shows the same error in the block. An ideal source drives RF_IN at the starting-sizes top level of 0.49 V for 1.2 us and then 6 dB above it until 2 us, at 16 steps a period and tt.
+`inura run doc/tolerance_block.sp` shows the error in the block. An ideal source drives RF_IN at the starting-sizes top level of 0.6 V for 1.2 us and then 6 dB above it until 2 us, at 16 steps a period and tt.
 
 | reltol | VGB at the top level (V) | VGB 6 dB above the top (V) | Transient iterations |
 |---|---|---|---|
-| 1e-3 | 0.7790 | 0.8123 | 266,228 |
-| 1e-5 | 0.7688 | 0.7927 | 1,514,252 |
+| 1e-3 | 0.7784 | 0.7908 | 273,579 |
+| 1e-5 | 0.7777 | 0.7900 | 1,499,049 |
 
-The default tolerance lifts VGB by 10.1 mV at the top level and by 19.6 mV 6 dB above it. The design review found 0.782 V against 0.768 V and 0.824 V against 0.793 V on the driver of 128 fingers, which this run repeats in kind on the driver of 18 fingers. The lift of VGB above the upper clamp that the first starting-sizes check reported was this error.
+The default tolerance lifts VGB by 0.6 mV at the top level and by 0.8 mV 6 dB above it. On the first block, where VGB was held only through R2 and R3 and the top level was 0.49 V, the same deck gave 0.7790 V against 0.7688 V and 0.8123 V against 0.7927 V, lifts of 10.1 and 19.6 mV. The buffer drives VGB from a low impedance, so VGB no longer gathers the error. This page did not repeat the driver deck with the new gate feed. The design review found 0.782 V against 0.768 V and 0.824 V against 0.793 V on the driver of 128 fingers, and the lift of VGB above the upper clamp that the first starting-sizes check reported was this error.
 
 ## Choosing the tolerance and step
 
-`make converge` runs `inura converge`. It runs the block at code 4 with the 50 ohm port, the series match of 4.17 nH, the ideal choke and the 11 ohm load, at tt, ss and ff. The port holds the top level for 1.2 us and then 6 dB more until 2 us. Each pair of tolerance and steps a period is compared with the reference of reltol 1e-5 at 64 steps a period, over the last 20 carrier cycles of both levels. A pair agrees when cycle-averaged VGB is within 1 mV, the mean drain current within 1%, the residue within 0.2 mV and the peak stress within 5 mV, at both levels and every corner. The command picks the agreeing pair with the fewest transient iterations over the three corners. The study runs with ngspice's default solver, so that the solver is compared on its own afterwards.
+`make converge` runs `inura converge`. It runs the block at code 4 with the 50 ohm port, the series match of 5.40 nH, the ideal choke and the 11 ohm load, at tt, ss and ff. The port holds the top level for 1.2 us and then 6 dB more until 2 us. Each pair of tolerance and steps a period is compared with the reference of reltol 1e-5 at 64 steps a period, over the last 20 carrier cycles of both levels. A pair agrees when cycle-averaged VGB is within 1 mV, the mean drain current within 1%, the residue within 0.2 mV and the peak stress within 5 mV, at both levels and every corner. The command picks the agreeing pair with the fewest transient iterations over the three corners. The study runs with ngspice's default solver, so that the solver is compared on its own afterwards.
 
 The table below is the output of that run, with each figure given as tt / ss / ff.
 
 | reltol | steps a period | VGB (mV) | drain current (%) | residue (mV) | stress (mV) | iterations, tt + ss + ff | agrees |
 |---|---|---|---|---|---|---|---|
-| 1e-05 | 64 | reference | reference | reference | reference | 4269745 | |
-| 0.001 | 8 | 5.81 / 12.49 / 10.68 | 0.77 / 1.19 / 1.53 | 0.161 / 0.101 / 0.193 | 21.3 / 15.3 / 18.9 | 698234 | no, tt, ss, ff |
-| 0.001 | 10 | 6.16 / 13.01 / 3.33 | 1.14 / 1.45 / 0.76 | 0.097 / 0.093 / 0.151 | 21.3 / 19.0 / 19.3 | 677614 | no, tt, ss, ff |
-| 0.001 | 12 | 5.22 / 17.24 / 8.68 | 0.35 / 2.30 / 2.33 | 0.127 / 0.108 / 0.134 | 11.7 / 25.0 / 19.6 | 703228 | no, tt, ss, ff |
-| 0.001 | 16 | 22.63 / 21.94 / 16.27 | 3.66 / 3.44 / 2.55 | 0.072 / 0.071 / 0.098 | 9.8 / 13.7 / 11.9 | 811459 | no, tt, ss, ff |
-| 0.001 | 24 | 30.98 / 29.89 / 18.79 | 5.27 / 5.13 / 3.14 | 0.046 / 0.045 / 0.081 | 13.3 / 9.6 / 9.5 | 1090777 | no, tt, ss, ff |
-| 0.001 | 32 | 21.85 / 21.29 / 27.58 | 3.75 / 3.66 / 4.78 | 0.035 / 0.013 / 0.018 | 8.6 / 7.3 / 12.7 | 1415302 | no, tt, ss, ff |
-| 0.0001 | 8 | 1.24 / 0.77 / 1.43 | 0.07 / 0.07 / 0.13 | 0.015 / 0.013 / 0.017 | 1.8 / 1.8 / 1.9 | 2090784 | no, tt, ff |
-| 0.0001 | 10 | 1.24 / 0.83 / 1.43 | 0.07 / 0.07 / 0.14 | 0.015 / 0.017 / 0.019 | 1.8 / 1.8 / 1.9 | 2089741 | no, tt, ff |
-| 0.0001 | 12 | 1.21 / 0.83 / 1.43 | 0.07 / 0.07 / 0.14 | 0.015 / 0.017 / 0.015 | 1.8 / 1.8 / 1.9 | 2094662 | no, tt, ff |
-| 0.0001 | 16 | 1.20 / 0.82 / 1.45 | 0.07 / 0.07 / 0.14 | 0.015 / 0.017 / 0.019 | 1.8 / 1.8 / 1.9 | 2096286 | no, tt, ff |
-| 0.0001 | 24 | 1.84 / 1.49 / 1.95 | 0.18 / 0.10 / 0.23 | 0.018 / 0.013 / 0.030 | 2.2 / 1.1 / 1.8 | 1909188 | no, tt, ss, ff |
-| 0.0001 | 32 | 1.96 / 2.34 / 2.11 | 0.40 / 0.65 / 0.28 | 0.019 / 0.009 / 0.018 | 2.2 / 2.1 / 1.4 | 1841471 | no, tt, ss, ff |
-| 3e-05 | 8 | 0.72 / 0.57 / 0.63 | 0.09 / 0.04 / 0.08 | 0.008 / 0.012 / 0.007 | 0.6 / 0.7 / 0.9 | 3228719 | yes |
-| 3e-05 | 10 | 0.72 / 0.56 / 0.64 | 0.09 / 0.04 / 0.08 | 0.006 / 0.012 / 0.007 | 0.6 / 0.7 / 0.9 | 3229828 | yes |
-| 3e-05 | 12 | 0.74 / 0.60 / 0.64 | 0.09 / 0.05 / 0.08 | 0.005 / 0.011 / 0.006 | 0.6 / 0.7 / 0.9 | 3229356 | yes |
-| 3e-05 | 16 | 0.73 / 0.60 / 0.65 | 0.09 / 0.05 / 0.08 | 0.006 / 0.011 / 0.007 | 0.6 / 0.7 / 0.9 | 3229944 | yes |
-| 3e-05 | 24 | 0.72 / 0.58 / 0.64 | 0.09 / 0.05 / 0.08 | 0.008 / 0.011 / 0.007 | 0.6 / 0.7 / 0.9 | 3229623 | yes |
-| 3e-05 | 32 | 0.70 / 0.51 / 0.69 | 0.09 / 0.08 / 0.09 | 0.006 / 0.008 / 0.008 | 0.6 / 0.5 / 0.8 | 3118724 | yes, chosen |
+| 1e-05 | 64 | reference | reference | reference | reference | 4359010 | |
+| 0.001 | 8 | 5.46 / 2.71 / 7.75 | 1.56 / 1.11 / 1.96 | 0.106 / 0.097 / 0.169 | 14.4 / 11.3 / 15.7 | 659686 | no, tt, ss, ff |
+| 0.001 | 10 | 4.20 / 2.08 / 5.94 | 1.22 / 0.88 / 1.50 | 0.099 / 0.051 / 0.127 | 21.4 / 14.7 / 21.3 | 670603 | no, tt, ss, ff |
+| 0.001 | 12 | 2.26 / 1.32 / 3.40 | 0.65 / 0.58 / 0.86 | 0.106 / 0.042 / 0.095 | 18.8 / 22.8 / 13.8 | 722963 | no, tt, ss, ff |
+| 0.001 | 16 | 2.04 / 2.16 / 1.19 | 0.38 / 0.31 / 0.28 | 0.065 / 0.035 / 0.075 | 8.8 / 9.1 / 4.2 | 840054 | no, tt, ss, ff |
+| 0.001 | 24 | 0.77 / 1.54 / 1.30 | 0.09 / 0.30 / 0.33 | 0.023 / 0.019 / 0.030 | 1.6 / 2.8 / 2.8 | 1103802 | no, ss, ff |
+| 0.001 | 32 | 1.23 / 1.01 / 1.45 | 0.33 / 0.24 / 0.43 | 0.011 / 0.007 / 0.019 | 1.7 / 0.6 / 1.8 | 1426129 | no, tt, ss, ff |
+| 0.0001 | 8 | 0.45 / 0.20 / 0.70 | 0.13 / 0.13 / 0.18 | 0.012 / 0.008 / 0.016 | 1.5 / 1.2 / 1.5 | 2102576 | yes |
+| 0.0001 | 10 | 0.45 / 0.20 / 0.70 | 0.13 / 0.13 / 0.18 | 0.012 / 0.008 / 0.016 | 1.5 / 1.2 / 1.5 | 2103280 | yes |
+| 0.0001 | 12 | 0.45 / 0.20 / 0.70 | 0.13 / 0.13 / 0.18 | 0.012 / 0.008 / 0.017 | 1.5 / 1.2 / 1.5 | 2101716 | yes |
+| 0.0001 | 16 | 0.45 / 0.20 / 0.70 | 0.13 / 0.13 / 0.18 | 0.012 / 0.008 / 0.016 | 1.5 / 1.2 / 1.5 | 2101468 | yes |
+| 0.0001 | 24 | 0.41 / 0.18 / 0.60 | 0.11 / 0.12 / 0.15 | 0.009 / 0.009 / 0.012 | 1.4 / 0.9 / 1.3 | 1921626 | yes |
+| 0.0001 | 32 | 0.21 / 0.08 / 0.32 | 0.06 / 0.09 / 0.08 | 0.009 / 0.005 / 0.010 | 1.0 / 0.5 / 0.7 | 1897909 | yes, chosen |
+| 3e-05 | 8 | 0.13 / 0.04 / 0.20 | 0.04 / 0.04 / 0.05 | 0.003 / 0.003 / 0.003 | 0.4 / 0.5 / 0.4 | 3370410 | yes |
+| 3e-05 | 10 | 0.13 / 0.04 / 0.20 | 0.04 / 0.04 / 0.05 | 0.003 / 0.003 / 0.003 | 0.4 / 0.5 / 0.7 | 3370848 | yes |
+| 3e-05 | 12 | 0.13 / 0.04 / 0.20 | 0.04 / 0.04 / 0.05 | 0.003 / 0.003 / 0.004 | 0.4 / 0.5 / 0.8 | 3370643 | yes |
+| 3e-05 | 16 | 0.13 / 0.04 / 0.20 | 0.04 / 0.04 / 0.05 | 0.003 / 0.003 / 0.003 | 0.4 / 0.5 / 0.7 | 3370988 | yes |
+| 3e-05 | 24 | 0.13 / 0.04 / 0.20 | 0.04 / 0.04 / 0.05 | 0.003 / 0.003 / 0.003 | 0.4 / 0.5 / 0.4 | 3370775 | yes |
+| 3e-05 | 32 | 0.13 / 0.04 / 0.21 | 0.04 / 0.04 / 0.05 | 0.003 / 0.003 / 0.003 | 0.4 / 0.4 / 0.4 | 3253084 | yes |
 
-Every pair at reltol 1e-3 misses by 3 to 31 mV of VGB. Every pair at reltol 1e-4 misses by 1.2 to 2.1 mV at tt and ff, and at 24 and 32 steps a period it misses at ss as well. From 8 to 16 steps a period its top level agrees within 0.2 mV, and the miss comes from the level 6 dB above the top. At reltol 3e-5 every pair agrees. The step there is held by ngspice's truncation-error control rather than by the largest step, so the iterations differ by less than 4% from 8 to 32 steps a period, and 32 steps cost least. The chosen pair costs 3.8 times the iterations of the default tolerance at 16 steps a period. Two runs of the study gave the same table.
+Every pair at reltol 1e-3 misses, by up to 7.75 mV of VGB, 1.96% of drain current or 22.8 mV of peak stress. Every pair at reltol 1e-4 agrees, with VGB within 0.70 mV of the reference, and 32 steps a period cost least. The step there is held by ngspice's truncation-error control rather than by the largest step, so the iterations differ by about 10% from 8 to 32 steps a period. The chosen pair costs 2.3 times the iterations of the default tolerance at 16 steps a period, and 0.58 times those of reltol 3e-5 at the same step.
+
+On the first block, where VGB was held only through R2 and R3, every pair at reltol 1e-4 missed by 1.2 to 2.1 mV of VGB at tt and ff, and the study chose reltol 3e-5 at 32 steps a period. The buffer now drives VGB from a low impedance, so VGB no longer gathers the tolerance error, and the shared settings take reltol 1e-4.
 
 ## KLU
 
@@ -78,9 +80,9 @@ Every pair at reltol 1e-3 misses by 3 to 31 mV of VGB. Every pair at reltol 1e-4
 |---|---|---|---|---|
 | driver rate bench, schematic | tt, ss, ff | no VGB | 0.0000 | yes |
 | driver rate bench, extracted | tt, ss, ff | no VGB | 0.0000 | yes |
-| `doc/starting_sizes.sp` | tt | 0.0059 | 0.0010 | yes |
-| `doc/starting_sizes.sp` | ss | 0.0107 | 0.0018 | yes |
-| `doc/starting_sizes.sp` | ff | 0.0011 | 0.0001 | yes |
+| `doc/starting_sizes.sp` | tt | 0.0018 | 0.0008 | yes |
+| `doc/starting_sizes.sp` | ss | 0.0001 | 0.0002 | yes |
+| `doc/starting_sizes.sp` | ff | 0.0002 | 0.0001 | yes |
 
 KLU agrees at every corner, so the shared options carry `klu`.
 
@@ -90,23 +92,23 @@ KLU agrees at every corner, so the shared options carry `klu`.
 
 | Netlist | 0.05 us run (s) | 0.25 us run (s) | s per simulated us | Mean drain current (mA) | Drain peak (V) |
 |---|---|---|---|---|---|
-| driver, schematic | 0.21 | 0.65 | 2.2 | 20.03 | 1.392 |
-| driver, extracted | 1.15 | 5.30 | 20.8 | 19.53 | 1.391 |
-| block, schematic | 1.72 | 8.05 | 31.7 | 13.86 | 1.354 |
-| block, extracted leaf cells | 2.78 | 13.01 | 51.1 | 12.64 | 1.334 |
+| driver, schematic | 0.22 | 0.60 | 1.9 | 20.03 | 1.392 |
+| driver, extracted | 1.14 | 5.20 | 20.3 | 19.53 | 1.391 |
+| block, schematic | 1.37 | 5.87 | 22.5 | 19.56 | 1.391 |
+| block, extracted leaf cells | 2.37 | 11.44 | 45.4 | 18.21 | 1.364 |
 
-The extracted driver holds 18 devices and 98 wiring resistors, where the driver of 128 fingers held 128 devices and 1213 resistors and ran at 123.8 s per simulated us at the default tolerance and 16 steps a period. The block runs much slower than the driver alone at the tight tolerance, because the truncation-error control shortens the step for the detector and filter nodes as well. The block with extracted leaf cells runs 1.6 times slower than its schematic. The whole block is not laid out yet, so its own extracted rate is still to be measured.
+The extracted driver holds 18 devices and 98 wiring resistors, where the driver of 128 fingers held 128 devices and 1213 resistors and ran at 123.8 s per simulated us at the default tolerance and 16 steps a period. The block runs much slower than the driver alone at the tight tolerance, because the truncation-error control shortens the step for the detector and filter nodes as well. The block with extracted leaf cells runs 2.0 times slower than its schematic. The block with the VGB buffer and the looser tolerance runs at 22.5 s per simulated us on its schematic, where the first block ran at 31.7 s at reltol 3e-5, and 45.4 s with extracted leaf cells, where the first block ran at 51.1 s. The whole block is not laid out yet, so its own extracted rate is still to be measured.
 
 ## Projection of a whole sign-off
 
-The plan counts 43 tracking runs (three corners and 40 mismatch samples) and 6 for the faults. A staircase of the plan takes 2.5 us of simulated time (0.3 us, two holds of 0.5 us and eight of 0.15 us). The trim and PAE benches are not written yet. The trim bench takes eight operating points a run and no transient, so the sum leaves it out. The PAE bench, a stretch row at three corners, is counted as 1 us of transient a run, which is an estimate and not a measurement. The rate is that of the block with extracted leaf cells, 51.1 s per simulated us.
+The plan counts 43 tracking runs (three corners and 40 mismatch samples) and 6 for the faults. A staircase of the plan takes 2.5 us of simulated time (0.3 us, two holds of 0.5 us and eight of 0.15 us). The trim and PAE benches are not written yet. The trim bench takes eight operating points a run and no transient, so the sum leaves it out. The PAE bench, a stretch row at three corners, is counted as 1 us of transient a run, which is an estimate and not a measurement. The rate is that of the block with extracted leaf cells, 45.4 s per simulated us.
 
 | Case | Simulated time | Core time | 2 cores | 8 cores |
 |---|---|---|---|---|
-| two candidate staircases in every tracking run | 49 x 5 us + 3 us = 248 us | 12,670 s | 106 min | 26 min |
-| one staircase in every tracking run | 49 x 2.5 us + 3 us = 125.5 us | 6,410 s | 53 min | 13 min |
+| two candidate staircases in every tracking run | 49 x 5 us + 3 us = 248 us | 11,260 s | 94 min | 23 min |
+| one staircase in every tracking run | 49 x 2.5 us + 3 us = 125.5 us | 5,700 s | 47.5 min | 12 min |
 
-Both cases pass the plan's 40 minutes on 2 cores, by 66 min and by 13 min. One tracking run with both candidates costs 255 s of one core against the plan's 90 s. The projection also assumes the holds of 0.15 us that the plan's faster VGB node allows. The starting sizes still need holds near 1 us (see the hold check in the starting-sizes page), which would make each staircase about four times as long.
+Both cases pass the plan's 40 minutes on 2 cores, by 54 min and by 7.5 min. One tracking run with both candidates costs 227 s of one core against the plan's 90 s. The holds of 0.15 us that the projection assumes now settle, since the hold check in the starting-sizes page moves VGB by at most 0.35 mV over the last 60 ns of every hold at tt, ss and ff. The plan's next levers are one staircase for most mismatch samples, with the code predicted from the no-input operating points, and shorter holds after the two 10 dB steps (the plan's section Simulation cost, levers 2 and 3).
 
 ## Layout checks and CI
 
