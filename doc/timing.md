@@ -112,11 +112,11 @@ Both cases pass the plan's 40 minutes on 2 cores, by 54 min and by 7.5 min. One 
 
 ## Layout checks and CI
 
-The times below are from `bash .ci/run` on a fresh clone on 2026-12-22, with an empty HOME, read from sign-off's report.json. Each check covers both leaf cells.
+The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with an empty HOME, read from sign-off's report.json. Each check covers both leaf cells.
 
 | Step | Wall time |
 |---|---|
-| drc, kit's KLayout deck, both cells | 5.0 s |
-| lvs, Magic and Netgen, both cells | 0.9 s |
-| pex, Magic R/C extraction, both cells | 3.0 s |
-| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 31 s |
+| drc, kit's KLayout deck, both cells | 5.2 s |
+| lvs, Magic and Netgen, both cells | 1.0 s |
+| pex, Magic R/C extraction, both cells | 3.2 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 33 s |
