@@ -123,7 +123,7 @@ The two agree within 0.02 ohm. The RF mode also adds a fixed 40 ohm, the kit's `
 
 ## Hold check at tt, ss and ff
 
-`doc/hold_check.sp` drives RF_IN from an ideal source through the staircase of the plan's tracking bench, nine levels 2.5 dB apart up to 0.6 V and a level 6 dB above the top. Level 5, 10 dB below the top, settles for 0.3 us. The top and level 5 follow for 0.5 us each, and levels 1 to 4, 6 to 8 and the level above the top for 0.15 us each. The staircase runs at code 0 and at code 7, the two ends of the trim. The movement is the change of cycle-averaged VGB from the carrier cycle that starts 60 ns before the end of a hold to the last cycle of the hold. The table gives the larger of the two codes, from the run named in the hand calculation.
+`doc/hold_check.sp` drives RF_IN from an ideal source through the staircase of the plan's tracking bench, nine levels 2.5 dB apart up to 0.6 V and a level 6 dB above the top. Level 5, 10 dB below the top, settles for 0.3 us. The top and level 5 follow for 0.5 us each, and levels 1 to 4, 6 to 8 and the level above the top for 0.15 us each. The staircase runs at code 0 and at code 7, the two ends of the trim. The movement is the change of cycle-averaged VGB from the carrier cycle that starts 60 ns before the end of a hold to the last cycle of the hold. The table gives the larger movement of the two codes, from the run named in the hand calculation.
 
 | Hold | Level | Length (us) | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ The same runs give the other targets.
 
 At code 0, VGB runs from 531.3 mV at level 1 to 766.5 mV at the top and 790.2 mV above it at tt, from 566.1 to 795.4 and 804.9 mV at ss, and from 501.3 to 730.6 and 777.1 mV at ff.
 
-The plan's headroom lines at the same runs follow. Line 1 is judged at the lowest code whose VGB at no input lies at or above V_low, as the calibration chooses (code 2 at tt and ss, code 1 at ff). The lines at the top level are given at both ends of the trim, between which every code lies.
+The plan's headroom lines at the same runs follow. Line 1 is judged at the lowest code whose VGB at no input lies at or above V_low, as the calibration chooses (code 2 at tt and ss, code 1 at ff). The lines at the top level are given at code 0 and code 7, the two ends of the trim.
 
 | Headroom line | tt | ss | ff | Holds |
 |---|---|---|---|---|
@@ -167,7 +167,7 @@ The plan's headroom lines at the same runs follow. Line 1 is judged at the lowes
 
 Line 1 uses node A at no input from the operating points at every code. Between the two codes on either side of V_low, node A moves 1.13 mV for each mV of VGB at tt, 1.12 at ss and 1.15 at ff. M2's current is the voltage across RM2 over 5.3 kohm.
 
-Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, while the window between M2's turn-off and M1's saturation at the crest is narrower than that. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists both misses under `test:review_unsettled_levels`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.507 V at ff, above the top of the range that the stress line covers.
+Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, and no corner meets both lines at both ends. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists both misses under `test:review_unsettled_levels`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.507 V at ff, above the top of the range that the stress line covers.
 
 ## Check at tt with 1 us levels
 
