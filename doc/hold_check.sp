@@ -32,8 +32,8 @@ xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 .control
 let period = 1 / 2.4e9
 
-* No-input operating point at every code
 foreach code 0 1 2 3 4 5 6 7
+  * No-input operating point at every code
   alter vtrim0 dc = 1.2 * ($code % 2)
   alter vtrim1 dc = 1.2 * (floor($code / 2) % 2)
   alter vtrim2 dc = 1.2 * floor($code / 4)
@@ -44,13 +44,12 @@ foreach code 0 1 2 3 4 5 6 7
   echo vgb_no_input_code$code = $&vgb_code
   echo a_no_input_code$code = $&a_code
   echo vdd_current_no_input_code$code = $&current_code
-end
 
-* Staircase at both ends of the trim
-foreach code 0 7
-  alter vtrim0 dc = 1.2 * ($code % 2)
-  alter vtrim1 dc = 1.2 * (floor($code / 2) % 2)
-  alter vtrim2 dc = 1.2 * floor($code / 4)
+  * Staircase at both ends of the trim only
+  let trim_end = ($code eq 0) + ($code eq 7)
+  if trim_end eq 0
+    continue
+  end
   tran $tran_step 2.5u 0 $tran_step
   let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
   let drain_source = v(rf_out) - v(xdut.xdriver.source)
