@@ -11,7 +11,7 @@ CELLS = detector_core driver_core adaptive_bias_driver
 PYTHON = .venv/bin/python
 VENV = .venv/.installed
 
-.PHONY: all netlist build-netlist layout extract rate converge solvers signoff test clean FORCE
+.PHONY: all netlist build-netlist layout extract characterise rate converge solvers signoff test clean FORCE
 all: $(VENV) build-netlist layout signoff
 
 # Python environment
@@ -51,6 +51,10 @@ layout:
 extract: layout
 	signoff extract $(CONFIG) driver_core
 	signoff extract $(CONFIG) detector_core
+
+# Driver figures per corner, the bench networks and the characterisation page
+characterise: $(VENV)
+	.venv/bin/inura characterise
 
 # Simulation rate of the extracted driver and block against their schematics
 rate: $(VENV) extract

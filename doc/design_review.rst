@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, and of the review of the simulation-cost change, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
+This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, and of the review of the simulation-cost change, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again after the characterisation step widened MT to 3.24 um. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
 
 First review
 ------------
@@ -24,17 +24,17 @@ First review
      - A pair of W 2 um, L 0.5 um with a DC gain near 7 gives a sigma of VGB near 42 mV, which eight 15 mV codes can't cover, and no code qualifying had no rule.
      - high
      - A mismatch budget (sigma of VGB at most 14 mV, unit gate area at least 8 um2, span of 7 LSB + 30 mV) and a fallback when no code qualifies.
-     - The starting sizes use 16 um2 units, two for each device, and the starting-sizes run gives a DC gain of 5.96, so the hand figure for sigma is 5.8 mV. The VGB buffer's input pair adds 1.2 mV by the same rule. The 40-sample runs are open under ``spec:trim_step_mc`` and ``spec:tracking_error_mc``.
+     - The starting sizes use 16 um2 units, two for each device. ``inura characterise`` gives a DC gain of 5.99 from the gate of M1 to VGB at tt, code 4, and a sigma of VGB at no input of 6.97 mV from the kit's mismatch parameters, with M1 and M1R, M2, MT and the buffer's pair and mirror counted. 40 mismatch samples of the same operating point give 6.90 mV. The 40-sample rows are open under ``spec:trim_step_mc`` and ``spec:tracking_error_mc``.
    * - R3
      - The VDD current is 181 uA at tt and 211 uA at ff with no input, over the 200 uA row before the top level adds more.
      - high
      - A few-uA detector, a ratioed reference in unit fingers, R2 and R3 of 60 kohm or more, and a 150 uA design target at ff, top level, code 7.
-     - With the VGB buffer the starting-sizes run gives 97.9 uA at no input and 117.7 uA 6 dB above the top at tt, code 4. The hold-check run gives 130.4 uA at ff, top level, code 7, within the 150 uA target, and 137.8 uA 6 dB above the top. The hand calculation of the branch currents and the row itself are open under ``spec:bias_current``.
+     - With the VGB buffer the starting-sizes run gives 97.9 uA at no input and 117.7 uA 6 dB above the top at tt, code 4. The hold-check run gives 130.1 uA at ff, top level, code 7, within the 150 uA target, and 137.6 uA 6 dB above the top. The hand calculation of the branch currents and the row itself are open under ``spec:bias_current``.
    * - R4
      - With Z_opt of 200 ohm, the drain crest of MD reaches 2.06 V at tt and 2.25 V at ff against the kit's 1.5 V, and no row saw it.
      - high
      - Z_opt chosen so that VDD + I_D Z_opt is at most 1.45 V at ff, and the row device_stress on the peak voltages of MD.
-     - The hold-check run with 11 ohm gives a drain peak of 1.344, 1.348 and 1.345 V at the top level at tt, ss and ff. The row and its comparison with VDD + I_D Z_opt are open under ``spec:device_stress`` and ``step:characterisation``.
+     - ``inura characterise`` picks Z_opt = 11.10 ohm from I_D(V_high) of 22.51 mA at ff, so VDD + I_D(V_high) Z_opt is 1.407, 1.375 and 1.450 V at tt, ss and ff against the 1.5 V limit. Its headroom staircases through the 50 ohm port and the networks read a drain-source peak of MD at the top level of at most 1.362, 1.378 and 1.376 V. The row itself is open under ``spec:device_stress``.
    * - R5
      - Opening CF1 moves the residue at VGB only from 1.94 to 2.49 mV, because the carrier reaches VGB through RG and CD holds it down, so a CF1 fault could not be caught.
      - high
@@ -54,7 +54,7 @@ First review
      - The upper clamp sits 20 to 25 mV above (VDD + V_i)/2 at every corner, and no code moves it.
      - high
      - MT sized so that V_T equals the stage's V_i at tt, and a tracking budget that counts one whole trim step.
-     - Open under ``step:characterisation``. The clamp now acts on CONTROL, which the VGB buffer copies to VGB. 6 dB above the top the hold-check run reads CONTROL at the clamp (1.2 V + V_T)/2, 0.793, 0.811 and 0.777 V at tt, ss and ff, against V_high of 0.782, 0.804 and 0.763 V. The buffer's offset then puts VGB 3.3 and 6.4 mV below CONTROL at tt and ss and 0.1 mV above it at ff. The 0.824 V of the first run at tt was the tolerance error of C2, not a lift above the clamp.
+     - The clamp acts on CONTROL, which the VGB buffer copies to VGB. ``inura characterise`` sizes MT at W 3.24 um, L 1 um, which puts node T at 0.3476 V against the stage's fitted V_i of 0.3477 V at tt. With M2 off, VGB then sits 2.2 mV below V_high at tt, 13.4 mV below it at ss and 7.1 mV above it at ff, because MT tracks the stage's V_i over the corners only in part. The tracking rows at the top level are open under ``spec:tracking_error``. The 0.824 V of the first run at tt was the tolerance error of C2, not a lift above the clamp.
    * - R9
      - At the plan's first limits the spec check alone takes 25 to 35 min on 2 cores, and passes 45 min once the extracted block is 1.1 to 1.25 times slower than the schematic.
      - high
@@ -79,7 +79,7 @@ Second review
    * - 2
      - Each filter pole meets 60 ns, but three such poles in cascade leave 12% of a step after 0.3 us, so an unsettled level can read a passing error.
      - tracking_error_mv gets no value when cycle-averaged VGB moves more than 0.5 mV over the last 60 ns of any hold, and the pole limit comes from the step response of the whole cascade.
-     - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7, and VGB moves at most 0.35 mV over the last 60 ns of any hold. The rule that leaves tracking_error_mv without a value comes with the post script and is open under ``spec:tracking_error``.
+     - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7, and VGB moves at most 0.36 mV over the last 60 ns of any hold. The rule that leaves tracking_error_mv without a value comes with the post script and is open under ``spec:tracking_error``.
 
 Review of the simulation-cost change
 ------------------------------------
@@ -97,7 +97,7 @@ Review of the simulation-cost change
      - The VGB pole was taken as (R2 or R3) CD, 59 ns, but VGB also charges CC and the gate of MD through RG, so the pole is near 240 ns and 0.15 us holds leave VGB far short.
      - high
      - Less capacitance behind RG, or a low-impedance, low-current driver of VGB, with the residue target unchanged.
-     - A unity-gain buffer drives VGB from CONTROL, CC is 2 pF, the gate feed has two sections of 1 kohm and 1.5 pF, and the detector's poles are near 6 ns. The buffer-loop run puts VGB's bandwidth at 13.5 to 19.9 MHz and the gate's at 10.6 to 15.1 MHz over tt, ss and ff, and the hold-check run moves VGB by at most 0.35 mV over the last 60 ns of each 0.15 us hold at tt, ss and ff. The residue at the top level is 0.55 to 1.01 mV and the VDD current at ff, top level, code 7 is 130.4 uA. Two headroom lines at the ends of the trim still miss, and ``test:review_unsettled_levels`` lists them.
+     - A unity-gain buffer drives VGB from CONTROL, CC is 2 pF, the gate feed has two sections of 1 kohm and 1.5 pF, and the detector's poles are near 6 ns. The buffer-loop run puts VGB's bandwidth at 13.5 to 19.9 MHz and the gate's at 10.6 to 15.1 MHz over tt, ss and ff, and the hold-check run moves VGB by at most 0.36 mV over the last 60 ns of each 0.15 us hold at tt, ss and ff. The residue at the top level is 0.55 to 1.01 mV and the VDD current at ff, top level, code 7 is 130.1 uA. Two headroom lines at the ends of the trim still miss, and ``test:review_unsettled_levels`` lists them.
    * - C2
      - At ngspice's default tolerance the drain current and the gate DC of MD grow with the number of steps a period, so no step could be trusted.
      - high

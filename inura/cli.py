@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from inura import convergence, ngspice, rate, solvers
+from inura import characterise, convergence, ngspice, rate, solvers
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -42,6 +42,18 @@ def main(argv: list[str] | None = None) -> int:
     )
     run.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
     run.set_defaults(handler=run_command)
+
+    # Define the characterisation
+    study(
+        commands,
+        "characterise",
+        "fit G_m and V_i per corner, find the bias limits and gain, and write the networks",
+        "Fit the large-signal G_m and V_i of the bare driver and the stage at tt, ss, ff, sf and fs, "
+        "find V_high, V_low and the gain, pick Z_opt and the networks, run the headroom staircases at "
+        "tt, ss and ff, and write benches/network.inc, benches/characterisation.toml and "
+        "doc/characterisation.md.",
+        characterise_command,
+    )
 
     # Define the studies
     study(
@@ -116,4 +128,17 @@ def run_command(arguments: argparse.Namespace) -> int:
             print(f"corner {corner}")
         for name, value in values.items():
             print(f"{name} = {value:.7g}")
+    return 0
+
+
+def characterise_command(arguments: argparse.Namespace) -> int:
+    root = arguments.root.resolve()
+    try:
+        result = characterise.run(root, arguments.workers)
+    except (characterise.CharacterisationError, ngspice.NgspiceError, ValueError) as error:
+        print(f"inura: {error}", file=sys.stderr)
+        return 1
+    for path in characterise.write(result, root):
+        print(f"inura: wrote {path.relative_to(root)}", file=sys.stderr)
+    print(characterise.report_text(result))
     return 0

@@ -71,13 +71,15 @@ class NgspiceError(Exception):
 @dataclass(frozen=True)
 class Deck:
     """A netlist to run, its run-folder name, the values it must print, its
-    corner, and its settings where they are not the project's shared ones"""
+    corner, its settings where they are not the project's shared ones, and
+    the seed of a mismatch sample"""
 
     name: str
     text: str
     expect: tuple[str, ...] = ()
     corner: str = DEFAULT_CORNER
     settings: simulation.Settings | None = None
+    seed: int | None = None
 
     def __post_init__(self):
         object.__setattr__(self, "expect", tuple(self.expect))
@@ -121,7 +123,7 @@ def read_deck(path: str | os.PathLike, expect: Iterable[str] = (), corner: str =
 def prepare(deck: Deck) -> tuple[str, tuple[str, ...]]:
     """The deck's text with the corner's models and the options, and the init lines"""
     try:
-        corners = simulation.load_corners()
+        corners = simulation.characterisation_corners()
         settings = simulation.load_settings() if deck.settings is None else deck.settings
     except simulation.SettingsError as error:
         raise NgspiceError(deck.name, str(error)) from None
@@ -130,7 +132,7 @@ def prepare(deck: Deck) -> tuple[str, tuple[str, ...]]:
 
     # Put the models and options under the title line, as sign-off does for a bench
     title, _, body = deck.text.partition("\n")
-    header = [corners[deck.corner].header()]
+    header = [corners[deck.corner].header(deck.seed)]
     if settings.options:
         header.append(f".option {settings.options}")
     return "\n".join([title, *header, body]), settings.init

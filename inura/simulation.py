@@ -18,6 +18,11 @@ LIBRARIES = (
     ("cornerCAP.lib", "cap", "cap", "typ"),
 )
 
+# Cross corners of cornerMOSlv that the table does not name, for the
+# characterisation step, with typical passives and the typical corner's
+# supply and temperature
+CROSS_PROCESSES = ("sf", "fs")
+
 STEP_LINE = re.compile(r"^set\s+tran_step\s*=\s*(\S+)$")
 
 
@@ -65,9 +70,13 @@ class Corner:
     vdd: float
     temp: float
 
-    def header(self) -> str:
-        """The model, temperature and supply lines of the corner"""
-        lines = [f".lib {library} {section}" for library, section in self.libraries]
+    def header(self, seed: int | None = None) -> str:
+        """The model, temperature and supply lines of the corner, and with a
+        seed the kit's mismatch sections and that seed"""
+        suffix = "" if seed is None else "_mismatch"
+        lines = [f".lib {library} {section}{suffix}" for library, section in self.libraries]
+        if seed is not None:
+            lines.append(f".option seed={seed:d}")
         lines.append(f".temp {self.temp:g}")
         lines.append(f".param vdd={self.vdd:g}")
         return "\n".join(lines)
@@ -116,4 +125,18 @@ def load_corners(path: Path = LIMITS_FILE) -> dict[str, Corner]:
             raise SettingsError(f"{path}: a corner lacks a usable {error}") from None
     if not corners:
         raise SettingsError(f"{path} lists no corner")
+    return corners
+
+
+def characterisation_corners(path: Path = LIMITS_FILE) -> dict[str, Corner]:
+    """The table's corners and the cross corners sf and fs, by name"""
+    corners = load_corners(path)
+    if "tt" not in corners:
+        raise SettingsError(f"{path} has no tt corner to take the cross corners' supply from")
+    typical = corners["tt"]
+    for process in CROSS_PROCESSES:
+        if process not in corners:
+            libraries = [(LIBRARIES[0][0], f"mos_{process}")]
+            libraries += [(library, f"{prefix}_{default}") for library, prefix, _, default in LIBRARIES[1:]]
+            corners[process] = Corner(process, tuple(libraries), typical.vdd, typical.temp)
     return corners

@@ -80,6 +80,39 @@ def test_corner_header_names_kit_sections():
     assert ".lib cornerRES.lib res_typ" in corners["tt"].header()
 
 
+def test_cross_corners_have_typical_passives():
+    corners = simulation.characterisation_corners()
+    assert list(corners) == ["tt", "ss", "ff", "sf", "fs"]
+    header = corners["sf"].header()
+    print(header)
+    assert ".lib cornerMOSlv.lib mos_sf" in header
+    assert ".lib cornerRES.lib res_typ" in header
+    assert ".lib cornerCAP.lib cap_typ" in header
+    assert corners["fs"].vdd == corners["tt"].vdd and corners["fs"].temp == corners["tt"].temp
+
+
+def test_cross_corner_runs(tmp_path):
+    currents = {}
+    for corner in ("sf", "fs"):
+        deck = Deck(f"nmos_{corner}", (CASES / "nmos.cir").read_text(), ["id"], corner)
+        currents[corner] = run_deck(deck, root=tmp_path)["id"]
+    print(currents)
+    assert currents["fs"] > currents["sf"]
+
+
+def test_mismatch_sample_repeats_its_seed(tmp_path):
+    print("mismatch header:", simulation.load_corners()["tt"].header(7).replace("\n", ", "))
+    currents = []
+    for index, seed in enumerate((7, 8, 7)):
+        deck = Deck(f"nmos_seed_{index}", (CASES / "nmos.cir").read_text(), ["id"], "tt", seed=seed)
+        currents.append(run_deck(deck, root=tmp_path)["id"])
+    nominal = run_deck(Deck("nmos", (CASES / "nmos.cir").read_text(), ["id"]), root=tmp_path)["id"]
+    print(f"seeds 7, 8, 7: {currents}, no mismatch: {nominal}")
+    assert currents[0] == currents[2]
+    assert currents[0] != currents[1]
+    assert nominal not in currents
+
+
 def test_corner_without_process_raises(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27\n')

@@ -104,7 +104,7 @@ C {lab_pin.sym} 600 870 0 0 {name=l55 lab=CONTROL}
 C {sg13g2_pr/rppd.sym} 860 840 0 0 {name=R3 w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 810 0 0 {name=l56 lab=CONTROL}
 C {lab_pin.sym} 860 870 0 0 {name=l57 lab=T}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 840 0 0 {name=MT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 840 0 0 {name=MT l=1u w=3.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 810 0 1 {name=l58 lab=T}
 C {lab_pin.sym} 1100 840 0 0 {name=l59 lab=T}
 C {lab_pin.sym} 1140 870 0 1 {name=l60 lab=VSS}

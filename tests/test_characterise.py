@@ -1,0 +1,278 @@
+"""Characterisation figures and checks"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from inura import characterise, equations, ngspice
+from inura.characterise import CharacterisationError, Headroom, Term
+
+PROJECT = Path(__file__).resolve().parents[1]
+
+
+# Networks and levels
+
+
+def test_output_section_presents_z_opt():
+    for load in (11.1, 25.0):
+        output_h, output_f = characterise.output_section(load)
+        network = characterise.Network(load, 5e-9, output_h, output_f, 6.0, -80.0, -2.5)
+        impedance = characterise.drain_impedance(network)
+        print(f"Z_opt {load} ohm: drain sees {impedance:.4f} ohm")
+        assert impedance.real == pytest.approx(load, rel=1e-9)
+        assert abs(impedance.imag) < 1e-9
+
+
+def test_output_section_against_ngspice(tmp_path):
+    # Drive the drain with a unit AC current and read the impedance
+    network = characterise.Network(11.1, 5e-9, *characterise.output_section(11.1), 6.0, -80.0, -2.5)
+    deck = ngspice.Deck(
+        "network_impedance",
+        "Drain impedance of the output network\n"
+        + characterise.OUTPUT.format(
+            choke=characterise.CHOKE_H,
+            block=characterise.BLOCK_F,
+            output_h=network.output_h,
+            output_f=network.output_f,
+            load_port=characterise.LOAD_OHM,
+        )
+        + "idrive 0 rf_out dc 0 ac 1\n.control\nac lin 1 2.4g 2.4g\nlet resistance = real(v(rf_out))\n"
+        "let reactance = imag(v(rf_out))\necho resistance = $&resistance\necho reactance = $&reactance\nquit\n.endc\n.end\n",
+        ("resistance", "reactance"),
+    )
+    values = ngspice.run_deck(deck, root=tmp_path)
+    print(f"ngspice: {values['resistance']:.4f} {values['reactance']:+.4f}j ohm")
+    assert values["resistance"] == pytest.approx(11.1, rel=1e-3)
+    assert abs(values["reactance"]) < 0.02
+
+
+def test_port_amplitudes_hand_point():
+    # -2.5 dBm is 0.5623 mW, and a 50 ohm port makes E^2/400 available, so E = 0.4743 V
+    amplitudes = characterise.port_amplitudes(-2.5)
+    print(f"amplitudes {[round(value, 4) for value in amplitudes]}")
+    assert len(amplitudes) == 10
+    assert amplitudes[8] == pytest.approx(0.4743, abs=1e-4)
+    assert amplitudes[7] / amplitudes[8] == pytest.approx(0.74989, rel=1e-4)
+    assert amplitudes[9] / amplitudes[8] == pytest.approx(1.99526, rel=1e-4)
+
+
+def test_transducer_gain_hand_point():
+    # 1 V at the 50 ohm load is 10 mW, against 2.5 mW available: 6.02 dB
+    assert characterise.transducer_gain(1.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_load_just_past_the_stress_bound():
+    # 0.25 V over 22.5 mA is 11.111 ohm, rounded down to 11.11
+    load = characterise.load_from_bound(22.5e-3, 1.2)
+    assert load == 11.11
+    assert 1.2 + 22.5e-3 * load <= 1.45
+    assert 1.2 + 22.5e-3 * (load + 0.01) > 1.45
+    with pytest.raises(CharacterisationError):
+        characterise.load_from_bound(0.0, 1.2)
+
+
+def test_top_level_takes_the_highest_meeting_in_either_order():
+    assert characterise.top_level([-3.54, -4.50, -2.59]) == -2.5
+    assert characterise.top_level([-2.59, -3.54, -4.50]) == -2.5
+    assert characterise.top_level([-2.6, -3.0]) == -2.6
+    assert characterise.top_level([-2.61, -3.0]) == -2.6
+
+
+# Sweeps
+
+
+def test_current_at_hand_point_and_outside():
+    assert characterise.current_at([0.5, 0.6], [10e-3, 20e-3], 0.575) == pytest.approx(17.5e-3)
+    with pytest.raises(CharacterisationError):
+        characterise.current_at([0.5, 0.6], [10e-3, 20e-3], 0.61)
+
+
+def test_table_with_a_missing_point_fails():
+    values = {"gate_0": 0.0, "current_0": 1e-9, "gate_1": 0.002, "current_2": 2e-9}
+    with pytest.raises(CharacterisationError):
+        characterise.table(values, "gate", "current")
+
+
+def test_garbled_driver_netlist_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    line = "XMD D G S VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=1\n"
+    for text in ("", line * 2, line.replace("w=10u", "w=wide")):
+        (tmp_path / "cells" / "driver_core.spice").write_text(text)
+        with pytest.raises(CharacterisationError):
+            characterise.driver_geometry(tmp_path)
+
+
+def test_driver_geometry_of_the_schematic():
+    geometry = characterise.driver_geometry(PROJECT)
+    print(geometry)
+    assert geometry.squares == pytest.approx(1279.8 / 0.13)
+
+
+# MT width
+
+
+def test_threshold_width_hand_point():
+    # Half way between 0.36 V and 0.34 V, in the log of the width, from 2 to 4 um is 2.828 um
+    assert characterise.threshold_width([2.0, 4.0], [0.36, 0.34], 0.35) == pytest.approx(2 * math.sqrt(2))
+    with pytest.raises(CharacterisationError):
+        characterise.threshold_width([2.0, 4.0], [0.36, 0.34], 0.339)
+
+
+# Trim codes and headroom
+
+CODES = [0.5274, 0.5378, 0.5488, 0.5602, 0.5727, 0.5852, 0.5983, 0.6119]
+
+
+def test_nominal_code_is_the_least_that_reaches_the_lower_limit():
+    assert characterise.nominal_code(CODES, 0.5369) == 1
+    assert characterise.nominal_code(CODES, 0.5378) == 1
+    assert characterise.nominal_code(CODES, 0.5379) == 2
+    assert characterise.nominal_code(CODES, 0.50) == 0
+
+
+def test_nominal_code_falls_back_to_the_highest_in_either_order():
+    assert characterise.nominal_code(CODES, 0.7) == 7
+    assert characterise.nominal_code(CODES[::-1], 0.7) == 0
+    with pytest.raises(CharacterisationError):
+        characterise.nominal_code(CODES[:7], 0.5)
+
+
+def staircase(margin=0.15, current=0.2e-6, rise=0.01, peak=1.36):
+    figures = {f"vgb_hold{index}": 0.5 + rise * index for index in range(1, 11)}
+    figures.update(detector_margin=margin, control_current=current, drain_source=peak, drain_gate=1.0, gate_source=0.6)
+    return figures
+
+
+OPERATING = {"a_code1": 0.7314, "b_at_low": 0.7318}
+
+
+def lines(runs, operating=OPERATING):
+    found = characterise.headroom(operating, runs, 1)
+    return {line.name.split(" ")[0] + line.name.split(" ")[1]: line for line in found}
+
+
+def test_headroom_takes_the_worst_code_in_either_order():
+    for first, second in ((0, 7), (7, 0)):
+        runs = {
+            first: staircase(margin=0.15, current=0.1e-6, rise=0.01, peak=1.30),
+            second: staircase(margin=0.12, current=0.5e-6, rise=0.002, peak=1.40),
+        }
+        found = lines(runs)
+        print({name: (line.value, line.code) for name, line in found.items()})
+        assert found["M1margin"].code == second and found["M1margin"].value == 0.12
+        assert found["M2current"].code == second and found["M2current"].value == 0.5e-6
+        assert found["leastrise"].code == second and found["leastrise"].value == pytest.approx(0.002)
+        assert found["MDpeak"].code == second and found["MDpeak"].value == 1.40
+
+
+def test_headroom_just_past_each_limit():
+    holding = lines({0: staircase(margin=0.1, current=0.999e-6, peak=1.5)})
+    assert all(line.holds for line in holding.values())
+    far = {"a_code1": 0.7619, "b_at_low": 0.7318}
+    missing = lines({0: staircase(margin=0.0999, current=1e-6, rise=0.0, peak=1.5001)}, far)
+    assert not any(line.holds for line in missing.values())
+    assert lines({0: staircase()}, {"a_code1": 0.7617, "b_at_low": 0.7318})["nodeA"].holds
+
+
+def test_headroom_rise_that_falls_once_misses():
+    figures = staircase()
+    figures["vgb_hold10"] = figures["vgb_hold9"] - 0.0001
+    assert not lines({0: figures})["leastrise"].holds
+
+
+def test_headroom_line_shows_its_unit():
+    found = lines({0: staircase(margin=0.0896, current=0.0346e-6)})
+    print([line.shown() for line in found.values()])
+    assert found["M1margin"].shown() == "89.6 mV, code 0, misses"
+    assert found["M2current"].shown() == "0.03 uA, code 0, holds"
+    assert found["MDpeak"].shown() == "1.360 V, code 0, holds"
+
+
+def test_headroom_with_a_missing_figure_fails():
+    figures = staircase()
+    del figures["detector_margin"]
+    with pytest.raises(KeyError):
+        lines({0: figures})
+    with pytest.raises(CharacterisationError):
+        lines({})
+
+
+# Gain and mismatch
+
+
+def test_gain_check_just_past_its_agreement():
+    assert characterise.check_gain(6.0, 6.0 * 1.099) == pytest.approx(1.099)
+    assert characterise.check_gain(6.0, 6.0 * 0.901) == pytest.approx(0.901)
+    for secant in (6.0 * 1.101, 6.0 * 0.899, float("nan"), -6.0):
+        with pytest.raises(CharacterisationError):
+            characterise.check_gain(6.0, secant)
+
+
+def test_trim_secant_hand_point():
+    operating = {"vgb_code3": 0.5602, "vgb_code5": 0.5852, "gate_code3": 0.266122, "gate_code5": 0.270294}
+    assert characterise.trim_secant(operating) == pytest.approx(0.025 / 0.004172, rel=1e-6)
+
+
+def test_term_hand_point():
+    # Two units of 16 um2 give 3.9 mV / sqrt(32) = 0.689 mV a device, and a pair
+    # through a gain of 6 gives sqrt(2) x 0.689 x 6 = 5.85 mV
+    term = Term("M1 and M1R", 2, 32.0, 3.9 / math.sqrt(32), -6.0)
+    assert term.vgb_mv == pytest.approx(5.850, abs=1e-3)
+    assert characterise.combined_sigma([term, Term("M2", 1, 1.0, 3.0, 1.0)]) == pytest.approx(math.hypot(5.850, 3.0), abs=1e-3)
+
+
+def test_sample_sigma_hand_point():
+    assert characterise.sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(CharacterisationError):
+        characterise.sample_sigma([1.0])
+
+
+def test_sigma_check_just_past_its_ratio():
+    assert characterise.check_sigma(7.0, 7.0 * 0.671) == pytest.approx(0.671)
+    assert characterise.check_sigma(7.0, 7.0 * 1.499) == pytest.approx(1.499)
+    for sampled in (7.0 * 0.669, 7.0 * 1.501, float("nan")):
+        with pytest.raises(CharacterisationError):
+            characterise.check_sigma(7.0, sampled)
+
+
+def test_kit_mismatch_without_a_parameter_fails(tmp_path):
+    folder = tmp_path / ngspice.KIT / characterise.MISMATCH_FILE.parent
+    folder.mkdir(parents=True)
+    (folder / characterise.MISMATCH_FILE.name).write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n")
+    with pytest.raises(CharacterisationError, match="lv_nmos factuo"):
+        characterise.kit_mismatch(tmp_path)
+    with pytest.raises(CharacterisationError):
+        characterise.kit_mismatch(tmp_path / "nokit")
+
+
+def test_kit_mismatch_of_the_installed_kit():
+    mismatch = characterise.kit_mismatch(ngspice.pdk_root())
+    print(mismatch)
+    assert mismatch["lv_nmos", "delvto"] == pytest.approx(3.9e-3)
+
+
+# Lower limit against a second simulation
+
+
+def test_lower_limit_against_a_second_simulation(tmp_path):
+    # Read the gain at V_low and V_high of the tt table again with two AC runs
+    # of their own, which must be 1 dB apart
+    network = (PROJECT / characterise.NETWORK_FILE).read_text()
+    table = ngspice.run_deck(characterise.gain_deck(PROJECT, "tt", network), root=tmp_path)
+    gains = [characterise.transducer_gain(table[f"load_{round(bias * 1000):d}"]) for bias in characterise.GAIN_BIASES]
+    sweep = characterise.fit_lines(PROJECT, ("tt",))["stage", "tt"][0]
+    upper = equations.upper_limit(1.2, sweep.threshold)
+    lower = equations.lower_limit(characterise.GAIN_BIASES, gains, upper)
+    control = "\n".join(
+        f"alter vforce dc = {bias:.6f}\nac lin 1 2.4g 2.4g\nlet magnitude = mag(v(load))\necho load_{name} = $&magnitude"
+        for name, bias in (("low", lower), ("high", upper))
+    )
+    deck = characterise.block_deck(
+        "lower_limit_check", "gain at the two limits", "tt", PROJECT, network,
+        "vport port 0 dc 0 ac 1\nvforce force 0 0.6\nrforce force vgb 1m", control, ("load_low", "load_high"),
+    )
+    values = ngspice.run_deck(deck, root=tmp_path)
+    drop = characterise.transducer_gain(values["load_high"]) - characterise.transducer_gain(values["load_low"])
+    print(f"V_low {lower:.4f} V, V_high {upper:.4f} V, gain drop {drop:.4f} dB")
+    assert drop == pytest.approx(1.0, abs=0.02)

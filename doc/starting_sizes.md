@@ -26,7 +26,7 @@ This page gives the sizes that the block's schematic starts from, the short hand
 | M2 | sg13_lv_nmos | W 0.5 um, L 2 um | |
 | RM2 | rppd | w 0.5 um, l 10 um | 5.3 kohm |
 | R2, R3 | rppd | w 0.5 um, l 115 um | 59.2 kohm |
-| MT | sg13_lv_nmos | W 2 um, L 1 um | |
+| MT | sg13_lv_nmos | W 3.24 um, L 1 um | |
 | MBUF1, MBUF2 | sg13_lv_nmos | W 40 um, L 0.5 um, 4 fingers | |
 | MBUF3, MBUF4 | sg13_lv_pmos | W 32 um, L 0.5 um, 4 fingers | |
 | MBUF5 | sg13_lv_nmos | W 48 um, L 1 um, 12 fingers | |
@@ -41,13 +41,13 @@ M2 and the divider R2, R3 and MT now work on an internal node, CONTROL. A unity-
 
 ## Hand calculation
 
-The figures below come from runs on the schematic, `inura run doc/starting_vlow.sp --corner tt ss ff`, `inura run doc/starting_sizes.sp`, `inura run doc/buffer_loop.sp --corner tt ss ff`, `inura run doc/hold_check.sp --corner tt ss ff` and `inura run doc/gate_pole.sp`, made on 2026-12-23 on this commit's schematic with the shared settings of the timing page (reltol 1e-4, KLU, a step of one 32nd of the carrier period). The first forces VGB and gives the driver's current and gain against bias. The second leaves VGB free at tt, steps RF_IN through the range with 1 us levels and prints the operating points. The third gives the small-signal response of the VGB buffer, and the fourth holds the plan's staircase at three corners. The last gives the gate capacitance and gate resistance of MD.
+The figures below come from runs on the schematic, `inura run doc/starting_vlow.sp --corner tt ss ff`, `inura run doc/starting_sizes.sp`, `inura run doc/buffer_loop.sp --corner tt ss ff`, `inura run doc/hold_check.sp --corner tt ss ff` and `inura run doc/gate_pole.sp`, made on 2026-12-23 with the shared settings of the timing page (reltol 1e-4, KLU, a step of one 32nd of the carrier period). The runs other than the hold check had MT at its starting width of 2 um. The characterisation step then widened MT to 3.24 um (review finding R8, see the characterisation page), and `inura run doc/hold_check.sp --corner tt ss ff` was run again on that schematic, so the section on the hold check gives the current MT. The first forces VGB and gives the driver's current and gain against bias. The second leaves VGB free at tt, steps RF_IN through the range with 1 us levels and prints the operating points. The third gives the small-signal response of the VGB buffer, and the fourth holds the plan's staircase at three corners. The last gives the gate capacitance and gate resistance of MD.
 
 1. **Driver.** MD at W 1279.8 um with RS of 15 ohm is the plan's driver. The forced-bias run gives I_D of 10.76 mA at 0.6 V and 19.90 mA at 0.8 V at tt. A line through those two points gives G_m = 45.7 mS and V_i = 0.6 V - 10.76 mA / 45.7 mS = 0.365 V, so V_high = (1.2 V + 0.365 V)/2 = 0.782 V and I_D(V_high) is about 19.1 mA. The driver of 128 fingers gave 17.84 mA at 0.8 V. Wider fingers carry more current at the same bias, because the kit's model has a narrow-width effect.
 2. **Load.** The stress bound asks VDD + I_D Z_opt at most 1.45 V at ff. At ff the same two points give 25.17 mA at 0.8 V, and V_high there is 0.763 V. I_D(V_high) is then about 23.2 mA, which gives Z_opt = 0.25 V / 23.2 mA = 10.8 ohm. The benches here keep 11 ohm until the characterisation step picks Z_opt, and the hold check reads a drain peak of 1.345 V at the top level at ff.
 3. **Top level.** The drain must swing its full I_D at the top level, so the gate needs about 19.1 mA / 45.7 mS = 0.42 V of swing. The top level is 0.6 V of amplitude at RF_IN. The tt check below reads a gate peak of 1.166 V there, 0.39 V above the gate's DC level, so CC of 2 pF passes about two thirds of the RF_IN swing and the gate presents about 1.1 pF over a whole cycle. The swing is a little short of the hand figure.
 4. **V_low.** The gain into 11 ohm is 6.30 dB at 0.79 V and falls to 5.28 dB at 0.540 V, so V_low is about 0.540 V at tt. It is 0.580 V at ss and 0.503 V at ff. The series match is 5.40 nH, which resonates the 0.815 pF that RF_IN presents with VGB forced at 0.79 V.
-5. **Upper clamp.** With M2 off, CONTROL = (VDD + V_T)/2 with R2 = R3 = 59 kohm, and the buffer copies CONTROL to VGB. MT carries (1.2 V - 0.39 V)/118 kohm, about 6.9 uA, and must then sit at V_i, about 0.365 V. MT at W 2 um, L 1 um is a starting guess. The characterisation step sizes it so that node T equals V_i (review finding R8).
+5. **Upper clamp.** With M2 off, CONTROL = (VDD + V_T)/2 with R2 = R3 = 59 kohm, and the buffer copies CONTROL to VGB. MT carries (1.2 V - 0.39 V)/118 kohm, about 6.9 uA, and must then sit at V_i, about 0.365 V. MT at W 2 um, L 1 um was the starting guess, and put node T at 0.387 V. The characterisation step sized it at W 3.24 um, so that node T equals the stage's fitted V_i at tt (review finding R8).
 6. **Gate control.** Holding CONTROL at V_low takes I_M2 = 2 (V_high - V_low)/R2, about 8 uA. M2 is narrow and long (W 0.5 um, L 2 um) so that it turns off at a node-B voltage that still leaves M1 in saturation, and RM2 of 5.3 kohm softens the turn-off so that the DC gain stays low.
 7. **Detector.** M1 runs at about 11 uA, (1.2 V - 0.69 V)/44.8 kohm, with an overdrive near 0.13 V in moderate inversion. Its mean current rises by K a^2/2 with K near 11 uA/(0.13 V)^2 = 0.65 mA/V^2. Node A must fall about 0.35 V from no input to the top, which takes 7.8 uA and so an amplitude a of about 0.15 V at the gate of M1.
 8. **Attenuator.** CDET/(CDET + CAT + C_gate) = 0.15/(0.15 + 0.29 + about 0.2) = 0.23, which gives 0.14 V at the gate of M1 for 0.6 V at RF_IN. The tt check reads a crest 0.143 V above the gate's DC level.
@@ -128,18 +128,18 @@ The two agree within 0.02 ohm. The RF mode also adds a fixed 40 ohm, the kit's `
 | Hold | Level | Length (us) | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|---|
 | 1 | 5 | 0.3 | 0.00 | 0.00 | 0.00 |
-| 2 | 9, the top | 0.5 | 0.00 | 0.00 | 0.01 |
+| 2 | 9, the top | 0.5 | 0.00 | 0.00 | 0.00 |
 | 3 | 5 | 0.5 | 0.00 | 0.00 | 0.00 |
-| 4 | 1 | 0.15 | 0.10 | 0.31 | 0.04 |
+| 4 | 1 | 0.15 | 0.10 | 0.31 | 0.03 |
 | 5 | 2 | 0.15 | 0.01 | 0.03 | 0.00 |
-| 6 | 3 | 0.15 | 0.01 | 0.05 | 0.01 |
+| 6 | 3 | 0.15 | 0.02 | 0.05 | 0.01 |
 | 7 | 4 | 0.15 | 0.03 | 0.08 | 0.01 |
-| 8 | 6 | 0.15 | 0.12 | 0.34 | 0.05 |
-| 9 | 7 | 0.15 | 0.11 | 0.31 | 0.05 |
-| 10 | 8 | 0.15 | 0.14 | 0.35 | 0.07 |
-| 11 | 6 dB above the top | 0.15 | 0.10 | 0.13 | 0.05 |
+| 8 | 6 | 0.15 | 0.12 | 0.34 | 0.04 |
+| 9 | 7 | 0.15 | 0.11 | 0.31 | 0.04 |
+| 10 | 8 | 0.15 | 0.14 | 0.36 | 0.06 |
+| 11 | 6 dB above the top | 0.15 | 0.08 | 0.12 | 0.04 |
 
-Every hold moves less than 0.5 mV over its last 60 ns, by 0.35 mV at most. The gate of MD lags VGB behind the gate feed. Its mean over 20 cycles moves by at most 0.51 mV over the same 60 ns, at ss. The run takes the gate's mean over 20 cycles, since a one-cycle mean of its 0.4 V swing carries about 1 mV of error from where the window's edges fall between time points.
+Every hold moves less than 0.5 mV over its last 60 ns, by 0.36 mV at most. The gate of MD lags VGB behind the gate feed. Its mean over 20 cycles moves by at most 0.56 mV over the same 60 ns, at ss. The run takes the gate's mean over 20 cycles, since a one-cycle mean of its 0.4 V swing carries about 1 mV of error from where the window's edges fall between time points.
 
 The same runs give the other targets.
 
@@ -147,27 +147,27 @@ The same runs give the other targets.
 |---|---|---|---|
 | residue at the top level, at most 2 mV | 0.74 mV | 0.55 mV | 1.01 mV |
 | residue 6 dB above the top | 1.47 mV | 1.09 mV | 2.01 mV |
-| VDD current at the top level, code 7, at most 150 uA at ff | 112.7 uA | 97.5 uA | 130.4 uA |
-| VDD current 6 dB above the top, code 7 | 118.9 uA | 102.8 uA | 137.8 uA |
+| VDD current at the top level, code 7, at most 150 uA at ff | 112.4 uA | 97.2 uA | 130.1 uA |
+| VDD current 6 dB above the top, code 7 | 118.6 uA | 102.6 uA | 137.6 uA |
 | VGB rises from level to level and through 6 dB above the top, codes 0 and 7 | yes | yes | yes |
 
-At code 0, VGB runs from 531.3 mV at level 1 to 766.5 mV at the top and 790.2 mV above it at tt, from 566.1 to 795.4 and 804.9 mV at ss, and from 501.3 to 730.6 and 777.1 mV at ff.
+At code 0, VGB runs from 517.6 mV at level 1 to 748.5 mV at the top and 771.8 mV above it at tt, from 552.0 to 777.2 and 786.5 mV at ss, and from 488.2 to 713.0 and 758.6 mV at ff.
 
-The plan's headroom lines at the same runs follow. Line 1 is judged at the lowest code whose VGB at no input lies at or above V_low, as the calibration chooses (code 2 at tt and ss, code 1 at ff). The lines at the top level are given at code 0 and code 7, the two ends of the trim.
+The plan's headroom lines at the same runs follow. Line 1 is judged at the lowest code whose VGB at no input lies at or above V_low, as the calibration chooses (code 3 at tt, code 4 at ss, code 2 at ff). The lines at the top level are given at code 0 and code 7, the two ends of the trim.
 
 | Headroom line | tt | ss | ff | Holds |
 |---|---|---|---|---|
-| node A at no input within 30 mV of the node-A voltage that holds VGB at V_low | 10.4 mV | 2.4 mV | 6.5 mV | yes |
+| node A at no input within 30 mV of the node-A voltage that holds VGB at V_low | 6.9 mV | 12.2 mV | 3.4 mV | yes |
 | M1 saturated at the crest of the top level, V_DS at least 100 mV above V_DSsat, code 0 | 190 mV | 178 mV | 207 mV | yes |
 | the same, code 7 | 89 mV | 80 mV | 102 mV | no at tt and ss |
-| node A at the top level low enough that M2 carries under 1 uA, code 0 | 0.78 uA | 0.31 uA | 1.52 uA | no at ff |
+| node A at the top level low enough that M2 carries under 1 uA, code 0 | 0.77 uA | 0.31 uA | 1.51 uA | no at ff |
 | the same, code 7 | 0.18 uA | 0.04 uA | 0.54 uA | yes |
 | VGB rises from level to level and through 6 dB above the top | yes | yes | yes | yes |
-| MD peak V_DS, V_DG and V_GS at most 1.5 V at the top level | 1.344, 1.005 and 0.609 V | 1.348, 0.982 and 0.647 V | 1.345, 1.034 and 0.569 V | yes |
+| MD peak V_DS, V_DG and V_GS at most 1.5 V at the top level | 1.350, 1.020 and 0.605 V | 1.350, 0.996 and 0.643 V | 1.351, 1.048 and 0.564 V | yes |
 
-Line 1 uses node A at no input from the operating points at every code. Between the two codes on either side of V_low, node A moves 1.13 mV for each mV of VGB at tt, 1.12 at ss and 1.15 at ff. M2's current is the voltage across RM2 over 5.3 kohm.
+Line 1 uses node A at no input from the operating points at every code. Between the two codes on either side of V_low, node A moves 1.17 mV for each mV of VGB at tt, 1.20 at ss and 1.19 at ff. M2's current is the voltage across RM2 over 5.3 kohm.
 
-Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, and no corner meets both lines at both ends. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists both misses under `test:review_unsettled_levels`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.507 V at ff, above the top of the range that the stress line covers.
+Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, and no corner meets both lines at both ends. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists both misses under `test:review_unsettled_levels`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.501 V at ff, above the top of the range that the stress line covers. The characterisation page gives the same lines with the 50 ohm port and its networks in place of the ideal source.
 
 ## Check at tt with 1 us levels
 
@@ -188,6 +188,6 @@ Two lines miss. The trim moves node A at the top level by about 100 mV from code
 
 The checks drive RF_IN from an ideal source in place of the 50 ohm port and its match. The top level of 0.6 V is the hand figure of step 3, not the power where equation (2) meets V_high, which the characterisation step computes. The hold check runs at two codes of the trim, not at the code that the tracking bench chooses for each die.
 
-6 dB above the top, VGB reaches 0.790 V at tt, 8 mV above V_high. CONTROL sits at the upper clamp, (1.2 V + 0.387 V)/2 = 0.793 V with node T as the run reads it, and the buffer's offset takes 3 mV off. The clamp sits above V_high because MT is not sized to V_i yet (review finding R8).
+In the 1 us run at tt, with MT at 2 um, VGB reached 0.790 V 6 dB above the top, 8 mV above the V_high of the two-point line. CONTROL sat at the upper clamp, (1.2 V + 0.387 V)/2 = 0.793 V with node T as the run read it, and the buffer's offset took 3 mV off. With MT at 3.24 um the hold check reads CONTROL 6 dB above the top at 0.774, 0.792 and 0.757 V at tt, ss and ff, with node T at 0.348, 0.383 and 0.315 V. The characterisation page sets the clamp against the fitted V_high.
 
 The kit's RF mode puts the whole gate resistance of MD at 47.7 ohm and the gate pole below the carrier, as the section on the gate pole shows. No bench models that resistance, and the kit does not settle how much of the fixed 40 ohm a driver of this size really has.
