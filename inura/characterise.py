@@ -103,8 +103,10 @@ def sweep_deck(kind: str, corner: str, root: Path) -> ngspice.Deck:
 
 
 def table(values: dict[str, float], first: str, second: str) -> tuple[list[float], list[float]]:
-    """Two columns printed as FIRST_K and SECOND_K for K = 0, 1, ..."""
-    count = sum(1 for name in values if name.startswith(f"{first}_"))
+    """Two columns printed as FIRST_K and SECOND_K for K = 0, 1, ... with no gap"""
+    count = 0
+    while f"{first}_{count}" in values:
+        count += 1
     try:
         columns = (
             [values[f"{first}_{index}"] for index in range(count)],
@@ -112,8 +114,8 @@ def table(values: dict[str, float], first: str, second: str) -> tuple[list[float
         )
     except KeyError as error:
         raise CharacterisationError(f"the run printed no {error.args[0]}") from None
-    if count != sum(1 for name in values if name.startswith(f"{second}_")):
-        raise CharacterisationError(f"the run printed {count} values of {first} and a different number of {second}")
+    if count == 0 or f"{second}_{count}" in values:
+        raise CharacterisationError(f"the run printed {count} values of {first} and more of {second}")
     return columns
 
 

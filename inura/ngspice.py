@@ -144,7 +144,9 @@ def run_deck(
     """Run one deck with ngspice -b and return the values it printed.
 
     The deck runs in ROOT/build/runs/NAME, which is emptied first. Relative
-    paths in the deck resolve against that folder, so give absolute ones.
+    paths in the deck resolve against that folder, so give absolute ones or
+    start them with $ROOT, which ngspice reads from the environment as
+    sign-off sets it.
     The runner adds the corner's models under the title line, so a deck holds
     none of its own. The deck's settings, by default the project's shared
     file, give the .option line and the .spiceinit lines, such as the
@@ -163,6 +165,7 @@ def run_deck(
     environment["PDK_ROOT"] = str(pdk_root())
     environment["PDK"] = kit
     environment["OMP_NUM_THREADS"] = "1"
+    environment["ROOT"] = str(project_root(root))
     program = shutil.which("ngspice", path=environment.get("PATH"))
     if program is None:
         raise NgspiceError(deck.name, "ngspice is not on PATH")

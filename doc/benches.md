@@ -1,0 +1,61 @@
+# Benches
+
+Sign-off measures the block with three ngspice decks in `benches/`. Each deck includes `benches/network.inc`, which `inura characterise` writes, and feeds every supply from `{vdd}`, so sign-off can run it at each corner and mismatch sample. Until the block is laid out, sign-off runs the benches on the block's schematic and holds the schematic to each row.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| tracking | `benches/tracking.sp`, then `python -m inura.post tracking` | tracking_error_mv, gain_deviation_db, current_ratio, residue_mv, settling_us, bias_current_ua, stress_v, input_range_db, trim_code |
+| trim | `benches/trim.sp` | trim_step_mv, trim_span_mv |
+| pae | `benches/pae.sp` | pae_ratio_backoff |
+
+To run one bench at one corner while you work, use `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner tt --samples 0`. Leave out `--samples 0` to add the 40 mismatch samples at tt.
+
+## Tracking bench
+
+The deck measures one die and prints raw values. `inura.post` then computes every figure with the Python code of the tool, so each equation, fit and selection rule has one implementation, except the line fit that the deck needs to pick its candidates.
+
+| Step | What the deck does |
+|---|---|
+| 1 | Forces VGB through 1 mohm, sweeps it from 0 V to VDD in 5 mV steps and prints the drain current. |
+| 2 | Fits G_m and V_i with `benches/line_fit.control`, the fit of `inura.fit` in ngspice's control language, for V_high. |
+| 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V, prints the load's amplitude for a unit port amplitude, and finds V_low where the gain is 1 dB below its value at V_high. |
+| 4 | Releases VGB and prints VGB at no input at each of the eight codes. |
+| 5 | Takes as candidates the codes whose VGB at no input lies from V_low to V_low + 2 LSB, at most two, with the LSB the mean step from code 0 to code 7. Where none does, it takes the code nearest that window and prints `candidates_qualified = 0`. |
+| 6 | Runs one staircase for each candidate, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
+
+The staircase holds each level for long enough to settle, and the two 10 dB steps for longer, for the settling figure.
+
+| Hold | Level against the top (dB) | Length (us) |
+|---|---|---|
+| 1 | -10 | 0.3 |
+| 2 | 0 | 0.5 |
+| 3 | -10 | 0.5 |
+| 4 to 7 | -20, -17.5, -15, -12.5 | 0.15 each |
+| 8 to 10 | -7.5, -5, -2.5 | 0.15 each |
+| 11 | +6 | 0.15 |
+
+`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It then computes the figures of each candidate and chooses the candidate with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
+
+| Figure | How `inura.post` computes it |
+|---|---|
+| tracking_error_mv | The worst distance of VGB from V_target. VGB is interpolated linearly in dB between the nine levels, with the last hold of each level standing for it. The distance is read every 0.05 dB, at the two powers where V_target meets V_low and V_high, and at every hold of a level. There is no value where the cycle-averaged VGB moves by more than 0.5 mV over the last 60 ns of any level's hold. |
+| gain_deviation_db | The worst difference between the gain at each level's VGB, from the AC table of step 3, and the gain at V_high. |
+| current_ratio | The mean drain current at the lowest level over that at the top. |
+| residue_mv | The largest deviation of VGB from its mean over the last 20 cycles of any hold, the level above the top included. |
+| settling_us | The longer of the settling times after the steps up to the top and back down. |
+| bias_current_ua | The largest mean VDD current of any hold. |
+| stress_v | The largest peak V_DS, V_DG or V_GS of MD over the nine levels. |
+| input_range_db | The span of the nine levels. |
+| trim_code | The chosen code, printed and not judged. |
+
+The post script also prints G_m, V_i, V_high, V_low and G of the die, VGB of each hold of the chosen code, and `least_rise_mv`, the least rise of VGB from one level to the next through the level above the top.
+
+Settling follows the plan's rule on VGB averaged over each whole carrier cycle. The final value is the mean of the last 20 cycles of the hold, and the settling time runs from the step to the end of the last cycle whose average lies more than 3 mV from it. The figure has no value where the average still moves by more than 0.3 mV over the last 0.3 us of the hold, or where no cycle after the step leaves the 3 mV band. With holds of 0.5 us, the rule decides only for tails of a few tens of ns. A tail of 100 ns after a step of 100 mV still drifts by 13.5 mV over the last 0.3 us, so it reads as no value, and `tests/test_post.py` shows both cases.
+
+The tracking error keeps the kink of V_target at V_high. Where V_target meets V_high between the two highest levels, the straight line between them cuts the corner, and a staircase that sits on V_target at every level still reads an error there. On the synthetic die of `tests/test_post.py`, whose V_target meets V_high 1.04 dB below the top, that error is 27.4 mV.
+
+## Trim and PAE benches
+
+The trim bench reads VGB and the VDD current at no input at each code. It prints the least step between neighbouring codes and the span from code 0 to code 7.
+
+The PAE bench drives the port at the level 10 dB below the top, at code 4. It runs 0.3 us with the adaptive bias and 0.3 us with VGB forced at the die's V_high, from the same line fit as the tracking bench, and reads each over its last 20 cycles. PAE is the output power in the 50 ohm load less the port's available power, over the driver's DC power from its supply. The bench prints both and their ratio.
