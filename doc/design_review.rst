@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, and of the review of the simulation-cost change, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again after the characterisation step widened MT to 3.24 um. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
+This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, and of the review of the simulation-cost change, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again after the characterisation step widened MT to 3.24 um. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
 
 First review
 ------------
@@ -19,37 +19,37 @@ First review
      - With R1 at 10 kohm, M1 is forced to 73 uA, the carrier drives it into triode and cutoff, and VGB falls from 0.557 to 0.409 V over the nine levels while the target rises.
      - high
      - Carrier bypass CA at node A, a near-threshold detector of a few uA with a high R1, an attenuator at the gate of M1, and the headroom table as sizing constraints.
-     - The starting-sizes run shows VGB rising at every level and 6 dB above the top at tt, from 0.576 to 0.778 V and then 0.790 V at code 4. The hold-check run shows it rising at tt, ss and ff at codes 0 and 7. The staircase of the tracking bench is open under ``spec:tracking_error`` until that bench exists.
+     - The tracking bench on the schematic in the sign-off of 2026-12-23 shows VGB rising from level to level and through 6 dB above the top at tt, ss and ff with the chosen codes, by at least 2.82, 0.43 and 3.28 mV a level, and by at least 1.99 mV over the 40 samples. At tt it runs from 550.6 mV at the lowest level to 769.0 mV at the top and 771.8 mV above it. The hold-check run shows it rising at codes 0 and 7. The tracking error itself misses, and ``spec:tracking_error/schematic`` lists it.
    * - R2
      - A pair of W 2 um, L 0.5 um with a DC gain near 7 gives a sigma of VGB near 42 mV, which eight 15 mV codes can't cover, and no code qualifying had no rule.
      - high
      - A mismatch budget (sigma of VGB at most 14 mV, unit gate area at least 8 um2, span of 7 LSB + 30 mV) and a fallback when no code qualifies.
-     - The starting sizes use 16 um2 units, two for each device. ``inura characterise`` gives a DC gain of 5.99 from the gate of M1 to VGB at tt, code 4, and a sigma of VGB at no input of 6.97 mV from the kit's mismatch parameters, with M1 and M1R, M2, MT and the buffer's pair and mirror counted. 40 mismatch samples of the same operating point give 6.90 mV. The 40-sample rows are open under ``spec:trim_step_mc`` and ``spec:tracking_error_mc``.
+     - The starting sizes use 16 um2 units, two for each device. ``inura characterise`` gives a DC gain of 5.99 from the gate of M1 to VGB at tt, code 4, and a sigma of VGB at no input of 6.97 mV from the kit's mismatch parameters, with M1 and M1R, M2, MT and the buffer's pair and mirror counted. 40 mismatch samples of the same operating point give 6.90 mV. The trim bench over sign-off's 40 samples on 2026-12-23 puts each sample's VGB at code 4 from 14.8 mV below to 14.1 mV above the nominal die (sigma 6.69 mV), against a span from code 0 to code 7 of at least 80.7 mV. Every sample's span holds V_low at tt, since VGB at code 0 is at most 528.2 mV and at code 7 at least 582.6 mV against V_low of 537.0 mV. The tracking bench found a qualifying code for every sample.
    * - R3
      - The VDD current is 181 uA at tt and 211 uA at ff with no input, over the 200 uA row before the top level adds more.
      - high
      - A few-uA detector, a ratioed reference in unit fingers, R2 and R3 of 60 kohm or more, and a 150 uA design target at ff, top level, code 7.
-     - With the VGB buffer the starting-sizes run gives 97.9 uA at no input and 117.7 uA 6 dB above the top at tt, code 4. The hold-check run gives 130.1 uA at ff, top level, code 7, within the 150 uA target, and 137.6 uA 6 dB above the top. The hand calculation of the branch currents and the row itself are open under ``spec:bias_current``.
+     - With the VGB buffer the starting-sizes run gives 97.9 uA at no input and 117.7 uA 6 dB above the top at tt, code 4. The hold-check run gives 130.1 uA at ff, top level, code 7, within the 150 uA target, and 137.6 uA 6 dB above the top. ``inura run doc/branch_currents.sp --corner ff`` gives the node voltages at no input with code 7, and the branch currents by hand at the kit's best-case sheet resistance of 234 ohm add up to 117.5 uA against 118.0 uA for the whole VDD current of the same run and of the trim bench at ff, as the benches page shows. On the schematic the row reads 101.8 to 135.7 uA at tt, ss and ff in sign-off.
    * - R4
      - With Z_opt of 200 ohm, the drain crest of MD reaches 2.06 V at tt and 2.25 V at ff against the kit's 1.5 V, and no row saw it.
      - high
      - Z_opt chosen so that VDD + I_D Z_opt is at most 1.45 V at ff, and the row device_stress on the peak voltages of MD.
-     - ``inura characterise`` picks Z_opt = 11.10 ohm from I_D(V_high) of 22.51 mA at ff, so VDD + I_D(V_high) Z_opt is 1.407, 1.375 and 1.450 V at tt, ss and ff against the 1.5 V limit. Its headroom staircases through the 50 ohm port and the networks read a drain-source peak of MD at the top level of at most 1.362, 1.378 and 1.376 V. The row itself is open under ``spec:device_stress``.
+     - ``inura characterise`` picks Z_opt = 11.10 ohm from I_D(V_high) of 22.51 mA at ff, so VDD + I_D(V_high) Z_opt is 1.407, 1.375 and 1.450 V at tt, ss and ff against the 1.5 V limit. Its headroom staircases through the 50 ohm port and the networks read a drain-source peak of MD at the top level of at most 1.362, 1.378 and 1.376 V. The tracking bench's stress figure on the schematic is 1.361, 1.377 and 1.376 V at tt, ss and ff in the sign-off of 2026-12-23, within the hand figure at tt and ff and 2 mV above it at ss, where the top level lies 2.0 dB above the power at which equation (2) meets V_high.
    * - R5
      - Opening CF1 moves the residue at VGB only from 1.94 to 2.49 mV, because the carrier reaches VGB through RG and CD holds it down, so a CF1 fault could not be caught.
      - high
      - The residue fault opens CD, and opening CF1 stays a further LVS fault.
-     - The run with CD removed and the fault itself are open under ``spec:residue`` and ``fault:filter_capacitor_open_residue``.
+     - ``inura run doc/residue_without_cd.sp --corner tt ss ff`` opens CD through the series resistor of its model at code 4 with the port and networks. The residue at the top level rises from 0.85, 0.63 and 1.17 mV to 11.7, 10.1 and 13.8 mV at tt, ss and ff, and 6 dB above the top from 1.69, 1.25 and 2.35 mV to 22.9, 19.7 and 26.8 mV, so the fault can be caught at every corner. The fault itself waits for the block's layout under ``fault:filter_capacitor_open_residue``.
    * - R6
      - Predicting each code's curve as a shifted code-4 curve picks code 4 (35 mV, failing) on a die where code 5 gives 24 mV.
      - medium
      - Candidates from the no-input operating points, a staircase for each, and a choice from the measured curves.
-     - The unit test on that synthetic die comes with the post script, and is open under ``spec:tracking_error`` and ``step:calibration``.
+     - ``tests/test_post.py::test_r6_selection_takes_the_measured_curve`` builds the die, reads 35.0 mV for code 4 and 24.0 mV for code 5, and the post script chooses code 5 in either order. The exhaustive comparison in ``inura calibrate`` is open under ``step:calibration``.
    * - R7
      - Settling on raw VGB fails on ripple alone, and settling against the end of a 6 us window passes a 1.5 us tail that settles at 5.87 us.
      - medium
      - Settling on cycle-averaged VGB, the final value from the last 20 cycles, and no value where the average still drifts by more than 0.3 mV over the last 0.3 us.
-     - The unit tests on synthetic waveforms come with the post script, and are open under ``spec:settling``.
+     - ``tests/test_post.py`` reads a 100 ns tail with 4 mV of carrier ripple as settled in 0.351 us, a 1.5 us tail as no value in a 0.5 us hold and as 5.543 us in an 8 us hold, and a step that never leaves the 3 mV band as no value. In the bench's 0.5 us holds the rule decides only tails of a few tens of ns, which the benches page states. On the schematic the settling row reads 0.060 to 0.083 us at tt, ss and ff.
    * - R8
      - The upper clamp sits 20 to 25 mV above (VDD + V_i)/2 at every corner, and no code moves it.
      - high
@@ -59,7 +59,7 @@ First review
      - At the plan's first limits the spec check alone takes 25 to 35 min on 2 cores, and passes 45 min once the extracted block is 1.1 to 1.25 times slower than the schematic.
      - high
      - One tracking bench that carries the settling steps, 0.3 us holds, and a budget of runs times simulated time times the measured rate of the extracted block.
-     - The first rate run measured the extracted driver of 128 fingers at 123.8 s per simulated us. With 18 fingers, the VGB buffer, reltol 1e-4, KLU and 32 steps a period, the rate run measures the extracted driver at 20.3 s and the block with extracted leaf cells at 45.4 s per simulated us. By the plan's arithmetic a whole sign-off takes 94 min on 2 cores with two staircases in every tracking run and 47.5 min with one, against 40 min, so the finding stays open under ``test:signoff_time``. The timed sign-off of the tracking bench is open under ``spec:tracking_error``.
+     - The first rate run measured the extracted driver of 128 fingers at 123.8 s per simulated us. With 18 fingers, the VGB buffer, reltol 1e-4, KLU and 32 steps a period, the rate run measures the extracted driver at 20.3 s and the block with extracted leaf cells at 45.4 s per simulated us. By the plan's arithmetic a whole sign-off takes 94 min on 2 cores with two staircases in every tracking run and 47.5 min with one, against 40 min, so the finding stays open under ``test:signoff_time``. The tracking bench with two staircases takes 130 s of wall time on the schematic at tt, and the timing page projects 93.4 min on 2 cores at the extracted rate, so the finding stays open under ``test:signoff_time``.
 
 Second review
 -------------
@@ -75,11 +75,11 @@ Second review
    * - 1
      - The tracking error is judged only at the nine levels. A square-law detector whose worst error at the levels is 25 mV is 34 mV off at 8.3 dB below the top, where the target leaves V_low between two levels.
      - The post script interpolates VGB between levels and adds the errors at the two powers where the target meets V_low and V_high.
-     - Not built yet. The post script comes with the tracking bench, and the case is open under ``test:review_tracking_between_levels``.
+     - The post script reads the error every 0.05 dB between the levels and at the two powers where V_target meets V_low and V_high. ``tests/test_post.py::test_tracking_error_reads_the_power_where_the_target_leaves_v_low`` puts VGB 25 mV above V_target at every level and reads 37.85 mV at the power where V_target leaves V_low, as the hand figure gives.
    * - 2
      - Each filter pole meets 60 ns, but three such poles in cascade leave 12% of a step after 0.3 us, so an unsettled level can read a passing error.
      - tracking_error_mv gets no value when cycle-averaged VGB moves more than 0.5 mV over the last 60 ns of any hold, and the pole limit comes from the step response of the whole cascade.
-     - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7, and VGB moves at most 0.36 mV over the last 60 ns of any hold. The rule that leaves tracking_error_mv without a value comes with the post script and is open under ``spec:tracking_error``.
+     - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7, and VGB moves at most 0.36 mV over the last 60 ns of any hold. The post script leaves tracking_error_mv without a value where any level moves by more than 0.5 mV over its last 60 ns, which ``tests/test_post.py::test_tracking_error_just_past_the_movement_limit`` holds at 0.49 and 0.51 mV.
 
 Review of the simulation-cost change
 ------------------------------------

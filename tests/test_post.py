@@ -660,3 +660,28 @@ def test_least_rise_that_falls_is_negative():
     by_offset[6.0] = by_offset[0.0] - 0.5e-3
     holds = hold_list([by_offset[offset] for offset in OFFSETS])
     assert post.least_rise(holds) == pytest.approx(-0.5e-3)
+
+
+# Second review, case 1
+
+
+def test_tracking_error_reads_the_power_where_the_target_leaves_v_low():
+    # Put V_low's meeting point 1 dB above the -10 dB level and VGB 25 mV above V_target at every level.
+    # Between -10 and -7.5 dB the chord then lies 25 mV + 0.4 of V_target's rise to -7.5 dB above V_low
+    # at the meeting point, more than at any level.
+    meeting = R6_DIE.top_dbm - 9.0
+    lower = R6_DIE.line.threshold + math.sqrt(
+        2 * 10 ** ((meeting + R6_DIE.gain - 30) / 10) / R6_DIE.load
+    ) / R6_DIE.line.transconductance
+    die = replace(R6_DIE, lower=lower)
+    assert die.meeting_dbm(lower) == pytest.approx(meeting)
+    vgbs = [die.target(die.top_dbm + min(offset, 0.0)) + 25e-3 for offset in OFFSETS]
+    error = post.tracking_error(die, hold_list(vgbs))
+
+    # The chord at the meeting point, by hand
+    rise = die.target(die.top_dbm - 7.5) - lower
+    by_hand = 25e-3 + 0.4 * rise
+    print(f"V_low {lower:.4f} V, rise to -7.5 dB {rise * 1e3:.2f} mV, error {error * 1e3:.2f} mV")
+    print(f"at the meeting point by hand {by_hand * 1e3:.2f} mV")
+    assert error >= by_hand - 1e-6
+    assert error > 25e-3 + 1e-3

@@ -59,3 +59,54 @@ The tracking error keeps the kink of V_target at V_high. Where V_target meets V_
 The trim bench reads VGB and the VDD current at no input at each code. It prints the least step between neighbouring codes and the span from code 0 to code 7.
 
 The PAE bench drives the port at the level 10 dB below the top, at code 4. It runs 0.3 us with the adaptive bias and 0.3 us with VGB forced at the die's V_high, from the same line fit as the tracking bench, and reads each over its last 20 cycles. PAE is the output power in the 50 ohm load less the port's available power, over the driver's DC power from its supply. The bench prints both and their ratio.
+
+## Figures on the schematic
+
+The figures below come from the sign-off that `bash .ci/run` ran on a fresh clone on 2026-12-23, on the block's schematic with the sizes of the starting-sizes page and MT at 3.24 um. The tracking figures are those of the chosen code.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking error (mV) | 30 at most | 78.1 | 72.0 | 82.0 |
+| gain deviation (dB) | 1 at most | 0.898 | 0.872 | 0.923 |
+| current ratio | 0.5 at most | 0.446 | 0.458 | 0.439 |
+| residue (mV) | 5 at most | 1.69 | 1.24 | 2.35 |
+| settling (us) | 5 at most | 0.071 | 0.083 | 0.060 |
+| bias current (uA) | 200 at most | 117.3 | 101.8 | 135.7 |
+| stress (V) | 1.5 at most | 1.361 | 1.377 | 1.376 |
+| input range (dB) | 20 at least | 20 | 20 | 20 |
+| trim step (mV) | 2 at least | 10.1 | 9.7 | 10.0 |
+| chosen code, and the candidates | | 3, of 3 and 4 | 4, of 4 alone | 2, of 2 and 3 |
+| PAE ratio 10 dB below the top | 1.8 at least, stretch | 1.40 | 1.37 | 1.43 |
+
+Over the 40 mismatch samples at tt, the tracking error reads 70.8 to 80.5 mV, the gain deviation 0.87 to 0.96 dB, the current ratio 0.423 to 0.461, the residue 1.58 to 1.76 mV, the settling 0.071 to 0.073 us, the bias current 114.2 to 120.7 uA and the trim step 9.76 to 10.35 mV. The post script chose code 1 for 2 samples, code 2 for 18, code 3 for 16 and code 4 for 4, and every sample had a qualifying code.
+
+Only the tracking error misses. At tt the chosen code puts VGB 13.6 mV above V_low at the lowest level, and the detector then raises VGB steadily while V_target stays at V_low up to 8.1 dB below the top. VGB reads 591.0 mV at 10 dB below the top against V_target of 537.0 mV, and 622.5 mV at 7.5 dB below against 550.2 mV. The sizing step has to hold VGB near V_low at the low levels and move the detector's rise to where equation (2) leaves V_low.
+
+## Review findings as runs
+
+These runs cover the design review's findings R1 to R5 on the schematic. The design review page gives each row.
+
+| Finding | Run | Result |
+|---|---|---|
+| R1, VGB rises through the levels | tracking bench in sign-off | VGB rises from level to level and through 6 dB above the top by at least 2.82, 0.43 and 3.28 mV at tt, ss and ff, and by at least 1.99 mV over the 40 samples |
+| R2, offset against the trim span | trim bench in sign-off, 40 samples | VGB at code 4 lies from 14.8 mV below to 14.1 mV above the nominal die, sigma 6.69 mV, against a span of at least 80.7 mV. Every sample's codes reach from at most 528.2 mV to at least 582.6 mV, around V_low of 537.0 mV |
+| R3, VDD current by hand | `inura run doc/branch_currents.sp --corner ff` and the trim bench at ff | 117.5 uA by hand against 118.0 uA simulated, at no input and code 7 |
+| R4, stress by hand | tracking bench in sign-off and `inura characterise` | 1.361, 1.377 and 1.376 V against VDD + I_D(V_high) Z_opt of 1.407, 1.375 and 1.450 V |
+| R5, residue with CD opened | `inura run doc/residue_without_cd.sp --corner tt ss ff` | 11.7, 10.1 and 13.8 mV at the top level against 0.85, 0.63 and 1.17 mV as drawn |
+
+The hand calculation of R3 takes the node voltages of the run and the kit's rppd formula at the best-case sheet resistance of 234 ohm a square, with 140 ohm of heads.
+
+| Branch from VDD | Resistance | Voltage across it | Current |
+|---|---|---|---|
+| R1 to node A | 40.37 kohm | 1.2 - 0.6249 V | 14.25 uA |
+| RB0 to the trim ladder | 78.76 kohm | 1.2 - 0.2539 V | 12.01 uA |
+| R2 to CONTROL | 53.32 kohm | 1.2 - 0.5574 V | 12.05 uA |
+| RBUF to the buffer's bias | 156.45 kohm | 1.2 - 0.2755 V | 5.91 uA |
+| MBUF3 and MBUF4, the buffer's tail | | | 73.30 uA |
+| sum | | | 117.52 uA |
+
+The run gives 118.05 uA for the whole VDD current, 0.45% more than the sum.
+
+## Timing
+
+One tracking run with two candidates takes 130 s of wall time on the block's schematic at tt (`signoff sim ... tracking --schematic --corner tt --samples 0` on 2026-12-23), for 5.0 us of transient, which is 26 s per simulated us. The whole `bash .ci/run` on a fresh clone took 1015 s on 8 cores, 828 s of it in the spec check. The timing page projects a whole sign-off of 93.4 min on 2 cores at the rate of the block with extracted leaf cells, against the plan's 40 min, and names the next lever.

@@ -101,22 +101,28 @@ The extracted driver holds 18 devices and 98 wiring resistors, where the driver 
 
 ## Projection of a whole sign-off
 
-The plan counts 43 tracking runs (three corners and 40 mismatch samples) and 6 for the faults. A staircase of the plan takes 2.5 us of simulated time (0.3 us, two holds of 0.5 us and eight of 0.15 us). The trim and PAE benches are not written yet. The trim bench takes eight operating points a run and no transient, so the sum leaves it out. The PAE bench, a stretch row at three corners, is counted as 1 us of transient a run, which is an estimate and not a measurement. The rate is that of the block with extracted leaf cells, 45.4 s per simulated us.
+The plan counts 43 tracking runs (three corners and 40 mismatch samples) and 6 for the faults. Today's configuration runs 46, since the fault of the doubled detector runs the tracking bench at three corners and the residue fault is not added yet. The benches page describes the tracking bench. One run takes a DC sweep, 61 AC points and eight operating points, about 1 s together, and one staircase of 2.5 us for each candidate, so 5.0 us of transient with two candidates. The trim bench takes eight operating points a run and no transient, so the sum leaves it out. The PAE bench runs 0.6 us of transient at each of the three corners. The rate is that of the block with extracted leaf cells, 45.4 s per simulated us.
 
 | Case | Simulated time | Core time | 2 cores | 8 cores |
 |---|---|---|---|---|
-| two candidate staircases in every tracking run | 49 x 5 us + 3 us = 248 us | 11,260 s | 94 min | 23 min |
-| one staircase in every tracking run | 49 x 2.5 us + 3 us = 125.5 us | 5,700 s | 47.5 min | 12 min |
+| two candidate staircases in every tracking run | 49 x 5 us + 3 x 0.6 us = 246.8 us | 11,205 s | 93.4 min | 23.3 min |
+| one staircase in every tracking run | 49 x 2.5 us + 3 x 0.6 us = 124.3 us | 5,643 s | 47.0 min | 11.8 min |
 
-Both cases pass the plan's 40 minutes on 2 cores, by 54 min and by 7.5 min. One tracking run with both candidates costs 227 s of one core against the plan's 90 s. The holds of 0.15 us that the projection assumes now settle, since the hold check in the starting-sizes page moves VGB by at most 0.35 mV over the last 60 ns of every hold at tt, ss and ff. The plan's next levers are one staircase for most mismatch samples, with the code predicted from the no-input operating points, and shorter holds after the two 10 dB steps (the plan's section Simulation cost, levers 2 and 3).
+Both cases pass the plan's 40 minutes on 2 cores, by 53.4 min and by 7.0 min. One tracking run with both candidates costs 227 s of one core at the extracted rate, against the plan's 90 s.
+
+`signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner tt --samples 0` took 130 s of wall time on 2026-12-23, for 5.0 us of transient on the block's schematic, which is 26 s per simulated us with the DC and AC parts included. The whole sign-off on the schematic, 43 tracking runs and the faults on 8 cores, is timed in the section below.
+
+The plan's next lever is one staircase for most mismatch samples, with the code predicted from the no-input operating points and the die's own fitted curve, and the second staircase only where the prediction leaves two codes within one trim step (the plan's section Simulation cost, lever 3). Its prediction must pass the unit test of review finding R6 first. Shorter holds after the two 10 dB steps are the other lever, and they need the settling rule's window and threshold scaled together, since a 0.5 us hold already decides only tails of a few tens of ns.
 
 ## Layout checks and CI
 
-The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with an empty HOME, read from sign-off's report.json. Each check covers both leaf cells.
+The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, on 8 cores with an empty HOME, read from sign-off's report.json. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
 
 | Step | Wall time |
 |---|---|
-| drc, kit's KLayout deck, both cells | 5.2 s |
-| lvs, Magic and Netgen, both cells | 1.0 s |
-| pex, Magic R/C extraction, both cells | 3.2 s |
-| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 33 s |
+| drc, kit's KLayout deck, both cells | 5.5 s |
+| lvs, Magic and Netgen, both cells | 1.1 s |
+| pex, Magic R/C extraction, both cells | 7.8 s |
+| spec, the three benches on the schematic | 828 s |
+| faults | 151 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1015 s |
