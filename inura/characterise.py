@@ -401,6 +401,7 @@ def forcing_sources() -> str:
 def operating_deck(root: Path, corner: str, network: str, lower: float) -> ngspice.Deck:
     """The no-input operating points, the DC gains, the clamp and the gate of M2 for V_low"""
     supply = simulation.characterisation_corners()[corner].vdd
+    nominal = trim_bits(NOMINAL_CODE, supply)
     gains = []
     for name, node in FORCED_NODES:
         gains.append(f"""
@@ -437,9 +438,9 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * Code {NOMINAL_CODE} for the gains and the buffer
-alter vtrim0 dc = {trim_bits(NOMINAL_CODE, supply)["trim0"]:g}
-alter vtrim1 dc = {trim_bits(NOMINAL_CODE, supply)["trim1"]:g}
-alter vtrim2 dc = {trim_bits(NOMINAL_CODE, supply)["trim2"]:g}
+alter vtrim0 dc = {nominal["trim0"]:g}
+alter vtrim1 dc = {nominal["trim1"]:g}
+alter vtrim2 dc = {nominal["trim2"]:g}
 op
 let value = @n.xdut.xmbuf1.nsg13_lv_nmos[gm]
 echo buffer_pair_gm = $&value

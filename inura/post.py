@@ -223,9 +223,15 @@ def die_from(values: dict[str, float], squares: float) -> Die:
     )
 
 
-def holds_from(values: dict[str, float], code: int, times: Sequence[float], vgb: Sequence[float]) -> list[Hold]:
-    """The holds of one staircase from the printed values and the VGB waveform"""
-    ends, means = cycle_averages(times, vgb)
+def holds_from(
+    values: dict[str, float],
+    code: int,
+    times: Sequence[float],
+    vgb: Sequence[float],
+    ends: Sequence[float],
+    means: Sequence[float],
+) -> list[Hold]:
+    """The holds of one staircase from the printed values, the VGB waveform and its cycle averages"""
     holds = []
     start = 0.0
     for index in range(1, HOLDS + 1):
@@ -375,8 +381,8 @@ def tracking(folder: Path, root: Path) -> list[str]:
         if code < 0:
             continue
         times, vgb = read_waveform(folder / f"vgb_code{code}.txt")
-        staircases[code] = holds_from(values, code, times, vgb)
         ends, means = cycle_averages(times, vgb)
+        staircases[code] = holds_from(values, code, times, vgb, ends, means)
         candidates.append(figures(die, code, staircases[code], ends, means))
     chosen = choose(candidates)
 

@@ -555,7 +555,7 @@ def test_holds_from_just_past_the_movement_limit(run):
             value + slope * (time - ramp_start) if ramp_start < time <= STOPS[1] else value
             for time, value in zip(times, vgb)
         ]
-        holds = post.holds_from(values, 5, times, ramped)
+        holds = post.holds_from(values, 5, times, ramped, *post.cycle_averages(times, ramped))
         error = post.tracking_error(die, holds)
         print(f"top level moves {holds[1].movement * 1e3:.4f} mV over 60 ns: tracking error {error}")
         assert holds[1].movement == pytest.approx(movement, abs=2e-6)
