@@ -3,8 +3,8 @@ Hold check, 0.15 us levels
 * RF_IN is driven by an ideal source through the staircase of the plan's
 * tracking bench, nine levels 2.5 dB apart up to 0.6 V and one 6 dB above.
 *   hold 1     level 5, 10 dB below the top, 0.3 us from the operating point
-*   hold 2     level 9, the top, 0.5 us after a 10 dB step up
-*   hold 3     level 5 again, 0.5 us after a 10 dB step down
+*   hold 2     level 9, the top, 0.3 us after a 10 dB step up
+*   hold 3     level 5 again, 0.3 us after a 10 dB step down
 *   holds 4-7  levels 1 to 4, 0.15 us each
 *   holds 8-10 levels 6 to 8, 0.15 us each
 *   hold 11    6 dB above the top, 0.15 us
@@ -17,12 +17,12 @@ Hold check, 0.15 us levels
 * Amplitude staircase
 .param top=0.6 step=0.74989
 bin rf_in 0 v = pwl(time,
-+ 0, {top*step**4}, 0.3u, {top*step**4}, 0.301u, {top}, 0.8u, {top},
-+ 0.801u, {top*step**4}, 1.3u, {top*step**4}, 1.301u, {top*step**8}, 1.45u, {top*step**8},
-+ 1.451u, {top*step**7}, 1.6u, {top*step**7}, 1.601u, {top*step**6}, 1.75u, {top*step**6},
-+ 1.751u, {top*step**5}, 1.9u, {top*step**5}, 1.901u, {top*step**3}, 2.05u, {top*step**3},
-+ 2.051u, {top*step**2}, 2.2u, {top*step**2}, 2.201u, {top*step}, 2.35u, {top*step},
-+ 2.351u, {2*top}, 2.5u, {2*top}) * sin(2*3.14159265*2.4e9*time)
++ 0, {top*step**4}, 0.3u, {top*step**4}, 0.301u, {top}, 0.6u, {top},
++ 0.601u, {top*step**4}, 0.9u, {top*step**4}, 0.901u, {top*step**8}, 1.05u, {top*step**8},
++ 1.051u, {top*step**7}, 1.2u, {top*step**7}, 1.201u, {top*step**6}, 1.35u, {top*step**6},
++ 1.351u, {top*step**5}, 1.5u, {top*step**5}, 1.501u, {top*step**3}, 1.65u, {top*step**3},
++ 1.651u, {top*step**2}, 1.8u, {top*step**2}, 1.801u, {top*step}, 1.95u, {top*step},
++ 1.951u, {2*top}, 2.1u, {2*top}) * sin(2*3.14159265*2.4e9*time)
 
 xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 
@@ -50,7 +50,7 @@ foreach code 0 1 2 3 4 5 6 7
   if trim_end eq 0
     continue
   end
-  tran $tran_step 2.5u 0 $tran_step
+  tran $tran_step 2.1u 0 $tran_step
   let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
   let drain_source = v(rf_out) - v(xdut.xdriver.source)
   let drain_gate = v(rf_out) - v(xdut.driver_gate)
@@ -60,7 +60,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   foreach hold 1 2 3 4 5 6 7 8 9 10 11
     * End of the hold
-    let stop = 0.3u + 0.5u * (($hold gt 1) + ($hold gt 2))
+    let stop = 0.3u + 0.3u * (($hold gt 1) + ($hold gt 2))
     let stop = stop + 0.15u * ($hold - 3) * ($hold gt 3)
     let last = stop - period
     let early = stop - 60n
@@ -105,6 +105,35 @@ foreach code 0 1 2 3 4 5 6 7
     meas tran drain_source_peak_hold{$hold}_code$code max drain_source from=$&tail to=$&stop
     meas tran drain_gate_peak_hold{$hold}_code$code max drain_gate from=$&tail to=$&stop
     meas tran gate_source_peak_hold{$hold}_code$code max gate_source from=$&tail to=$&stop
+  end
+
+  * Drift of cycle-averaged VGB over the last 0.1 us of each settling hold
+  * VGB on the transient's even grid holds 32 points a carrier cycle, so each
+  * run of 32 points from a hold's end backwards is one cycle.
+  linearize v(vgb)
+  let grid = time[1] - time[0]
+  let vgb_grid = v(vgb)
+  let points = floor(period / grid + 0.5)
+  foreach hold 2 3
+    let stop = 0.3u + 0.3u * ($hold - 1)
+    let last = floor(stop / grid + 0.5)
+    let highest = -1e3
+    let lowest = 1e3
+    let cycle = 0
+    while cycle lt 240
+      let cycle_end = last - cycle * points
+      let cycle_start = cycle_end - points + 1
+      let cycle_mean = mean(vgb_grid[cycle_start, cycle_end])
+      if cycle_mean gt highest
+        let highest = cycle_mean
+      end
+      if cycle_mean lt lowest
+        let lowest = cycle_mean
+      end
+      let cycle = cycle + 1
+    end
+    let drift = highest - lowest
+    echo drift_hold{$hold}_code$code = $&drift
   end
 end
 quit

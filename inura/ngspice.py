@@ -37,6 +37,8 @@ ERRORS = (
     re.compile(r"is not a valid .* line, ignored", re.IGNORECASE),
     # ngspice prints nothing but this warning for a print of a missing vector
     re.compile(r"^warning from checkvalid: vector .* is not available", re.IGNORECASE),
+    # ngspice only warns of a pwl whose times do not rise, and runs on with another waveform
+    re.compile(r"has non-increasing pwl time points", re.IGNORECASE),
 )
 
 # Value lines

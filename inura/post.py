@@ -17,8 +17,8 @@ WINDOW_CYCLES = 20
 MOVEMENT_WINDOW = 60e-9
 MOVEMENT_LIMIT = 0.5e-3
 SETTLING_BAND = 3e-3
-DRIFT_WINDOW = 0.3e-6
-DRIFT_LIMIT = 0.3e-3
+DRIFT_WINDOW = 0.1e-6
+DRIFT_LIMIT = 0.1e-3
 GAIN_LIMIT_DB = 1.0
 STEP_DB = 10.0
 ABOVE_TOP_DB = characterise.ABOVE_TOP_DB
@@ -26,10 +26,13 @@ ABOVE_TOP_DB = characterise.ABOVE_TOP_DB
 # Points of the tracking error between levels
 GRID_DB = 0.05
 
-HOLDS = 11
+# Agreement of the deck's meeting powers with the die's own
+MEETING_AGREEMENT_DB = 0.01
+
 TRACKING_EXPECT = (
-    "supply", "input_top_dbm", "z_opt", "hold_stop11", "hold_offset_db11", "gate_0", "current_0",
-    "bias_0", "load_0", "vgb_no_input_code7", "candidates_qualified", "candidate_first", "candidate_second",
+    "supply", "input_top_dbm", "z_opt", "hold_count", "meeting_low_offset_db", "meeting_high_offset_db",
+    "gate_0", "current_0", "bias_0", "load_0", "vgb_no_input_code7", "candidates_qualified",
+    "candidate_first", "candidate_second",
 )
 
 
@@ -150,7 +153,7 @@ def settling_time(
     The final value is the mean of the whole cycles in the last 20 cycle
     lengths before STOP. The time is the end of the last cycle whose average
     lies more than 3 mV from it. A hold whose average still moves by more
-    than 0.3 mV over its last 0.3 us has no value, and neither has a step
+    than 0.1 mV over its last 0.1 us has no value, and neither has a step
     after which no cycle leaves the band, since nothing crossed it.
     """
     last = window(ends, means, stop - WINDOW_CYCLES * PERIOD, stop)
@@ -223,6 +226,18 @@ def die_from(values: dict[str, float], squares: float) -> Die:
     )
 
 
+def hold_count(values: dict[str, float]) -> int:
+    """The number of holds that the deck printed, each with its stop and offset"""
+    count = values["hold_count"]
+    if count != int(count) or count < 2:
+        raise PostError(f"the deck printed a hold count of {count:g}, not a whole number of two or more")
+    for index in range(1, int(count) + 1):
+        for name in (f"hold_stop{index}", f"hold_offset_db{index}"):
+            if name not in values:
+                raise PostError(f"the deck printed {int(count)} holds but no {name}")
+    return int(count)
+
+
 def holds_from(
     values: dict[str, float],
     code: int,
@@ -234,7 +249,7 @@ def holds_from(
     """The holds of one staircase from the printed values, the VGB waveform and its cycle averages"""
     holds = []
     start = 0.0
-    for index in range(1, HOLDS + 1):
+    for index in range(1, hold_count(values) + 1):
         stop = values[f"hold_stop{index}"]
         tail = stop - WINDOW_CYCLES * PERIOD
         level = window(ends, means, tail, stop)
@@ -258,25 +273,61 @@ def holds_from(
     return holds
 
 
+def meeting_notes(die: Die, values: dict[str, float], offsets: Sequence[float]) -> list[str]:
+    """Notes on the two meeting holds, failing where the deck held another power than this die's.
+
+    OFFSETS are those of the staircase's holds. The deck holds each power
+    where V_target meets V_low or V_high, or the range's end where that
+    power lies outside the range. Each meeting power that the deck printed,
+    and the offset of its hold, must lie within 0.01 dB of the die's own.
+    """
+    inside = [offset for offset in offsets if offset <= 0]
+    lowest, highest = min(inside), max(inside)
+    notes = []
+    for name, limit, voltage in (("low", "V_low", die.lower), ("high", "V_high", die.upper)):
+        offset = die.meeting_dbm(voltage) - die.top_dbm
+        printed = values[f"meeting_{name}_offset_db"]
+        if abs(printed - offset) > MEETING_AGREEMENT_DB:
+            raise PostError(
+                f"the deck puts the meeting with {limit} at {printed:+.4f} dB, "
+                f"the die's own is {offset:+.4f} dB"
+            )
+
+        # Find the hold, at the range's end where the meeting lies outside
+        held = min(max(offset, lowest), highest)
+        if not any(abs(hold_offset - held) <= MEETING_AGREEMENT_DB for hold_offset in offsets):
+            raise PostError(f"the staircase holds no level at {held:+.4f} dB, where V_target meets {limit}")
+        if held != offset:
+            end = "lowest level" if held == lowest else "top level"
+            notes.append(
+                f"note: V_target meets {limit} at {offset:+.3f} dB, outside the range, "
+                f"so its hold sits at the {end}"
+            )
+    return notes
+
+
+def held_curve(holds: Sequence[Hold]) -> tuple[list[float], list[float]]:
+    """The held powers' offsets in rising order, and VGB at each from its last hold"""
+    latest = {}
+    for hold in holds:
+        latest[hold.offset_db] = hold.vgb
+    offsets = sorted(latest)
+    return offsets, [latest[offset] for offset in offsets]
+
+
 def tracking_error(die: Die, holds: Sequence[Hold]) -> float | None:
     """The worst distance of VGB from V_target over the range, in V, or None where a level is unsettled.
 
-    VGB is interpolated linearly in dB between the levels, the last hold
-    of each level standing for it. The error is read on a 0.05 dB grid and
-    at the two powers where V_target meets V_low and V_high, and at every
-    hold of a level.
+    VGB is interpolated linearly in dB between the held powers, the levels
+    and the two meeting holds, the last hold of each power standing for it.
+    The error is read on a 0.05 dB grid, at the two powers where V_target
+    meets V_low and V_high, and at every hold inside the range.
     """
     levels = [hold for hold in holds if hold.offset_db <= 0]
     if any(hold.movement > MOVEMENT_LIMIT for hold in levels):
         return None
-
-    # One VGB for each level, from its last hold
-    latest = {}
-    for hold in levels:
-        latest[hold.offset_db] = hold.vgb
-    offsets = sorted(latest)
+    offsets, voltages = held_curve(levels)
     powers = [die.top_dbm + offset for offset in offsets]
-    voltages = [latest[offset] for offset in offsets]
 
     # Points to read
     points = [powers[0] + GRID_DB * index for index in range(int(round((powers[-1] - powers[0]) / GRID_DB)) + 1)]
@@ -331,12 +382,9 @@ def figures(die: Die, code: int, holds: Sequence[Hold], ends: Sequence[float], m
 
 
 def least_rise(holds: Sequence[Hold]) -> float:
-    """The least rise of VGB from one level to the next, in the order of the levels and through the one above the top"""
-    latest = {}
-    for hold in holds:
-        latest[hold.offset_db] = hold.vgb
-    levels = [latest[offset] for offset in sorted(latest)]
-    return min(later - earlier for earlier, later in zip(levels, levels[1:]))
+    """The least rise of VGB from one held power to the next, in rising order and through the level above the top"""
+    _, voltages = held_curve(holds)
+    return min(later - earlier for earlier, later in zip(voltages, voltages[1:]))
 
 
 def choose(candidates: Sequence[Figures]) -> Figures:
@@ -385,6 +433,7 @@ def tracking(folder: Path, root: Path) -> list[str]:
         staircases[code] = holds_from(values, code, times, vgb, ends, means)
         candidates.append(figures(die, code, staircases[code], ends, means))
     chosen = choose(candidates)
+    lines += meeting_notes(die, values, [hold.offset_db for hold in staircases[chosen.code]])
 
     # Print VGB of each hold and its least rise, for review finding R1
     holds = staircases[chosen.code]

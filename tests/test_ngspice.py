@@ -105,6 +105,12 @@ def test_error_line_raises(tmp_path):
     assert error.line == "Error: argument out of range for divide"
 
 
+def test_falling_pwl_raises(tmp_path):
+    error = raised(case("falling_pwl"), tmp_path)
+    assert error.reason == "error in the output"
+    assert "non-increasing PWL time points" in error.line
+
+
 def test_failed_measure_raises(tmp_path):
     error = raised(case("failed_measure"), tmp_path)
     assert error.reason == "failed measure"

@@ -1,5 +1,6 @@
 """Tracking figures from printed values"""
 
+import itertools
 import math
 import shutil
 from dataclasses import replace
@@ -7,16 +8,20 @@ from pathlib import Path
 
 import pytest
 
-from inura import characterise, fit, post
+from inura import characterise, fit, ngspice, post
 from inura.post import Die, Figures, Hold, PostError
 
 PROJECT = Path(__file__).resolve().parents[1]
 PERIOD = post.PERIOD
 
-# The bench's staircase, offsets from the top level and hold stops
-OFFSETS = (-10.0, 0.0, -10.0, -20.0, -17.5, -15.0, -12.5, -7.5, -5.0, -2.5, 6.0)
-STOPS = (0.3e-6, 0.8e-6, 1.3e-6, 1.45e-6, 1.6e-6, 1.75e-6, 1.9e-6, 2.05e-6, 2.2e-6, 2.35e-6, 2.5e-6)
-STARTS = (0.0,) + STOPS[:-1]
+# The bench's nine levels and the level above the top, as offsets from the top in the order of the holds
+LEVEL_OFFSETS = (-10.0, 0.0, -10.0, -20.0, -17.5, -15.0, -12.5, -7.5, -5.0, -2.5, 6.0)
+OTHER_LEVELS = (-20.0, -17.5, -15.0, -12.5, -7.5, -5.0, -2.5)
+RANGE = (-20.0, 0.0)
+
+# Hold lengths, the two 10 dB steps after the first hold and then each other hold
+FIRST_HOLDS = (0.3e-6, 0.3e-6, 0.3e-6)
+LEVEL_HOLD = 0.15e-6
 
 FIGURE_NAMES = (
     "tracking_error_mv", "gain_deviation_db", "current_ratio", "residue_mv", "settling_us",
@@ -43,24 +48,62 @@ def step_wave(step, stop, before, after, tail, ripple, per_period=32, start=0.0)
     return times, values
 
 
+def hold_stops(count):
+    """The stops of a staircase of COUNT holds"""
+    lengths = FIRST_HOLDS + (LEVEL_HOLD,) * (count - len(FIRST_HOLDS))
+    return tuple(itertools.accumulate(lengths))
+
+
+def hold_starts(count):
+    return (0.0,) + hold_stops(count)[:-1]
+
+
 def staircase(levels, rise=10e-9, fall=12e-9, ripple=1e-3, per_period=8):
     """VGB over the bench's staircase, each hold approaching its level exponentially from where the last left"""
+    stops, starts = hold_stops(len(levels)), hold_starts(len(levels))
     entries, tails = [levels[0]], []
     for index, level in enumerate(levels):
         tails.append(fall if level < entries[index] else rise)
-        held = STOPS[index] - STARTS[index]
+        held = stops[index] - starts[index]
         entries.append(level + (entries[index] - level) * math.exp(-held / tails[index]))
 
     times, values = [], []
     hold = 0
-    for index in range(round(STOPS[-1] / (PERIOD / per_period)) + 1):
+    for index in range(round(stops[-1] / (PERIOD / per_period)) + 1):
         time = index * PERIOD / per_period
-        while hold < len(STOPS) - 1 and time > STOPS[hold]:
+        while hold < len(stops) - 1 and time > stops[hold]:
             hold += 1
-        level = levels[hold] + (entries[hold] - levels[hold]) * math.exp(-(time - STARTS[hold]) / tails[hold])
+        level = levels[hold] + (entries[hold] - levels[hold]) * math.exp(-(time - starts[hold]) / tails[hold])
         times.append(time)
         values.append(level + ripple * carrier(time))
     return times, values
+
+
+def meeting_offsets(die):
+    """The offsets from the top where V_target meets V_low and V_high"""
+    return tuple(die.meeting_dbm(voltage) - die.top_dbm for voltage in (die.lower, die.upper))
+
+
+def staircase_offsets(die):
+    """The deck's holds for DIE: 10 dB below the top, the top, 10 dB below again, the other levels with the
+    meeting powers inside the range in rising order, and 6 dB above the top"""
+    held = tuple(min(max(offset, RANGE[0]), RANGE[1]) for offset in meeting_offsets(die))
+    return (-10.0, 0.0, -10.0, *sorted(OTHER_LEVELS + held), 6.0)
+
+
+def with_meetings(die, vgbs):
+    """The deck's holds for DIE and VGB at each, from VGB at the nine levels and above the top in the order of
+    LEVEL_OFFSETS, with VGB at each meeting hold on the line between the levels around it"""
+    latest = dict(zip(LEVEL_OFFSETS, vgbs))
+    levels = sorted(offset for offset in latest if offset <= 0)
+    offsets = staircase_offsets(die)
+    voltages = []
+    for offset in offsets:
+        if offset in latest:
+            voltages.append(latest[offset])
+        else:
+            voltages.append(post.interpolate(levels, [latest[level] for level in levels], offset))
+    return offsets, voltages
 
 
 def cycles(means, first=1):
@@ -76,11 +119,13 @@ def candidate(code, error_mv, deviation_db):
     return Figures(code, error_mv, deviation_db, 0.45, 1.0, 0.05, 100.0, 1.36, 20.0)
 
 
-def hold_list(vgbs, movement=0.1e-3):
-    """Holds of the bench's staircase at the given VGB, in the bench's order"""
+def hold_list(vgbs, offsets=LEVEL_OFFSETS, movement=0.1e-3):
+    """Holds of a staircase at the given offsets and VGB, in the staircase's order"""
+    assert len(vgbs) == len(offsets)
+    stops, starts = hold_stops(len(offsets)), hold_starts(len(offsets))
     return [
         Hold(start, stop, offset, vgb, movement, 1e-3, 100e-6, 20e-3 + 0.5e-3 * offset, 1.2)
-        for start, stop, offset, vgb in zip(STARTS, STOPS, OFFSETS, vgbs)
+        for start, stop, offset, vgb in zip(starts, stops, offsets, vgbs)
     ]
 
 
@@ -149,18 +194,22 @@ def test_settling_of_a_short_tail_under_ripple():
     assert settling < 1e-6
     assert settling == pytest.approx(100e-9 * math.log(100 / 3), abs=PERIOD)
 
-    # A 0.5 us hold leaves 13.5 mV of drift in its last 0.3 us, so the rule can't decide
-    ends, means = post.cycle_averages(*step_wave(0.3e-6, 0.8e-6, 0.6, 0.7, 100e-9, 4e-3))
-    short = post.settling_time(ends, means, 0.3e-6, 0.8e-6)
-    print(f"the same tail in a 0.5 us hold: {short}")
+    # The bench's 0.3 us hold leaves 100 mV (e^-2 - e^-3) = 8.6 mV of drift in its last 0.1 us,
+    # so the rule can't decide
+    ends, means = post.cycle_averages(*step_wave(0.3e-6, 0.6e-6, 0.6, 0.7, 100e-9, 4e-3))
+    tail = post.window(ends, means, 0.5e-6, 0.6e-6)
+    drift = max(tail) - min(tail)
+    short = post.settling_time(ends, means, 0.3e-6, 0.6e-6)
+    print(f"the same tail in a 0.3 us hold: drift {drift * 1e3:.2f} mV over the last 0.1 us, settling {short}")
+    assert drift == pytest.approx(0.1 * (math.exp(-2) - math.exp(-3)), rel=0.02)
     assert short is None
 
 
 def test_settling_of_a_long_tail():
-    # The bench's 0.5 us hold
-    ends, means = post.cycle_averages(*step_wave(0.3e-6, 0.8e-6, 0.55, 0.7, 1.5e-6, 4e-3))
-    short = post.settling_time(ends, means, 0.3e-6, 0.8e-6)
-    print(f"1.5 us tail in a 0.5 us hold: {short}")
+    # The bench's 0.3 us hold
+    ends, means = post.cycle_averages(*step_wave(0.3e-6, 0.6e-6, 0.55, 0.7, 1.5e-6, 4e-3))
+    short = post.settling_time(ends, means, 0.3e-6, 0.6e-6)
+    print(f"1.5 us tail in a 0.3 us hold: {short}")
     assert short is None or short > 5e-6
 
     # Long hold against its own final value, 150 mV e^(-t/1.5 us) short of 0.7 V
@@ -198,24 +247,35 @@ def test_settling_final_value_of_a_hold_off_the_cycle_edges(stop, short):
 
 
 def test_settling_just_past_the_drift_limit():
-    # A hold like the bench's top level, 10 cycles out of the band and a drift over its last 0.25 us
-    for drift, keeps in ((0.29e-3, True), (0.31e-3, False)):
-        means = [0.6] * 720 + [0.75] * 10 + [0.7] * 590 + [0.7 + drift * index / 599 for index in range(600)]
+    # A 0.3 us hold like the bench's top level, 10 cycles out of the band and a drift over its last 0.1 us,
+    # which holds 240 cycles
+    for drift, keeps in ((0.09e-3, True), (0.11e-3, False)):
+        means = [0.6] * 720 + [0.75] * 10 + [0.7] * 470 + [0.7 + drift * index / 239 for index in range(240)]
         ends, averages = cycles(means)
-        settling = post.settling_time(ends, averages, 0.3e-6, 0.8e-6)
-        print(f"drift {drift * 1e3:.2f} mV over the last 0.25 us: {settling}")
+        settling = post.settling_time(ends, averages, 0.3e-6, 0.6e-6)
+        print(f"drift {drift * 1e3:.2f} mV over the last 0.1 us: {settling}")
         if keeps:
             assert settling == pytest.approx(10 * PERIOD)
         else:
             assert settling is None
 
 
+def test_settling_leaves_drift_before_the_last_0_1_us_out():
+    # Drift 0.5 mV in the cycles just before the last 0.1 us and none inside it, so the rule decides
+    means = [0.6] * 720 + [0.75] * 10 + [0.7] * 230 + [0.7005 - 0.5e-3 * index / 239 for index in range(240)]
+    means += [0.7] * 240
+    ends, averages = cycles(means)
+    settling = post.settling_time(ends, averages, 0.3e-6, 0.6e-6)
+    print(f"0.5 mV of drift from 0.2 to 0.1 us before the stop: {settling}")
+    assert settling == pytest.approx(10 * PERIOD)
+
+
 def test_settling_just_past_the_band():
     # One late cycle on either side of the 3 mV band, above and below the final value
     for offset, expected in ((2.99e-3, 5), (-2.99e-3, 5), (3.01e-3, 101), (-3.01e-3, 101)):
-        means = [0.6] * 720 + [0.65] * 5 + [0.7] * 95 + [0.7 + offset] + [0.7] * 1099
+        means = [0.6] * 720 + [0.65] * 5 + [0.7] * 95 + [0.7 + offset] + [0.7] * 619
         ends, averages = cycles(means)
-        settling = post.settling_time(ends, averages, 0.3e-6, 0.8e-6)
+        settling = post.settling_time(ends, averages, 0.3e-6, 0.6e-6)
         print(f"late cycle {offset * 1e3:+.2f} mV: settles after {settling / PERIOD:.2f} cycles")
         assert settling == pytest.approx(expected * PERIOD)
 
@@ -232,9 +292,11 @@ R6_CODE5 = (0.551, 0.772, 0.551, 0.551, 0.551, 0.551, 0.551, 0.5425, 0.594, 0.72
 
 
 def test_r6_selection_takes_the_measured_curve():
+    # Hold the meeting powers on the line between the levels, so that the curve is the review's
     found = {}
-    for code, vgbs in ((4, R6_CODE4), (5, R6_CODE5)):
-        holds = hold_list(vgbs)
+    for code, levels in ((4, R6_CODE4), (5, R6_CODE5)):
+        offsets, vgbs = with_meetings(R6_DIE, levels)
+        holds = hold_list(vgbs, offsets)
         error = post.tracking_error(R6_DIE, holds)
         ends, means = post.cycle_averages(*staircase(vgbs))
         found[code] = post.figures(R6_DIE, code, holds, ends, means)
@@ -306,26 +368,38 @@ def test_choose_just_past_the_gain_limit():
 
 
 def test_tracking_error_just_past_the_movement_limit():
-    for movement, keeps in ((0.49e-3, True), (0.51e-3, False)):
-        holds = hold_list(R6_CODE5)
-        holds[8] = replace(holds[8], movement=movement)
-        error = post.tracking_error(R6_DIE, holds)
-        print(f"movement {movement * 1e3:.2f} mV: tracking error {error}")
-        assert (error is not None) == keeps
+    offsets, vgbs = with_meetings(R6_DIE, R6_CODE5)
+    for hold in (offsets.index(-5.0), offsets.index(meeting_offsets(R6_DIE)[0])):
+        for movement, keeps in ((0.49e-3, True), (0.51e-3, False)):
+            holds = hold_list(vgbs, offsets)
+            holds[hold] = replace(holds[hold], movement=movement)
+            error = post.tracking_error(R6_DIE, holds)
+            print(f"hold {hold + 1} at {offsets[hold]:+.3f} dB moves {movement * 1e3:.2f} mV: tracking error {error}")
+            assert (error is not None) == keeps
 
 
 def test_tracking_error_ignores_the_level_above_the_top():
-    holds = hold_list(R6_CODE5)
+    holds = hold_list(*reversed(with_meetings(R6_DIE, R6_CODE5)))
     holds[-1] = replace(holds[-1], vgb=0.9, movement=5e-3)
     error = post.tracking_error(R6_DIE, holds)
     print(f"VGB 0.9 V and still moving 5 mV at +6 dB: tracking error {error}")
     assert error * 1e3 == pytest.approx(24.0, abs=1.0)
 
 
+def test_held_curve_takes_the_last_hold_of_a_power():
+    offsets, vgbs = with_meetings(R6_DIE, R6_CODE5)
+    vgbs[0] = 0.9
+    held, voltages = post.held_curve(hold_list(vgbs, offsets))
+    print(f"held powers {held}")
+    assert held == sorted(set(offsets))
+    assert voltages[held.index(-10.0)] == R6_CODE5[2]
+    assert len(held) == len(offsets) - 1
+
+
 def test_tracking_error_takes_the_last_hold_of_a_level():
-    # Lift -7.5 dB and the first -10 dB hold 30 mV above V_target and leave the second on it.
-    # The line from the second hold to -7.5 dB passes the V_low meeting at the hand figure below.
-    vgbs = [R6_DIE.target(R6_DIE.top_dbm + min(offset, 0.0)) for offset in OFFSETS]
+    # Hold the nine levels alone, and lift -7.5 dB and the first -10 dB hold 30 mV above V_target, leaving
+    # the second on it. The line from the second hold to -7.5 dB passes the V_low meeting at the hand figure.
+    vgbs = [R6_DIE.target(R6_DIE.top_dbm + min(offset, 0.0)) for offset in LEVEL_OFFSETS]
     vgbs[0] += 30e-3
     vgbs[7] += 30e-3
     meeting = R6_DIE.meeting_dbm(R6_DIE.lower) - R6_DIE.top_dbm
@@ -349,7 +423,7 @@ def test_tracking_error_reads_the_bow_between_levels():
     lower = threshold + (upper - threshold) / 10 ** (7.5 / 20)
     top = R6_DIE.meeting_dbm(upper)
     die = replace(R6_DIE, lower=lower, top_dbm=top)
-    vgbs = [die.target(top + min(offset, 0.0)) for offset in OFFSETS]
+    vgbs = [die.target(top + min(offset, 0.0)) for offset in LEVEL_OFFSETS]
     error = post.tracking_error(die, hold_list(vgbs))
 
     # Widest gap of the three chords on the slope, where V_target - V_i = (V_high - V_i) e^(k x)
@@ -363,6 +437,112 @@ def test_tracking_error_reads_the_bow_between_levels():
         gaps.append(scale * (chord - math.exp(k * x)))
     print(f"VGB on V_target: tracking error {error * 1e3:.4f} mV, widest chord {max(gaps) * 1e3:.4f} mV")
     assert error == pytest.approx(max(gaps), abs=0.01e-3)
+
+
+def chord_gaps(upper_offset, threshold, upper, powers):
+    """The widest gap under each chord of V_target between neighbouring POWERS on its slope, in dB from the top.
+
+    V_target - V_i = (V_high - V_i) e^(k (x - x_high)) with k = ln(10)/20, and a chord from a to b lies
+    furthest above it where the slope of the exponential equals the chord's.
+    """
+    k = math.log(10) / 20
+    scale = upper - threshold
+    gaps = []
+    for a, b in zip(powers, powers[1:]):
+        rise = lambda x: math.exp(k * (x - upper_offset))
+        slope = (rise(b) - rise(a)) / (b - a)
+        x = upper_offset + math.log(slope / k) / k
+        gaps.append(scale * (rise(a) + slope * (x - a) - rise(x)))
+    return gaps
+
+
+def test_perfect_die_with_and_without_the_meeting_holds():
+    # Put VGB on V_target at every hold of the R6 die, whose V_target meets V_high 1.04 dB below the top
+    low, high = meeting_offsets(R6_DIE)
+    nine = [R6_DIE.target(R6_DIE.top_dbm + min(offset, 0.0)) for offset in LEVEL_OFFSETS]
+    alone = post.tracking_error(R6_DIE, hold_list(nine))
+
+    # The chord from -2.5 dB to the top cuts the corner at V_high by (-x_high/2.5) (V_high - V_target(-2.5 dB))
+    corner = -high / 2.5 * (R6_DIE.upper - R6_DIE.target(R6_DIE.top_dbm - 2.5))
+    print(f"meetings at {low:+.3f} and {high:+.3f} dB")
+    print(f"nine levels alone: {alone * 1e3:.3f} mV, the corner's chord by hand {corner * 1e3:.3f} mV")
+    assert high == pytest.approx(-1.04, abs=0.005)
+    assert alone == pytest.approx(corner, abs=0.01e-3)
+    assert alone * 1e3 == pytest.approx(27.4, abs=0.05)
+
+    # With the meeting holds, the widest chord on the slope is left
+    offsets = staircase_offsets(R6_DIE)
+    perfect = [R6_DIE.target(R6_DIE.top_dbm + min(offset, 0.0)) for offset in offsets]
+    held = post.tracking_error(R6_DIE, hold_list(perfect, offsets))
+    powers = sorted(offset for offset in set(offsets) if low <= offset <= high)
+    gaps = chord_gaps(high, R6_LINE.threshold, R6_DIE.upper, powers)
+    print(f"with the meeting holds: {held * 1e3:.3f} mV, widest chord by hand {max(gaps) * 1e3:.3f} mV")
+    assert held == pytest.approx(max(gaps), abs=0.01e-3)
+    assert held * 1e3 == pytest.approx(3.2, abs=0.1)
+
+
+def test_tracking_error_of_a_die_off_target_at_the_v_low_meeting_alone():
+    offsets = staircase_offsets(R6_DIE)
+    low = meeting_offsets(R6_DIE)[0]
+    vgbs = [R6_DIE.target(R6_DIE.top_dbm + min(offset, 0.0)) for offset in offsets]
+    vgbs[offsets.index(low)] += 25e-3
+    error = post.tracking_error(R6_DIE, hold_list(vgbs, offsets))
+    print(f"25 mV above V_target at {low:+.3f} dB alone: tracking error {error * 1e3:.3f} mV")
+    assert error == pytest.approx(25e-3, abs=0.01e-3)
+
+
+# Meeting holds
+
+
+def printed_meetings(die, shift=(0.0, 0.0)):
+    """The meeting lines that the deck prints for DIE, each moved by SHIFT in dB"""
+    low, high = meeting_offsets(die)
+    return {"meeting_low_offset_db": low + shift[0], "meeting_high_offset_db": high + shift[1]}
+
+
+def test_meeting_notes_of_a_die_inside_the_range():
+    notes = post.meeting_notes(R6_DIE, printed_meetings(R6_DIE), staircase_offsets(R6_DIE))
+    print(notes)
+    assert notes == []
+
+
+@pytest.mark.parametrize("which", [0, 1], ids=["v_low", "v_high"])
+@pytest.mark.parametrize("shift, agrees", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_meeting_notes_just_past_the_agreement(which, shift, agrees):
+    # Move the printed meeting and its hold together, so that only the agreement decides
+    moved = [0.0, 0.0]
+    moved[which] = shift
+    values = printed_meetings(R6_DIE, tuple(moved))
+    offsets = list(staircase_offsets(R6_DIE))
+    index = offsets.index(meeting_offsets(R6_DIE)[which])
+    offsets[index] += shift
+    print(f"meeting {which} moved {shift:+.3f} dB")
+    if agrees:
+        assert post.meeting_notes(R6_DIE, values, offsets) == []
+    else:
+        with pytest.raises(PostError, match="the die's own"):
+            post.meeting_notes(R6_DIE, values, offsets)
+
+
+@pytest.mark.parametrize("which", [0, 1], ids=["v_low", "v_high"])
+def test_meeting_notes_without_the_meeting_hold_fail(which):
+    offsets = list(staircase_offsets(R6_DIE))
+    offsets.remove(meeting_offsets(R6_DIE)[which])
+    print(f"holds {offsets}")
+    with pytest.raises(PostError, match="holds no level"):
+        post.meeting_notes(R6_DIE, printed_meetings(R6_DIE), offsets)
+
+
+def test_meeting_notes_of_meetings_outside_the_range():
+    # A top level 1.5 dB lower puts V_high's meeting 0.46 dB above it, and V_low at 0.39 V puts its meeting
+    # 1.1 dB below the lowest level
+    for die, end in ((replace(R6_DIE, top_dbm=-4.0), "top level"), (replace(R6_DIE, lower=0.39), "lowest level")):
+        offsets = staircase_offsets(die)
+        notes = post.meeting_notes(die, printed_meetings(die), offsets)
+        print(f"meetings at {meeting_offsets(die)}: holds {offsets}: {notes}")
+        assert len(notes) == 1
+        assert notes[0].startswith("note: ") and notes[0].endswith(end)
+        assert len(offsets) == 13
 
 
 def test_gain_deviation_counts_a_gain_above_the_reference():
@@ -397,35 +577,11 @@ RUN_LEVELS = {
 }
 
 
-def run_printed(code: int) -> dict[str, float]:
-    """Measures of one code's staircase, hold by hold"""
-    values = {}
-    for hold, offset in enumerate(OFFSETS, 1):
-        level = offset + 20
-        values[f"vdd_current_code{code}_hold{hold}"] = 95e-6 + 1e-6 * level + 0.5e-6 * code
-        values[f"drain_current_code{code}_hold{hold}"] = 9e-3 + 0.55e-3 * level + 0.1e-3 * code
-        values[f"drain_source_code{code}_hold{hold}"] = 1.2 + 0.008 * level + 0.001 * code
-        values[f"drain_gate_code{code}_hold{hold}"] = 0.7 + 0.012 * level
-        values[f"gate_source_code{code}_hold{hold}"] = 0.45 + 0.006 * level
+def run_sweeps() -> list[str]:
+    """The DC sweep of the stage and the gain table, as the deck prints them"""
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 241"]
 
-    # Put the peak of the nine levels on V_DG at -5 dB, so that a figure read from V_DS alone falls short
-    values[f"drain_gate_code{code}_hold9"] = 1.37 + 0.001 * code
-
-    # The +6 dB hold swings past the model limit, which the stress figure leaves out
-    values[f"drain_source_code{code}_hold11"] = 1.91
-    values[f"drain_gate_code{code}_hold11"] = 1.54
-    return values
-
-
-def run_log(printed: dict[str, dict[str, float]]) -> str:
-    """A run.log in the form ngspice prints, values among its chatter"""
-    lines = ["", "Note: No compatibility mode selected!", "", "Circuit: tracking bench of adaptive_bias_driver", ""]
-    lines += [f"hold_stop{hold} = {stop:g}" for hold, stop in enumerate(STOPS, 1)]
-    lines += [f"hold_offset_db{hold} = {offset:g}" for hold, offset in enumerate(OFFSETS, 1)]
-    lines += ["input_top_dbm = -2.5", "z_opt = 11.1"]
-
-    # DC sweep of the stage, a smooth turn-on into the line G_m (V - V_i)
-    lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 241"]
+    # A smooth turn-on into the line G_m (V - V_i)
     for index in range(241):
         gate = 0.005 * index
         current = RUN_TRANSCONDUCTANCE * 0.01 * math.log1p(math.exp((gate - RUN_THRESHOLD) / 0.01))
@@ -438,6 +594,60 @@ def run_log(printed: dict[str, dict[str, float]]) -> str:
         gain = RUN_GAIN + RUN_GAIN_SLOPE * (bias - RUN_UPPER)
         lines += [f"load_{index} = {10 ** (gain / 20) / 2:g}"]
     lines += [f"bias_{index} = {0.3 + 0.01 * index:g}" for index in range(61)]
+    return lines
+
+
+def run_die() -> Die:
+    """The die that the post script fits to the run's sweeps"""
+    text = "\n".join(run_sweeps() + ["input_top_dbm = -2.5", "z_opt = 11.1", f"supply = {RUN_SUPPLY:g}"])
+    return post.die_from(ngspice.parse_output("run", text, "", 0), characterise.driver_geometry(PROJECT).squares)
+
+
+RUN_DIE = run_die()
+RUN_OFFSETS = staircase_offsets(RUN_DIE)
+RUN_STOPS = hold_stops(len(RUN_OFFSETS))
+RUN_ABOVE = len(RUN_OFFSETS)
+
+
+def run_vgbs(code: int) -> list[float]:
+    """VGB of each hold of one code's staircase, the meeting holds on the line between the levels"""
+    offsets, vgbs = with_meetings(RUN_DIE, [RUN_LEVELS[code][offset] for offset in LEVEL_OFFSETS])
+    assert offsets == RUN_OFFSETS
+    return vgbs
+
+
+def run_printed(code: int) -> dict[str, float]:
+    """Measures of one code's staircase, hold by hold"""
+    values = {}
+    for hold, offset in enumerate(RUN_OFFSETS, 1):
+        level = offset + 20
+        values[f"vdd_current_code{code}_hold{hold}"] = 95e-6 + 1e-6 * level + 0.5e-6 * code
+        values[f"drain_current_code{code}_hold{hold}"] = 9e-3 + 0.55e-3 * level + 0.1e-3 * code
+        values[f"drain_source_code{code}_hold{hold}"] = 1.2 + 0.008 * level + 0.001 * code
+        values[f"drain_gate_code{code}_hold{hold}"] = 0.7 + 0.012 * level
+        values[f"gate_source_code{code}_hold{hold}"] = 0.45 + 0.006 * level
+
+    # Put the peak of the held powers on V_DG at -5 dB, so that a figure read from V_DS alone falls short
+    values[f"drain_gate_code{code}_hold{RUN_OFFSETS.index(-5.0) + 1}"] = 1.37 + 0.001 * code
+
+    # The +6 dB hold swings past the model limit, which the stress figure leaves out
+    values[f"drain_source_code{code}_hold{RUN_ABOVE}"] = 1.91
+    values[f"drain_gate_code{code}_hold{RUN_ABOVE}"] = 1.54
+    return values
+
+
+def run_log(printed: dict[str, dict[str, float]]) -> str:
+    """A run.log in the form ngspice prints, values among its chatter"""
+    lines = ["", "Note: No compatibility mode selected!", "", "Circuit: tracking bench of adaptive_bias_driver", ""]
+    lines += ["input_top_dbm = -2.5", "z_opt = 11.1"]
+    lines += run_sweeps()
+
+    # Meeting powers and the staircase
+    low, high = meeting_offsets(RUN_DIE)
+    lines += [f"meeting_low_offset_db = {low:g}", f"meeting_high_offset_db = {high:g}"]
+    for hold, (stop, offset) in enumerate(zip(RUN_STOPS, RUN_OFFSETS), 1):
+        lines += [f"hold_stop{hold} = {stop:g}", f"hold_offset_db{hold} = {offset:g}"]
+    lines.append(f"hold_count = {len(RUN_OFFSETS)}")
 
     # No-input operating points and candidates
     lines += [f"vgb_no_input_code{code} = {0.509 + 0.012 * code:g}" for code in range(8)]
@@ -447,8 +657,8 @@ def run_log(printed: dict[str, dict[str, float]]) -> str:
     for values in printed.values():
         for name, value in values.items():
             hold = int(name.rsplit("hold", 1)[1])
-            window = f"from=  {STOPS[hold - 1] - 20 * PERIOD:e} to=  {STOPS[hold - 1]:e}"
-            lines.append(f"{name}=  {value:e} {window if 'current' in name else f'at=  {STOPS[hold - 1]:e}'}")
+            window = f"from=  {RUN_STOPS[hold - 1] - 20 * PERIOD:e} to=  {RUN_STOPS[hold - 1]:e}"
+            lines.append(f"{name}=  {value:e} {window if 'current' in name else f'at=  {RUN_STOPS[hold - 1]:e}'}")
     lines += ["ngspice-45 done", f"supply = {RUN_SUPPLY:g}", ""]
     return "\n".join(lines)
 
@@ -459,8 +669,8 @@ def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tracking")
     printed = {code: run_printed(code) for code in RUN_LEVELS}
     (folder / "run.log").write_text(run_log(printed))
-    for code, levels in RUN_LEVELS.items():
-        times, values = staircase([levels[offset] for offset in OFFSETS], RUN_RISE, RUN_FALL)
+    for code in RUN_LEVELS:
+        times, values = staircase(run_vgbs(code), RUN_RISE, RUN_FALL)
         text = "".join(f" {time:.8e}  {value:.8e} \n" for time, value in zip(times, values))
         (folder / f"vgb_code{code}.txt").write_text(text)
     print(f"run folder {folder}, {len(times)} points a staircase")
@@ -509,10 +719,10 @@ def test_tracking_run_against_hand_figures(run):
     assert found["bias_current_ua"] == pytest.approx(max(vdd) * 1e6, rel=1e-5)
     peaks = [
         value for name, value in chosen.items()
-        if not name.startswith(("vdd", "drain_current")) and not name.endswith("hold11")
+        if not name.startswith(("vdd", "drain_current")) and not name.endswith(f"hold{RUN_ABOVE}")
     ]
     assert found["stress_v"] == pytest.approx(max(peaks), rel=1e-5)
-    assert found["stress_v"] < chosen["drain_source_code5_hold11"]
+    assert found["stress_v"] < chosen[f"drain_source_code5_hold{RUN_ABOVE}"]
     assert found["input_range_db"] == 20
 
 
@@ -541,18 +751,46 @@ def test_tracking_run_with_one_unqualified_candidate(run, tmp_path):
     assert sum(line.startswith("note:") for line in lines) == 1
 
 
+def moved_meeting(text: str) -> str:
+    """The log with the deck's V_low meeting 0.05 dB from the die's own"""
+    low = meeting_offsets(RUN_DIE)[0]
+    return text.replace(f"meeting_low_offset_db = {low:g}", f"meeting_low_offset_db = {low + 0.05:g}")
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        moved_meeting,
+        lambda text: text.replace("hold_count = 13", "hold_count = 13.5"),
+        lambda text: text.replace("hold_count = 13", "hold_count = 14"),
+        lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("hold_offset_db8 ")),
+    ],
+    ids=["meeting_moved", "count_not_whole", "count_past_the_holds", "missing_offset"],
+)
+def test_tracking_run_with_a_bad_staircase_fails(run, tmp_path, change):
+    folder, _ = run
+    text = (folder / "run.log").read_text()
+    changed = change(text)
+    assert changed != text
+    (tmp_path / "run.log").write_text(changed)
+    for code in RUN_LEVELS:
+        shutil.copy(folder / f"vgb_code{code}.txt", tmp_path)
+    with pytest.raises(PostError) as caught:
+        post.tracking(tmp_path, PROJECT)
+    print(caught.value)
+
+
 def test_holds_from_just_past_the_movement_limit(run):
     # Ramp VGB over the last 50 ns of the top level, so the last cycle's average lies MOVEMENT above the first
     folder, _ = run
     values = post.read_log(folder / "run.log", post.TRACKING_EXPECT)
-    levels = [RUN_LEVELS[5][offset] for offset in OFFSETS]
-    times, vgb = staircase(levels, RUN_RISE, RUN_FALL)
-    ramp_start = STOPS[1] - 50e-9
+    times, vgb = staircase(run_vgbs(5), RUN_RISE, RUN_FALL)
+    ramp_start = RUN_STOPS[1] - 50e-9
     die = post.die_from(values, characterise.driver_geometry(PROJECT).squares)
     for movement, keeps in ((0.49e-3, True), (0.51e-3, False)):
         slope = movement / (50e-9 - PERIOD / 2)
         ramped = [
-            value + slope * (time - ramp_start) if ramp_start < time <= STOPS[1] else value
+            value + slope * (time - ramp_start) if ramp_start < time <= RUN_STOPS[1] else value
             for time, value in zip(times, vgb)
         ]
         holds = post.holds_from(values, 5, times, ramped, *post.cycle_averages(times, ramped))
@@ -580,8 +818,10 @@ def test_read_log_of_the_run(run):
         lambda text: text.replace("ngspice-45 done", "Error: no such vector v(vgb)\nngspice-45 done"),
         lambda text: "\n".join(text.splitlines()[: len(text.splitlines()) // 2]),
         lambda text: text.replace("candidate_second = 5\n", ""),
+        lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("meeting_low_offset_db")),
+        lambda text: text.replace("meeting_high_offset_db = -", "meeting_high_offset_db = -1.0x"),
     ],
-    ids=["not_a_number", "error_line", "first_half", "missing_candidate"],
+    ids=["not_a_number", "error_line", "first_half", "missing_candidate", "missing_meeting", "garbled_meeting"],
 )
 def test_read_log_of_a_garbled_run_fails(run, tmp_path, change):
     folder, _ = run
@@ -649,16 +889,16 @@ def test_least_rise_in_level_order_whatever_the_hold_order():
     # VGB rises 10 mV a level, except 2 mV from -5 to -2.5 dB
     by_offset = {-20.0: 0.50, -17.5: 0.51, -15.0: 0.52, -12.5: 0.53, -10.0: 0.54, -7.5: 0.55, -5.0: 0.56,
                  -2.5: 0.562, 0.0: 0.572, 6.0: 0.582}
-    holds = hold_list([by_offset[offset] for offset in OFFSETS])
+    holds = hold_list([by_offset[offset] for offset in LEVEL_OFFSETS])
     print(f"least rise {post.least_rise(holds) * 1e3:.3f} mV")
     assert post.least_rise(holds) == pytest.approx(2e-3)
     assert post.least_rise(holds[::-1]) == pytest.approx(2e-3)
 
 
 def test_least_rise_that_falls_is_negative():
-    by_offset = {offset: 0.5 + 0.01 * rank for rank, offset in enumerate(sorted(set(OFFSETS)))}
+    by_offset = {offset: 0.5 + 0.01 * rank for rank, offset in enumerate(sorted(set(LEVEL_OFFSETS)))}
     by_offset[6.0] = by_offset[0.0] - 0.5e-3
-    holds = hold_list([by_offset[offset] for offset in OFFSETS])
+    holds = hold_list([by_offset[offset] for offset in LEVEL_OFFSETS])
     assert post.least_rise(holds) == pytest.approx(-0.5e-3)
 
 
@@ -675,7 +915,7 @@ def test_tracking_error_reads_the_power_where_the_target_leaves_v_low():
     ) / R6_DIE.line.transconductance
     die = replace(R6_DIE, lower=lower)
     assert die.meeting_dbm(lower) == pytest.approx(meeting)
-    vgbs = [die.target(die.top_dbm + min(offset, 0.0)) + 25e-3 for offset in OFFSETS]
+    vgbs = [die.target(die.top_dbm + min(offset, 0.0)) + 25e-3 for offset in LEVEL_OFFSETS]
     error = post.tracking_error(die, hold_list(vgbs))
 
     # The chord at the meeting point, by hand
