@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, and of the review of the simulation-cost change, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again after the characterisation step widened MT to 3.24 um. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
+This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, of the review of the simulation-cost change and of the review at the second landing, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again after the characterisation step widened MT to 3.24 um. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - With R1 at 10 kohm, M1 is forced to 73 uA, the carrier drives it into triode and cutoff, and VGB falls from 0.557 to 0.409 V over the nine levels while the target rises.
      - high
      - Carrier bypass CA at node A, a near-threshold detector of a few uA with a high R1, an attenuator at the gate of M1, and the headroom table as sizing constraints.
-     - The tracking bench on the schematic in the sign-off of 2026-12-23 shows VGB rising from level to level and through 6 dB above the top at tt, ss and ff with the chosen codes, by at least 2.82, 0.43 and 3.28 mV a level, and by at least 1.99 mV over the 40 samples. At tt it runs from 550.6 mV at the lowest level to 769.0 mV at the top and 771.8 mV above it. The hold-check run shows it rising at codes 0 and 7. The tracking error itself misses, and ``spec:tracking_error/schematic`` lists it.
+     - The tracking bench on the schematic in the sign-off of 2026-12-23 with the meeting holds shows VGB rising from each held power to the next and through 6 dB above the top at tt, ss and ff with the chosen codes, by at least 2.82, 0.43 and 1.37 mV a step, and by at least 1.99 mV over the 40 samples. At tt it runs from 550.6 mV at the lowest level to 769.0 mV at the top and 771.8 mV above it. The hold-check run shows it rising at codes 0 and 7. The tracking error itself misses, and ``spec:tracking_error/schematic`` lists it.
    * - R2
      - A pair of W 2 um, L 0.5 um with a DC gain near 7 gives a sigma of VGB near 42 mV, which eight 15 mV codes can't cover, and no code qualifying had no rule.
      - high
@@ -48,8 +48,8 @@ First review
    * - R7
      - Settling on raw VGB fails on ripple alone, and settling against the end of a 6 us window passes a 1.5 us tail that settles at 5.87 us.
      - medium
-     - Settling on cycle-averaged VGB, the final value from the last 20 cycles, and no value where the average still drifts by more than 0.3 mV over the last 0.3 us.
-     - ``tests/test_post.py`` reads a 100 ns tail with 4 mV of carrier ripple as settled in 0.351 us, a 1.5 us tail as no value in a 0.5 us hold and as 5.543 us in an 8 us hold, and a step that never leaves the 3 mV band as no value. In the bench's 0.5 us holds the rule decides only tails of a few tens of ns, which the benches page states. On the schematic the settling row reads 0.060 to 0.083 us at tt, ss and ff.
+     - Settling on cycle-averaged VGB, the final value from the last 20 cycles, and no value where the average still drifts by more than 0.1 mV over the last 0.1 us of the bench's 0.3 us hold (0.3 mV over 0.3 us while the holds were 0.5 us).
+     - ``tests/test_post.py`` reads a 100 ns tail with 4 mV of carrier ripple as settled in 0.351 us in a 1.5 us hold, and as no value in the bench's 0.3 us hold, where it still drifts by 8.5 mV over the last 0.1 us. It reads a 1.5 us tail as no value in a 0.3 us hold and as 5.543 us in an 8 us hold, a step that never leaves the 3 mV band as no value, a drift of 0.09 mV over the last 0.1 us as settled and one of 0.11 mV as no value. The hold check of the benches page drifts by at most 0.03 mV over the last 0.1 us of the two 0.3 us settling holds at tt, ss and ff, codes 0 and 7. On the schematic the settling row reads 0.060 to 0.083 us at tt, ss and ff and 0.071 to 0.073 us over the 40 samples in the sign-off of 2026-12-23 with the 0.3 us settling holds.
    * - R8
      - The upper clamp sits 20 to 25 mV above (VDD + V_i)/2 at every corner, and no code moves it.
      - high
@@ -59,7 +59,7 @@ First review
      - At the plan's first limits the spec check alone takes 25 to 35 min on 2 cores, and passes 45 min once the extracted block is 1.1 to 1.25 times slower than the schematic.
      - high
      - One tracking bench that carries the settling steps, 0.3 us holds, and a budget of runs times simulated time times the measured rate of the extracted block.
-     - The first rate run measured the extracted driver of 128 fingers at 123.8 s per simulated us. With 18 fingers, the VGB buffer, reltol 1e-4, KLU and 32 steps a period, the rate run measures the extracted driver at 20.3 s and the block with extracted leaf cells at 45.4 s per simulated us. By the plan's arithmetic a whole sign-off takes 94 min on 2 cores with two staircases in every tracking run and 47.5 min with one, against 40 min, so the finding stays open under ``test:signoff_time``. The tracking bench with two staircases takes 130 s of wall time on the schematic at tt, and the timing page projects 93.4 min on 2 cores at the extracted rate, so the finding stays open under ``test:signoff_time``.
+     - The first rate run measured the extracted driver of 128 fingers at 123.8 s per simulated us. With 18 fingers, the VGB buffer, reltol 1e-4, KLU and 32 steps a period, the rate run measures the extracted driver at 20.3 s and the block with extracted leaf cells at 45.4 s per simulated us. The rate run of the current schematic, with MT at 3.24 um, puts the block with extracted leaf cells at 47.9 s per simulated us. The staircase holds the two meeting powers and settling holds of 0.3 us in place of 0.5 us, 2.4 us in all. The tracking bench with two staircases takes 129 s of wall time on the schematic at tt, and by the plan's arithmetic the timing page projects a whole sign-off at 94.6 min on 2 cores with two staircases in every tracking run and 47.7 min with one, against 40 min, so the finding stays open under ``test:signoff_time``. The whole ``bash .ci/run`` on the schematic took 1045 s on 8 cores.
 
 Second review
 -------------
@@ -81,6 +81,24 @@ Second review
      - tracking_error_mv gets no value when cycle-averaged VGB moves more than 0.5 mV over the last 60 ns of any hold, and the pole limit comes from the step response of the whole cascade.
      - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7, and VGB moves at most 0.36 mV over the last 60 ns of any hold. The post script leaves tracking_error_mv without a value where any level moves by more than 0.5 mV over its last 60 ns, which ``tests/test_post.py::test_tracking_error_just_past_the_movement_limit`` holds at 0.49 and 0.51 mV.
 
+Review at the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - The tracking error interpolates VGB linearly in dB between the nine levels. At tt V_target meets V_high 1.04 dB below the top, between the two highest levels, so a die that sits on V_target at every level reads 27.4 mV against the 30 mV row.
+     - high
+     - The staircase also holds the two powers where this die's V_target meets V_low and V_high, computed in the deck from its own line fit and gain before the transient, and the error interpolates between all held powers.
+     - ``tests/test_post.py::test_perfect_die_with_and_without_the_meeting_holds`` puts VGB on V_target at every hold of the die of review finding R6, whose V_target meets V_high 1.04 dB below the top. It reads 27.41 mV from the nine levels alone and 3.24 mV with the meeting holds, each within 0.01 mV of its hand figure (the corner's chord, and the widest chord between held powers). ``test_tracking_error_of_a_die_off_target_at_the_v_low_meeting_alone`` reads 25.0 mV for a die 25 mV above V_target at the V_low meeting only. ``tests/test_benches.py`` runs the deck's steps up to the staircase on the block's schematic at tt, ss and ff, and the meeting powers that it prints lie within 0.00011 dB of ``inura.equations.input_dbm_at`` on the same sweeps. The post script fails a run whose printed meeting power, or its hold, lies more than 0.01 dB from the die's own, and ``tests/test_post.py`` holds that at 0.009 and 0.011 dB and fails a missing or garbled meeting line. In the sign-off of 2026-12-23 the meeting holds sit at -8.09 and -1.04 dB from the top at tt, -8.98 and -2.01 dB at ss and -7.25 and -0.09 dB at ff, and the tracking error reads 76.8, 70.4 and 81.2 mV, where the nine levels alone read 78.1, 72.0 and 82.0 mV.
+
 Review of the simulation-cost change
 ------------------------------------
 
@@ -97,7 +115,7 @@ Review of the simulation-cost change
      - The VGB pole was taken as (R2 or R3) CD, 59 ns, but VGB also charges CC and the gate of MD through RG, so the pole is near 240 ns and 0.15 us holds leave VGB far short.
      - high
      - Less capacitance behind RG, or a low-impedance, low-current driver of VGB, with the residue target unchanged.
-     - A unity-gain buffer drives VGB from CONTROL, CC is 2 pF, the gate feed has two sections of 1 kohm and 1.5 pF, and the detector's poles are near 6 ns. The buffer-loop run puts VGB's bandwidth at 13.5 to 19.9 MHz and the gate's at 10.6 to 15.1 MHz over tt, ss and ff, and the hold-check run moves VGB by at most 0.36 mV over the last 60 ns of each 0.15 us hold at tt, ss and ff. The residue at the top level is 0.55 to 1.01 mV and the VDD current at ff, top level, code 7 is 130.1 uA. Two headroom lines at the ends of the trim still miss, and ``test:review_unsettled_levels`` lists them.
+     - A unity-gain buffer drives VGB from CONTROL, CC is 2 pF, the gate feed has two sections of 1 kohm and 1.5 pF, and the detector's poles are near 6 ns. The buffer-loop run puts VGB's bandwidth at 13.5 to 19.9 MHz and the gate's at 10.6 to 15.1 MHz over tt, ss and ff, and the hold-check run moves VGB by at most 0.36 mV over the last 60 ns of each 0.15 us hold at tt, ss and ff. The residue at the top level is 0.55 to 1.01 mV and the VDD current at ff, top level, code 7 is 130.1 uA. Two headroom lines at the ends of the trim still miss, and ``test:headroom_detector_saturation`` and ``test:headroom_control_off_current`` list them.
    * - C2
      - At ngspice's default tolerance the drain current and the gate DC of MD grow with the number of steps a period, so no step could be trusted.
      - high

@@ -9,10 +9,24 @@ from inura import characterise, ngspice, post
 
 PROJECT = Path(__file__).resolve().parents[1]
 BENCHES = PROJECT / "benches"
-MEETING_DECK = Path(__file__).parent / "cases" / "meeting_powers.sp"
 SQUARES = re.compile(r"^let squares = ([\d.]+) / ([\d.]+)$", re.MULTILINE)
-HOLD_LINE = re.compile(r"^\.csparam hold_first = .*$", re.MULTILINE)
 CORNERS = ("tt", "ss", "ff")
+
+# The tracking deck's front, up to the release of VGB, runs with this in place of the rest. It prints the
+# envelope that the staircase wrote, time and amplitude in turn.
+FRONT_END = "* Release VGB"
+ENVELOPE_PRINT = """* Print the envelope
+let points = @venvelope[pwl]
+let index = 0
+while index lt length(points)
+  let value = points[index]
+  echo envelope_$&index = $&value
+  let index = index + 1
+end
+quit
+.endc
+.end
+"""
 
 # The staircase's fixed holds and the other levels, in dB from the top
 FIRST_OFFSETS = (-10.0, 0.0, -10.0)
@@ -28,7 +42,7 @@ TIME_TOLERANCE = 1e-12
 AMPLITUDE_TOLERANCE = 1e-5
 
 
-@pytest.mark.parametrize("path", [BENCHES / "tracking.sp", BENCHES / "pae.sp", MEETING_DECK], ids=lambda path: path.name)
+@pytest.mark.parametrize("path", [BENCHES / "tracking.sp", BENCHES / "pae.sp"], ids=lambda path: path.name)
 def test_line_fit_takes_the_schematic_width_over_length(path):
     geometry = characterise.driver_geometry(PROJECT)
     found = SQUARES.findall(path.read_text())
@@ -38,20 +52,18 @@ def test_line_fit_takes_the_schematic_width_over_length(path):
     assert width / length == pytest.approx(geometry.squares, rel=1e-9)
 
 
-def test_meeting_deck_holds_as_the_tracking_bench():
-    tracking = HOLD_LINE.findall((BENCHES / "tracking.sp").read_text())
-    meeting = HOLD_LINE.findall(MEETING_DECK.read_text())
-    print(f"tracking.sp: {tracking}")
-    print(f"{MEETING_DECK.name}: {meeting}")
-    assert len(tracking) == 1
-    assert meeting == tracking
+def tracking_front() -> str:
+    """benches/tracking.sp up to the release of VGB, with the envelope printed in place of the rest"""
+    text = (BENCHES / "tracking.sp").read_text()
+    assert text.count(FRONT_END) == 1, f"tracking.sp holds the line {FRONT_END!r} {text.count(FRONT_END)} times"
+    return text[: text.index(FRONT_END)] + ENVELOPE_PRINT
 
 
 @pytest.fixture(scope="module")
 def meeting_runs() -> dict[str, dict[str, float]]:
-    """The meeting deck's values at tt, ss and ff, from the bench's own control scripts"""
-    text = MEETING_DECK.read_text()
-    decks = [ngspice.Deck(f"{MEETING_DECK.stem}_{corner}", text, ("hold_count",), corner) for corner in CORNERS]
+    """The tracking deck's front at tt, ss and ff, without its transients"""
+    text = tracking_front()
+    decks = [ngspice.Deck(f"tracking_front_{corner}", text, ("hold_count",), corner) for corner in CORNERS]
     return dict(zip(CORNERS, ngspice.run_decks(decks, root=PROJECT)))
 
 

@@ -18,41 +18,105 @@ The deck measures one die and prints raw values. `inura.post` then computes ever
 |---|---|
 | 1 | Forces VGB through 1 mohm, sweeps it from 0 V to VDD in 5 mV steps and prints the drain current. |
 | 2 | Fits G_m and V_i with `benches/line_fit.control`, the fit of `inura.fit` in ngspice's control language, for V_high. |
-| 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V, prints the load's amplitude for a unit port amplitude, and finds V_low where the gain is 1 dB below its value at V_high. |
-| 4 | Releases VGB and prints VGB at no input at each of the eight codes. |
-| 5 | Takes as candidates the codes whose VGB at no input lies from V_low to V_low + 2 LSB, at most two, with the LSB the mean step from code 0 to code 7. Where none does, it takes the code nearest that window and prints `candidates_qualified = 0`. |
-| 6 | Runs one staircase for each candidate, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
+| 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V with `benches/bias_limits.control`, prints the load's amplitude for a unit port amplitude, and finds V_low where the gain is 1 dB below its value at V_high. |
+| 4 | Inverts equation (2) with `benches/meeting_powers.control`, as `inura.equations.input_dbm_at` does, and prints the two powers where this die's V_target meets V_low and V_high as `meeting_low_offset_db` and `meeting_high_offset_db`, in dB from the top level. |
+| 5 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
+| 6 | Releases VGB and prints VGB at no input at each of the eight codes. |
+| 7 | Takes as candidates the codes whose VGB at no input lies from V_low to V_low + 2 LSB, at most two, with the LSB the mean step from code 0 to code 7. Where none does, it takes the code nearest that window and prints `candidates_qualified = 0`. |
+| 8 | Runs one staircase for each candidate, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
 
-The staircase holds each level for long enough to settle, and the two 10 dB steps for longer, for the settling figure.
+The staircase holds each level for long enough to settle, and the two 10 dB steps for longer, for the settling figure. It holds the two meeting powers among the other levels in rising order, so that no step between holds is larger than a level's. One staircase is 2.4 us long.
 
 | Hold | Level against the top (dB) | Length (us) |
 |---|---|---|
 | 1 | -10 | 0.3 |
-| 2 | 0 | 0.5 |
-| 3 | -10 | 0.5 |
-| 4 to 7 | -20, -17.5, -15, -12.5 | 0.15 each |
-| 8 to 10 | -7.5, -5, -2.5 | 0.15 each |
-| 11 | +6 | 0.15 |
+| 2 | 0 | 0.3 |
+| 3 | -10 | 0.3 |
+| 4 to 12 | -20, -17.5, -15, -12.5, -7.5, -5 and -2.5, with the meeting powers of V_low and V_high among them | 0.15 each |
+| 13 | +6 | 0.15 |
 
-`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It then computes the figures of each candidate and chooses the candidate with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
+A meeting power that lies outside the range from -20 dB to the top is held at the range's end, and the post script prints a note that says so.
+
+`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It computes both meeting powers again and fails the run where the deck's printed power, or the offset of its hold, lies more than 0.01 dB from its own. It then computes the figures of each candidate and chooses the candidate with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
 
 | Figure | How `inura.post` computes it |
 |---|---|
-| tracking_error_mv | The worst distance of VGB from V_target. VGB is interpolated linearly in dB between the nine levels, with the last hold of each level standing for it. The distance is read every 0.05 dB, at the two powers where V_target meets V_low and V_high, and at every hold of a level. There is no value where the cycle-averaged VGB moves by more than 0.5 mV over the last 60 ns of any level's hold. |
-| gain_deviation_db | The worst difference between the gain at each level's VGB, from the AC table of step 3, and the gain at V_high. |
+| tracking_error_mv | The worst distance of VGB from V_target. VGB is interpolated linearly in dB between the held powers, the nine levels and the two meeting powers, with the last hold of each power standing for it. The distance is read every 0.05 dB, at the two powers where V_target meets V_low and V_high, and at every hold inside the range. There is no value where the cycle-averaged VGB moves by more than 0.5 mV over the last 60 ns of any hold inside the range. |
+| gain_deviation_db | The worst difference between the gain at the VGB of each hold inside the range, from the AC table of step 3, and the gain at V_high. |
 | current_ratio | The mean drain current at the lowest level over that at the top. |
 | residue_mv | The largest deviation of VGB from its mean over the last 20 cycles of any hold, the level above the top included. |
 | settling_us | The longer of the settling times after the steps up to the top and back down. |
 | bias_current_ua | The largest mean VDD current of any hold. |
-| stress_v | The largest peak V_DS, V_DG or V_GS of MD over the nine levels. |
-| input_range_db | The span of the nine levels. |
+| stress_v | The largest peak V_DS, V_DG or V_GS of MD over the holds inside the range. |
+| input_range_db | The span of the held powers, from the lowest level to the top. |
 | trim_code | The chosen code, printed and not judged. |
 
-The post script also prints G_m, V_i, V_high, V_low and G of the die, VGB of each hold of the chosen code, and `least_rise_mv`, the least rise of VGB from one level to the next through the level above the top.
+The post script also prints G_m, V_i, V_high, V_low and G of the die, VGB of each hold of the chosen code, and `least_rise_mv`, the least rise of VGB from one held power to the next through the level above the top.
 
-Settling follows the plan's rule on VGB averaged over each whole carrier cycle. The final value is the mean of the last 20 cycles of the hold, and the settling time runs from the step to the end of the last cycle whose average lies more than 3 mV from it. The figure has no value where the average still moves by more than 0.3 mV over the last 0.3 us of the hold, or where no cycle after the step leaves the 3 mV band. With holds of 0.5 us, the rule decides only for tails of a few tens of ns. A tail of 100 ns after a step of 100 mV still drifts by 13.5 mV over the last 0.3 us, so it reads as no value, and `tests/test_post.py` shows both cases.
+Settling follows the plan's rule on VGB averaged over each whole carrier cycle. The final value is the mean of the last 20 cycles of the hold, and the settling time runs from the step to the end of the last cycle whose average lies more than 3 mV from it. The figure has no value where the average still moves by more than 0.1 mV over the last 0.1 us of the hold, or where no cycle after the step leaves the 3 mV band. With holds of 0.3 us, the rule decides only for tails of a few tens of ns. A tail of 100 ns after a step of 100 mV still drifts by 8.5 mV over the last 0.1 us, so it reads as no value, and `tests/test_post.py` shows both cases.
 
-The tracking error keeps the kink of V_target at V_high. Where V_target meets V_high between the two highest levels, the straight line between them cuts the corner, and a staircase that sits on V_target at every level still reads an error there. On the synthetic die of `tests/test_post.py`, whose V_target meets V_high 1.04 dB below the top, that error is 27.4 mV.
+## Meeting holds
+
+The meeting holds keep the kink of V_target. Without them, where V_target meets V_high between the two highest levels, the straight line between the levels cuts the corner, and a staircase that sits on V_target at every level still reads an error there. `tests/test_post.py` puts VGB on V_target at every hold of the synthetic die of review finding R6, whose V_target meets V_high 1.04 dB below the top. The nine levels alone read 27.4 mV. With the two meeting holds the die reads 3.2 mV, the widest chord of V_target between held powers, from 5 dB to 2.5 dB below the top.
+
+`tests/test_benches.py` runs the deck's first five steps on the block's schematic at tt, ss and ff, with the deck's own control scripts and its rest left out, and checks the order, lengths and amplitudes of the holds. Python computes each meeting power again from the printed sweeps with `inura.fit` and `inura.equations.input_dbm_at`.
+
+| Corner | V_low meeting, deck (dB) | V_low meeting, Python (dB) | V_high meeting, deck (dB) | V_high meeting, Python (dB) |
+|---|---|---|---|---|
+| tt | -8.08644 | -8.08655 | -1.03828 | -1.03827 |
+| ss | -8.98324 | -8.98325 | -2.01351 | -2.01351 |
+| ff | -7.24631 | -7.24623 | -0.08679 | -0.08680 |
+
+The two agree within 0.00011 dB, against the 0.01 dB that the post script allows. At ff the V_low meeting lies above the level 7.5 dB below the top, so the deck holds it after that level.
+
+## Hold lengths
+
+The settling holds after the two 10 dB steps last 0.3 us, and the rule reads the drift over their last 0.1 us against 0.1 mV. The other holds stay at 0.15 us with the 60 ns movement window, since levels of 0.1 us moved VGB by up to 2.5 mV over their last 40 ns at ss in a review run of the plan.
+
+`inura run doc/hold_check.sp --corner tt ss ff` holds the same lengths with an ideal source at RF_IN, at codes 0 and 7, on 2026-12-23. The starting-sizes page gives its movement over the last 60 ns of every hold, at most 0.36 mV. The drift of cycle-averaged VGB over the last 0.1 us of the two settling holds is below.
+
+| Corner | Code | Top level, after the step up (mV) | 10 dB below, after the step down (mV) |
+|---|---|---|---|
+| tt | 0 | 0.0034 | 0.0004 |
+| tt | 7 | 0.0001 | 0.0003 |
+| ss | 0 | 0.0018 | 0.0023 |
+| ss | 7 | 0.0014 | 0.0013 |
+| ff | 0 | 0.0272 | 0.0002 |
+| ff | 7 | 0.0010 | 0.0002 |
+
+Every settling hold drifts by less than 0.03 mV, against the rule's 0.1 mV.
+
+## Long holds
+
+To check that the holds are long enough, run the tracking bench with every hold four times longer.
+
+    mkdir -p build/exp
+    sed 's/ hold_scale = 1$/ hold_scale = 4/' benches/tracking.sp > build/exp/tracking_long.sp
+    .venv/bin/inura run build/exp/tracking_long.sp
+    cp build/runs/tracking_long/stdout.txt build/runs/tracking_long/run.log
+    SIGNOFF_DIR=build/runs/tracking_long .venv/bin/python -m inura.post tracking
+
+The table compares that run with the same commands on an unchanged copy of the deck, both at tt on the block's schematic with the shared settings, on 2026-12-23. Both chose code 3.
+
+| Hold | Level against the top (dB) | VGB, sign-off's holds (mV) | VGB, holds four times longer (mV) |
+|---|---|---|---|
+| 1 | -10 | 591.018 | 591.018 |
+| 2 | 0 | 769.017 | 769.017 |
+| 3 | -10 | 591.018 | 591.018 |
+| 4 | -20 | 550.615 | 550.612 |
+| 5 | -17.5 | 554.265 | 554.265 |
+| 6 | -15 | 560.689 | 560.690 |
+| 7 | -12.5 | 571.881 | 571.881 |
+| 8 | -8.086, V_low meeting | 613.770 | 613.772 |
+| 9 | -7.5 | 622.527 | 622.528 |
+| 10 | -5 | 670.317 | 670.323 |
+| 11 | -2.5 | 729.547 | 729.524 |
+| 12 | -1.038, V_high meeting | 758.333 | 758.332 |
+| 13 | +6 | 771.834 | 771.836 |
+| tracking error (mV) | | 76.773 | 76.775 |
+| settling (us) | | 0.071 | 0.071 |
+
+The held values agree within 0.023 mV and the tracking error within 0.002 mV, so VGB at the end of each of sign-off's holds lies within 0.023 mV of its value after a hold four times longer. The unchanged copy gives the same figures as `signoff sim ... tracking --schematic --corner tt --samples 0` on the same day.
 
 ## Trim and PAE benches
 
@@ -62,11 +126,11 @@ The PAE bench drives the port at the level 10 dB below the top, at code 4. It ru
 
 ## Figures on the schematic
 
-The figures below come from the sign-off that `bash .ci/run` ran on a fresh clone on 2026-12-23, on the block's schematic with the sizes of the starting-sizes page and MT at 3.24 um. The tracking figures are those of the chosen code.
+The figures below come from the sign-off that `bash .ci/run` ran on a fresh clone on 2026-12-23, with the staircase that holds the two meeting powers and the settling holds of 0.3 us, on the block's schematic with the sizes of the starting-sizes page and MT at 3.24 um. The tracking figures are those of the chosen code.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking error (mV) | 30 at most | 78.1 | 72.0 | 82.0 |
+| tracking error (mV) | 30 at most | 76.8 | 70.4 | 81.2 |
 | gain deviation (dB) | 1 at most | 0.898 | 0.872 | 0.923 |
 | current ratio | 0.5 at most | 0.446 | 0.458 | 0.439 |
 | residue (mV) | 5 at most | 1.69 | 1.24 | 2.35 |
@@ -75,12 +139,15 @@ The figures below come from the sign-off that `bash .ci/run` ran on a fresh clon
 | stress (V) | 1.5 at most | 1.361 | 1.377 | 1.376 |
 | input range (dB) | 20 at least | 20 | 20 | 20 |
 | trim step (mV) | 2 at least | 10.1 | 9.7 | 10.0 |
+| V_low and V_high meetings (dB from the top) | | -8.09 and -1.04 | -8.98 and -2.01 | -7.25 and -0.09 |
 | chosen code, and the candidates | | 3, of 3 and 4 | 4, of 4 alone | 2, of 2 and 3 |
 | PAE ratio 10 dB below the top | 1.8 at least, stretch | 1.40 | 1.37 | 1.43 |
 
-Over the 40 mismatch samples at tt, the tracking error reads 70.8 to 80.5 mV, the gain deviation 0.87 to 0.96 dB, the current ratio 0.423 to 0.461, the residue 1.58 to 1.76 mV, the settling 0.071 to 0.073 us, the bias current 114.2 to 120.7 uA and the trim step 9.76 to 10.35 mV. The post script chose code 1 for 2 samples, code 2 for 18, code 3 for 16 and code 4 for 4, and every sample had a qualifying code.
+Over the 40 mismatch samples at tt, the tracking error reads 69.4 to 79.1 mV, the gain deviation 0.87 to 0.96 dB, the current ratio 0.423 to 0.461, the residue 1.58 to 1.76 mV, the settling 0.071 to 0.073 us, the bias current 114.2 to 120.7 uA and the trim step 9.76 to 10.35 mV. The meeting powers lie from -8.15 to -8.04 dB and from -1.19 to -0.93 dB, all inside the range, so the post script printed no note. It chose code 1 for 2 samples, code 2 for 18, code 3 for 16 and code 4 for 4, and every sample had a qualifying code.
 
-Only the tracking error misses. At tt the chosen code puts VGB 13.6 mV above V_low at the lowest level, and the detector then raises VGB steadily while V_target stays at V_low up to 8.1 dB below the top. VGB reads 591.0 mV at 10 dB below the top against V_target of 537.0 mV, and 622.5 mV at 7.5 dB below against 550.2 mV. The sizing step has to hold VGB near V_low at the low levels and move the detector's rise to where equation (2) leaves V_low.
+The earlier sign-off of the same day, with the nine levels alone and settling holds of 0.5 us, read the tracking error as 78.1, 72.0 and 82.0 mV at tt, ss and ff and 70.8 to 80.5 mV over the samples. Every other row read as above, to the digits given. The tracking error falls by 0.8 to 1.6 mV, because VGB is now held at the two meeting powers, where the nine levels alone interpolated across the kink of V_target.
+
+Only the tracking error misses. At tt the chosen code puts VGB 13.6 mV above V_low at the lowest level, and the detector then raises VGB steadily while V_target stays at V_low up to 8.09 dB below the top. VGB reads 591.0 mV at 10 dB below the top against V_target of 537.0 mV, and 613.8 mV at the V_low meeting. The sizing step has to hold VGB near V_low at the low levels and move the detector's rise to where equation (2) leaves V_low.
 
 ## Review findings as runs
 
@@ -88,7 +155,7 @@ These runs cover the design review's findings R1 to R5 on the schematic. The des
 
 | Finding | Run | Result |
 |---|---|---|
-| R1, VGB rises through the levels | tracking bench in sign-off | VGB rises from level to level and through 6 dB above the top by at least 2.82, 0.43 and 3.28 mV at tt, ss and ff, and by at least 1.99 mV over the 40 samples |
+| R1, VGB rises through the levels | tracking bench in sign-off | VGB rises from each held power to the next, the meeting powers among them, and through 6 dB above the top, by at least 2.82, 0.43 and 1.37 mV at tt, ss and ff, and by at least 1.99 mV over the 40 samples |
 | R2, offset against the trim span | trim bench in sign-off, 40 samples | VGB at code 4 lies from 14.8 mV below to 14.1 mV above the nominal die, sigma 6.69 mV, against a span of at least 80.7 mV. Every sample's codes reach from at most 528.2 mV to at least 582.6 mV, around V_low of 537.0 mV |
 | R3, VDD current by hand | `inura run doc/branch_currents.sp --corner ff` and the trim bench at ff | 117.5 uA by hand against 118.0 uA simulated, at no input and code 7 |
 | R4, stress by hand | tracking bench in sign-off and `inura characterise` | 1.361, 1.377 and 1.376 V against VDD + I_D(V_high) Z_opt of 1.407, 1.375 and 1.450 V |
@@ -109,4 +176,4 @@ The run gives 118.05 uA for the whole VDD current, 0.45% more than the sum.
 
 ## Timing
 
-One tracking run with two candidates takes 130 s of wall time on the block's schematic at tt (`signoff sim ... tracking --schematic --corner tt --samples 0` on 2026-12-23), for 5.0 us of transient, which is 26 s per simulated us. The whole `bash .ci/run` on a fresh clone took 1015 s on 8 cores, 828 s of it in the spec check. The timing page projects a whole sign-off of 93.4 min on 2 cores at the rate of the block with extracted leaf cells, against the plan's 40 min, and names the next lever.
+One tracking run with two candidates takes 129 s of wall time on the block's schematic at tt (`signoff sim ... tracking --schematic --corner tt --samples 0` on 2026-12-23), for 4.8 us of transient, which is 26.8 s per simulated us with the DC and AC steps included. The whole `bash .ci/run` on a fresh clone took 1045 s on 8 cores, 840 s of it in the spec check. The timing page projects a whole sign-off of 94.6 min on 2 cores at the rate of the block with extracted leaf cells, against the plan's 40 min, and names the next lever.

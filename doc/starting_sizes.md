@@ -123,13 +123,13 @@ The two agree within 0.02 ohm. The RF mode also adds a fixed 40 ohm, the kit's `
 
 ## Hold check at tt, ss and ff
 
-`doc/hold_check.sp` drives RF_IN from an ideal source through the staircase of the plan's tracking bench, nine levels 2.5 dB apart up to 0.6 V and a level 6 dB above the top. Level 5, 10 dB below the top, settles for 0.3 us. The top and level 5 follow for 0.5 us each, and levels 1 to 4, 6 to 8 and the level above the top for 0.15 us each. The staircase runs at code 0 and at code 7, the two ends of the trim. The movement is the change of cycle-averaged VGB from the carrier cycle that starts 60 ns before the end of a hold to the last cycle of the hold. The table gives the larger movement of the two codes, from the run named in the hand calculation.
+`doc/hold_check.sp` drives RF_IN from an ideal source through the staircase of the plan's tracking bench, nine levels 2.5 dB apart up to 0.6 V and a level 6 dB above the top. Level 5, 10 dB below the top, settles for 0.3 us. The top and level 5 follow for 0.3 us each, and levels 1 to 4, 6 to 8 and the level above the top for 0.15 us each. The staircase leaves out the tracking bench's two meeting holds. It runs at code 0 and at code 7, the two ends of the trim. The movement is the change of cycle-averaged VGB from the carrier cycle that starts 60 ns before the end of a hold to the last cycle of the hold. The table gives the larger movement of the two codes, from `inura run doc/hold_check.sp --corner tt ss ff` on 2026-12-23, on the schematic with MT at 3.24 um.
 
 | Hold | Level | Length (us) | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|---|
 | 1 | 5 | 0.3 | 0.00 | 0.00 | 0.00 |
-| 2 | 9, the top | 0.5 | 0.00 | 0.00 | 0.00 |
-| 3 | 5 | 0.5 | 0.00 | 0.00 | 0.00 |
+| 2 | 9, the top | 0.3 | 0.00 | 0.00 | 0.01 |
+| 3 | 5 | 0.3 | 0.00 | 0.00 | 0.00 |
 | 4 | 1 | 0.15 | 0.10 | 0.31 | 0.03 |
 | 5 | 2 | 0.15 | 0.01 | 0.03 | 0.00 |
 | 6 | 3 | 0.15 | 0.02 | 0.05 | 0.01 |
@@ -137,9 +137,9 @@ The two agree within 0.02 ohm. The RF mode also adds a fixed 40 ohm, the kit's `
 | 8 | 6 | 0.15 | 0.12 | 0.34 | 0.04 |
 | 9 | 7 | 0.15 | 0.11 | 0.31 | 0.04 |
 | 10 | 8 | 0.15 | 0.14 | 0.36 | 0.06 |
-| 11 | 6 dB above the top | 0.15 | 0.08 | 0.12 | 0.04 |
+| 11 | 6 dB above the top | 0.15 | 0.07 | 0.12 | 0.10 |
 
-Every hold moves less than 0.5 mV over its last 60 ns, by 0.36 mV at most. The gate of MD lags VGB behind the gate feed. Its mean over 20 cycles moves by at most 0.56 mV over the same 60 ns, at ss. The run takes the gate's mean over 20 cycles, since a one-cycle mean of its 0.4 V swing carries about 1 mV of error from where the window's edges fall between time points.
+Every hold moves less than 0.5 mV over its last 60 ns, by 0.36 mV at most. The gate of MD lags VGB behind the gate feed. Its mean over 20 cycles moves by at most 0.51 mV over the same 60 ns, at ss. The benches page gives the drift of the two settling holds over their last 0.1 us, which the settling rule reads. The run takes the gate's mean over 20 cycles, since a one-cycle mean of its 0.4 V swing carries about 1 mV of error from where the window's edges fall between time points.
 
 The same runs give the other targets.
 
@@ -151,7 +151,7 @@ The same runs give the other targets.
 | VDD current 6 dB above the top, code 7 | 118.6 uA | 102.6 uA | 137.6 uA |
 | VGB rises from level to level and through 6 dB above the top, codes 0 and 7 | yes | yes | yes |
 
-At code 0, VGB runs from 517.6 mV at level 1 to 748.5 mV at the top and 771.8 mV above it at tt, from 552.0 to 777.2 and 786.5 mV at ss, and from 488.2 to 713.0 and 758.6 mV at ff.
+At code 0, VGB runs from 517.6 mV at level 1 to 748.5 mV at the top and 771.8 mV above it at tt, from 552.0 to 777.2 and 786.5 mV at ss, and from 488.2 to 713.0 and 758.7 mV at ff.
 
 The plan's headroom lines at the same runs follow. Line 1 is judged at the lowest code whose VGB at no input lies at or above V_low, as the calibration chooses (code 3 at tt, code 4 at ss, code 2 at ff). The lines at the top level are given at code 0 and code 7, the two ends of the trim.
 
@@ -163,11 +163,11 @@ The plan's headroom lines at the same runs follow. Line 1 is judged at the lowes
 | node A at the top level low enough that M2 carries under 1 uA, code 0 | 0.77 uA | 0.31 uA | 1.51 uA | no at ff |
 | the same, code 7 | 0.18 uA | 0.04 uA | 0.54 uA | yes |
 | VGB rises from level to level and through 6 dB above the top | yes | yes | yes | yes |
-| MD peak V_DS, V_DG and V_GS at most 1.5 V at the top level | 1.350, 1.020 and 0.605 V | 1.350, 0.996 and 0.643 V | 1.351, 1.048 and 0.564 V | yes |
+| MD peak V_DS, V_DG and V_GS at most 1.5 V at the top level | 1.350, 1.020 and 0.605 V | 1.350, 0.996 and 0.643 V | 1.350, 1.047 and 0.564 V | yes |
 
 Line 1 uses node A at no input from the operating points at every code. Between the two codes on either side of V_low, node A moves 1.17 mV for each mV of VGB at tt, 1.20 at ss and 1.19 at ff. M2's current is the voltage across RM2 over 5.3 kohm.
 
-Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, and no corner meets both lines at both ends. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists both misses under `test:review_unsettled_levels`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.501 V at ff, above the top of the range that the stress line covers. The characterisation page gives the same lines with the 50 ohm port and its networks in place of the ideal source.
+Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, and no corner meets both lines at both ends. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists them as `test:headroom_detector_saturation` and `test:headroom_control_off_current`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.501 V at ff, above the top of the range that the stress line covers. The characterisation page gives the same lines with the 50 ohm port and its networks in place of the ideal source.
 
 ## Check at tt with 1 us levels
 

@@ -90,39 +90,43 @@ KLU agrees at every corner, so the shared options carry `klu`.
 
 `make rate` extracts both leaf cells with `signoff extract` and runs `inura rate`. Each netlist runs for 0.05 us and for 0.25 us, one run at a time, and the rate is the difference in wall time over the 0.2 us between them, so that start-up time cancels. The driver bench drives the gate at 0.79 V with a 0.39 V swing into an ideal choke and 11 ohm. The block bench drives the block at code 4 through the 50 ohm port and its series match at the convergence bench's top level. The block with extracted leaf cells takes `detector_core` and `driver_core` from extraction and the rest from the block's schematic.
 
+The table gives the middle one of three runs of `taskset -c 7 .venv/bin/inura rate` on 2026-12-23, after `make rate` had extracted the leaf cells, on the schematic with MT at 3.24 um and with nothing else running on the machine. The block with extracted leaf cells ran at 47.0, 47.9 and 53.3 s per simulated us in the three runs, and its schematic at 25.7, 24.5 and 24.5 s.
+
 | Netlist | 0.05 us run (s) | 0.25 us run (s) | s per simulated us | Mean drain current (mA) | Drain peak (V) |
 |---|---|---|---|---|---|
-| driver, schematic | 0.22 | 0.60 | 1.9 | 20.03 | 1.392 |
-| driver, extracted | 1.14 | 5.20 | 20.3 | 19.53 | 1.391 |
-| block, schematic | 1.37 | 5.87 | 22.5 | 19.56 | 1.391 |
-| block, extracted leaf cells | 2.37 | 11.44 | 45.4 | 18.21 | 1.364 |
+| driver, schematic | 0.22 | 0.68 | 2.3 | 20.03 | 1.392 |
+| driver, extracted | 1.16 | 5.53 | 21.9 | 19.53 | 1.391 |
+| block, schematic | 1.53 | 6.43 | 24.5 | 18.77 | 1.389 |
+| block, extracted leaf cells | 2.47 | 12.06 | 47.9 | 17.44 | 1.362 |
 
-The extracted driver holds 18 devices and 98 wiring resistors, where the driver of 128 fingers held 128 devices and 1213 resistors and ran at 123.8 s per simulated us at the default tolerance and 16 steps a period. The block runs much slower than the driver alone at the tight tolerance, because the truncation-error control shortens the step for the detector and filter nodes as well. The block with extracted leaf cells runs 2.0 times slower than its schematic. The block with the VGB buffer and the looser tolerance runs at 22.5 s per simulated us on its schematic, where the first block ran at 31.7 s at reltol 3e-5, and 45.4 s with extracted leaf cells, where the first block ran at 51.1 s. The whole block is not laid out yet, so its own extracted rate is still to be measured.
+The extracted driver holds 18 devices and 98 wiring resistors, where the driver of 128 fingers held 128 devices and 1213 resistors and ran at 123.8 s per simulated us at the default tolerance and 16 steps a period. The block runs much slower than the driver alone at the tight tolerance, because the truncation-error control shortens the step for the detector and filter nodes as well. The block with extracted leaf cells runs 2.0 times slower than its schematic. Before the characterisation step, which widened MT from 2 to 3.24 um, the same command gave 22.5 s per simulated us on the block's schematic and 45.4 s with extracted leaf cells, with 19.56 and 18.21 mA of drain current. The first block, before the VGB buffer, ran at 31.7 and 51.1 s at reltol 3e-5. The whole block is not laid out yet, so its own extracted rate is still to be measured.
 
 ## Projection of a whole sign-off
 
-The plan counts 43 tracking runs (three corners and 40 mismatch samples) and 6 for the faults. Today's configuration runs 46, since the fault of the doubled detector runs the tracking bench at three corners and the residue fault is not added yet. The benches page describes the tracking bench. One run takes a DC sweep, 61 AC points and eight operating points, about 1 s together, and one staircase of 2.5 us for each candidate, so 5.0 us of transient with two candidates. The trim bench takes eight operating points a run and no transient, so the sum leaves it out. The PAE bench runs 0.6 us of transient at each of the three corners. The rate is that of the block with extracted leaf cells, 45.4 s per simulated us.
+The plan counts 43 tracking runs (three corners and 40 mismatch samples) and 6 for the faults. Today's configuration runs 46, since the fault of the doubled detector runs the tracking bench at three corners and the residue fault is not added yet. The benches page describes the tracking bench. One run takes a DC sweep, 61 AC points and eight operating points, about 1 s together, and one staircase of 2.4 us for each candidate, so 4.8 us of transient with two candidates. The staircase holds the two 10 dB steps for 0.3 us each, after a first hold of 0.3 us, and ten other powers for 0.15 us each, the two meeting powers among them. The trim bench takes eight operating points a run and no transient, so the sum leaves it out. The PAE bench runs 0.6 us of transient at each of the three corners. The rate is that of the block with extracted leaf cells, 47.9 s per simulated us.
 
 | Case | Simulated time | Core time | 2 cores | 8 cores |
 |---|---|---|---|---|
-| two candidate staircases in every tracking run | 49 x 5 us + 3 x 0.6 us = 246.8 us | 11,205 s | 93.4 min | 23.3 min |
-| one staircase in every tracking run | 49 x 2.5 us + 3 x 0.6 us = 124.3 us | 5,643 s | 47.0 min | 11.8 min |
+| two candidate staircases in every tracking run | 49 x 4.8 us + 3 x 0.6 us = 237.0 us | 11,352 s | 94.6 min | 23.7 min |
+| one staircase in every tracking run | 49 x 2.4 us + 3 x 0.6 us = 119.4 us | 5,719 s | 47.7 min | 11.9 min |
 
-Both cases pass the plan's 40 minutes on 2 cores, by 53.4 min and by 7.0 min. One tracking run with both candidates costs 227 s of one core at the extracted rate, against the plan's 90 s.
+Both cases pass the plan's 40 minutes on 2 cores, by 54.6 min and by 7.7 min. One tracking run with both candidates costs 230 s of one core at the extracted rate, against the plan's 90 s. The two meeting holds add 0.3 us to a staircase, and the settling holds of 0.3 us in place of 0.5 us take 0.4 us off. Before that change, with a staircase of 2.5 us and the rate of 45.4 s of the block before MT was widened, the projection was 93.4 and 47.0 min.
 
-`signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner tt --samples 0` took 130 s of wall time on 2026-12-23, for 5.0 us of transient on the block's schematic, which is 26 s per simulated us with the DC and AC parts included. The whole sign-off on the schematic, 43 tracking runs and the faults on 8 cores, is timed in the section below.
+`signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner tt --samples 0` took 129 s of wall time on 2026-12-23 with the new staircase, for 4.8 us of transient on the block's schematic, which is 26.8 s per simulated us with the DC and AC parts included. The same command took 130 s for the 5.0 us of the earlier staircase. The whole sign-off on the schematic, 43 tracking runs and the faults, is timed in the section below.
 
-The plan's next lever is one staircase for most mismatch samples, with the code predicted from the no-input operating points and the die's own fitted curve, and the second staircase only where the prediction leaves two codes within one trim step (the plan's section Simulation cost, lever 3). Its prediction must pass the unit test of review finding R6 first. Shorter holds after the two 10 dB steps are the other lever, and they need the settling rule's window and threshold scaled together, since a 0.5 us hold already decides only tails of a few tens of ns.
+The plan's next lever is one staircase for most mismatch samples, with the code predicted from the no-input operating points and the die's own fitted curve, and the second staircase only where the prediction leaves two codes within one trim step (the plan's section Simulation cost, lever 3). Its prediction must pass the unit test of review finding R6 first. With one staircase a run the projection stays 7.7 min over the budget, so the plan's lever 4 (a level's final value from the tail of its hold) or a VGB system faster than 10 ns must close the rest.
 
 ## Layout checks and CI
 
-The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, on 8 cores with an empty HOME, read from sign-off's report.json. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
+The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with the staircase of 2.4 us, on 8 cores with an empty HOME, read from sign-off's report.json. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
 
 | Step | Wall time |
 |---|---|
-| drc, kit's KLayout deck, both cells | 5.5 s |
-| lvs, Magic and Netgen, both cells | 1.1 s |
-| pex, Magic R/C extraction, both cells | 7.8 s |
-| spec, the three benches on the schematic | 828 s |
-| faults | 151 s |
-| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1015 s |
+| drc, kit's KLayout deck, both cells | 7 s |
+| lvs, Magic and Netgen, both cells | 2 s |
+| pex, Magic R/C extraction, both cells | 8 s |
+| spec, the three benches on the schematic | 840 s |
+| faults | 149 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1045 s |
+
+The earlier run of the same day, with the staircase of 2.5 us, took 828 s in the spec check and 1015 s in all.
