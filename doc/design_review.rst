@@ -59,7 +59,7 @@ First review
      - At the plan's first limits the spec check alone takes 25 to 35 min on 2 cores, and passes 45 min once the extracted block is 1.1 to 1.25 times slower than the schematic.
      - high
      - One tracking bench that carries the settling steps, 0.3 us holds, and a budget of runs times simulated time times the measured rate of the extracted block.
-     - The first rate run measured the extracted driver of 128 fingers at 123.8 s per simulated us. With 18 fingers, the VGB buffer, reltol 1e-4, KLU and 32 steps a period, the rate run measures the extracted driver at 20.3 s and the block with extracted leaf cells at 45.4 s per simulated us. The rate run of the current schematic, with MT at 3.24 um, puts the block with extracted leaf cells at 47.9 s per simulated us. The staircase holds the two meeting powers and settling holds of 0.3 us in place of 0.5 us, 2.4 us in all. The tracking bench with two staircases takes 129 s of wall time on the schematic at tt, and by the plan's arithmetic the timing page projects a whole sign-off at 94.6 min on 2 cores with two staircases in every tracking run and 47.7 min with one, against 40 min, so the finding stays open under ``test:signoff_time``. The whole ``bash .ci/run`` on the schematic took 1045 s on 8 cores.
+     - The first rate run measured the extracted driver of 128 fingers at 123.8 s per simulated us. With 18 fingers, the VGB buffer, reltol 1e-4, KLU and 32 steps a period, the rate run measures the extracted driver at 20.3 s and the block with extracted leaf cells at 45.4 s per simulated us. The rate run of the current schematic, with MT at 3.24 um, puts the block with extracted leaf cells at 47.9 s per simulated us. The staircase holds the two meeting powers and settling holds of 0.3 us in place of 0.5 us, 2.4 us in all. The tracking bench with two staircases takes 129 s of wall time on the schematic at tt, and by the plan's arithmetic the timing page projects a whole sign-off at 94.6 min on 2 cores with two staircases in every tracking run and 47.7 min with one, against 40 min, so the finding stays open under ``test:signoff_time``. The whole ``bash .ci/run`` on the schematic took 1045 s on 8 cores and 3160 s pinned to 2 cores.
 
 Second review
 -------------

@@ -118,15 +118,15 @@ The plan's next lever is one staircase for most mismatch samples, with the code 
 
 ## Layout checks and CI
 
-The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with the staircase of 2.4 us, on 8 cores with an empty HOME, read from sign-off's report.json. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
+The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with the staircase of 2.4 us and an empty HOME, read from sign-off's report.json, once on 8 cores and once pinned to 2 with `taskset -c 0,1 bash .ci/run`. Both runs gave the same figure for every row. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
 
-| Step | Wall time |
-|---|---|
-| drc, kit's KLayout deck, both cells | 7 s |
-| lvs, Magic and Netgen, both cells | 2 s |
-| pex, Magic R/C extraction, both cells | 8 s |
-| spec, the three benches on the schematic | 840 s |
-| faults | 149 s |
-| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1045 s |
+| Step | Wall time on 8 cores | Wall time on 2 cores |
+|---|---|---|
+| drc, kit's KLayout deck, both cells | 7 s | 80 s |
+| lvs, Magic and Netgen, both cells | 2 s | 1 s |
+| pex, Magic R/C extraction, both cells | 8 s | 9 s |
+| spec, the three benches on the schematic | 840 s | 2884 s |
+| faults | 149 s | 228 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1045 s | 3160 s |
 
-The earlier run of the same day, with the staircase of 2.5 us, took 828 s in the spec check and 1015 s in all.
+On 2 cores CI ends in 52.7 min, within the specification's 60 min, but only on the block's schematic. The earlier runs of the same day, with the staircase of 2.5 us, took 1015 s on 8 cores and, as the issue on sign-off time records, 3271 s on 2 cores. The extracted block will run about twice as slow as its schematic (the rate table above), so the spec check on it needs the levers of the projection.
