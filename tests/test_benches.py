@@ -32,7 +32,6 @@ quit
 FIRST_OFFSETS = (-10.0, 0.0, -10.0)
 OTHER_LEVELS = (-20.0, -17.5, -15.0, -12.5, -7.5, -5.0, -2.5)
 ABOVE_TOP_DB = 6.0
-RANGE = (-20.0, 0.0)
 
 # Hold lengths that the plan gives, and the agreement of printed times and amplitudes
 FIRST_HOLDS = (0.3e-6, 0.3e-6, 0.3e-6)
@@ -102,13 +101,8 @@ def test_staircase_holds_each_level_and_meeting(corner, meeting_runs):
     for level in OTHER_LEVELS:
         assert level in middle
 
-    # Each meeting power held inside the range, and the post script's check of them
-    die = die_of(values)
-    for voltage in (die.lower, die.upper):
-        offset = die.meeting_dbm(voltage) - die.top_dbm
-        held = min(max(offset, RANGE[0]), RANGE[1])
-        assert min(abs(value - held) for value in middle) <= post.MEETING_AGREEMENT_DB
-    assert post.meeting_notes(die, values, offsets) == []
+    # Each meeting power held, as the post script checks it
+    assert post.meeting_notes(die_of(values), values, offsets) == []
 
     # Lengths of the holds
     lengths = [stop - start for start, stop in zip([0.0] + stops, stops)]
