@@ -98,6 +98,11 @@ Review at the second landing
      - high
      - The staircase also holds the two powers where this die's V_target meets V_low and V_high, computed in the deck from its own line fit and gain before the transient, and the error interpolates between all held powers.
      - ``tests/test_post.py::test_perfect_die_with_and_without_the_meeting_holds`` puts VGB on V_target at every hold of the die of review finding R6, whose V_target meets V_high 1.04 dB below the top. It reads 27.41 mV from the nine levels alone and 3.24 mV with the meeting holds, each within 0.01 mV of its hand figure (the corner's chord, and the widest chord between held powers). ``test_tracking_error_of_a_die_off_target_at_the_v_low_meeting_alone`` reads 25.0 mV for a die 25 mV above V_target at the V_low meeting only. ``tests/test_benches.py`` runs the deck's steps up to the staircase on the block's schematic at tt, ss and ff, and the meeting powers that it prints lie within 0.00011 dB of ``inura.equations.input_dbm_at`` on the same sweeps. The post script fails a run whose printed meeting power, or its hold, lies more than 0.01 dB from the die's own, and ``tests/test_post.py`` holds that at 0.009 and 0.011 dB and fails a missing or garbled meeting line. In the sign-off of 2026-12-23 the meeting holds sit at -8.09 and -1.04 dB from the top at tt, -8.98 and -2.01 dB at ss and -7.25 and -0.09 dB at ff, and the tracking error reads 76.8, 70.4 and 81.2 mV, where the nine levels alone read 78.1, 72.0 and 82.0 mV.
+   * - T2
+     - VGB rises from the lowest level on while the target stays at V_low up to 8.1 dB below the top, and a minimax fit shows that no rise starting at no input can meet 30 mV once VGB may not fall below V_low: a square-law rise reaches 34.8 to 39.1 mV and an exponential one 23.0 to 27.0 mV.
+     - high
+     - A floor near V_low at a fixed fraction of the span from a threshold replica to VDD, a knee whose amplitude the trimmed detector bias sets, and a rise nearly linear in amplitude above it.
+     - ``inura shape`` reproduces the plan's bound within 0.1 mV in eleven of twelve figures, and reads the exponential at ff 0.7 mV lower, as the shape page explains. ``tests/test_shape.py`` reads the hinge target as 0 and refuses a curve 1 mV below V_low. The block now has a threshold replica, a lower clamp on VGB and a crest-following detector, and sign-off on the schematic of 2026-12-23 measures it. The tracking error still misses, 52.0, 35.5 and 43.1 mV at tt, ss and ff where the starting sizes read 76.8, 70.4 and 81.2 mV, and ``spec:tracking_error/schematic`` lists it.
 
 Review of the simulation-cost change
 ------------------------------------
@@ -126,3 +131,38 @@ Review of the simulation-cost change
      - medium
      - C_gg and the sheet resistance from the kit, and one check against the kit's RF mode.
      - ``inura run doc/gate_pole.sp`` gives C_gg of 1.69 pF at 18 fingers. With 3 ohm per square and both ends contacted, 18 fingers put the pole at 12.4 GHz by hand, and the RF mode's finger term agrees with the hand figure within 0.02 ohm from 16 to 32 fingers. The RF mode also adds a fixed 40 ohm for each model instance, which the starting-sizes page describes. drc, lvs and pex pass on the driver of 18 fingers with its gate contacted at both ends.
+
+Review of the shape change
+--------------------------
+
+The plan's change for T1 and T2 was reviewed once more. Its findings S1 to S4 concern this landing, and S5 belongs to the issue that runs one staircase a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - A floor at a fixed fraction of the span from node T to VDD, acting on CONTROL, sits 14.0 mV below V_low at ss and 11.7 mV above it at ff, because node T misses V_i by -16 and +12 mV and the buffer adds its offset.
+     - high
+     - A threshold replica that follows the stage's V_i within 3 mV at tt, ss and ff, and a clamp that senses VGB itself.
+     - ``inura characterise`` of 2026-12-23 reads node T with M2 off at +2.6, +3.7 and +1.1 mV from V_i at tt, ss and ff, so ss misses 3 mV by 0.7 mV, and ``test:replica_threshold_ss`` lists it. The clamp senses VGB after the buffer. With the fraction at 0.28, VGB at no input lies at or above V_low and within 8 mV of it at tt for codes 0 to 5, below V_low at ss except at codes 6 and 7, and 14 to 23 mV above it at ff, and ``test:floor_placement`` lists that.
+   * - S2
+     - With a hard floor VGB at no input is the same at every code, so the trim step rows read near 0 mV and the shorted-switch fault looks like a good die.
+     - high
+     - A clamp of finite gain, so that each code still moves VGB at no input by 2 mV or more.
+     - The clamp's loop gain is a few, not infinite, and VGB at no input rises with every code. ``inura characterise`` of 2026-12-23 gives steps of 0.5 to 5.3 mV at tt, so the least step misses 2 mV, and the trim bench in sign-off reads 0.50, 0.085 and 0.37 mV at tt, ss and ff. The shorted-switch fault can catch nothing while the row misses, and ``faults:trim_switch_shorted`` lists it. ``spec:trim_step`` lists the miss.
+   * - S3
+     - Levels of 0.1 us moved VGB by up to 2.5 mV over their last 40 ns at ss, so the tracking error would have no value on every die.
+     - high
+     - Levels stay at 0.15 us, and the settling holds are 0.3 us with a drift window of 0.1 us and 0.1 mV.
+     - The tracking bench holds each level for 0.15 us and each settling step for 0.3 us, as the benches page describes, and the sign-off of 2026-12-23 on the new schematic gives a tracking error with a value at every corner, so no level broke the 0.5 mV rule there.
+   * - S4
+     - Headroom line 1 kept node A within 30 mV of M2's turn-off point, which holds the unclamped VGB near the floor, so the sizing search had no feasible point, and the attenuator's 17 mV swing at the gate of M1 gave a square-law rise.
+     - high
+     - Line 1 becomes the knee's placement over the trim span, and the detector and attenuator are sized for a near-linear rise above the knee.
+     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_characterise.py``. Its run of 2026-12-23 reads 0.193 to 0.263 V at tt, 0.181 to 0.263 V at ss and 0.195 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V, so the line holds at ff and misses at tt and ss. The gate of M1 now swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope and the study's 0.6 to 0.9 V/V against 1.0.

@@ -217,7 +217,7 @@ def port_amplitudes(top_dbm: float) -> list[float]:
     """Open-circuit amplitudes of the 50 ohm port at the nine levels, lowest first, and 6 dB above the top"""
     powers = [top_dbm - LEVEL_STEP_DB * (LEVELS - 1 - index) for index in range(LEVELS)]
     powers.append(top_dbm + ABOVE_TOP_DB)
-    return [math.sqrt(8 * PORT_OHM * units.dbm_to_watt(power)) for power in powers]
+    return [amplitude_at(power) for power in powers]
 
 
 def output_section(load: float) -> tuple[float, float]:
@@ -398,8 +398,8 @@ def forcing_sources() -> str:
     return "\n".join(lines)
 
 
-def operating_deck(root: Path, corner: str, network: str, lower: float) -> ngspice.Deck:
-    """The no-input operating points, the DC gains, the clamp and the gate of M2 for V_low"""
+def operating_deck(root: Path, corner: str, network: str) -> ngspice.Deck:
+    """The no-input operating points, the DC gains and the upper clamp"""
     supply = simulation.characterisation_corners()[corner].vdd
     nominal = trim_bits(NOMINAL_CODE, supply)
     gains = []
@@ -461,12 +461,8 @@ echo clamp_vgb = $&value
 let value = v(xdut.control)
 echo clamp_control = $&value
 let value = v(xdut.t)
-echo clamp_t = $&value
-
-* Gate of M2 that holds VGB at V_low
-dc vforce_b 0.2 {supply:g} 1m
-meas dc b_at_low when v(vgb)={lower:.6g}"""
-    expect = ("vgb_code7", "gain_gate", "gain_b", "gain_t", "clamp_vgb", "b_at_low", "buffer_mirror_gm")
+echo clamp_t = $&value"""
+    expect = ("vgb_code7", "gain_gate", "gain_b", "gain_t", "clamp_vgb", "clamp_t", "buffer_mirror_gm")
     drive = "* No input\nvport port 0 0"
     extra = f"\n{forcing_sources()}\n.save all " + " ".join(
         [
@@ -482,48 +478,23 @@ meas dc b_at_low when v(vgb)={lower:.6g}"""
     )
 
 
-# Widths of MT to try, in um, at its schematic length
-THRESHOLD_WIDTHS = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0)
-THRESHOLD_LINE = re.compile(r"^(XMT T T VSS VSS sg13_lv_nmos w=)([\d.]+)u( l=[\d.]+u ng=1 m=1)$", re.MULTILINE)
-WORK_FOLDER = Path("build", "characterisation")
+# Node T follows the stage's V_i within this at tt, ss and ff
+REPLICA_WINDOW_V = 3e-3
 
 
-def threshold_decks(root: Path, network: str) -> list[ngspice.Deck]:
-    """Node T with M2 off at tt, for each width of MT"""
-    netlist = (root / BLOCK_NETLIST).read_text()
-    if len(THRESHOLD_LINE.findall(netlist)) != 1:
-        raise CharacterisationError(f"{root / BLOCK_NETLIST} holds no single MT line in the expected form")
-    folder = root / WORK_FOLDER
-    folder.mkdir(parents=True, exist_ok=True)
-    decks = []
-    for width in THRESHOLD_WIDTHS:
-        path = folder / f"adaptive_bias_driver_mt_{width:g}u.spice"
-        path.write_text(THRESHOLD_LINE.sub(rf"\g<1>{width:g}u\g<3>", netlist))
-        control = """op
+def replica_deck(root: Path, corner: str, network: str) -> ngspice.Deck:
+    """Node T, CONTROL and VGB with M2 off, the upper-clamp state"""
+    control = """op
 let value = v(xdut.t)
 echo t = $&value
+let value = v(xdut.control)
+echo control = $&value
 let value = v(vgb)
 echo vgb = $&value"""
-        drive = "* No input, node B held at 0 V so that M2 is off\nvport port 0 0\nvforce_b xdut.b 0 0"
-        decks.append(
-            block_deck(
-                f"characterise_mt_{width:g}u", f"node T with MT of W {width:g} um", "tt", root, network, drive,
-                control, ("t", "vgb"), netlist=path,
-            )
-        )
-    return decks
-
-
-def threshold_width(widths: list[float], voltages: list[float], wanted: float) -> float:
-    """The width of MT that puts node T at WANTED, interpolated in the log of the width"""
-    for index in range(1, len(widths)):
-        high, low = voltages[index - 1], voltages[index]
-        if low <= wanted <= high:
-            fraction = (high - wanted) / (high - low)
-            return math.exp(math.log(widths[index - 1]) + fraction * math.log(widths[index] / widths[index - 1]))
-    raise CharacterisationError(
-        f"node T runs from {max(voltages):.4f} to {min(voltages):.4f} V over the widths tried, "
-        f"which misses V_i of {wanted:.4f} V"
+    drive = "* No input, node B held at 0 V so that M2 is off\nvport port 0 0\nvforce_b xdut.b 0 0"
+    return block_deck(
+        f"characterise_replica_{corner}", "threshold replica with M2 off", corner, root, network, drive, control,
+        ("t", "control", "vgb"),
     )
 
 
@@ -533,6 +504,9 @@ FIRST_HOLD = 0.3e-6
 HOLD = 0.15e-6
 EDGE = 1e-9
 WINDOW_CYCLES = 20
+
+# Injection of the floor clamp into CONTROL_SOURCE
+CLAMP_CURRENT = "@n.xdut.xmcl6.nsg13_lv_pmos[ids]"
 
 
 def staircase() -> list[tuple[str, float, float]]:
@@ -563,6 +537,7 @@ bport port 0 v = pwl(time,
     for index, (name, start, stop) in enumerate(holds, 1):
         tail = stop - WINDOW_CYCLES * period
         measures.append(f"meas tran vgb_hold{index} avg v(vgb) from={tail:.6g} to={stop:.6g}")
+        measures.append(f"meas tran clamp_hold{index} avg {CLAMP_CURRENT} from={tail:.6g} to={stop:.6g}")
     top_name, top_start, top_stop = holds[LEVELS - 1]
     tail = top_stop - WINDOW_CYCLES * period
     measures += [
@@ -575,17 +550,18 @@ bport port 0 v = pwl(time,
     ]
     control = f"""tran $tran_step {holds[-1][2]:.6g} 0 $tran_step
 
-* Margin of one M1 unit and the voltages across MD
-let margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+* Margin of one M1 unit above its degenerated source, and the voltages across MD
+let margin = v(xdut.a) - v(xdut.detector_source) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
 let drain_source = abs(v(rf_out) - v(xdut.xdriver.source))
 let drain_gate = abs(v(rf_out) - v(xdut.driver_gate))
 let gate_source = abs(v(xdut.driver_gate) - v(xdut.xdriver.source))
 let vdd_current = -i(vdd)
 
-* VGB over the last {WINDOW_CYCLES} cycles of each hold, and the top level's figures
+* VGB and the floor clamp's injection over the last {WINDOW_CYCLES} cycles of each hold, and the top level's figures
 """ + "\n".join(measures)
-    extra = "\n.save all @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[ids]"
-    expect = tuple(f"vgb_hold{index}" for index in range(1, len(holds) + 1)) + ("detector_margin", "gate_source")
+    extra = f"\n.save all @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[ids] {CLAMP_CURRENT}"
+    expect = tuple(f"{kind}_hold{index}" for kind in ("vgb", "clamp") for index in range(1, len(holds) + 1))
+    expect += ("detector_margin", "control_current", "drain_source", "drain_gate", "gate_source", "vdd_current")
     return block_deck(
         f"characterise_headroom_{corner}_code{code}", f"headroom staircase at code {code}", corner, root,
         network, drive, control, expect, code=code, extra=extra,
@@ -652,9 +628,10 @@ def sigma_terms(
     """The shares of the sigma of VGB at no input, from the kit's parameters and the DC gains at code 4.
 
     The detector pair counts its threshold and current-factor mismatch, with
-    two units in parallel for each device. The others count their
-    threshold mismatch. The buffer's mirror is referred to its input pair by
-    the ratio of their transconductances.
+    two units in parallel for each device. M2, the replica MREPLICA through
+    the gain from node T, and the buffer count their threshold mismatch. The
+    buffer's mirror is referred to its input pair by the ratio of their
+    transconductances. The floor clamp is left out.
     """
     mismatch = kit_mismatch(pdk_root)
     areas = gate_areas(root)
@@ -677,7 +654,7 @@ def sigma_terms(
     terms.append(Term("M1 and M1R, current factor", 2, area, factor * overdrive * 1e3, operating["gain_gate"]))
     for label, devices, names, gain in (
         ("M2", 1, ("M2",), operating["gain_b"]),
-        ("MT", 1, ("MT",), operating["gain_t"]),
+        ("MREPLICA", 1, ("MREPLICA",), operating["gain_t"]),
         ("MBUF1 and MBUF2", 2, ("MBUF1",), 1.0),
         ("MBUF3 and MBUF4", 2, ("MBUF3",), operating["buffer_mirror_gm"] / operating["buffer_pair_gm"]),
     ):
@@ -711,6 +688,13 @@ def check_gain(forced: float, secant: float) -> float:
             f"{abs(ratio - 1) * 100:.1f}% apart"
         )
     return ratio
+
+
+def misses_text(result: "Characterisation") -> str:
+    """A paragraph naming the gain checks that failed, or nothing"""
+    if not result.misses:
+        return ""
+    return "The gain check fails, so this run ended with an error: " + "; ".join(result.misses) + ".\n\n"
 
 
 def combined_sigma(terms: list[Term]) -> float:
@@ -749,7 +733,7 @@ def check_sigma(formula_mv: float, samples_mv: float) -> float:
 
 
 # Headroom lines of the plan
-NODE_A_WINDOW_V = 30e-3
+KNEE_CURRENT_A = 10e-9
 DETECTOR_MARGIN_V = 0.1
 CONTROL_CURRENT_A = 1e-6
 STRESS_LIMIT_V = 1.5
@@ -767,13 +751,60 @@ class Headroom:
     unit: str
     limit: str
     holds: bool
-    code: int
+    code: int | None
+    detail: str = ""
 
     def shown(self) -> str:
-        """The value in its unit, the code and the verdict"""
-        digits = {"V": 3, "mV": 1, "uA": 2}[self.unit]
+        """The value in its unit and the code, or the detail, and the verdict"""
         verdict = "holds" if self.holds else "misses"
+        if self.detail:
+            return f"{self.detail}, {verdict}"
+        digits = {"V": 3, "mV": 1, "uA": 2}[self.unit]
         return f"{self.value * UNITS[self.unit]:.{digits}f} {self.unit}, code {self.code}, {verdict}"
+
+
+@dataclass(frozen=True)
+class Knee:
+    """The port amplitude where VGB leaves the floor, or why there is none"""
+
+    amplitude: float | None
+    reason: str = ""
+
+    def shown(self) -> str:
+        """The amplitude in V, or the reason"""
+        return f"{self.amplitude:.4f} V" if self.amplitude is not None else self.reason
+
+
+def knee_amplitude(amplitudes: list[float], currents: list[float]) -> Knee:
+    """The amplitude where the floor clamp's injection falls below KNEE_CURRENT_A.
+
+    AMPLITUDES are the open-circuit port amplitudes of the holds, rising, and
+    CURRENTS the clamp's mean current over each hold, of either sign. The
+    knee is interpolated linearly in amplitude between the two holds around
+    the fall.
+    """
+    if len(amplitudes) != len(currents) or len(amplitudes) < 2:
+        raise CharacterisationError(f"a knee needs two or more holds, not {len(amplitudes)} amplitudes and {len(currents)} currents")
+    if not all(math.isfinite(value) for value in list(amplitudes) + list(currents)):
+        raise CharacterisationError("a knee needs finite amplitudes and currents")
+    if any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
+        raise CharacterisationError("the amplitudes of a knee must rise")
+
+    # Find the first hold below the threshold
+    magnitudes = [abs(current) for current in currents]
+    if magnitudes[0] < KNEE_CURRENT_A:
+        return Knee(None, f"below {KNEE_CURRENT_A * 1e9:g} nA at the lowest level")
+    for index in range(1, len(magnitudes)):
+        if magnitudes[index] < KNEE_CURRENT_A:
+            high, low = magnitudes[index - 1], magnitudes[index]
+            fraction = (high - KNEE_CURRENT_A) / (high - low)
+            return Knee(amplitudes[index - 1] + fraction * (amplitudes[index] - amplitudes[index - 1]))
+    return Knee(None, f"no fall below {KNEE_CURRENT_A * 1e9:g} nA")
+
+
+def amplitude_at(power_dbm: float) -> float:
+    """The port's open-circuit amplitude that makes POWER_DBM available, sqrt(400 P)"""
+    return math.sqrt(8 * PORT_OHM * units.dbm_to_watt(power_dbm))
 
 
 def nominal_code(vgb_by_code: list[float], lower: float) -> int:
@@ -786,21 +817,36 @@ def nominal_code(vgb_by_code: list[float], lower: float) -> int:
     return max(range(8), key=lambda code: vgb_by_code[code])
 
 
-def headroom(operating: dict[str, float], runs: dict[int, dict[str, float]], nominal: int) -> list[Headroom]:
-    """The plan's headroom lines at one corner from its operating points and staircases.
+def headroom(runs: dict[int, dict[str, float]], amplitudes: list[float], low_amplitude: float) -> list[Headroom]:
+    """The plan's headroom lines at one corner from its staircases.
 
     RUNS holds the staircase figures by code, and each line over several
-    codes takes the worst of them. Node A is judged at the nominal code.
+    codes takes the worst of them. AMPLITUDES are the port's nine levels,
+    and LOW_AMPLITUDE is a_low, where equation (2) meets V_low.
     """
     if not runs:
         raise CharacterisationError("no staircase to read the headroom from")
+    missing = [str(code) for code in (0, 7) if code not in runs]
+    if missing:
+        raise CharacterisationError(f"the knee needs the staircases at codes 0 and 7, not at {', '.join(missing)}")
+    if len(amplitudes) != LEVELS or not math.isfinite(low_amplitude):
+        raise CharacterisationError(f"the knee needs {LEVELS} levels and a finite a_low")
 
-    # Node A at no input against the gate of M2 that holds V_low
-    distance = operating[f"a_code{nominal}"] - operating["b_at_low"]
+    # Knee of the floor clamp at the two ends of the trim
+    knees = {
+        code: knee_amplitude(amplitudes, [runs[code][f"clamp_hold{index}"] for index in range(1, LEVELS + 1)])
+        for code in (0, 7)
+    }
+    covered = (
+        knees[0].amplitude is not None
+        and knees[7].amplitude is not None
+        and knees[7].amplitude <= low_amplitude <= knees[0].amplitude
+    )
+    detail = f"code 7 {knees[7].shown()}, code 0 {knees[0].shown()}, a_low {low_amplitude:.4f} V"
     lines = [
         Headroom(
-            "node A at no input less the gate of M2 for V_low", distance, "mV",
-            f"within {NODE_A_WINDOW_V * 1e3:g} mV", abs(distance) <= NODE_A_WINDOW_V, nominal,
+            "over the trim span, the amplitude at which VGB leaves the floor covers a_low", low_amplitude, "V",
+            "knee at code 7 <= a_low <= knee at code 0", covered, None, detail,
         )
     ]
 
@@ -882,10 +928,10 @@ class Characterisation:
     corners: dict[str, CornerFigures]
     network: Network
     table: dict[str, TableCorner]
-    thresholds: list[tuple[float, float, float]]
-    threshold_width: float
+    replica: dict[str, dict[str, float]]
     sample_sigma_mv: float
     date: str
+    misses: tuple[str, ...] = ()
 
 
 def current_at(voltages: list[float], currents: list[float], voltage: float) -> float:
@@ -935,6 +981,7 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
         raise CharacterisationError(f"RF_IN presents {impedance['input_reactance']:.2f} ohm, not a capacitance")
     resistance, reactance = impedance["input_resistance"], impedance["input_reactance"]
     network = Network(load, match_h, *output_section(load), resistance, reactance, 0.0)
+    report(f"characterise: series match {match_h * 1e9:.3f} nH")
 
     # Gain against gate bias
     report("characterise: gain against gate bias")
@@ -959,19 +1006,20 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
     network = Network(load, match_h, *output_section(load), resistance, reactance, top)
     report(f"characterise: top level {top:.1f} dBm")
 
-    # Operating points, MT widths and mismatch samples
-    report("characterise: operating points, widths of MT and mismatch samples")
+    # Operating points, the threshold replica and mismatch samples
+    report("characterise: operating points, threshold replica and mismatch samples")
     text = network.text()
-    decks = [operating_deck(root, corner, text, figures[corner].lower) for corner in TABLE_CORNERS]
-    decks += threshold_decks(root, text)
+    decks = [operating_deck(root, corner, text) for corner in TABLE_CORNERS]
+    decks += [replica_deck(root, corner, text) for corner in CORNERS]
     decks += [sample_deck(root, text, seed) for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES)]
     results = ngspice.run_decks(decks, root=root, workers=workers)
     operating = dict(zip(TABLE_CORNERS, results))
     results = results[len(TABLE_CORNERS) :]
-    thresholds = [(width, values["t"], values["vgb"]) for width, values in zip(THRESHOLD_WIDTHS, results)]
-    samples = [values["vgb"] for values in results[len(THRESHOLD_WIDTHS) :]]
-    voltages = [voltage for _, voltage, _ in thresholds]
-    width = threshold_width(list(THRESHOLD_WIDTHS), voltages, figures["tt"].stage.threshold)
+    replica = dict(zip(CORNERS, results))
+    samples = [values["vgb"] for values in results[len(CORNERS) :]]
+    for corner in CORNERS:
+        offset = (replica[corner]["t"] - figures[corner].stage.threshold) * 1e3
+        report(f"characterise: node T at {corner} {replica[corner]['t']:.4f} V, {offset:+.1f} mV from V_i")
 
     # Staircases at the two ends of the trim and the nominal code
     report("characterise: headroom staircases")
@@ -982,23 +1030,40 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
     runs = [(corner, code) for corner in TABLE_CORNERS for code in sorted({0, nominal[corner], 7})]
     decks = [headroom_deck(root, corner, code, text) for corner, code in runs]
     results = ngspice.run_decks(decks, root=root, workers=workers)
+    amplitudes = port_amplitudes(top)[:LEVELS]
     table = {}
     for corner in TABLE_CORNERS:
         staircases = {code: values for (name, code), values in zip(runs, results) if name == corner}
+        low_amplitude = amplitude_at(figures[corner].meeting_dbm(figures[corner].lower, load))
+        found = headroom(staircases, amplitudes, low_amplitude)
+        for line in found:
+            report(f"characterise: {corner}, {line.name}: {line.shown()}")
         table[corner] = TableCorner(
             operating[corner],
             nominal[corner],
             staircases,
-            headroom(operating[corner], staircases, nominal[corner]),
+            found,
             sigma_terms(root, ngspice.pdk_root(), operating[corner]),
         )
 
     # Check the forced gain against the trim, and the sigma formula against the samples
-    for corner in TABLE_CORNERS:
-        check_gain(operating[corner]["gain_gate"], trim_secant(operating[corner]))
     sampled = sample_sigma(samples) * 1e3
+    report(f"characterise: sigma of VGB at tt {combined_sigma(table['tt'].terms):.2f} mV by formula, {sampled:.2f} mV over the samples")
+    misses = []
+    for corner in TABLE_CORNERS:
+        report(f"characterise: gain from the gate of M1 at {corner} {operating[corner]['gain_gate']:.3f} forced, {trim_secant(operating[corner]):.3f} over the codes")
+        # Keep a gain check that fails, so that the page still states it
+        # The clamp holds VGB at no input, so its gain from the gate of M1 is
+        # small and need not be linear over the codes. The command still exits
+        # with an error for such a miss.
+        try:
+            check_gain(operating[corner]["gain_gate"], trim_secant(operating[corner]))
+        except CharacterisationError as error:
+            misses.append(f"{corner}: {error}")
     check_sigma(combined_sigma(table["tt"].terms), sampled)
-    return Characterisation(figures, network, table, thresholds, width, sampled, datetime.date.today().isoformat())
+    return Characterisation(
+        figures, network, table, replica, sampled, datetime.date.today().isoformat(), tuple(misses)
+    )
 
 
 # Files that the step writes
@@ -1147,11 +1212,15 @@ def headroom_section(result: Characterisation) -> str:
 
 The headroom runs drive the port through the nine levels, from the lowest up to the top, and then 6 dB above the top. The lowest level holds for {FIRST_HOLD * 1e6:g} us from the no-input operating point and each other level for {HOLD * 1e6:g} us, and each figure is read over the last {WINDOW_CYCLES} carrier cycles of its hold. They run at codes 0 and 7 and at the nominal code, the least code whose VGB at no input reaches V_low ({codes}). Each line gives the worst of those codes. The last line comes from the operating points of the clamp below.
 
-{table_rows(["Line", "Condition", "tt", "ss", "ff"], rows)}"""
+{table_rows(["Line", "Condition", "tt", "ss", "ff"], rows)}
+
+The first line places the knee of the floor clamp. At low input the clamp holds VGB at FLOOR by injecting current through XMCL6 into CONTROL_SOURCE, and VGB leaves the floor where that injection falls below {KNEE_CURRENT_A * 1e9:g} nA. The knee of a code is the port's open-circuit amplitude at that point, interpolated linearly between the two holds around the fall. a_low is the amplitude sqrt(400 P) at the power where equation (2) meets V_low. The line holds when a_low lies between the knees of codes 7 and 0, so that some code puts the knee at a_low. The plan's condition also asks for that with the 6 sigma mismatch of VGB, and this page does not check that part.
+
+The M1 margin is the drain of one M1 unit less its degenerated source and its V_DSsat."""
 
 
 def clamp_section(result: Characterisation) -> str:
-    """The upper clamp against V_high, and the widths of MT"""
+    """The upper clamp against V_high, and the threshold replica against V_i"""
     rows = []
     for name in TABLE_CORNERS:
         operating = result.table[name].operating
@@ -1166,16 +1235,31 @@ def clamp_section(result: Characterisation) -> str:
             f"{(operating['clamp_vgb'] - figures.upper) * 1e3:+.1f}",
         ])
     header = ["Corner", "Stage V_i (V)", "Node T (V)", "CONTROL (V)", "VGB (V)", "V_high (V)", "VGB - V_high (mV)"]
-    widths = [[f"{width:g}", f"{voltage:.4f}", f"{vgb:.4f}"] for width, voltage, vgb in result.thresholds]
+
+    # Replica against the stage at every corner
+    replica = []
+    misses = []
+    for name in CORNERS:
+        threshold = result.corners[name].stage.threshold
+        offset = result.replica[name]["t"] - threshold
+        replica.append([name, f"{threshold:.4f}", f"{result.replica[name]['t']:.4f}", f"{offset * 1e3:+.1f}"])
+        if name in TABLE_CORNERS and abs(offset) > REPLICA_WINDOW_V:
+            misses.append(name)
+    if misses:
+        verdict = f"It misses at {', '.join(misses)}."
+    else:
+        verdict = "It does at all three."
     return f"""## Upper clamp (review finding R8)
 
 With M2 off, CONTROL sits at (VDD + V_T)/2 and the buffer copies it to VGB. The runs hold node B at 0 V and read node T, CONTROL and VGB.
 
 {table_rows(header, rows)}
 
-MT is sized so that node T equals the stage's V_i at tt. The runs below hold node B at 0 V at tt with MT at each width and its schematic length. Node T reaches the stage's V_i of {result.corners['tt'].stage.threshold:.4f} V at W {result.threshold_width:.2f} um, interpolated in the log of the width.
+## Threshold replica
 
-{table_rows(["W of MT (um)", "Node T (V)", "VGB (V)"], widths)}"""
+Node T is the gate of XMREPLICA, a diode at the driver's length fed from VDD through XRFEEDHIGH and XRFEED. It stands in for the stage's V_i in the upper clamp. The runs hold node B at 0 V, the upper-clamp state, at every corner. The plan's sizing constraint asks node T to follow V_i within {REPLICA_WINDOW_V * 1e3:g} mV at tt, ss and ff. {verdict}
+
+{table_rows(["Corner", "Stage V_i (V)", "Node T (V)", "T - V_i (mV)"], replica)}"""
 
 
 def mismatch_section(result: Characterisation) -> str:
@@ -1204,7 +1288,7 @@ The DC gains come from the no-input operating point at code {NOMINAL_CODE}, with
 
 {table_rows(header, rows)}
 
-The shares at tt are below. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
+{misses_text(result)}The shares at tt are below. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
 
 {table_rows(terms_header, terms)}
 

@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from inura import characterise, convergence, ngspice, rate, solvers
+from inura import characterise, convergence, ngspice, rate, shape, solvers
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -83,6 +83,16 @@ def main(argv: list[str] | None = None) -> int:
         "the drain current differ.",
         lambda arguments: solvers.compare(arguments.root, arguments.workers),
     )
+    study(
+        commands,
+        "shape",
+        "bound the tracking error of simple rises of VGB from the characterisation figures",
+        "Fit a square law, an exponential and hinges with soft knees 20 and 40 mV wide to the "
+        "target at tt, ss and ff from benches/characterisation.toml, and print the least worst "
+        "error of each with the target's slope and meeting amplitudes.",
+        lambda arguments: shape.study(arguments.root),
+        parallel=False,
+    )
 
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
@@ -141,4 +151,6 @@ def characterise_command(arguments: argparse.Namespace) -> int:
     for path in characterise.write(result, root):
         print(f"inura: wrote {path.relative_to(root)}", file=sys.stderr)
     print(characterise.report_text(result))
-    return 0
+    for miss in result.misses:
+        print(f"inura: gain check failed at {miss}", file=sys.stderr)
+    return 1 if result.misses else 0

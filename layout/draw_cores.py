@@ -273,20 +273,44 @@ def detector_plan(ports, devices):
             raise LayoutError(f"{device.where}: {device.name} is not a four-terminal sg13_lv_nmos")
         device.check_single()
 
-    dummies = [device for device in devices if len(set(device.nets)) == 1]
+    # Take the ground net from the bulks
+    bulks = sorted({device.nets[3] for device in devices})
+    if len(bulks) != 1:
+        raise LayoutError(f"detector_core has bulks on {', '.join(bulks)}; all bulks must be on one ground net")
+    ground = bulks[0]
+
+    # Sort the devices
+    dummies = [device for device in devices if set(device.nets) == {ground}]
     references = [device for device in devices if device not in dummies and device.nets[0] == device.nets[1]]
     detectors = [device for device in devices if device not in dummies and device not in references]
     if not detectors or not references:
         raise LayoutError("detector_core needs both detector units and diode-connected reference units")
 
     # Check the wiring of each kind
-    ground = dummies[0].nets[0] if dummies else detectors[0].nets[2]
     for group in (detectors, references, dummies):
         for device in group:
-            if device.nets[1:] != group[0].nets[1:] or device.nets[0] != group[0].nets[0]:
+            if device.nets != group[0].nets:
                 raise LayoutError(f"{device.where}: {device.name} is wired unlike the other units of its kind")
-            if device.nets[2] != ground or device.nets[3] != ground:
-                raise LayoutError(f"{device.where}: {device.name} has source or bulk off the ground net {ground}")
+
+    # Give each role a net of its own
+    # Refuse a source on the ground net, since M1 and M1R each need a source pin for their degeneration resistor outside the cell.
+    detector, reference = detectors[0], references[0]
+    roles = (
+        (f"the drain of {detector.name}", detector.nets[0], detector),
+        (f"the gate of {detector.name}", detector.nets[1], detector),
+        (f"the drain and gate of {reference.name}", reference.nets[0], reference),
+        (f"the source of {detector.name}", detector.nets[2], detector),
+        (f"the source of {reference.name}", reference.nets[2], reference),
+    )
+    taken = {ground: "the bulks"}
+    for role, net, device in roles:
+        if net in taken:
+            raise LayoutError(f"{device.where}: detector_core puts {role} on {net} with {taken[net]}; each needs a net of its own")
+        taken[net] = role
+
+    # Check the ports
+    if sorted(ports) != sorted(taken):
+        raise LayoutError(f"detector_core has the ports {' '.join(ports)}, but its devices use the nets {' '.join(taken)}")
 
     # Check that units are equal
     first = devices[0]
@@ -301,11 +325,11 @@ def detector_plan(ports, devices):
     left_dummies = len(dummies) // 2
     row = ["dummy"] * left_dummies + order + ["dummy"] * (len(dummies) - left_dummies)
     nets = {
-        "detector": (detectors[0].nets[0], detectors[0].nets[1]),
-        "reference": (references[0].nets[0], references[0].nets[0]),
-        "dummy": (ground, ground),
+        "detector": (detector.nets[0], detector.nets[1], detector.nets[2]),
+        "reference": (reference.nets[0], reference.nets[0], reference.nets[2]),
+        "dummy": (ground, ground, ground),
     }
-    return {"unit": unit, "row": row, "nets": nets, "ground": ground, "ports": ports}
+    return {"unit": unit, "row": row, "nets": nets, "ground": ground}
 
 
 def centroid_order(detectors, references):
@@ -333,8 +357,8 @@ def draw_detector(layout, plan):
     cell = layout.create_cell("detector_core")
     painter = Painter(layout, cell)
     width, length, fingers = plan["unit"]
-    drain_net, gate_net = plan["nets"]["detector"]
-    reference_net = plan["nets"]["reference"][0]
+    drain_net, gate_net, source_net = plan["nets"]["detector"]
+    reference_net, _, reference_source_net = plan["nets"]["reference"]
     ground = plan["ground"]
     print(f"detector_core: {len(plan['row'])} units w={um_string(width)} l={um_string(length)} ng={fingers}, row {' '.join(plan['row'])}")
 
@@ -352,19 +376,22 @@ def draw_detector(layout, plan):
     row_right = (len(plan["row"]) - 1) * pitch + activ.right
 
     # Stack the Metal2 tracks
-    # Extend the strips below the channel where it is too short for three tracks.
-    track_height = max(TRACK_MIN, (top - activ.bottom - 2 * TRACK_GAP) / 3)
-    strip_bottom = min(activ.bottom, top - 3 * track_height - 2 * TRACK_GAP)
+    # Keep the ground track between M1's tracks and M1R's. Extend the strips below the channel where it is too short for all tracks.
+    channel_nets = (source_net, drain_net, ground, reference_net, reference_source_net)
+    count = len(channel_nets)
+    track_height = max(TRACK_MIN, (top - activ.bottom - (count - 1) * TRACK_GAP) / count)
+    strip_bottom = min(activ.bottom, top - count * track_height - (count - 1) * TRACK_GAP)
     tracks = {}
-    for slot, net in enumerate((drain_net, ground, reference_net)):
+    for slot, net in enumerate(channel_nets):
         y0 = strip_bottom + slot * (track_height + TRACK_GAP)
         tracks[net] = (y0, y0 + track_height)
     tracks[gate_net] = (top + GATE_TRACK[0], top + GATE_TRACK[1])
+    print(f"detector_core: tracks {' '.join(channel_nets)} from the bottom, {track_height:.2f} um each, and {gate_net} above the row")
 
     # Wire each unit
     for index, kind in enumerate(plan["row"]):
         offset = index * pitch
-        drain, gate = plan["nets"][kind]
+        drain, gate, source = plan["nets"][kind]
         poly_left, poly_right = polys[0].left + offset, polys[-1].right + offset
 
         # Draw the gate head
@@ -377,7 +404,7 @@ def draw_detector(layout, plan):
         # Widen the strips
         # Join a strip to the gate pad where it shares the gate's net, as in M1R and the dummies.
         for number, strip in enumerate(strips):
-            net = ground if number % 2 == 0 else drain
+            net = source if number % 2 == 0 else drain
             centre = strip.center().x + offset
             x0, x1 = centre - STRIP_WIDTH / 2, centre + STRIP_WIDTH / 2
             joins_pad = net == gate
@@ -404,10 +431,6 @@ def draw_detector(layout, plan):
 
     # Ring the row
     draw_guard_ring(painter, inner, tracks[ground])
-
-    missing = set(plan["ports"]) - set(tracks)
-    if missing:
-        raise LayoutError(f"detector_core ports {sorted(missing)} have no track")
     return cell
 
 

@@ -109,14 +109,46 @@ def test_driver_geometry_of_the_schematic():
     assert geometry.squares == pytest.approx(1279.8 / 0.13)
 
 
-# MT width
+# Knee of the floor clamp
+
+AMPLITUDES = [0.1, 0.2, 0.3, 0.4]
 
 
-def test_threshold_width_hand_point():
-    # Half way between 0.36 V and 0.34 V, in the log of the width, from 2 to 4 um is 2.828 um
-    assert characterise.threshold_width([2.0, 4.0], [0.36, 0.34], 0.35) == pytest.approx(2 * math.sqrt(2))
-    with pytest.raises(CharacterisationError):
-        characterise.threshold_width([2.0, 4.0], [0.36, 0.34], 0.339)
+def test_knee_between_two_holds():
+    # 30 nA to 5 nA between 0.2 and 0.3 V crosses 10 nA at 20/25 of the way, in either sign
+    for sign in (1, -1):
+        knee = characterise.knee_amplitude(AMPLITUDES, [sign * 50e-9, sign * 30e-9, sign * 5e-9, sign * 1e-9])
+        print(f"knee {knee.shown()}")
+        assert knee.amplitude == pytest.approx(0.28)
+
+
+def test_knee_just_past_ten_nanoamps():
+    assert characterise.knee_amplitude(AMPLITUDES, [50e-9, 10.01e-9, 9.99e-9, 0.0]).amplitude == pytest.approx(0.25)
+    assert characterise.knee_amplitude(AMPLITUDES, [50e-9, 9.99e-9, 0.0, 0.0]).amplitude < 0.2
+    lowest = characterise.knee_amplitude(AMPLITUDES, [9.99e-9, 0.0, 0.0, 0.0])
+    assert lowest.amplitude is None and "lowest" in lowest.shown()
+
+
+def test_knee_without_a_fall():
+    knee = characterise.knee_amplitude(AMPLITUDES, [50e-9, 40e-9, 30e-9, 10e-9])
+    print(f"knee {knee.shown()}")
+    assert knee.amplitude is None and "no fall" in knee.shown()
+
+
+def test_garbled_knee_input_fails():
+    for amplitudes, currents in (
+        (AMPLITUDES, [50e-9, 30e-9, 0.0]),
+        (AMPLITUDES, [50e-9, float("nan"), 0.0, 0.0]),
+        ([0.1, 0.3, 0.2, 0.4], [50e-9, 30e-9, 0.0, 0.0]),
+        ([0.1], [50e-9]),
+    ):
+        with pytest.raises(CharacterisationError):
+            characterise.knee_amplitude(amplitudes, currents)
+
+
+def test_amplitude_at_hand_point():
+    # -2.5 dBm is 0.5623 mW, and sqrt(400 x 0.5623 mW) is 0.4743 V
+    assert characterise.amplitude_at(-2.5) == pytest.approx(0.4743, abs=1e-4)
 
 
 # Trim codes and headroom
@@ -138,17 +170,20 @@ def test_nominal_code_falls_back_to_the_highest_in_either_order():
         characterise.nominal_code(CODES[:7], 0.5)
 
 
-def staircase(margin=0.15, current=0.2e-6, rise=0.01, peak=1.36):
+LEVELS = [0.1 * index for index in range(1, 10)]
+
+
+def staircase(margin=0.15, current=0.2e-6, rise=0.01, peak=1.36, knee=5):
+    # The clamp injects 100 nA up to the hold before KNEE and nothing from KNEE on
     figures = {f"vgb_hold{index}": 0.5 + rise * index for index in range(1, 11)}
+    figures.update({f"clamp_hold{index}": 100e-9 if index < knee else 0.0 for index in range(1, 11)})
     figures.update(detector_margin=margin, control_current=current, drain_source=peak, drain_gate=1.0, gate_source=0.6)
     return figures
 
 
-OPERATING = {"a_code1": 0.7314, "b_at_low": 0.7318}
-
-
-def lines(runs, operating=OPERATING):
-    found = characterise.headroom(operating, runs, 1)
+def lines(runs, low_amplitude=0.43):
+    runs = {0: staircase(knee=6), 7: staircase(knee=3)} | runs
+    found = characterise.headroom(runs, LEVELS, low_amplitude)
     return {line.name.split(" ")[0] + line.name.split(" ")[1]: line for line in found}
 
 
@@ -167,12 +202,26 @@ def test_headroom_takes_the_worst_code_in_either_order():
 
 
 def test_headroom_just_past_each_limit():
-    holding = lines({0: staircase(margin=0.1, current=0.999e-6, peak=1.5)})
+    holding = lines({0: staircase(margin=0.1, current=0.999e-6, peak=1.5, knee=6)})
     assert all(line.holds for line in holding.values())
-    far = {"a_code1": 0.7619, "b_at_low": 0.7318}
-    missing = lines({0: staircase(margin=0.0999, current=1e-6, rise=0.0, peak=1.5001)}, far)
+    missing = lines({0: staircase(margin=0.0999, current=1e-6, rise=0.0, peak=1.5001, knee=6)}, 0.5901)
     assert not any(line.holds for line in missing.values())
-    assert lines({0: staircase()}, {"a_code1": 0.7617, "b_at_low": 0.7318})["nodeA"].holds
+
+
+def test_knee_line_covers_a_low_between_the_two_codes():
+    # Code 7 leaves the floor at 0.29 V and code 0 at 0.59 V
+    for low_amplitude, holds in ((0.2901, True), (0.5899, True), (0.2899, False), (0.5901, False)):
+        found = lines({}, low_amplitude)["overthe"]
+        print(found.shown())
+        assert found.holds == holds
+    assert lines({}, 0.43)["overthe"].shown() == "code 7 0.2900 V, code 0 0.5900 V, a_low 0.4300 V, holds"
+
+
+def test_knee_line_without_a_knee_misses():
+    found = lines({0: staircase(knee=11)})["overthe"]
+    print(found.shown())
+    assert not found.holds and "no fall" in found.shown()
+    assert not lines({7: staircase(knee=1)})["overthe"].holds
 
 
 def test_headroom_rise_that_falls_once_misses():
@@ -182,7 +231,7 @@ def test_headroom_rise_that_falls_once_misses():
 
 
 def test_headroom_line_shows_its_unit():
-    found = lines({0: staircase(margin=0.0896, current=0.0346e-6)})
+    found = lines({0: staircase(margin=0.0896, current=0.0346e-6, knee=6), 7: staircase(current=0.0346e-6, knee=3)})
     print([line.shown() for line in found.values()])
     assert found["M1margin"].shown() == "89.6 mV, code 0, misses"
     assert found["M2current"].shown() == "0.03 uA, code 0, holds"
@@ -190,12 +239,17 @@ def test_headroom_line_shows_its_unit():
 
 
 def test_headroom_with_a_missing_figure_fails():
-    figures = staircase()
-    del figures["detector_margin"]
-    with pytest.raises(KeyError):
-        lines({0: figures})
+    for name in ("detector_margin", "clamp_hold4"):
+        figures = staircase()
+        del figures[name]
+        with pytest.raises(KeyError):
+            lines({0: figures})
     with pytest.raises(CharacterisationError):
-        lines({})
+        characterise.headroom({}, LEVELS, 0.43)
+    with pytest.raises(CharacterisationError):
+        characterise.headroom({0: staircase()}, LEVELS, 0.43)
+    with pytest.raises(CharacterisationError):
+        characterise.headroom({0: staircase(), 7: staircase()}, LEVELS, float("nan"))
 
 
 # Gain and mismatch
@@ -276,3 +330,14 @@ def test_lower_limit_against_a_second_simulation(tmp_path):
     drop = characterise.transducer_gain(values["load_high"]) - characterise.transducer_gain(values["load_low"])
     print(f"V_low {lower:.4f} V, V_high {upper:.4f} V, gain drop {drop:.4f} dB")
     assert drop == pytest.approx(1.0, abs=0.02)
+
+
+def test_gain_check_misses_are_named_on_the_page():
+    print("gain misses: none gives no text, one is named")
+    clean = characterise.Characterisation({}, None, {}, {}, 1.0, "2026-12-23")
+    assert characterise.misses_text(clean) == ""
+    missed = characterise.Characterisation({}, None, {}, {}, 1.0, "2026-12-23", ("ss: 11.2% apart",))
+    assert "ss: 11.2% apart" in characterise.misses_text(missed)
+    with pytest.raises(CharacterisationError):
+        characterise.check_gain(1.0, 1.101)
+    assert characterise.check_gain(1.0, 1.099) == pytest.approx(1.099)

@@ -25,121 +25,184 @@ C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RG1 w=0.5e-6 l=1.67e-6 model=rppd body
 C {lab_pin.sym} 600 -230 0 0 {name=l6 lab=VGB}
 C {lab_pin.sym} 600 -170 0 0 {name=l7 lab=GATE_FEED}
 C {sg13g2_pr/cap_cmim.sym} 860 -200 0 0 {name=CG model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 -230 0 0 {name=l62 lab=GATE_FEED}
-C {lab_pin.sym} 860 -170 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 860 -230 0 0 {name=l8 lab=GATE_FEED}
+C {lab_pin.sym} 860 -170 0 0 {name=l9 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1120 -200 0 0 {name=RG2 w=0.5e-6 l=1.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 -230 0 0 {name=l64 lab=GATE_FEED}
-C {lab_pin.sym} 1120 -170 0 0 {name=l65 lab=DRIVER_GATE}
+C {lab_pin.sym} 1120 -230 0 0 {name=l10 lab=GATE_FEED}
+C {lab_pin.sym} 1120 -170 0 0 {name=l11 lab=DRIVER_GATE}
 C {sg13g2_pr/cap_cmim.sym} 1380 -200 0 0 {name=CD model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1380 -230 0 0 {name=l8 lab=VGB}
-C {lab_pin.sym} 1380 -170 0 0 {name=l9 lab=VSS}
-T {Attenuator, detector and reference feed} 0 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 80 60 0 0 {name=CDET model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 80 30 0 0 {name=l10 lab=RF_IN}
-C {lab_pin.sym} 80 90 0 0 {name=l11 lab=DETECTOR_GATE}
-C {sg13g2_pr/cap_cmim.sym} 340 60 0 0 {name=CAT model=cap_cmim w=13.9e-6 l=13.9e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 30 0 0 {name=l12 lab=DETECTOR_GATE}
-C {lab_pin.sym} 340 90 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 1380 -230 0 0 {name=l12 lab=VGB}
+C {lab_pin.sym} 1380 -170 0 0 {name=l13 lab=VSS}
+T {Attenuator, detector, degeneration and reference feed} 0 -30 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 80 60 0 0 {name=CDET model=cap_cmim w=1.826e-05 l=1.826e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 80 30 0 0 {name=l14 lab=RF_IN}
+C {lab_pin.sym} 80 90 0 0 {name=l15 lab=DETECTOR_GATE}
+C {sg13g2_pr/cap_cmim.sym} 340 60 0 0 {name=CAT model=cap_cmim w=5.774e-06 l=5.774e-06 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 30 0 0 {name=l16 lab=DETECTOR_GATE}
+C {lab_pin.sym} 340 90 0 0 {name=l17 lab=VSS}
 C {detector_core.sym} 600 60 0 0 {name=DETECTOR}
-C {lab_pin.sym} 680 40 0 1 {name=l14 lab=A}
-C {lab_pin.sym} 520 40 0 0 {name=l15 lab=DETECTOR_GATE}
-C {lab_pin.sym} 520 80 0 0 {name=l16 lab=REFERENCE}
-C {lab_pin.sym} 680 80 0 1 {name=l17 lab=VSS}
-C {sg13g2_pr/rppd.sym} 860 60 0 0 {name=RDB w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 30 0 0 {name=l18 lab=REFERENCE}
-C {lab_pin.sym} 860 90 0 0 {name=l19 lab=DETECTOR_GATE}
+C {lab_pin.sym} 680 40 0 1 {name=l18 lab=A}
+C {lab_pin.sym} 520 40 0 0 {name=l19 lab=DETECTOR_GATE}
+C {lab_pin.sym} 520 80 0 0 {name=l20 lab=REFERENCE}
+C {lab_pin.sym} 680 120 0 1 {name=l21 lab=DETECTOR_SOURCE}
+C {lab_pin.sym} 520 120 0 0 {name=l22 lab=REFERENCE_SOURCE}
+C {lab_pin.sym} 680 80 0 1 {name=l23 lab=VSS}
+C {sg13g2_pr/rppd.sym} 860 60 0 0 {name=RS1 w=0.5e-6 l=22.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 30 0 0 {name=l24 lab=DETECTOR_SOURCE}
+C {lab_pin.sym} 860 90 0 0 {name=l25 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1120 60 0 0 {name=RS1R w=0.5e-6 l=22.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 30 0 0 {name=l26 lab=REFERENCE_SOURCE}
+C {lab_pin.sym} 1120 90 0 0 {name=l27 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1380 60 0 0 {name=CS model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 30 0 0 {name=l28 lab=DETECTOR_SOURCE}
+C {lab_pin.sym} 1380 90 0 0 {name=l29 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1640 60 0 0 {name=RDB w=0.5e-6 l=18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 30 0 0 {name=l30 lab=REFERENCE}
+C {lab_pin.sym} 1640 90 0 0 {name=l31 lab=DETECTOR_GATE}
 T {Reference current and trim} 0 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 320 0 0 {name=RB0 w=0.5e-6 l=170e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 290 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 80 350 0 0 {name=l21 lab=LADDER3}
-C {sg13g2_pr/rppd.sym} 340 320 0 0 {name=RB3 w=0.5e-6 l=31.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 290 0 0 {name=l22 lab=LADDER3}
-C {lab_pin.sym} 340 350 0 0 {name=l23 lab=LADDER2}
+C {sg13g2_pr/rppd.sym} 80 320 0 0 {name=RB0 w=0.5e-6 l=326.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 290 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 80 350 0 0 {name=l33 lab=LADDER3}
+C {sg13g2_pr/rppd.sym} 340 320 0 0 {name=RB3 w=0.5e-6 l=461.269e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 290 0 0 {name=l34 lab=LADDER3}
+C {lab_pin.sym} 340 350 0 0 {name=l35 lab=LADDER2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 290 0 1 {name=l24 lab=LADDER3}
-C {lab_pin.sym} 580 320 0 0 {name=l25 lab=TRIM2}
-C {lab_pin.sym} 620 350 0 1 {name=l26 lab=LADDER2}
-C {lab_pin.sym} 620 320 0 1 {name=l27 lab=VSS}
-C {sg13g2_pr/rppd.sym} 860 320 0 0 {name=RB2 w=0.5e-6 l=15.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 290 0 0 {name=l28 lab=LADDER2}
-C {lab_pin.sym} 860 350 0 0 {name=l29 lab=LADDER1}
+C {lab_pin.sym} 620 290 0 1 {name=l36 lab=LADDER3}
+C {lab_pin.sym} 580 320 0 0 {name=l37 lab=TRIM2}
+C {lab_pin.sym} 620 350 0 1 {name=l38 lab=LADDER2}
+C {lab_pin.sym} 620 320 0 1 {name=l39 lab=VSS}
+C {sg13g2_pr/rppd.sym} 860 320 0 0 {name=RB2 w=0.5e-6 l=230.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 290 0 0 {name=l40 lab=LADDER2}
+C {lab_pin.sym} 860 350 0 0 {name=l41 lab=LADDER1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 320 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 290 0 1 {name=l30 lab=LADDER2}
-C {lab_pin.sym} 1100 320 0 0 {name=l31 lab=TRIM1}
-C {lab_pin.sym} 1140 350 0 1 {name=l32 lab=LADDER1}
-C {lab_pin.sym} 1140 320 0 1 {name=l33 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1380 320 0 0 {name=RB1 w=0.5e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1380 290 0 0 {name=l34 lab=LADDER1}
-C {lab_pin.sym} 1380 350 0 0 {name=l35 lab=REFERENCE}
+C {lab_pin.sym} 1140 290 0 1 {name=l42 lab=LADDER2}
+C {lab_pin.sym} 1100 320 0 0 {name=l43 lab=TRIM1}
+C {lab_pin.sym} 1140 350 0 1 {name=l44 lab=LADDER1}
+C {lab_pin.sym} 1140 320 0 1 {name=l45 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1380 320 0 0 {name=RB1 w=0.5e-6 l=115.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1380 290 0 0 {name=l46 lab=LADDER1}
+C {lab_pin.sym} 1380 350 0 0 {name=l47 lab=REFERENCE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 320 0 0 {name=MS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 290 0 1 {name=l36 lab=LADDER1}
-C {lab_pin.sym} 1620 320 0 0 {name=l37 lab=TRIM0}
-C {lab_pin.sym} 1660 350 0 1 {name=l38 lab=REFERENCE}
-C {lab_pin.sym} 1660 320 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1660 290 0 1 {name=l48 lab=LADDER1}
+C {lab_pin.sym} 1620 320 0 0 {name=l49 lab=TRIM0}
+C {lab_pin.sym} 1660 350 0 1 {name=l50 lab=REFERENCE}
+C {lab_pin.sym} 1660 320 0 1 {name=l51 lab=VSS}
 T {Detector load and carrier filter} 0 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 580 0 0 {name=R1 w=0.5e-6 l=87e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 80 550 0 0 {name=l40 lab=VDD}
-C {lab_pin.sym} 80 610 0 0 {name=l41 lab=A}
-C {sg13g2_pr/cap_cmim.sym} 340 580 0 0 {name=CA model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 340 550 0 0 {name=l42 lab=A}
-C {lab_pin.sym} 340 610 0 0 {name=l43 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 580 0 0 {name=RF1 w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 550 0 0 {name=l44 lab=A}
-C {lab_pin.sym} 600 610 0 0 {name=l45 lab=B}
-C {sg13g2_pr/cap_cmim.sym} 860 580 0 0 {name=CF1 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 550 0 0 {name=l46 lab=B}
-C {lab_pin.sym} 860 610 0 0 {name=l47 lab=VSS}
+C {sg13g2_pr/rppd.sym} 80 580 0 0 {name=R1 w=0.5e-6 l=76.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 550 0 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 80 610 0 0 {name=l53 lab=A}
+C {sg13g2_pr/cap_cmim.sym} 340 580 0 0 {name=CA model=cap_cmim w=8.165e-06 l=8.165e-06 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 550 0 0 {name=l54 lab=A}
+C {lab_pin.sym} 340 610 0 0 {name=l55 lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 580 0 0 {name=RF1 w=0.5e-6 l=92.038e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 550 0 0 {name=l56 lab=A}
+C {lab_pin.sym} 600 610 0 0 {name=l57 lab=B}
+C {sg13g2_pr/cap_cmim.sym} 860 580 0 0 {name=CF1 model=cap_cmim w=4.472e-06 l=4.472e-06 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 550 0 0 {name=l58 lab=B}
+C {lab_pin.sym} 860 610 0 0 {name=l59 lab=VSS}
 T {Gate control and upper clamp} 0 750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 840 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 810 0 1 {name=l48 lab=CONTROL}
-C {lab_pin.sym} 60 840 0 0 {name=l49 lab=B}
-C {lab_pin.sym} 100 870 0 1 {name=l50 lab=CONTROL_SOURCE}
-C {lab_pin.sym} 100 840 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/rppd.sym} 340 840 0 0 {name=RM2 w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 810 0 0 {name=l52 lab=CONTROL_SOURCE}
-C {lab_pin.sym} 340 870 0 0 {name=l53 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 840 0 0 {name=R2 w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 810 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 600 870 0 0 {name=l55 lab=CONTROL}
-C {sg13g2_pr/rppd.sym} 860 840 0 0 {name=R3 w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 810 0 0 {name=l56 lab=CONTROL}
-C {lab_pin.sym} 860 870 0 0 {name=l57 lab=T}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 840 0 0 {name=MT l=1u w=3.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 810 0 1 {name=l58 lab=T}
-C {lab_pin.sym} 1100 840 0 0 {name=l59 lab=T}
-C {lab_pin.sym} 1140 870 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 1140 840 0 1 {name=l61 lab=VSS}
-T {VGB buffer} 0 1010 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1100 0 0 {name=MBUF1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 1070 0 1 {name=l66 lab=BUFFER_MIRROR}
-C {lab_pin.sym} 60 1100 0 0 {name=l67 lab=CONTROL}
-C {lab_pin.sym} 100 1130 0 1 {name=l68 lab=BUFFER_TAIL}
-C {lab_pin.sym} 100 1100 0 1 {name=l69 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1100 0 0 {name=MBUF2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1070 0 1 {name=l70 lab=VGB}
-C {lab_pin.sym} 320 1100 0 0 {name=l71 lab=VGB}
-C {lab_pin.sym} 360 1130 0 1 {name=l72 lab=BUFFER_TAIL}
-C {lab_pin.sym} 360 1100 0 1 {name=l73 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MBUF3 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 1 {name=l74 lab=VDD}
-C {lab_pin.sym} 580 1100 0 0 {name=l75 lab=BUFFER_MIRROR}
-C {lab_pin.sym} 620 1130 0 1 {name=l76 lab=BUFFER_MIRROR}
-C {lab_pin.sym} 620 1100 0 1 {name=l77 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 1100 0 0 {name=MBUF4 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1070 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 840 1100 0 0 {name=l79 lab=BUFFER_MIRROR}
-C {lab_pin.sym} 880 1130 0 1 {name=l80 lab=VGB}
-C {lab_pin.sym} 880 1100 0 1 {name=l81 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1100 0 0 {name=MBUF5 l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 1070 0 1 {name=l82 lab=BUFFER_TAIL}
-C {lab_pin.sym} 1100 1100 0 0 {name=l83 lab=BUFFER_BIAS}
-C {lab_pin.sym} 1140 1130 0 1 {name=l84 lab=VSS}
-C {lab_pin.sym} 1140 1100 0 1 {name=l85 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1100 0 0 {name=MBUF6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 1070 0 1 {name=l86 lab=BUFFER_BIAS}
-C {lab_pin.sym} 1360 1100 0 0 {name=l87 lab=BUFFER_BIAS}
-C {lab_pin.sym} 1400 1130 0 1 {name=l88 lab=VSS}
-C {lab_pin.sym} 1400 1100 0 1 {name=l89 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1640 1100 0 0 {name=RBUF w=0.5e-6 l=338e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1640 1070 0 0 {name=l90 lab=VDD}
-C {lab_pin.sym} 1640 1130 0 0 {name=l91 lab=BUFFER_BIAS}
+C {lab_pin.sym} 100 810 0 1 {name=l60 lab=CONTROL}
+C {lab_pin.sym} 60 840 0 0 {name=l61 lab=B}
+C {lab_pin.sym} 100 870 0 1 {name=l62 lab=CONTROL_SOURCE}
+C {lab_pin.sym} 100 840 0 1 {name=l63 lab=VSS}
+C {sg13g2_pr/rppd.sym} 340 840 0 0 {name=RM2 w=0.5e-6 l=122.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 810 0 0 {name=l64 lab=CONTROL_SOURCE}
+C {lab_pin.sym} 340 870 0 0 {name=l65 lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 840 0 0 {name=R2 w=0.5e-6 l=230.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 810 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 600 870 0 0 {name=l67 lab=CONTROL}
+C {sg13g2_pr/rppd.sym} 860 840 0 0 {name=R3 w=0.5e-6 l=230.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 810 0 0 {name=l68 lab=CONTROL}
+C {lab_pin.sym} 860 870 0 0 {name=l69 lab=T}
+T {Threshold replica at node T and floor divider} 0 1010 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 80 1100 0 0 {name=RFEEDHIGH w=0.5e-6 l=12.132e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 1070 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 80 1130 0 0 {name=l71 lab=FEED}
+C {sg13g2_pr/rppd.sym} 340 1100 0 0 {name=RFEED w=0.5e-6 l=576.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 1070 0 0 {name=l72 lab=FEED}
+C {lab_pin.sym} 340 1130 0 0 {name=l73 lab=T}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MREPLICA l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l74 lab=T}
+C {lab_pin.sym} 580 1100 0 0 {name=l75 lab=T}
+C {lab_pin.sym} 620 1130 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 620 1100 0 1 {name=l77 lab=VSS}
+C {sg13g2_pr/rppd.sym} 860 1100 0 0 {name=RFLOORTOP w=0.5e-6 l=553.577e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 1070 0 0 {name=l78 lab=VDD}
+C {lab_pin.sym} 860 1130 0 0 {name=l79 lab=FLOOR}
+C {sg13g2_pr/rppd.sym} 1120 1100 0 0 {name=RFLOORBOTTOM w=0.5e-6 l=215.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 1070 0 0 {name=l80 lab=FLOOR}
+C {lab_pin.sym} 1120 1130 0 0 {name=l81 lab=T}
+T {Lower clamp on VGB} 0 1270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1360 0 0 {name=MCL1 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 1330 0 1 {name=l82 lab=CLAMP_TAIL}
+C {lab_pin.sym} 60 1360 0 0 {name=l83 lab=VGB}
+C {lab_pin.sym} 100 1390 0 1 {name=l84 lab=CLAMP_OUT}
+C {lab_pin.sym} 100 1360 0 1 {name=l85 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1360 0 0 {name=MCL2 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1330 0 1 {name=l86 lab=CLAMP_TAIL}
+C {lab_pin.sym} 320 1360 0 0 {name=l87 lab=FLOOR}
+C {lab_pin.sym} 360 1390 0 1 {name=l88 lab=CLAMP_MIRROR}
+C {lab_pin.sym} 360 1360 0 1 {name=l89 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1360 0 0 {name=MCL3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1330 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 580 1360 0 0 {name=l91 lab=CLAMP_BIAS}
+C {lab_pin.sym} 620 1390 0 1 {name=l92 lab=CLAMP_TAIL}
+C {lab_pin.sym} 620 1360 0 1 {name=l93 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 1360 0 0 {name=MCL4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1330 0 1 {name=l94 lab=CLAMP_MIRROR}
+C {lab_pin.sym} 840 1360 0 0 {name=l95 lab=CLAMP_MIRROR}
+C {lab_pin.sym} 880 1390 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 880 1360 0 1 {name=l97 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1360 0 0 {name=MCL5 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1330 0 1 {name=l98 lab=CLAMP_OUT}
+C {lab_pin.sym} 1100 1360 0 0 {name=l99 lab=CLAMP_MIRROR}
+C {lab_pin.sym} 1140 1390 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 1140 1360 0 1 {name=l101 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1360 0 0 {name=MCL6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 1330 0 1 {name=l102 lab=CLAMP_OUT}
+C {lab_pin.sym} 1360 1360 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1400 1390 0 1 {name=l104 lab=CONTROL_SOURCE}
+C {lab_pin.sym} 1400 1360 0 1 {name=l105 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1360 0 0 {name=MCL7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 1330 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 1620 1360 0 0 {name=l107 lab=CLAMP_BIAS}
+C {lab_pin.sym} 1660 1390 0 1 {name=l108 lab=CLAMP_BIAS}
+C {lab_pin.sym} 1660 1360 0 1 {name=l109 lab=VDD}
+C {sg13g2_pr/rppd.sym} 1900 1360 0 0 {name=RCL w=0.5e-6 l=172.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 1330 0 0 {name=l110 lab=CLAMP_BIAS}
+C {lab_pin.sym} 1900 1390 0 0 {name=l111 lab=VSS}
+T {VGB buffer} 0 1530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1620 0 0 {name=MBUF1 l=0.5u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 1590 0 1 {name=l112 lab=BUFFER_MIRROR}
+C {lab_pin.sym} 60 1620 0 0 {name=l113 lab=CONTROL}
+C {lab_pin.sym} 100 1650 0 1 {name=l114 lab=BUFFER_TAIL}
+C {lab_pin.sym} 100 1620 0 1 {name=l115 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1620 0 0 {name=MBUF2 l=0.5u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 1590 0 1 {name=l116 lab=VGB}
+C {lab_pin.sym} 320 1620 0 0 {name=l117 lab=VGB}
+C {lab_pin.sym} 360 1650 0 1 {name=l118 lab=BUFFER_TAIL}
+C {lab_pin.sym} 360 1620 0 1 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1620 0 0 {name=MBUF3 l=0.5u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1590 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 580 1620 0 0 {name=l121 lab=BUFFER_MIRROR}
+C {lab_pin.sym} 620 1650 0 1 {name=l122 lab=BUFFER_MIRROR}
+C {lab_pin.sym} 620 1620 0 1 {name=l123 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1620 0 0 {name=MBUF4 l=0.5u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 1590 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 840 1620 0 0 {name=l125 lab=BUFFER_MIRROR}
+C {lab_pin.sym} 880 1650 0 1 {name=l126 lab=VGB}
+C {lab_pin.sym} 880 1620 0 1 {name=l127 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1620 0 0 {name=MBUF5 l=1u w=48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1590 0 1 {name=l128 lab=BUFFER_TAIL}
+C {lab_pin.sym} 1100 1620 0 0 {name=l129 lab=BUFFER_BIAS}
+C {lab_pin.sym} 1140 1650 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1140 1620 0 1 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1620 0 0 {name=MBUF6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 1590 0 1 {name=l132 lab=BUFFER_BIAS}
+C {lab_pin.sym} 1360 1620 0 0 {name=l133 lab=BUFFER_BIAS}
+C {lab_pin.sym} 1400 1650 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 1400 1620 0 1 {name=l135 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1640 1620 0 0 {name=RBUF w=0.5e-6 l=194.853e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 1590 0 0 {name=l136 lab=VDD}
+C {lab_pin.sym} 1640 1650 0 0 {name=l137 lab=BUFFER_BIAS}

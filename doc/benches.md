@@ -126,7 +126,7 @@ The PAE bench drives the port at the level 10 dB below the top, at code 4. It ru
 
 ## Figures on the schematic
 
-The figures below come from the sign-off that `bash .ci/run` ran on a fresh clone on 2026-12-23, with the staircase that holds the two meeting powers and the settling holds of 0.3 us, on the block's schematic with the sizes of the starting-sizes page and MT at 3.24 um. The tracking figures are those of the chosen code.
+The figures below come from the sign-off that `bash .ci/run` ran on a fresh clone on 2026-12-23, with the staircase that holds the two meeting powers and the settling holds of 0.3 us, on the block's schematic with the sizes of the starting-sizes page and MT at 3.24 um. The tracking figures are those of the chosen code. The block has since gained the threshold replica, the lower clamp and the crest-following detector, and the shape page gives the sign-off on that schematic.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
