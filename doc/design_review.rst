@@ -165,4 +165,4 @@ The plan's change for T1 and T2 was reviewed once more. Its findings S1 to S4 co
      - Headroom line 1 kept node A within 30 mV of M2's turn-off point, which holds the unclamped VGB near the floor, so the sizing search had no feasible point, and the attenuator's 17 mV swing at the gate of M1 gave a square-law rise.
      - high
      - Line 1 becomes the knee's placement over the trim span, and the detector and attenuator are sized for a near-linear rise above the knee.
-     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_characterise.py``. Its run of 2026-12-23 reads 0.193 to 0.263 V at tt, 0.181 to 0.263 V at ss and 0.195 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V, so the line holds at ff and misses at tt and ss. The gate of M1 now swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope and the study's 0.6 to 0.9 V/V against 1.0.
+     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_characterise.py``. Its run of 2026-12-23 reads 0.193 to 0.263 V at tt, 0.181 to 0.263 V at ss and 0.195 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V, so the line holds at ff and misses at tt and ss. The gate of M1 now swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope, and its plot shows the rise above the knee shallower than V_target.

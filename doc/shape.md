@@ -40,15 +40,15 @@ These figures come from `inura shape` on the characterisation figures of 2026-12
 | sf | 0.3758 | 0.3784 | +2.5 |
 | fs | 0.3225 | 0.3251 | +2.5 |
 
-The replica holds 3 mV at tt and ff and misses it by 0.7 mV at ss. On its own, with its first feed, it tracked V_i within 0.35 mV at all five corners. In the block R3 and the floor divider also feed node T, and node T is soft, about 4.5 mV per uA, so the share of the feed that the block's resistors carry moves it. Node T also sits lower at no input than at the upper clamp, because M2 then pulls CONTROL down and R3 carries less current into T. The upper clamp sits 0.1 mV below V_high at tt, 3.2 mV below it at ss and 2.5 mV above it at ff. A buffered node T, which the replica study tried and did not finish, would remove both effects.
+The replica holds 3 mV at tt and ff and misses it by 0.7 mV at ss. On its own, with its first feed, it tracked V_i within 0.35 mV at all five corners. In the block R3 and the floor divider also feed node T, and node T is soft, about 4.5 mV per uA, so the share of the feed that the block's resistors carry moves it. Node T also sits lower at no input than at the upper clamp, because M2 then pulls CONTROL down and R3 carries less current into T. The upper clamp sits 0.1 mV below V_high at tt, 3.2 mV below it at ss and 2.5 mV above it at ff. A buffered node T would remove both effects. A follower tried during the replica's design was only three times stiffer and was not finished.
 
 ## The floor
 
-The plan asks for a floor at the largest corner ratio (V_low - V_i)/(VDD - V_i), 0.224 at ss, plus 2.5 sigma of the floor's own mismatch. The study runs below placed VGB at no input 15 mV below V_low at ss with a fraction of 0.265, because VGB at no input sits below FLOOR by the clamp's gain times the distance from CONTROL to FLOOR. The schematic therefore takes 0.28. The floor's own sigma was not computed, so the fraction does not follow the plan's rule yet. `inura characterise` of 2026-12-23 gives VGB at no input of 538.9 to 551.7 mV at tt over the codes (V_low 536.9 mV), 568.0 to 586.0 mV at ss (V_low 578.6 mV) and 513.3 to 522.9 mV at ff (V_low 499.5 mV). So the floor holds within 8 mV of V_low at tt for codes 0 to 5, lies below V_low at ss except at codes 6 and 7, and lies 14 to 23 mV above V_low at ff. VGB at no input moves by only 0.5 to 0.8 mV between the low codes at tt, so the trim step row misses.
+The plan asks for a floor at the largest corner ratio (V_low - V_i)/(VDD - V_i), 0.224 at ss, plus 2.5 sigma of the floor's own mismatch. VGB at no input sits below FLOOR by the clamp's gain times the distance from CONTROL to FLOOR, so the fraction must exceed the corner ratio by more than the mismatch margin. Scratch staircase runs during the design, which are not committed, put VGB at no input below V_low at ss with a fraction of 0.265, and the schematic takes 0.28. The floor's own sigma was not computed, so the fraction does not follow the plan's rule yet. `inura characterise` of 2026-12-23 gives VGB at no input of 538.9 to 551.7 mV at tt over the codes (V_low 536.9 mV), 568.0 to 586.0 mV at ss (V_low 578.6 mV) and 513.3 to 522.9 mV at ff (V_low 499.5 mV). So the floor holds within 8 mV of V_low at tt for codes 0 to 5, lies below V_low at ss except at codes 6 and 7, and lies 14 to 23 mV above V_low at ff. VGB at no input moves by only 0.5 to 0.8 mV between the low codes at tt, so the trim step row misses.
 
 ## Knee and slope by hand
 
-The gate swing of M1 is the RF_IN swing divided by the capacitors. At resonance RF_IN swings 1.44 times the open-circuit amplitude at tt (the 83.6 ohm reactance of RF_IN over the 57.2 ohm loop), and CDET of 0.5 pF over CAT of 0.05 pF and about 0.15 pF of M1's gate gives 0.5/0.7, so the gate swings about 1.03 times a. Once M1 conducts only near the crest, its source follows the crest, and its mean current grows by 1/XRS1 for each volt of gate swing, 83 uA/V. R1 of 40 kohm and the gain of M2's stage, the 60 kohm of R2 and R3 in parallel over RM2 of 64 kohm and M2's own 1/gm near 40 kohm, about 0.58, turn that into 1.03 x 83 uA/V x 40 kohm x 0.58 = 2.0 V/V at CONTROL if the crest were followed fully. The study runs read 0.6 to 0.9 V/V between the held levels above the knee, against s of 0.96 to 1.06 V/V. The crest is followed only in part at these swings, since M1's overdrive at the crest is comparable with the swing itself, so the hand figure is an upper bound and the sizing step must take the slope from simulation.
+The gate swing of M1 is the RF_IN swing divided by the capacitors. At resonance RF_IN swings 1.44 times the open-circuit amplitude at tt (the 83.6 ohm reactance of RF_IN over the 57.2 ohm loop), and CDET of 0.5 pF over CAT of 0.05 pF and about 0.15 pF of M1's gate gives 0.5/0.7, so the gate swings about 1.03 times a. Once M1 conducts only near the crest, its source follows the crest, and its mean current grows by 1/XRS1 for each volt of gate swing, 83 uA/V. R1 of 40 kohm and the gain of M2's stage, the 60 kohm of R2 and R3 in parallel over RM2 of 64 kohm and M2's own 1/gm near 40 kohm, about 0.58, turn that into 1.03 x 83 uA/V x 40 kohm x 0.58 = 2.0 V/V at CONTROL if the crest were followed fully. The plot below shows the rise above the knee shallower than V_target at every corner, against s of 0.96 to 1.06 V/V. The crest is followed only in part at these swings, since M1's overdrive at the crest is comparable with the swing itself, so the hand figure is an upper bound and the sizing step must take the slope from simulation.
 
 The knee lies where CONTROL crosses FLOOR. The trim moves the reference current of M1R from about 1.4 to 5 uA, which moves node A at no input and with it the distance from CONTROL to FLOOR. The characterisation's knee line reads the amplitude where the clamp's injection falls below 10 nA. It gives 0.193 V at code 7 and 0.263 V at code 0 at tt, 0.181 and 0.263 V at ss and 0.195 and 0.263 V at ff, against a_low of 0.184, 0.165 and 0.204 V. At tt and ss no code places the knee at a_low.
 
