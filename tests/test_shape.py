@@ -10,6 +10,10 @@ from inura import cli, shape
 from inura.shape import ShapeError
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Characterisation figures that the plan's table used
+# Read a frozen copy, since inura characterise rewrites the one in benches/.
+PLAN_ROOT = ROOT / "tests" / "cases" / "plan_figures"
 CORNERS = ("tt", "ss", "ff")
 
 # The plan's slope in V/V and the amplitudes in V where the target leaves V_low and meets V_high
@@ -22,7 +26,7 @@ AGREEMENT_MV = 0.5
 
 @pytest.fixture(scope="module")
 def figures():
-    return shape.read_figures(ROOT)
+    return shape.read_figures(PLAN_ROOT)
 
 
 @pytest.fixture(scope="module")
@@ -212,7 +216,7 @@ def test_bad_figures_file_fails(tmp_path, change, message):
     if change is not None:
         path = tmp_path / shape.FIGURES_FILE
         path.parent.mkdir(parents=True)
-        path.write_text(change((ROOT / shape.FIGURES_FILE).read_text()))
+        path.write_text(change((PLAN_ROOT / shape.FIGURES_FILE).read_text()))
     with pytest.raises(ShapeError, match=message) as caught:
         shape.read_figures(tmp_path)
     print(caught.value)

@@ -26,7 +26,7 @@ The clamp senses VGB after the buffer, so the buffer's offset is divided by the 
 | hinge with a soft knee 20 mV wide in a | 8.4 | 8.7 | 8.1 |
 | hinge with a soft knee 40 mV wide in a | 14.8 | 15.0 | 14.5 |
 
-These figures come from `inura shape` on the characterisation figures of 2026-12-23 that the plan used. Eleven of the twelve agree with the plan's table within 0.1 mV. The exponential at ff reads 26.3 mV against the plan's 27.0 mV. Its minimum over k and a0 is narrow, and moving a0 by 2% from the best adds 0.4 to 1.1 mV, so a search that stops early reads high. The 26.3 mV is reached by a real curve (k = 6.23 mV, a0 = 0.118 V), which the tests check. The slope at tt comes out as 1.012 V/V, where the plan gives 1.013. The tests in `tests/test_shape.py` read the hinge target itself as 0, refuse a curve that dips 1 mV below V_low, and hold each figure within 0.5 mV of the plan's.
+These figures come from `inura shape` on the characterisation figures of 2026-12-23 that the plan used, of which `tests/cases/plan_figures` keeps a copy for the tests. The characterisation of the new schematic moves the top level to -2.6 dBm and raises the gain, so `inura shape` on the present `benches/characterisation.toml` reads slightly different figures. Eleven of the twelve agree with the plan's table within 0.1 mV. The exponential at ff reads 26.3 mV against the plan's 27.0 mV. Its minimum over k and a0 is narrow, and moving a0 by 2% from the best adds 0.4 to 1.1 mV, so a search that stops early reads high. The 26.3 mV is reached by a real curve (k = 6.23 mV, a0 = 0.118 V), which the tests check. The slope at tt comes out as 1.012 V/V, where the plan gives 1.013. The tests in `tests/test_shape.py` read the hinge target itself as 0, refuse a curve that dips 1 mV below V_low, and hold each figure within 0.5 mV of the plan's.
 
 ## The threshold replica
 
