@@ -135,7 +135,7 @@ Review of the simulation-cost change
 Review of the shape change
 --------------------------
 
-The plan's change for T1 and T2 was reviewed once more. Its findings S1 to S4 concern this landing, and S5 belongs to the issue that runs one staircase a run.
+The design review's section Review of the shape change records findings S1 to S5 on the plan's change for T1 and T2. S1 to S4 concern this landing, and S5 belongs to the issue that runs one staircase a run.
 
 .. list-table::
    :header-rows: 1
