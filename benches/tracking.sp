@@ -1,9 +1,10 @@
 Tracking bench of adaptive_bias_driver
 * One die in one run. The deck forces VGB for the driver's DC sweep and its
 * gain table, finds V_low and the powers where this die's V_target meets
-* V_low and V_high, reads VGB at no input at every trim code, picks at most
-* two candidate codes and runs one staircase for each. It only measures and
-* prints, and inura.post computes the figures.
+* V_low and V_high, reads VGB and node A at no input at every trim code,
+* picks at most two candidate codes by the knee line and runs one staircase
+* for each. It only measures and prints, and inura.post computes the
+* figures.
 .include $ROOT/cells/adaptive_bias_driver.spice
 .include $ROOT/benches/network.inc
 
@@ -14,6 +15,7 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 .csparam supply = {vdd}
 .csparam top_dbm = {input_top_dbm} load_line = {z_opt} top_amplitude = {port_level9}
+.csparam knee_line_offset = {knee_line_offset} knee_line_slope = {knee_line_slope}
 
 * Hold lengths and the edge between holds
 * The long-hold study of the benches page sets hold_scale to 4, and sign-off
@@ -72,9 +74,10 @@ source $ROOT/benches/meeting_powers.control
 * Order the holds and write the staircase's envelope
 source $ROOT/benches/staircase.control
 
-* Release VGB and read it at no input for every code
+* Release VGB and read it and node A at no input for every code
 alter rforce = 1T
 let codes = vector(8)
+let detector = vector(8)
 foreach code 0 1 2 3 4 5 6 7
   alter vtrim0 dc = $&supply * ($code % 2)
   alter vtrim1 dc = $&supply * (floor($code / 2) % 2)
@@ -84,54 +87,25 @@ foreach code 0 1 2 3 4 5 6 7
   echo vgb_no_input_code$code = $&value
   set value = $&value
   let const.codes[$code] = $value
+  let value = v(xdut.a)
+  echo node_a_no_input_code$code = $&value
+  set value = $&value
+  let const.detector[$code] = $value
   let value = -i(vdd)
   echo vdd_current_no_input_code$code = $&value
 end
 
-* Pick the candidates from V_low up to V_low + 2 LSB, at most two
+* Port amplitude a_low where V_target meets V_low
+* The 50 ohm port makes E^2/400 available, so E = sqrt(400 P).
 setplot const
-let step = (codes[7] - codes[0]) / 7
-let top = lower + 2 * step
-let first = -1
-let second = -1
-let code = 0
-while code lt 8
-  if codes[code] ge lower and codes[code] le top
-    if first lt 0
-      let first = code
-    else
-      if second lt 0
-        let second = code
-      end
-    end
-  end
-  let code = code + 1
-end
+let low_power = 10 ^ ((top_dbm + meeting_low - 30) / 10)
+let low_amplitude = sqrt(400 * low_power)
+echo low_amplitude = $&low_amplitude
 
-* Take the code nearest the window where none lies in it
-let qualified = 1
-if first lt 0
-  let qualified = 0
-  let first = 0
-  let distance = 1e3
-  let code = 0
-  while code lt 8
-    let away = lower - codes[code]
-    if codes[code] - top gt away
-      let away = codes[code] - top
-    end
-    if away lt distance
-      let distance = away
-      let first = code
-    end
-    let code = code + 1
-  end
-end
-echo candidates_qualified = $&qualified
-echo candidate_first = $&first
-echo candidate_second = $&second
-set first = $&first
-set second = $&second
+* Pick the candidates from the knee line
+source $ROOT/benches/candidates.control
+set first = $&candidate_first
+set second = $&candidate_second
 
 * Run the staircase for each candidate
 foreach code $first $second

@@ -102,7 +102,7 @@ Review at the second landing
      - VGB rises from the lowest level on while the target stays at V_low up to 8.1 dB below the top, and a minimax fit shows that no rise starting at no input can meet 30 mV once VGB may not fall below V_low: a square-law rise reaches 34.8 to 39.1 mV and an exponential one 23.0 to 27.0 mV.
      - high
      - A floor near V_low at a fixed fraction of the span from a threshold replica to VDD, a knee whose amplitude the trimmed detector bias sets, and a rise nearly linear in amplitude above it.
-     - ``inura shape`` reproduces the plan's bound within 0.1 mV in eleven of twelve figures, and reads the exponential at ff 0.7 mV lower, as the shape page explains. ``tests/test_shape.py`` reads the hinge target as 0 and refuses a curve 1 mV below V_low. The block now has a threshold replica, a lower clamp on VGB and a crest-following detector, and sign-off on the schematic of 2026-12-23 measures it. The tracking error still misses, 52.0, 35.5 and 43.1 mV at tt, ss and ff where the starting sizes read 76.8, 70.4 and 81.2 mV, and ``spec:tracking_error/schematic`` lists it.
+     - ``inura shape`` reproduces the plan's bound within 0.1 mV in eleven of twelve figures, and reads the exponential at ff 0.7 mV lower, as the shape page explains. ``tests/test_shape.py`` reads the hinge target as 0 and refuses a curve 1 mV below V_low. The block now has a threshold replica, a lower clamp on VGB whose floor rises with the trim code, a crest-following detector and equal trim steps, and the tracking bench picks its codes from the knee line. Sign-off on the schematic of 2026-12-23 reads 25.0, 26.4 and 27.4 mV at tt, ss and ff, where the starting sizes read 76.8, 70.4 and 81.2 mV, so the row holds at the corners. Over the 40 samples it reads 23.9 to 30.5 mV, and ``spec:tracking_error_mc/schematic`` lists the one sample above 30 mV.
 
 Review of the simulation-cost change
 ------------------------------------
@@ -150,12 +150,12 @@ The design review's section Review of the shape change records findings S1 to S5
      - A floor at a fixed fraction of the span from node T to VDD, acting on CONTROL, sits 14.0 mV below V_low at ss and 11.7 mV above it at ff, because node T misses V_i by -16 and +12 mV and the buffer adds its offset.
      - high
      - A threshold replica that follows the stage's V_i within 3 mV at tt, ss and ff, and a clamp that senses VGB itself.
-     - ``inura characterise`` of 2026-12-23 reads node T with M2 off at +2.6, +3.7 and +1.1 mV from V_i at tt, ss and ff, so ss misses 3 mV by 0.7 mV, and ``test:replica_threshold_ss`` lists it. The clamp senses VGB after the buffer. With the fraction at 0.28, VGB at no input lies at or above V_low and within 8 mV of it at tt for codes 0 to 5, below V_low at ss except at codes 6 and 7, and 14 to 23 mV above it at ff, and ``test:floor_placement`` lists that.
+     - ``inura characterise`` of 2026-12-23 on the present schematic reads node T with M2 off at +1.5, +2.6 and -0.0 mV from V_i at tt, ss and ff, and +1.5 and +1.4 mV at sf and fs, after XRFEED went from 300 to 370 kohm to offset the current that the floor copy feeds into node T. The clamp senses VGB after the buffer. With the fraction at 0.25, VGB at no input lies 1.2 mV below V_low at tt code 1, 1.8 mV below it at ss code 4 and 5.6 to 8.5 mV above it at ff codes 0 and 1, the codes that the code sweep finds best and their neighbours, and ``test:floor_placement`` lists that.
    * - S2
      - With a hard floor VGB at no input is the same at every code, so the trim step rows read near 0 mV and the shorted-switch fault looks like a good die.
      - high
      - A clamp of finite gain, so that each code still moves VGB at no input by 2 mV or more.
-     - The clamp's loop gain is a few, not infinite, and VGB at no input rises with every code. ``inura characterise`` of 2026-12-23 gives steps of 0.5 to 5.3 mV at tt, so the least step misses 2 mV, and the trim bench in sign-off reads 0.50, 0.085 and 0.37 mV at tt, ss and ff. The shorted-switch fault can catch nothing while the row misses, and ``faults:trim_switch_shorted`` lists it. ``spec:trim_step`` lists the miss.
+     - The clamp's finite gain alone gave steps of 2 mV only where VGB rose 20 to 30 mV below the knee, as the shape page explains, so the floor itself now moves with the code. XMCOPY copies the reference current of M1R into FLOOR through the same trim switches, and the trim is a current source of seven equal PMOS units, so the steps are equal. The trim bench in the sign-off of 2026-12-23 reads 2.75 to 2.88 mV at tt, ss and ff and 2.59 mV at least over the 40 samples, and the shorted-switch fault fails ``spec:trim_step`` there.
    * - S3
      - Levels of 0.1 us moved VGB by up to 2.5 mV over their last 40 ns at ss, so the tracking error would have no value on every die.
      - high
@@ -165,4 +165,4 @@ The design review's section Review of the shape change records findings S1 to S5
      - Headroom line 1 kept node A within 30 mV of M2's turn-off point, which holds the unclamped VGB near the floor, so the sizing search had no feasible point, and the attenuator's 17 mV swing at the gate of M1 gave a square-law rise.
      - high
      - Line 1 becomes the knee's placement over the trim span, and the detector and attenuator are sized for a near-linear rise above the knee.
-     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_characterise.py``. Its run of 2026-12-23 reads 0.193 to 0.263 V at tt, 0.181 to 0.263 V at ss and 0.195 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V, so the line holds at ff and misses at tt and ss. The gate of M1 now swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope, and its plot shows the rise above the knee shallower than V_target.
+     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_characterise.py``. Its run of 2026-12-23 on the present schematic reads 0.196 to 0.263 V at tt, 0.194 to 0.262 V at ss and 0.197 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V. On the nine levels alone the reading can't fall below 0.196 V at the high codes, so the line misses at tt and ss, and ``test:headroom_knee_placement`` lists it. The same run's staircases at every code, which also hold the meeting powers, find the least tracking error at codes 2, 4 and 0 at tt, ss and ff. The gate of M1 swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope and the plot of the curves.

@@ -3,7 +3,8 @@
 import datetime
 import math
 import re
-from dataclasses import dataclass
+from collections.abc import Sequence
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from inura import equations, fit, ngspice, simulation, units
@@ -164,13 +165,17 @@ class Network:
     input_resistance: float
     input_reactance: float
     top_dbm: float
+    knee_line: "KneeLine | None" = None
 
     def text(self) -> str:
-        """The include file of the benches"""
+        """The include file of the benches, with the knee line once it is known"""
         amplitudes = port_amplitudes(self.top_dbm)
         levels = "\n".join(
             f".param port_level{index}={value:.6g}" for index, value in enumerate(amplitudes[:LEVELS], 1)
         )
+        knee = ""
+        if self.knee_line is not None:
+            knee = KNEE_LINE.format(offset=self.knee_line.offset, slope=self.knee_line.slope)
         return NETWORK.format(
             load=self.load,
             match_h=self.match_h,
@@ -178,6 +183,7 @@ class Network:
             input_reactance=self.input_reactance,
             top_dbm=self.top_dbm,
             levels=levels,
+            knee=knee,
             above=amplitudes[LEVELS],
             above_db=ABOVE_TOP_DB,
             step_db=LEVEL_STEP_DB,
@@ -205,11 +211,20 @@ NETWORK = """* Ideal input and output networks of the benches
 .param input_top_dbm={top_dbm:.1f}
 {levels}
 .param port_above={above:.6g}
-
+{knee}
 * 50 ohm port and series match
 rport port match {port:g}
 lmatch match rf_in {match_h:.6g}
 
+"""
+
+
+KNEE_LINE = """
+* Knee line of the candidate codes
+* The tracking bench takes the codes whose node A voltage at no input
+* brackets offset + slope x a_low.
+.param knee_line_offset={offset:.6g}
+.param knee_line_slope={slope:.6g}
 """
 
 
@@ -462,7 +477,7 @@ let value = v(xdut.control)
 echo clamp_control = $&value
 let value = v(xdut.t)
 echo clamp_t = $&value"""
-    expect = ("vgb_code7", "gain_gate", "gain_b", "gain_t", "clamp_vgb", "clamp_t", "buffer_mirror_gm")
+    expect = ("vgb_code7", "a_code7", "gain_gate", "gain_b", "gain_t", "clamp_vgb", "clamp_t", "buffer_mirror_gm")
     drive = "* No input\nvport port 0 0"
     extra = f"\n{forcing_sources()}\n.save all " + " ".join(
         [
@@ -521,17 +536,22 @@ def staircase() -> list[tuple[str, float, float]]:
     return holds
 
 
+def staircase_drive(levels: list[tuple[str, float, float]]) -> str:
+    """The port's source for holds given as (amplitude text, start, stop), each edge EDGE long"""
+    points = []
+    for index, (amplitude, start, stop) in enumerate(levels):
+        begin = start if index == 0 else start + EDGE
+        points.append(f"{begin:.6g}, {amplitude}, {stop:.6g}, {amplitude}")
+    envelope = ",\n+ ".join(points)
+    return f"""* Staircase of the port's amplitude
+bport port 0 v = pwl(time,
++ {envelope}) * sin(2*pi*{CARRIER_HZ:g}*time)"""
+
+
 def headroom_deck(root: Path, corner: str, code: int, network: str) -> ngspice.Deck:
     """The staircase at one code, with the headroom figures of each hold"""
     holds = staircase()
-    points = []
-    for index, (name, start, stop) in enumerate(holds):
-        begin = start if index == 0 else start + EDGE
-        points.append(f"{begin:.6g}, {{{name}}}, {stop:.6g}, {{{name}}}")
-    envelope = ",\n+ ".join(points)
-    drive = f"""* Staircase of the port's amplitude
-bport port 0 v = pwl(time,
-+ {envelope}) * sin(2*pi*{CARRIER_HZ:g}*time)"""
+    drive = staircase_drive([(f"{{{name}}}", start, stop) for name, start, stop in holds])
     period = 1 / CARRIER_HZ
     measures = []
     for index, (name, start, stop) in enumerate(holds, 1):
@@ -691,10 +711,10 @@ def check_gain(forced: float, secant: float) -> float:
 
 
 def misses_text(result: "Characterisation") -> str:
-    """A paragraph naming the gain checks that failed, or nothing"""
+    """A paragraph naming the gain and bias current checks that failed, or nothing"""
     if not result.misses:
         return ""
-    return "The gain check fails, so this run ended with an error: " + "; ".join(result.misses) + ".\n\n"
+    return "A check fails, so this run ended with an error: " + "; ".join(result.misses) + ".\n\n"
 
 
 def combined_sigma(terms: list[Term]) -> float:
@@ -892,6 +912,174 @@ def headroom(runs: dict[int, dict[str, float]], amplitudes: list[float], low_amp
     return lines
 
 
+# Staircases of every code for the knee line
+SWEEP_CODES = tuple(range(8))
+# Read the drift over the 20 cycles this long before each hold's end
+DRIFT_SHIFT = 60e-9
+
+
+def sweep_holds(figures: "CornerFigures", load: float, top_dbm: float) -> list[tuple[float, float, float, float]]:
+    """The holds of the code sweep as (offset from the top in dB, port amplitude, start, stop).
+
+    The nine levels and the two powers where this corner's V_target meets
+    V_low and V_high, in rising order, then 6 dB above the top, each held
+    as the tracking bench holds a level.
+    """
+    offsets = [-LEVEL_STEP_DB * (LEVELS - 1 - index) for index in range(LEVELS)]
+    for voltage in (figures.lower, figures.upper):
+        offset = figures.meeting_dbm(voltage, load) - top_dbm
+        if not math.isfinite(offset):
+            raise CharacterisationError(f"the meeting power of {voltage:.4f} V at {figures.corner} is not finite")
+        if offsets[0] < offset < 0:
+            offsets.append(offset)
+    offsets = sorted(offsets) + [ABOVE_TOP_DB]
+    holds = []
+    start = 0.0
+    for index, offset in enumerate(offsets):
+        stop = start + (FIRST_HOLD if index == 0 else HOLD)
+        holds.append((offset, amplitude_at(top_dbm + offset), start, stop))
+        start = stop
+    return holds
+
+
+def code_sweep_deck(
+    root: Path, corner: str, code: int, network: str, holds: list[tuple[float, float, float, float]]
+) -> ngspice.Deck:
+    """The staircase of the code sweep at one code, with VGB and its drift over each hold"""
+    drive = staircase_drive([(f"{amplitude:.6g}", start, stop) for _, amplitude, start, stop in holds])
+    period = 1 / CARRIER_HZ
+    measures = []
+    for index, (_, _, _, stop) in enumerate(holds, 1):
+        tail = stop - WINDOW_CYCLES * period
+        measures.append(f"meas tran vgb_hold{index} avg v(vgb) from={tail:.6g} to={stop:.6g}")
+        measures.append(
+            f"meas tran drift_hold{index} avg v(vgb) from={tail - DRIFT_SHIFT:.6g} to={stop - DRIFT_SHIFT:.6g}"
+        )
+    control = f"""tran $tran_step {holds[-1][3]:.6g} 0 $tran_step
+
+* VGB over the last {WINDOW_CYCLES} cycles of each hold and {DRIFT_SHIFT * 1e9:g} ns before
+""" + "\n".join(measures)
+    expect = tuple(f"{kind}_hold{index}" for kind in ("vgb", "drift") for index in range(1, len(holds) + 1))
+    return block_deck(
+        f"characterise_sweep_{corner}_code{code}", f"code sweep staircase at code {code}", corner, root,
+        network, drive, control, expect, code=code,
+    )
+
+
+@dataclass(frozen=True)
+class CodeResult:
+    """The tracking error of one code at one corner, None where a level is unsettled"""
+
+    code: int
+    node_a: float
+    error: float | None
+    lowest: float
+
+    def usable(self, lower: float) -> bool:
+        """A settled curve that never falls below V_low, so the gain row holds"""
+        return self.error is not None and self.lowest >= lower
+
+
+def sweep_results(
+    figures: "CornerFigures", load: float, top_dbm: float, holds: list[tuple[float, float, float, float]],
+    runs: dict[int, dict[str, float]], operating: dict[str, float],
+) -> list[CodeResult]:
+    """The tracking error of each code from its staircase, by the post script's own rule"""
+    from inura import post
+
+    die = post.Die(figures.stage, [], [], figures.upper, figures.lower, figures.gain, load, top_dbm)
+    results = []
+    for code in sorted(runs):
+        values = runs[code]
+        held = []
+        for index, (offset, _, start, stop) in enumerate(holds, 1):
+            vgb, drift = values[f"vgb_hold{index}"], values[f"drift_hold{index}"]
+            held.append(post.Hold(start, stop, offset, vgb, abs(vgb - drift), 0.0, 0.0, 0.0, 0.0))
+        error = post.tracking_error(die, held)
+        lowest = min(hold.vgb for hold in held if hold.offset_db <= 0)
+        results.append(CodeResult(code, operating[f"a_code{code}"], error, lowest))
+    return results
+
+
+@dataclass(frozen=True)
+class KneePoint:
+    """The best placed knee at one corner, as node A at no input against a_low"""
+
+    corner: str
+    low_amplitude: float
+    code: int
+    error: float
+    node_a: float
+
+
+def best_node_a(results: Sequence[CodeResult], lower: float) -> tuple[int, float, float]:
+    """The code with the least tracking error, that error and node A at the optimum.
+
+    Only codes whose curve settles and stays at or above V_low count. Where
+    both neighbours of the best code count too, node A is the vertex of the
+    parabola through the three errors, kept between the neighbours, since
+    the best placement of the knee lies between codes.
+    """
+    usable = {result.code: result for result in results if result.usable(lower)}
+    if not usable:
+        raise CharacterisationError("no code of the sweep settles and stays at or above V_low")
+    best = min(usable.values(), key=lambda result: (result.error, result.code))
+    low, high = usable.get(best.code - 1), usable.get(best.code + 1)
+    if low is None or high is None:
+        return best.code, best.error, best.node_a
+
+    # Vertex of the parabola through the three codes
+    xs = (low.node_a, best.node_a, high.node_a)
+    ys = (low.error, best.error, high.error)
+    denominator = (xs[0] - xs[1]) * (xs[0] - xs[2]) * (xs[1] - xs[2])
+    if denominator == 0:
+        raise CharacterisationError(f"codes {low.code} to {high.code} share a node A voltage")
+    a = (xs[2] * (ys[1] - ys[0]) + xs[1] * (ys[0] - ys[2]) + xs[0] * (ys[2] - ys[1])) / denominator
+    b = (xs[2] ** 2 * (ys[0] - ys[1]) + xs[1] ** 2 * (ys[2] - ys[0]) + xs[0] ** 2 * (ys[1] - ys[2])) / denominator
+    vertex = -b / (2 * a) if a > 0 else best.node_a
+    return best.code, best.error, min(max(vertex, min(xs[0], xs[2])), max(xs[0], xs[2]))
+
+
+@dataclass(frozen=True)
+class KneeLine:
+    """The line of node A at no input against a_low, and its points"""
+
+    offset: float
+    slope: float
+    points: tuple[KneePoint, ...]
+
+
+def knee_line(points: Sequence[tuple[float, float]]) -> tuple[float, float]:
+    """Offset in V and slope in V/V of the least-squares line through (a_low, node A) points"""
+    if len(points) < 3:
+        raise CharacterisationError(f"the knee line needs three or more points, not {len(points)}")
+    if not all(math.isfinite(value) for point in points for value in point):
+        raise CharacterisationError("the knee line needs finite amplitudes and voltages")
+    amplitudes = [amplitude for amplitude, _ in points]
+    if len(set(amplitudes)) < 2:
+        raise CharacterisationError("the knee line needs two or more amplitudes")
+    slope, offset = fit.least_squares(amplitudes, [voltage for _, voltage in points])
+    return offset, slope
+
+
+# Design target of the bias current, at ff and code 7 at the top level
+BIAS_CURRENT_A = 150e-6
+BIAS_CORNER = "ff"
+BIAS_CODE = 7
+
+
+def check_bias_current(current: float) -> float:
+    """The VDD current at the top level, which must be positive and at most BIAS_CURRENT_A"""
+    if not math.isfinite(current) or current <= 0:
+        raise CharacterisationError(f"a VDD current of {current} A can't be checked")
+    if current > BIAS_CURRENT_A:
+        raise CharacterisationError(
+            f"the VDD current at code {BIAS_CODE} and the top level is {current * 1e6:.1f} uA, "
+            f"above the design target of {BIAS_CURRENT_A * 1e6:g} uA"
+        )
+    return current
+
+
 @dataclass(frozen=True)
 class CornerFigures:
     """The driver's line, limits and gain at one corner"""
@@ -932,6 +1120,7 @@ class Characterisation:
     sample_sigma_mv: float
     date: str
     misses: tuple[str, ...] = ()
+    sweeps: dict[str, list[CodeResult]] | None = None
 
 
 def current_at(voltages: list[float], currents: list[float], voltage: float) -> float:
@@ -1046,6 +1235,26 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
             sigma_terms(root, ngspice.pdk_root(), operating[corner]),
         )
 
+    # Sweep every code and fit node A of the best one against a_low
+    report("characterise: staircases of every code for the knee line")
+    holds = {corner: sweep_holds(figures[corner], load, top) for corner in TABLE_CORNERS}
+    jobs = [(corner, code) for corner in TABLE_CORNERS for code in SWEEP_CODES]
+    decks = [code_sweep_deck(root, corner, code, text, holds[corner]) for corner, code in jobs]
+    results = ngspice.run_decks(decks, root=root, workers=workers)
+    points = []
+    sweeps = {}
+    for corner in TABLE_CORNERS:
+        runs = {code: values for (name, code), values in zip(jobs, results) if name == corner}
+        sweeps[corner] = sweep_results(figures[corner], load, top, holds[corner], runs, operating[corner])
+        code, error, node_a = best_node_a(sweeps[corner], figures[corner].lower)
+        low_amplitude = amplitude_at(figures[corner].meeting_dbm(figures[corner].lower, load))
+        points.append(KneePoint(corner, low_amplitude, code, error, node_a))
+        report(f"characterise: {corner}, least tracking error {error * 1e3:.1f} mV at code {code}, node A {node_a:.4f} V at the optimum")
+    offset, slope = knee_line([(point.low_amplitude, point.node_a) for point in points])
+    line = KneeLine(offset, slope, tuple(points))
+    report(f"characterise: knee line, node A {offset * 1e3:.2f} mV + {slope * 1e3:.2f} mV/V x a_low")
+    network = replace(network, knee_line=line)
+
     # Check the forced gain against the trim, and the sigma formula against the samples
     sampled = sample_sigma(samples) * 1e3
     report(f"characterise: sigma of VGB at tt {combined_sigma(table['tt'].terms):.2f} mV by formula, {sampled:.2f} mV over the samples")
@@ -1061,8 +1270,16 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
         except CharacterisationError as error:
             misses.append(f"{corner}: {error}")
     check_sigma(combined_sigma(table["tt"].terms), sampled)
+
+    # Check the bias current against its design target
+    bias = table[BIAS_CORNER].runs[BIAS_CODE]["vdd_current"]
+    report(f"characterise: VDD current at {BIAS_CORNER}, code {BIAS_CODE}, top level {bias * 1e6:.1f} uA")
+    try:
+        check_bias_current(bias)
+    except CharacterisationError as error:
+        misses.append(f"{BIAS_CORNER}: {error}")
     return Characterisation(
-        figures, network, table, replica, sampled, datetime.date.today().isoformat(), tuple(misses)
+        figures, network, table, replica, sampled, datetime.date.today().isoformat(), tuple(misses), sweeps
     )
 
 
@@ -1080,14 +1297,24 @@ def settings_words() -> str:
     return f"reltol {settings.option('reltol')}, {solver} and a step of one {steps}{ordinal} of the carrier period"
 
 
+def fitted_knee_line(result: Characterisation) -> KneeLine:
+    """The knee line of the result, which every written file needs"""
+    if result.network.knee_line is None:
+        raise CharacterisationError("the result holds no knee line, so the benches would lack its constants")
+    return result.network.knee_line
+
+
 def figures_text(result: Characterisation) -> str:
     """The per-corner figures that later steps read"""
+    knee = fitted_knee_line(result)
     lines = [
         "# Driver figures per corner",
         f"# Generated by inura characterise on {result.date}, do not edit.",
         "",
         f"z_opt = {result.network.load:.2f}",
         f"input_top_dbm = {result.network.top_dbm:.1f}",
+        f"knee_line_offset = {knee.offset:.6g}",
+        f"knee_line_slope = {knee.slope:.6g}",
     ]
     for corner, figures in result.corners.items():
         lines += [
@@ -1219,6 +1446,61 @@ The first line places the knee of the floor clamp. At low input the clamp holds 
 The M1 margin is the drain of one M1 unit less its degenerated source and its V_DSsat."""
 
 
+def knee_line_section(result: Characterisation) -> str:
+    """The knee line that picks the tracking bench's candidate codes, and the code sweep behind it"""
+    knee = fitted_knee_line(result)
+    rows = [
+        [point.corner, f"{point.low_amplitude:.4f}", str(point.code), f"{point.error * 1e3:.1f}", f"{point.node_a:.4f}"]
+        for point in knee.points
+    ]
+    header = ["Corner", "a_low (V)", "Best code", "Its tracking error (mV)", "Node A at the optimum (V)"]
+    sweep_rows = []
+    for code in SWEEP_CODES:
+        row = [str(code)]
+        for corner in TABLE_CORNERS:
+            found = [item for item in (result.sweeps or {}).get(corner, []) if item.code == code]
+            if not found:
+                row += ["not run", "not run"]
+                continue
+            item = found[0]
+            error = "unsettled" if item.error is None else f"{item.error * 1e3:.1f}"
+            if item.error is not None and not item.usable(result.corners[corner].lower):
+                error += ", below V_low"
+            row += [f"{item.node_a:.4f}", error]
+        sweep_rows.append(row)
+    sweep_header = ["Code"] + [f"{name} {corner}" for corner in TABLE_CORNERS for name in ("Node A (V)", "error (mV)")]
+    return f"""## Knee line (candidate codes)
+
+The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set mostly by the detector's quiescent current, which node A shows at no input as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude.
+
+The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. Node A at the optimum is that of the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors. A least-squares line through the three corners gives the node A voltage at no input that places the knee best for a die whose a_low is a, as offset + slope x a. `benches/network.inc` carries it as two parameters.
+
+| Parameter | Value |
+|---|---|
+| `knee_line_offset` | {knee.offset * 1e3:.2f} mV |
+| `knee_line_slope` | {knee.slope * 1e3:.2f} mV/V |
+
+The tracking bench sets its target to the line's value at the die's a_low. It takes the first code whose node A lies at or above the target while the next code's lies below it, and runs both. Where no pair brackets the target, it runs code 0 alone if the target lies above node A of code 0, and code 7 alone otherwise. It then raises the codes one at a time while the higher of them sits below V_low at no input, since such a code seldom holds the gain row.
+
+{table_rows(header, rows)}
+
+The code sweep behind the line is below.
+
+{table_rows(sweep_header, sweep_rows)}"""
+
+
+def bias_section(result: Characterisation) -> str:
+    """The VDD current against its design target"""
+    current = result.table[BIAS_CORNER].runs[BIAS_CODE]["vdd_current"]
+    verdict = "holds" if current <= BIAS_CURRENT_A else "misses"
+    row = [BIAS_CORNER, str(BIAS_CODE), f"{current * 1e6:.1f}", f"at most {BIAS_CURRENT_A * 1e6:g}", verdict]
+    return f"""## Bias current
+
+The block's VDD current must stay within its design target at the ff corner and code 7. The figure is the mean over the last {WINDOW_CYCLES} carrier cycles of the top level in the headroom staircase. A miss ends the run with an error.
+
+{table_rows(["Corner", "Code", "VDD current, top level (uA)", "Target (uA)", "Verdict"], [row])}"""
+
+
 def clamp_section(result: Characterisation) -> str:
     """The upper clamp against V_high, and the threshold replica against V_i"""
     rows = []
@@ -1288,7 +1570,7 @@ The DC gains come from the no-input operating point at code {NOMINAL_CODE}, with
 
 {table_rows(header, rows)}
 
-{misses_text(result)}The shares at tt are below. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
+The shares at tt are below. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
 
 {table_rows(terms_header, terms)}
 
@@ -1315,13 +1597,17 @@ def report_text(result: Characterisation) -> str:
 
 This page gives the driver's large-signal line, its bias limits and gain at every corner of the kit's cornerMOSlv library, the ideal networks of the benches, and the headroom of the block at tt, ss and ff. `inura characterise` writes it, together with `benches/network.inc` and `benches/characterisation.toml`, so do not edit it by hand. Run the command again after you change a schematic.
 
-The figures below come from `inura characterise` run on {result.date} on the schematics in `cells/`, with the shared settings ({settings_words()})."""
+The figures below come from `inura characterise` run on {result.date} on the schematics in `cells/`, with the shared settings ({settings_words()}).
+
+{misses_text(result)}""".rstrip()
     sections = [
         introduction,
         line_section(result),
         network_section(result),
         stress_section(result),
         headroom_section(result),
+        knee_line_section(result),
+        bias_section(result),
         clamp_section(result),
         mismatch_section(result),
         operating_section(result),
@@ -1331,6 +1617,7 @@ The figures below come from `inura characterise` run on {result.date} on the sch
 
 def write(result: Characterisation, root: Path) -> list[Path]:
     """Write the network include, the figures and the report"""
+    fitted_knee_line(result)
     written = []
     for relative, text in (
         (NETWORK_FILE, result.network.text()),

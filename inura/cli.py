@@ -50,8 +50,8 @@ def main(argv: list[str] | None = None) -> int:
         "fit G_m and V_i per corner, find the bias limits and gain, and write the networks",
         "Fit the large-signal G_m and V_i of the bare driver and the stage at tt, ss, ff, sf and fs, "
         "find V_high, V_low and the gain, pick Z_opt and the networks, run the headroom staircases at "
-        "tt, ss and ff, and write benches/network.inc, benches/characterisation.toml and "
-        "doc/characterisation.md.",
+        "tt, ss and ff, fit the knee line of the candidate codes, and write benches/network.inc, "
+        "benches/characterisation.toml and doc/characterisation.md.",
         characterise_command,
     )
 
@@ -152,5 +152,5 @@ def characterise_command(arguments: argparse.Namespace) -> int:
         print(f"inura: wrote {path.relative_to(root)}", file=sys.stderr)
     print(characterise.report_text(result))
     for miss in result.misses:
-        print(f"inura: gain check failed at {miss}", file=sys.stderr)
+        print(f"inura: check failed at {miss}", file=sys.stderr)
     return 1 if result.misses else 0

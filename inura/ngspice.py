@@ -33,6 +33,8 @@ ERRORS = (
     re.compile(r"no such command available in ngspice", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"simulation interrupted due to error", re.IGNORECASE),
+    # Name the parameter that a netlist line lacks, which ngspice prints before its fatal error
+    re.compile(r"^undefined parameter\b", re.IGNORECASE),
     # ngspice drops a malformed netlist line with only a warning
     re.compile(r"is not a valid .* line, ignored", re.IGNORECASE),
     # ngspice prints nothing but this warning for a print of a missing vector

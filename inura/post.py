@@ -419,7 +419,7 @@ def tracking(folder: Path, root: Path) -> list[str]:
         f"vi = {die.line.threshold:.6g}",
     ]
     if values["candidates_qualified"] != 1:
-        lines.append("note: no code put VGB at no input from V_low to V_low + 2 LSB, so the nearest code ran")
+        lines.append("note: no two codes bracketed the knee line's node A at a_low, so the end code nearest it ran")
 
     # Figures of each candidate
     candidates = []

@@ -1,5 +1,6 @@
 """Characterisation figures and checks"""
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -250,6 +251,104 @@ def test_headroom_with_a_missing_figure_fails():
         characterise.headroom({0: staircase()}, LEVELS, 0.43)
     with pytest.raises(CharacterisationError):
         characterise.headroom({0: staircase(), 7: staircase()}, LEVELS, float("nan"))
+
+
+# Knee line
+
+# Node A of 0.75 V + 1.5 x a at 0.25, 0.5 and 0.75 V, all exact in binary
+KNEE_POINTS = [(0.25, 1.125), (0.5, 1.5), (0.75, 1.875)]
+
+
+def test_knee_line_hand_points():
+    offset, slope = characterise.knee_line(KNEE_POINTS)
+    print(f"knee line {offset * 1e3:g} mV + {slope * 1e3:g} mV/V x a")
+    assert (offset, slope) == (0.75, 1.5)
+
+
+def test_knee_line_in_either_order():
+    points = [(0.197, 1.052), (0.186, 1.021), (0.263, 1.091), (0.163, 1.002)]
+    forward = characterise.knee_line(points)
+    backward = characterise.knee_line(points[::-1])
+    print(f"forward {forward}, backward {backward}")
+    assert backward == pytest.approx(forward, rel=1e-12, abs=1e-15)
+
+
+def test_garbled_knee_points_fail():
+    for points in (
+        KNEE_POINTS[:2],
+        [(0.3, 1.07), (0.3, 1.06), (0.3, 1.05)],
+        KNEE_POINTS[:2] + [(0.75, float("nan"))],
+        KNEE_POINTS[:2] + [(float("nan"), 1.875)],
+    ):
+        with pytest.raises(CharacterisationError):
+            characterise.knee_line(points)
+
+
+# Code sweep results of a die with V_low at 0.537 V: node A falls 20 mV a code
+def sweep(errors, lowest=0.54):
+    """Code results with the given errors in mV, None for an unsettled code"""
+    return [
+        characterise.CodeResult(code, 1.1 - 0.02 * code, None if error is None else error * 1e-3, lowest)
+        for code, error in enumerate(errors)
+    ]
+
+
+def test_best_node_a_at_the_vertex():
+    # Errors of 30, 24 and 26 mV at node A 1.08, 1.06 and 1.04 V. In steps u of
+    # 20 mV from 1.06 V the parabola is 24 + 2u + 4u^2 mV, whose vertex lies at
+    # u = -0.25, so node A is 1.055 V by hand.
+    code, error, node_a = characterise.best_node_a(sweep([40, 30, 24, 26, 35]), 0.537)
+    print(f"best code {code}, {error * 1e3:.1f} mV, node A {node_a:.4f} V")
+    assert (code, error) == (2, 0.024)
+    assert node_a == pytest.approx(1.055, abs=1e-9)
+
+
+def test_best_node_a_in_either_order():
+    results = sweep([40, 30, 24, 26, 35])
+    assert characterise.best_node_a(results[::-1], 0.537) == characterise.best_node_a(results, 0.537)
+    # Unequal errors at the two ends pick the lesser in both orders
+    for errors in ([20, 30, 40], [40, 30, 20]):
+        code, error, _ = characterise.best_node_a(sweep(errors), 0.537)
+        assert error == pytest.approx(0.020, abs=1e-12) and code == errors.index(20)
+
+
+def test_best_node_a_at_the_end_of_the_trim():
+    code, error, node_a = characterise.best_node_a(sweep([21, 30, 40]), 0.537)
+    assert (code, node_a) == (0, 1.1)
+    assert error == pytest.approx(0.021, abs=1e-12)
+
+
+def test_best_node_a_leaves_out_unsettled_and_low_codes():
+    results = sweep([None, 30, 24, 26])
+    results[2] = dataclasses.replace(results[2], lowest=0.5369)
+    code, error, node_a = characterise.best_node_a(results, 0.537)
+    assert (code, node_a) == (3, 1.04)
+    assert error == pytest.approx(0.026, abs=1e-12)
+    with pytest.raises(CharacterisationError):
+        characterise.best_node_a(sweep([None, None]), 0.537)
+    with pytest.raises(CharacterisationError):
+        characterise.best_node_a(sweep([20, 30], lowest=0.5), 0.537)
+
+
+def test_network_carries_the_knee_line():
+    network = characterise.Network(11.1, 5e-9, 1e-9, 2e-12, 6.0, -80.0, -2.5)
+    assert "knee_line" not in network.text()
+    line = characterise.KneeLine(0.75, 1.5, ())
+    lines = dataclasses.replace(network, knee_line=line).text().splitlines()
+    assert ".param knee_line_offset=0.75" in lines
+    assert ".param knee_line_slope=1.5" in lines
+
+
+# Bias current
+
+
+def test_bias_current_just_past_its_target():
+    print("bias current: 150 uA holds, 150.15 uA misses")
+    assert characterise.check_bias_current(150e-6) == 150e-6
+    assert characterise.check_bias_current(149.85e-6) == 149.85e-6
+    for current in (150.15e-6, float("nan"), 0.0, -100e-6):
+        with pytest.raises(CharacterisationError):
+            characterise.check_bias_current(current)
 
 
 # Gain and mismatch

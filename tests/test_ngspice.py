@@ -105,6 +105,12 @@ def test_error_line_raises(tmp_path):
     assert error.line == "Error: argument out of range for divide"
 
 
+def test_undefined_parameter_raises(tmp_path):
+    error = raised(case("undefined_parameter", ["second"]), tmp_path)
+    assert error.reason == "error in the output"
+    assert error.line == "Undefined parameter [unknown]"
+
+
 def test_falling_pwl_raises(tmp_path):
     error = raised(case("falling_pwl"), tmp_path)
     assert error.reason == "error in the output"

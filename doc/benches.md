@@ -21,8 +21,8 @@ The deck measures one die and prints raw values. `inura.post` then computes ever
 | 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V with `benches/bias_limits.control`, prints the load's amplitude for a unit port amplitude, and finds V_low where the gain is 1 dB below its value at V_high. |
 | 4 | Inverts equation (2) with `benches/meeting_powers.control`, as `inura.equations.input_dbm_at` does, and prints the two powers where this die's V_target meets V_low and V_high as `meeting_low_offset_db` and `meeting_high_offset_db`, in dB from the top level. |
 | 5 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
-| 6 | Releases VGB and prints VGB at no input at each of the eight codes. |
-| 7 | Takes as candidates the codes whose VGB at no input lies from V_low to V_low + 2 LSB, at most two, with the LSB the mean step from code 0 to code 7. Where none does, it takes the code nearest that window and prints `candidates_qualified = 0`. |
+| 6 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
+| 7 | Computes this die's a_low from the V_low meeting power and, with `benches/candidates.control`, the knee line's node A at a_low. It takes as candidates the first code whose node A lies at or above that target and the next code, whose node A lies below it. Where no pair brackets the target, it takes code 0 or code 7 alone, whichever is nearer, and prints `candidates_qualified = 0`. It then raises the candidates one code at a time while the higher of them has VGB at no input below V_low, and prints how far as `candidates_raised`. |
 | 8 | Runs one staircase for each candidate, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
 
 The staircase holds each level for long enough to settle, and the two 10 dB steps for longer, for the settling figure. It holds the two meeting powers among the other levels in rising order, so that no step between holds is larger than a level's. One staircase is 2.4 us long.

@@ -4,17 +4,19 @@ This page gives the driver's large-signal line, its bias limits and gain at ever
 
 The figures below come from `inura characterise` run on 2026-12-23 on the schematics in `cells/`, with the shared settings (reltol 1e-4, KLU and a step of one 32nd of the carrier period).
 
+A check fails, so this run ended with an error: tt: the DC gain from the gate of M1 is 0.248 forced and 0.300 over the trim codes, 21.0% apart; ss: the DC gain from the gate of M1 is 0.286 forced and 0.331 over the trim codes, 15.8% apart; ff: the DC gain from the gate of M1 is 0.228 forced and 0.285 over the trim codes, 24.9% apart.
+
 ## The driver's line and limits
 
 The fit follows the plan's section The target curve. It takes I_D against the gate voltage with the drain at VDD, starts from the gate voltage at 100 nA times W/L, and fits a least-squares line over V_i + 0.1 V to V_high until V_i moves by less than 0.1 mV. The bare device is MD alone at the schematic's geometry, and the stage is MD with RS, which defines the target. V_high is (VDD + V_i)/2 of the stage. G is the transducer gain from the 50 ohm port to the 50 ohm load at V_high, and V_low is the gate bias below V_high where that gain is 1 dB lower, both with the networks below and VGB forced.
 
 | Corner | Models | Device G_m (mS) | Device V_i (V) | Stage G_m (mS) | Stage V_i (V) | V_high (V) | V_low (V) | G (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mos_tt, res_typ, cap_typ | 899.4 | 0.5473 | 43.18 | 0.3477 | 0.7738 | 0.5369 | 6.43 |
-| ss | mos_ss, res_wcs, cap_wcs | 769.7 | 0.5775 | 38.84 | 0.3994 | 0.7997 | 0.5787 | 6.00 |
-| ff | mos_ff, res_bcs, cap_bcs | 1019.5 | 0.5116 | 49.45 | 0.3027 | 0.7514 | 0.4992 | 7.04 |
-| sf | mos_sf, res_typ, cap_typ | 832.5 | 0.5625 | 43.22 | 0.3758 | 0.7879 | 0.5627 | 6.53 |
-| fs | mos_fs, res_typ, cap_typ | 959.8 | 0.5297 | 43.46 | 0.3225 | 0.7613 | 0.5127 | 6.38 |
+| tt | mos_tt, res_typ, cap_typ | 899.4 | 0.5473 | 43.18 | 0.3477 | 0.7738 | 0.5369 | 6.41 |
+| ss | mos_ss, res_wcs, cap_wcs | 769.7 | 0.5775 | 38.84 | 0.3994 | 0.7997 | 0.5787 | 5.98 |
+| ff | mos_ff, res_bcs, cap_bcs | 1019.5 | 0.5116 | 49.45 | 0.3027 | 0.7514 | 0.4993 | 7.02 |
+| sf | mos_sf, res_typ, cap_typ | 832.5 | 0.5625 | 43.22 | 0.3758 | 0.7879 | 0.5627 | 6.51 |
+| fs | mos_fs, res_typ, cap_typ | 959.8 | 0.5297 | 43.46 | 0.3225 | 0.7613 | 0.5127 | 6.36 |
 
 The sf and fs corners take the typical resistors and capacitors, since the specification's table pairs passive corners with tt, ss and ff only. `tests/test_direct_sweep.py` computes the same line in ngspice's control language at every corner and holds it to this fit.
 
@@ -25,8 +27,8 @@ Z_opt comes from the stress bound of the plan's section Why the output swing is 
 | Element | Value |
 |---|---|
 | Z_opt | 11.10 ohm |
-| RF_IN at tt with VGB at V_high | 7.18 -83.57j ohm |
-| series match `lmatch` | 5.542 nH |
+| RF_IN at tt with VGB at V_high | 7.16 -83.38j ohm |
+| series match `lmatch` | 5.529 nH |
 | choke `lchoke` and blocking capacitor `cblock` | 100 nH and 1 nF |
 | output L-section, `loutput` and `coutput` | 1.377 nH and 2.483 pF |
 | load | 50 ohm |
@@ -36,9 +38,9 @@ The output L-section also cancels the choke's admittance and the blocking capaci
 
 | Corner | I_D(V_high) (mA) | Equation (2) meets V_low (dBm) | Equation (2) meets V_high (dBm) |
 |---|---|---|---|
-| tt | 18.66 | -10.74 | -3.69 |
-| ss | 15.74 | -11.70 | -4.72 |
-| ff | 22.51 | -9.84 | -2.67 |
+| tt | 18.66 | -10.72 | -3.67 |
+| ss | 15.74 | -11.68 | -4.70 |
+| ff | 22.51 | -9.83 | -2.66 |
 
 ## Driver stress (review finding R4)
 
@@ -46,26 +48,66 @@ The hand figure VDD + I_D(V_high) Z_opt stands beside the largest drain-source p
 
 | Corner | I_D(V_high) (mA) | VDD + I_D Z_opt (V) | Limit (V) | Peak V_DS, staircase (V) |
 |---|---|---|---|---|
-| tt | 18.66 | 1.407 | 1.5 | 1.365 |
-| ss | 15.74 | 1.375 | 1.5 | 1.383 |
-| ff | 22.51 | 1.450 | 1.5 | 1.376 |
+| tt | 18.66 | 1.407 | 1.5 | 1.364 |
+| ss | 15.74 | 1.375 | 1.5 | 1.375 |
+| ff | 22.51 | 1.450 | 1.5 | 1.377 |
 
 ## Headroom
 
-The headroom runs drive the port through the nine levels, from the lowest up to the top, and then 6 dB above the top. The lowest level holds for 0.3 us from the no-input operating point and each other level for 0.15 us, and each figure is read over the last 20 carrier cycles of its hold. They run at codes 0 and 7 and at the nominal code, the least code whose VGB at no input reaches V_low (tt 0, ss 7, ff 0). Each line gives the worst of those codes. The last line comes from the operating points of the clamp below.
+The headroom runs drive the port through the nine levels, from the lowest up to the top, and then 6 dB above the top. The lowest level holds for 0.3 us from the no-input operating point and each other level for 0.15 us, and each figure is read over the last 20 carrier cycles of its hold. They run at codes 0 and 7 and at the nominal code, the least code whose VGB at no input reaches V_low (tt 2, ss 5, ff 0). Each line gives the worst of those codes. The last line comes from the operating points of the clamp below.
 
 | Line | Condition | tt | ss | ff |
 |---|---|---|---|---|
-| over the trim span, the amplitude at which VGB leaves the floor covers a_low | knee at code 7 <= a_low <= knee at code 0 | code 7 0.1926 V, code 0 0.2628 V, a_low 0.1837 V, misses | code 7 0.1806 V, code 0 0.2625 V, a_low 0.1645 V, misses | code 7 0.1950 V, code 0 0.2629 V, a_low 0.2036 V, holds |
-| M1 margin above V_DSsat at the crest, top level | at least 100 mV | -173.2 mV, code 7, misses | -168.4 mV, code 7, misses | -178.7 mV, code 7, misses |
-| M2 current at the top level | below 1 uA | 0.49 uA, code 0, holds | 0.23 uA, code 0, holds | 0.85 uA, code 0, holds |
-| least rise of VGB from a level to the next, through 6 dB above the top | above 0 | 1.2 mV, code 0, holds | 1.8 mV, code 0, holds | 0.8 mV, code 0, holds |
-| MD peak V_DS, V_DG or V_GS at the top level | at most 1.5 V | 1.365 V, code 0, holds | 1.383 V, code 0, holds | 1.376 V, code 7, holds |
-| upper clamp, VGB with M2 off less V_high | shown for review finding R8 | -0.1 mV | -3.2 mV | +2.5 mV |
+| over the trim span, the amplitude at which VGB leaves the floor covers a_low | knee at code 7 <= a_low <= knee at code 0 | code 7 0.1961 V, code 0 0.2626 V, a_low 0.1841 V, misses | code 7 0.1940 V, code 0 0.2618 V, a_low 0.1649 V, misses | code 7 0.1967 V, code 0 0.2629 V, a_low 0.2041 V, holds |
+| M1 margin above V_DSsat at the crest, top level | at least 100 mV | -186.3 mV, code 7, misses | -180.0 mV, code 7, misses | -193.8 mV, code 7, misses |
+| M2 current at the top level | below 1 uA | 0.27 uA, code 0, holds | 0.10 uA, code 0, holds | 0.55 uA, code 0, holds |
+| least rise of VGB from a level to the next, through 6 dB above the top | above 0 | 0.9 mV, code 0, holds | 1.4 mV, code 0, holds | 0.7 mV, code 0, holds |
+| MD peak V_DS, V_DG or V_GS at the top level | at most 1.5 V | 1.364 V, code 0, holds | 1.375 V, code 0, holds | 1.377 V, code 7, holds |
+| upper clamp, VGB with M2 off less V_high | shown for review finding R8 | -0.6 mV | -3.6 mV | +2.0 mV |
 
 The first line places the knee of the floor clamp. At low input the clamp holds VGB at FLOOR by injecting current through XMCL6 into CONTROL_SOURCE, and VGB leaves the floor where that injection falls below 10 nA. The knee of a code is the port's open-circuit amplitude at that point, interpolated linearly between the two holds around the fall. a_low is the amplitude sqrt(400 P) at the power where equation (2) meets V_low. The line holds when a_low lies between the knees of codes 7 and 0, so that some code puts the knee at a_low. The plan's condition also asks for that with the 6 sigma mismatch of VGB, and this page does not check that part.
 
 The M1 margin is the drain of one M1 unit less its degenerated source and its V_DSsat.
+
+## Knee line (candidate codes)
+
+The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set mostly by the detector's quiescent current, which node A shows at no input as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude.
+
+The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. Node A at the optimum is that of the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors. A least-squares line through the three corners gives the node A voltage at no input that places the knee best for a die whose a_low is a, as offset + slope x a. `benches/network.inc` carries it as two parameters.
+
+| Parameter | Value |
+|---|---|
+| `knee_line_offset` | 724.06 mV |
+| `knee_line_slope` | 1797.09 mV/V |
+
+The tracking bench sets its target to the line's value at the die's a_low. It takes the first code whose node A lies at or above the target while the next code's lies below it, and runs both. Where no pair brackets the target, it runs code 0 alone if the target lies above node A of code 0, and code 7 alone otherwise. It then raises the codes one at a time while the higher of them sits below V_low at no input, since such a code seldom holds the gain row.
+
+| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at the optimum (V) |
+|---|---|---|---|---|
+| tt | 0.1841 | 2 | 25.3 | 1.0542 |
+| ss | 0.1649 | 4 | 26.6 | 1.0207 |
+| ff | 0.2041 | 0 | 26.7 | 1.0911 |
+
+The code sweep behind the line is below.
+
+| Code | Node A (V) tt | error (mV) tt | Node A (V) ss | error (mV) ss | Node A (V) ff | error (mV) ff |
+|---|---|---|---|---|---|---|
+| 0 | 1.0950 | 36.0, below V_low | 1.0996 | 50.7, below V_low | 1.0911 | 26.7 |
+| 1 | 1.0731 | 28.7 | 1.0791 | 41.6, below V_low | 1.0678 | 28.8 |
+| 2 | 1.0519 | 25.3 | 1.0592 | 34.3, below V_low | 1.0453 | 35.0 |
+| 3 | 1.0313 | 30.4 | 1.0398 | 28.1, below V_low | 1.0234 | 44.9 |
+| 4 | 1.0110 | 36.5 | 1.0207 | 26.6 | 1.0018 | 55.8 |
+| 5 | 0.9910 | 46.9 | 1.0020 | 31.3 | 0.9806 | 66.6 |
+| 6 | 0.9713 | 56.9 | 0.9835 | 38.1 | 0.9597 | 77.0 |
+| 7 | 0.9519 | 66.4 | 0.9652 | 47.7 | 0.9390 | 86.9 |
+
+## Bias current
+
+The block's VDD current must stay within its design target at the ff corner and code 7. The figure is the mean over the last 20 carrier cycles of the top level in the headroom staircase. A miss ends the run with an error.
+
+| Corner | Code | VDD current, top level (uA) | Target (uA) | Verdict |
+|---|---|---|---|---|
+| ff | 7 | 131.7 | at most 150 | holds |
 
 ## Upper clamp (review finding R8)
 
@@ -73,56 +115,54 @@ With M2 off, CONTROL sits at (VDD + V_T)/2 and the buffer copies it to VGB. The 
 
 | Corner | Stage V_i (V) | Node T (V) | CONTROL (V) | VGB (V) | V_high (V) | VGB - V_high (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.3477 | 0.3503 | 0.7751 | 0.7738 | 0.7738 | -0.1 |
-| ss | 0.3994 | 0.4031 | 0.8015 | 0.7965 | 0.7997 | -3.2 |
-| ff | 0.3027 | 0.3038 | 0.7519 | 0.7539 | 0.7514 | +2.5 |
+| tt | 0.3477 | 0.3492 | 0.7746 | 0.7733 | 0.7738 | -0.6 |
+| ss | 0.3994 | 0.4020 | 0.8010 | 0.7961 | 0.7997 | -3.6 |
+| ff | 0.3027 | 0.3027 | 0.7513 | 0.7534 | 0.7514 | +2.0 |
 
 ## Threshold replica
 
-Node T is the gate of XMREPLICA, a diode at the driver's length fed from VDD through XRFEEDHIGH and XRFEED. It stands in for the stage's V_i in the upper clamp. The runs hold node B at 0 V, the upper-clamp state, at every corner. The plan's sizing constraint asks node T to follow V_i within 3 mV at tt, ss and ff. It misses at ss.
+Node T is the gate of XMREPLICA, a diode at the driver's length fed from VDD through XRFEEDHIGH and XRFEED. It stands in for the stage's V_i in the upper clamp. The runs hold node B at 0 V, the upper-clamp state, at every corner. The plan's sizing constraint asks node T to follow V_i within 3 mV at tt, ss and ff. It does at all three.
 
 | Corner | Stage V_i (V) | Node T (V) | T - V_i (mV) |
 |---|---|---|---|
-| tt | 0.3477 | 0.3503 | +2.6 |
-| ss | 0.3994 | 0.4031 | +3.7 |
-| ff | 0.3027 | 0.3038 | +1.1 |
-| sf | 0.3758 | 0.3784 | +2.5 |
-| fs | 0.3225 | 0.3251 | +2.5 |
+| tt | 0.3477 | 0.3492 | +1.5 |
+| ss | 0.3994 | 0.4020 | +2.6 |
+| ff | 0.3027 | 0.3027 | -0.0 |
+| sf | 0.3758 | 0.3773 | +1.5 |
+| fs | 0.3225 | 0.3240 | +1.4 |
 
 ## DC gain and mismatch at no input
 
-The DC gains come from the no-input operating point at code 4, with the node forced 1 mV above and below its operating value through a source that is otherwise open. As a second figure, the secant of VGB against the gate of M1 between codes 3 and 5 is 0.12 at tt, and the step fails if the two differ by more than 10%. The sigma of VGB combines the kit's mismatch parameters (delvto and factuo over the square root of the gate area) with these gains. The budget of the plan's section Trim and mismatch is 14 mV at code 4.
+The DC gains come from the no-input operating point at code 4, with the node forced 1 mV above and below its operating value through a source that is otherwise open. As a second figure, the secant of VGB against the gate of M1 between codes 3 and 5 is 0.30 at tt, and the step fails if the two differ by more than 10%. The sigma of VGB combines the kit's mismatch parameters (delvto and factuo over the square root of the gate area) with these gains. The budget of the plan's section Trim and mismatch is 14 mV at code 4.
 
 | Corner | Gain from the gate of M1 | Gain from node B | Gain from node T | Sigma of VGB (mV) |
 |---|---|---|---|---|
-| tt | 0.11 | -0.071 | 0.566 | 1.94 |
-| ss | 0.16 | -0.102 | 0.549 | 1.94 |
-| ff | 0.08 | -0.052 | 0.568 | 1.93 |
-
-The gain check fails, so this run ended with an error: ss: the DC gain from the gate of M1 is 0.157 forced and 0.175 over the trim codes, 11.2% apart.
+| tt | 0.25 | -0.064 | 0.637 | 2.08 |
+| ss | 0.29 | -0.093 | 0.624 | 2.09 |
+| ff | 0.23 | -0.047 | 0.639 | 2.07 |
 
 The shares at tt are below. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
 
 | Device | Gate area (um2) | Sigma of one device (mV) | Gain to VGB | Share of VGB (mV) |
 |---|---|---|---|---|
-| M1 and M1R, threshold | 16 | 0.975 | 0.113 | 0.16 |
-| M1 and M1R, current factor | 16 | 0.047 | 0.113 | 0.01 |
-| M2 | 1 | 3.900 | -0.071 | 0.28 |
-| MREPLICA | 2.6 | 2.419 | 0.566 | 1.37 |
+| M1 and M1R, threshold | 16 | 0.975 | 0.248 | 0.34 |
+| M1 and M1R, current factor | 16 | 0.049 | 0.248 | 0.02 |
+| M2 | 1 | 3.900 | -0.064 | 0.25 |
+| MREPLICA | 2.6 | 2.419 | 0.637 | 1.54 |
 | MBUF1 and MBUF2 | 20 | 0.872 | 1.000 | 1.23 |
 | MBUF3 and MBUF4 | 16 | 0.550 | 0.655 | 0.51 |
 
-As a second simulation, 40 mismatch samples at tt (seeds 1 to 40, with the kit's mismatch sections of the transistors, resistors and capacitors) give a sigma of VGB of 2.13 mV at code 4, against 1.94 mV by the formula. The step fails if the ratio leaves 0.67 to 1.5.
+As a second simulation, 40 mismatch samples at tt (seeds 1 to 40, with the kit's mismatch sections of the transistors, resistors and capacitors) give a sigma of VGB of 2.24 mV at code 4, against 2.08 mV by the formula. The step fails if the ratio leaves 0.67 to 1.5.
 
 ## Operating points at no input
 
 | Code | VGB tt (V) | VGB ss (V) | VGB ff (V) | VDD current tt (uA) | ss (uA) | ff (uA) |
 |---|---|---|---|---|---|---|
-| 0 | 0.5389 | 0.5680 | 0.5133 | 73.6 | 61.1 | 91.0 |
-| 1 | 0.5394 | 0.5687 | 0.5137 | 74.0 | 61.5 | 91.5 |
-| 2 | 0.5401 | 0.5697 | 0.5142 | 74.4 | 61.9 | 92.0 |
-| 3 | 0.5409 | 0.5708 | 0.5148 | 75.1 | 62.5 | 92.8 |
-| 4 | 0.5416 | 0.5709 | 0.5155 | 75.6 | 62.5 | 93.6 |
-| 5 | 0.5436 | 0.5743 | 0.5169 | 76.9 | 63.9 | 94.9 |
-| 6 | 0.5464 | 0.5786 | 0.5189 | 78.6 | 65.5 | 96.8 |
-| 7 | 0.5517 | 0.5860 | 0.5229 | 81.3 | 67.9 | 99.9 |
+| 0 | 0.5329 | 0.5647 | 0.5051 | 83.0 | 67.9 | 103.0 |
+| 1 | 0.5357 | 0.5674 | 0.5080 | 84.0 | 68.7 | 104.2 |
+| 2 | 0.5386 | 0.5704 | 0.5110 | 85.0 | 69.5 | 105.4 |
+| 3 | 0.5416 | 0.5735 | 0.5141 | 86.0 | 70.3 | 106.6 |
+| 4 | 0.5448 | 0.5768 | 0.5173 | 86.9 | 71.1 | 107.8 |
+| 5 | 0.5481 | 0.5802 | 0.5205 | 87.9 | 71.8 | 109.0 |
+| 6 | 0.5515 | 0.5839 | 0.5239 | 88.8 | 72.6 | 110.1 |
+| 7 | 0.5551 | 0.5877 | 0.5275 | 89.8 | 73.3 | 111.3 |

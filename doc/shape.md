@@ -4,16 +4,28 @@ This page describes how the block shapes VGB against input power, the bound that
 
 ## The block's knee
 
-The knee is made by four parts of the block's schematic.
+The knee is made by six parts of the block's schematic.
 
 | Part | Devices | What it does |
 |---|---|---|
-| threshold replica | XMREPLICA (sg13_lv_nmos, W 20 um, L 0.13 um, 2 fingers), fed from VDD by XRFEEDHIGH (rhigh) and XRFEED (rppd), and by R3 and the floor divider | sets node T one driver-stage threshold above ground, the base of both clamps |
-| floor divider | XRFLOORTOP and XRFLOORBOTTOM | sets node FLOOR at 0.28 of the span from node T to VDD |
-| lower clamp | XMCL1 to XMCL7 and XRCL | compares VGB with FLOOR in a PMOS pair and, when VGB falls below FLOOR, injects current through XMCL6 into the source of M2, which turns M2 down and lifts CONTROL |
-| detector | M1 and M1R of `detector_core` (two units each of W 8 um, L 1 um), XRS1 and XRS1R of 12 kohm, and XCS of 1 pF across XRS1 | turns the carrier into a mean current that follows the crest of the gate swing |
+| threshold replica | XMREPLICA (sg13_lv_nmos, W 20 um, L 0.13 um, 2 fingers), fed from VDD by XRFEEDHIGH (rhigh) and XRFEED (rppd, 370 kohm), and by R3 and the floor divider | sets node T one driver-stage threshold above ground, the base of both clamps |
+| floor divider | XRFLOORTOP and XRFLOORBOTTOM | sets node FLOOR at 0.25 of the span from node T to VDD |
+| floor copy | XMCOPY (W 1 um, L 1 um) with XRCOPY of 130 kohm, and the PMOS mirror XMCOPYMIRROR1 and XMCOPYMIRROR2 | copies about a thirteenth of the reference current of M1R into FLOOR, 0.10 to 0.34 uA from code 0 to code 7 at tt, so each code raises the floor by about 2.7 mV |
+| lower clamp | XMCL1 to XMCL7 and XRCL, with the tail XMCL3 three times XMCL7 | compares VGB with FLOOR in a PMOS pair and, when VGB falls below FLOOR, injects current through XMCL6 into the source of M2, which turns M2 down and lifts CONTROL |
+| trim | XRB0 (rppd, 600 kohm) and seven PMOS units XMT0A to XMT2D (W 1 um, L 8 um) mirrored from XMCL7, in groups of 1, 2 and 4, each group switched into REFERENCE by XMS0, XMS1 or XMS2 | sets the reference current of M1R in equal steps |
+| detector | M1 and M1R of `detector_core` (two units each of W 8 um, L 1 um), XRS1 and XRS1R of 12 kohm, XCS of 1 pF across XRS1, and R1 of 44 kohm | turns the carrier into a mean current that follows the crest of the gate swing |
 
-The clamp senses VGB after the buffer, so the buffer's offset is divided by the loop gain of the clamp. Its gain is finite, because the pair's transconductance and the resistance at CONTROL set a loop gain of a few, so each trim code still moves VGB at no input a little. The capacitor XCS holds the source of M1 at the carrier, so M1 conducts near the crest of each cycle and its mean current grows nearly linearly with the amplitude once the swing exceeds its bias. Without XCS the source followed the gate through the gate-source capacitance of M1 and the detector barely rectified.
+The clamp senses VGB after the buffer, so the buffer's offset is divided by the loop gain of the clamp. The capacitor XCS holds the source of M1 at the carrier, so M1 conducts near the crest of each cycle and its mean current grows nearly linearly with the amplitude once the swing exceeds its bias. Without XCS the source followed the gate through the gate-source capacitance of M1 and the detector barely rectified.
+
+The trim units are current sources, so each code adds the same current to the reference of M1R. The earlier series ladder of RB0 to RB3 changed the current as one over its resistance, which made the steps of the low codes five to twelve times smaller than those of the high codes, and its upper switch barely turned on at ss.
+
+## Why the floor moves with the code
+
+The plan gives the lower clamp a finite gain so that each code still moves VGB at no input by 2 mV, the locked trim_step row. That gain has a cost below the knee. Below the knee VGB lies under FLOOR by the clamp's injection over its transconductance, and as the input grows the detector takes over that injection, so VGB rises by the same amount before the knee. Scratch staircase runs during this design, which are under build/ and not committed, showed VGB 20 to 30 mV above V_target at a_low with a clamp whose gain gave the 2 mV steps, since the codes that place the knee at a_low also leave the unclamped control voltage 60 to 80 mV below the floor at no input.
+
+The block therefore moves the floor itself with the code. XMCOPY copies the reference current of M1R, and its mirror feeds that copy into FLOOR, so each code raises the floor by about 2.7 mV through the same trim switches that move the knee. A shorted switch still leaves two codes equal, so the trim step row and its fault keep their meaning, and the clamp can be made as stiff as its current allows. Its tail is now three times the bias branch, about 16 uA at tt, and it injects 2.4 to 2.9 uA at no input.
+
+`inura run doc/floor_copy.sp --corner tt` reads these currents at codes 0 and 7. The copy rises by 0.234 uA from code 0 to code 7, and FLOOR sees the two divider resistors in parallel, 75 kohm, so by hand FLOOR rises by 17.6 mV. The run reads 561.3 and 580.0 mV, a rise of 18.6 mV. The floor's rise over the codes counts in the clamps' share of the tracking budget, as the plan's item 4 of The shape of the curve says.
 
 ## The bound of a shape
 
@@ -30,27 +42,41 @@ These figures come from `inura shape` on the characterisation figures of 2026-12
 
 ## The threshold replica
 
-`inura characterise` reads node T with node B held at 0 V, so that M2 is off as at the upper clamp. `doc/threshold_replica.sp` holds the replica on its own with its first feed, and the block shares that feed among XRFEED, R3 and the floor divider.
+`inura characterise` reads node T with node B held at 0 V, so that M2 is off as at the upper clamp. `doc/threshold_replica.sp` holds the replica on its own with its first feed, and the block shares that feed among XRFEED, R3, the floor divider and now the floor copy.
 
 | Corner | Stage V_i (V) | Node T (V) | T - V_i (mV) |
 |---|---|---|---|
-| tt | 0.3477 | 0.3503 | +2.6 |
-| ss | 0.3994 | 0.4031 | +3.7 |
-| ff | 0.3027 | 0.3038 | +1.1 |
-| sf | 0.3758 | 0.3784 | +2.5 |
-| fs | 0.3225 | 0.3251 | +2.5 |
+| tt | 0.3477 | 0.3492 | +1.5 |
+| ss | 0.3994 | 0.4020 | +2.6 |
+| ff | 0.3027 | 0.3027 | -0.0 |
+| sf | 0.3758 | 0.3773 | +1.5 |
+| fs | 0.3225 | 0.3240 | +1.4 |
 
-The replica holds 3 mV at tt and ff and misses it by 0.7 mV at ss. On its own, with its first feed, it tracked V_i within 0.35 mV at all five corners. In the block R3 and the floor divider also feed node T, and node T is soft, about 4.5 mV per uA, so the share of the feed that the block's resistors carry moves it. Node T also sits lower at no input than at the upper clamp, because M2 then pulls CONTROL down and R3 carries less current into T. The upper clamp sits 0.1 mV below V_high at tt, 3.2 mV below it at ss and 2.5 mV above it at ff. A buffered node T would remove both effects. A follower tried during the replica's design was only three times stiffer and was not finished.
+These figures come from `inura characterise` of 2026-12-23 on the present schematic, and node T lies within 3 mV of V_i at all five corners. The floor copy feeds 0.10 to 0.34 uA into FLOOR at tt, and three quarters of it flows on into node T, which is soft, about 4.5 mV per uA. XRFEED went from 300 to 370 kohm to take that current back out of the replica's feed and to centre the spread over the corners. The upper clamp sits 0.6 mV below V_high at tt, 3.6 mV below it at ss and 2.0 mV above it at ff.
 
 ## The floor
 
-The plan asks for a floor at the largest corner ratio (V_low - V_i)/(VDD - V_i), 0.224 at ss, plus 2.5 sigma of the floor's own mismatch. VGB at no input sits below FLOOR by the clamp's gain times the distance from CONTROL to FLOOR, so the fraction must exceed the corner ratio by more than the mismatch margin. Scratch staircase runs during the design, which are not committed, put VGB at no input below V_low at ss with a fraction of 0.265, and the schematic takes 0.28. The floor's own sigma was not computed, so the fraction does not follow the plan's rule yet. `inura characterise` of 2026-12-23 gives VGB at no input of 538.9 to 551.7 mV at tt over the codes (V_low 536.9 mV), 568.0 to 586.0 mV at ss (V_low 578.6 mV) and 513.3 to 522.9 mV at ff (V_low 499.5 mV). So the floor holds within 8 mV of V_low at tt for codes 0 to 5, lies below V_low at ss except at codes 6 and 7, and lies 14 to 23 mV above V_low at ff. VGB at no input moves by only 0.5 to 0.8 mV between the low codes at tt, so the trim step row misses.
+The plan asks for a floor at the largest corner ratio (V_low - V_i)/(VDD - V_i), 0.224 at ss, plus 2.5 sigma of the floor's own mismatch. VGB at no input sits below FLOOR by the clamp's injection over its transconductance, about 20 to 30 mV at the codes in use, and above it by the floor copy, so the fraction was set from VGB at no input in the scratch runs, at 0.25. The floor's own sigma was not computed, so the fraction does not follow the plan's rule yet.
+
+`inura characterise` of 2026-12-23 gives VGB at no input of 532.9 to 555.1 mV at tt over the codes (V_low 536.9 mV), 564.7 to 587.7 mV at ss (V_low 578.6 mV) and 505.1 to 527.5 mV at ff (V_low 499.5 mV), in steps of 2.8 to 3.8 mV. Over the codes that its code sweep finds best and their neighbours, VGB at no input lies 1.2 mV below V_low at tt code 1, 1.8 mV below it at ss code 4, and 5.6 to 8.5 mV above it at ff codes 0 and 1. The staircase lifts VGB a few mV above its no-input value at the lowest level, so the code sweep still counts ss code 4 as holding the gain row.
 
 ## Knee and slope by hand
 
-The gate swing of M1 is the RF_IN swing divided by the capacitors. At resonance RF_IN swings 1.44 times the open-circuit amplitude at tt (the 83.6 ohm reactance of RF_IN over the 57.2 ohm loop), and CDET of 0.5 pF over CAT of 0.05 pF and about 0.15 pF of M1's gate gives 0.5/0.7, so the gate swings about 1.03 times a. Once M1 conducts only near the crest, its source follows the crest, and its mean current grows by 1/XRS1 for each volt of gate swing, 83 uA/V. R1 of 40 kohm and the gain of M2's stage, the 60 kohm of R2 and R3 in parallel over RM2 of 64 kohm and M2's own 1/gm near 40 kohm, about 0.58, turn that into 1.03 x 83 uA/V x 40 kohm x 0.58 = 2.0 V/V at CONTROL if the crest were followed fully. The plot below shows the rise above the knee shallower than V_target at every corner, against s of 0.96 to 1.06 V/V. The crest is followed only in part at these swings, since M1's overdrive at the crest is comparable with the swing itself, so the hand figure is an upper bound and the sizing step must take the slope from simulation.
+The gate swing of M1 is the RF_IN swing divided by the capacitors. At resonance RF_IN swings 1.44 times the open-circuit amplitude at tt (the 83.4 ohm reactance of RF_IN over the 57.2 ohm loop), and CDET of 0.5 pF over CAT of 0.05 pF and about 0.15 pF of M1's gate gives 0.5/0.7, so the gate swings about 1.03 times a. Once M1 conducts only near the crest, its source follows the crest, and its mean current grows by 1/XRS1 for each volt of gate swing, 83 uA/V. R1 of 44 kohm and the gain of M2's stage, the 60 kohm of R2 and R3 in parallel over RM2 of 56 kohm and M2's own 1/gm near 40 kohm, about 0.63, turn that into 1.03 x 83 uA/V x 44 kohm x 0.63 = 2.4 V/V at CONTROL if the crest were followed fully. The crest is followed only in part at these swings, since M1's overdrive at the crest is comparable with the swing itself. The plot below compares the rise with V_target, and the sizing step must take the slope from simulation.
 
-The knee lies where CONTROL crosses FLOOR. The trim moves the reference current of M1R from about 1.4 to 5 uA, which moves node A at no input and with it the distance from CONTROL to FLOOR. The characterisation's knee line reads the amplitude where the clamp's injection falls below 10 nA. It gives 0.193 V at code 7 and 0.263 V at code 0 at tt, 0.181 and 0.263 V at ss and 0.195 and 0.263 V at ff, against a_low of 0.184, 0.165 and 0.204 V. At tt and ss no code places the knee at a_low.
+The trim moves the reference current of M1R in equal steps, which moves node A at no input by 20 to 23 mV a code and with it the amplitude where CONTROL crosses FLOOR. The characterisation's headroom line 1 reads the amplitude where the clamp's injection falls below 10 nA on the nine levels only. It gives 0.196 V at code 7 and 0.263 V at code 0 at tt, 0.194 and 0.262 V at ss and 0.197 and 0.263 V at ff, against a_low of 0.184, 0.165 and 0.204 V, so the line misses at tt and ss. The levels lie 2.5 dB apart and the injection falls between the levels of 0.147 and 0.196 V at the high codes, so the reading can't go below 0.196 V there. The code sweep, which also holds the meeting powers, finds the least tracking error at codes 2, 4 and 0 at tt, ss and ff, inside the trim span at tt and ss and at its end at ff.
+
+## Candidate codes
+
+The tracking bench predicts the code from node A at no input, the drop of the detector's quiescent current across R1, which the code moves by 20 mV or more. VGB at no input moves by only 3 mV a code, and mostly through the floor copy, so it says little about the knee. `inura characterise` runs the staircase at every code at tt, ss and ff and fits node A of the best code against a_low, the knee line, which `benches/network.inc` carries.
+
+| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at the optimum (V) |
+|---|---|---|---|---|
+| tt | 0.1841 | 2 | 25.3 | 1.0542 |
+| ss | 0.1649 | 4 | 26.6 | 1.0207 |
+| ff | 0.2041 | 0 | 26.7 | 1.0911 |
+
+The line is node A = 724.06 mV + 1797.09 mV/V x a_low. The deck computes its die's a_low from the meeting power of V_low, takes the two codes whose node A brackets the line's value, and runs a staircase for each. Where the higher of the two has VGB at no input below V_low, the deck raises both by a code until it doesn't, because a floor that low fails the gain row. A sign-off of 2026-12-23 on this schematic without that raise found 4 of the 40 samples above 1 dB of gain deviation, at 1.008 dB at worst. That worst die, sample 33, had VGB at no input about 3 mV below the typical die's at every code, and the deck had picked codes 1 and 2. The post script then picks between the two by the measured curves, as before, so the test of review finding R6 stands. `tests/test_candidates.py` runs `benches/candidates.control` in ngspice on readings of its own, and the characterisation page lists the whole sweep.
 
 ## Curves
 
@@ -60,21 +86,27 @@ The knee lies where CONTROL crosses FLOOR. The trim moves the reference current 
 
 ## Sign-off on the schematic
 
-`signoff run signoff/adaptive_bias_driver.toml` of 2026-12-23 ran the benches on this schematic at tt, ss and ff and over 40 samples at tt. Each figure is that of the code the tracking deck chose.
+`signoff run signoff/adaptive_bias_driver.toml` of 2026-12-23 ran the benches on this schematic at tt, ss and ff and over 40 samples at tt. Each figure is that of the code the tracking deck chose, which was code 2 at tt, 4 at ss and 0 at ff, and codes 1 to 4 over the samples.
 
 | Row | tt | ss | ff | 40 samples | Limit |
 |---|---|---|---|---|---|
-| tracking error (mV) | 52.0, code 1 | 35.5, code 6 | 43.1, code 0 | 34.7 to 59.3 | 30 at most |
-| gain deviation (dB) | 0.969 | 0.969 | 0.893 | 0.91 to 0.98 | 1 at most |
-| current ratio | 0.443 | 0.425 | 0.483 | 0.437 to 0.457 | 0.5 at most |
-| residue (mV) | 1.63 | 1.20 | 2.25 | 1.53 to 1.70 | 5 at most |
-| settling (us) | 0.058 | 0.077 | 0.059 | 0.056 to 0.073 | 5 at most |
-| bias current (uA) | 101.3 | 87.7 | 122.1 | 95.3 to 104.1 | 200 at most |
-| trim step (mV) | 0.50 | 0.085 | 0.37 | 0.47 to 0.55 | 2 at least |
-| stress (V) | 1.365 | 1.376 | 1.374 | | 1.5 at most |
+| tracking error (mV) | 25.0 | 26.4 | 27.4 | 23.9 to 30.5 | 30 at most |
+| gain deviation (dB) | 0.976 | 0.992 | 0.952 | 0.941 to 0.999 | 1 at most |
+| current ratio | 0.430 | 0.417 | 0.450 | 0.425 to 0.437 | 0.5 at most |
+| residue (mV) | 1.62 | 1.20 | 2.24 | 1.52 to 1.69 | 5 at most |
+| settling (us) | 0.065 | 0.069 | 0.054 | 0.063 to 0.068 | 5 at most |
+| bias current (uA) | 107.7 | 89.9 | 131.0 | 104.3 to 112.5 | 200 at most |
+| trim step (mV) | 2.75 | 2.75 | 2.88 | 2.59 to 2.95 | 2 at least |
+| stress (V) | 1.360 | 1.370 | 1.374 | | 1.5 at most |
 
-The residue stays within the 3 mV design target. The bias current's 150 uA design target at ff, top level, code 7 was not measured on this schematic. The sign-off's run at ff chose code 0. The plot run's worst distance from V_target over its held powers, which also counts the hold 6 dB above the top, is 53.8, 36.0 and 66.3 mV at tt for codes 0, 4 and 7, 65.4, 49.9 and 51.3 mV at ss and 40.6, 40.4 and 81.7 mV at ff. So the deck's candidate rule picked a worse code than code 4 at tt.
+The tracking row holds at tt, ss and ff on the schematic, and sample 3 alone misses it, at 30.5 mV. The residue stays within the 3 mV design target, and `inura characterise` reads 131.7 uA at ff, code 7, top level, within the 150 uA design target. Both faults of the block now fail their rows. The doubled detector width reads 28.0 to 37.1 mV of tracking error, above 30 mV at two corners, and the shorted switch reads a trim step of 0 mV.
+
+The code sweep of `inura characterise` is a second simulation of the tracking error at the codes that sign-off chose. It reads 25.3, 26.6 and 26.7 mV at tt, ss and ff against sign-off's 25.0, 26.4 and 27.4 mV, so the two agree within 0.7 mV. The sweep measures the settling drift with a window 60 ns earlier in place of the cycle averages, and it has no gain table, so it counts a code as holding the gain row where VGB never falls below V_low.
+
+The plot run reads the worst distance of VGB from V_target over its held powers, which also counts the hold 6 dB above the top, as 32.6, 34.6 and 65.7 mV at tt for codes 0, 4 and 7, 45.7, 22.1 and 47.2 mV at ss and 25.8, 54.9 and 85.6 mV at ff.
+
+The review's random fault draw, run again by hand with `signoff sim ... tracking --schematic --corner tt --samples 0` on a copy of the netlist, now fails the tracking row on both survivors. MBUF1 doubled in width reads 42.5 mV and MBUF3 doubled reads 64.3 mV, against 25.0 mV without a fault.
 
 ## What is not done
 
-The tracking error misses 30 mV. The knee sits above a_low at tt and ss for every code, the rise above the knee is 10 to 40% shallower than the target, and VGB rises by 20 to 40 mV below the knee through the clamp's gain. The trim step row misses, the replica misses 3 mV at ss by 0.7 mV, the floor's own mismatch is not computed, and the deck's candidate rule still reads VGB at no input. `signoff/pending` lists each of these.
+The tracking row misses 30 mV on one of the 40 samples, and the block's layout is not drawn. VGB at no input lies up to 1.8 mV below V_low at the best codes at tt and ss and up to 8.5 mV above it at ff, and the floor's fraction does not follow the plan's rule, since the floor's own mismatch is not computed. Headroom line 1, the knee's placement, misses at tt and ss on the nine levels. The gain check of `inura characterise` fails at every corner, because the trim now also moves the floor. `signoff/pending` lists each of these.
