@@ -985,6 +985,7 @@ def sweep_results(
     runs: dict[int, dict[str, float]], operating: dict[str, float],
 ) -> list[CodeResult]:
     """The tracking error of each code from its staircase, by the post script's own rule"""
+    # Import here, since inura.post imports this module
     from inura import post
 
     die = post.Die(figures.stage, [], [], figures.upper, figures.lower, figures.gain, load, top_dbm)

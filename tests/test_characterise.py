@@ -2,11 +2,12 @@
 
 import dataclasses
 import math
+import types
 from pathlib import Path
 
 import pytest
 
-from inura import characterise, equations, ngspice
+from inura import characterise, equations, fit, ngspice
 from inura.characterise import CharacterisationError, Headroom, Term
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -291,6 +292,41 @@ def sweep(errors, lowest=0.54):
         characterise.CodeResult(code, 1.1 - 0.02 * code, None if error is None else error * 1e-3, lowest)
         for code, error in enumerate(errors)
     ]
+
+
+# A corner whose V_target meets V_low 8 dB and V_high 1 dB below a top of -2.6 dBm
+MEETING_CORNER = types.SimpleNamespace(
+    corner="tt", lower=0.537, upper=0.774, meeting_dbm=lambda voltage, load: -10.6 if voltage < 0.6 else -3.6
+)
+
+
+def test_sweep_holds_take_the_meeting_powers_in_order():
+    holds = characterise.sweep_holds(MEETING_CORNER, 11.1, -2.6)
+    offsets = [round(offset, 6) for offset, _, _, _ in holds]
+    print(f"sweep offsets {offsets}")
+    assert offsets == [-20, -17.5, -15, -12.5, -10, -8, -7.5, -5, -2.5, -1, 0, 6]
+    assert [stop - start for _, _, start, stop in holds] == pytest.approx([0.3e-6] + [0.15e-6] * 11)
+    assert holds[-2][1] == pytest.approx(characterise.amplitude_at(-2.6))
+
+
+def test_sweep_holds_refuse_a_meeting_power_that_is_not_finite():
+    corner = types.SimpleNamespace(corner="tt", lower=0.537, upper=0.774, meeting_dbm=lambda voltage, load: math.nan)
+    with pytest.raises(CharacterisationError):
+        characterise.sweep_holds(corner, 11.1, -2.6)
+
+
+def test_sweep_results_leave_an_unsettled_code_without_an_error():
+    # VGB at 0.6 V at every hold, once settled and once 0.6 mV off its drift at one hold
+    holds = characterise.sweep_holds(MEETING_CORNER, 11.1, -2.6)
+    settled = {f"vgb_hold{index}": 0.6 for index in range(1, len(holds) + 1)}
+    settled.update({f"drift_hold{index}": 0.6 for index in range(1, len(holds) + 1)})
+    moving = dict(settled, drift_hold3=0.5994)
+    figures = types.SimpleNamespace(stage=fit.Line(43.2e-3, 0.348, (0.448, 0.774), 20, 3), upper=0.774, lower=0.537, gain=6.28)
+    results = characterise.sweep_results(figures, 11.1, -2.6, holds, {0: settled, 1: moving}, {"a_code0": 1.09, "a_code1": 1.07})
+    print(f"errors {[result.error for result in results]}")
+    # The top level sits on V_high, 0.774 V, so the settled code reads 174 mV by hand
+    assert results[0].error == pytest.approx(0.174, abs=1e-9) and results[0].lowest == 0.6
+    assert results[1].error is None and not results[1].usable(0.537)
 
 
 def test_best_node_a_at_the_vertex():

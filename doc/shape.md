@@ -17,7 +17,7 @@ The knee is made by six parts of the block's schematic.
 
 The clamp senses VGB after the buffer, so the buffer's offset is divided by the loop gain of the clamp. The capacitor XCS holds the source of M1 at the carrier, so M1 conducts near the crest of each cycle and its mean current grows nearly linearly with the amplitude once the swing exceeds its bias. Without XCS the source followed the gate through the gate-source capacitance of M1 and the detector barely rectified.
 
-The trim units are current sources, so each code adds the same current to the reference of M1R. The earlier series ladder of RB0 to RB3 changed the current as one over its resistance, which made the steps of the low codes five to twelve times smaller than those of the high codes, and its upper switch barely turned on at ss.
+The trim units are current sources, so each code adds the same current to the reference of M1R. The earlier series ladder of RB0 to RB3 changed the current as one over its resistance. In a scratch operating point of the earlier schematic, the current of one M1R unit rose by 0.09 uA from code 0 to code 1 and by 0.64 uA from code 6 to code 7 at tt, and at ss VGB rose by only 0.09 mV from code 3 to code 4.
 
 ## Why the floor moves with the code
 
