@@ -1455,15 +1455,15 @@ def knee_line_section(result: Characterisation) -> str:
         for point in knee.points
     ]
     header = ["Corner", "a_low (V)", "Best code", "Its tracking error (mV)", "Node A at the optimum (V)"]
+    # Refuse a result without the whole sweep
+    if result.sweeps is None or any(len(result.sweeps.get(corner, [])) != len(SWEEP_CODES) for corner in TABLE_CORNERS):
+        raise CharacterisationError("the result lacks the code sweep behind the knee line")
+    by_code = {corner: {entry.code: entry for entry in result.sweeps[corner]} for corner in TABLE_CORNERS}
     sweep_rows = []
     for code in SWEEP_CODES:
         row = [str(code)]
         for corner in TABLE_CORNERS:
-            found = [item for item in (result.sweeps or {}).get(corner, []) if item.code == code]
-            if not found:
-                row += ["not run", "not run"]
-                continue
-            item = found[0]
+            item = by_code[corner][code]
             error = "unsettled" if item.error is None else f"{item.error * 1e3:.1f}"
             if item.error is not None and not item.usable(result.corners[corner].lower):
                 error += ", below V_low"

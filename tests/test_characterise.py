@@ -476,3 +476,24 @@ def test_gain_check_misses_are_named_on_the_page():
     with pytest.raises(CharacterisationError):
         characterise.check_gain(1.0, 1.101)
     assert characterise.check_gain(1.0, 1.099) == pytest.approx(1.099)
+
+
+def test_knee_line_page_refuses_a_missing_sweep():
+    network = characterise.Network(11.1, 5e-9, 1e-9, 2e-12, 6.0, -80.0, -2.5, characterise.KneeLine(0.75, 1.5, ()))
+    partial = {corner: sweep([20] * 8) for corner in ("tt", "ss")}
+    for sweeps in (None, partial):
+        result = characterise.Characterisation({}, network, {}, {}, 1.0, "2026-12-23", (), sweeps)
+        with pytest.raises(CharacterisationError):
+            characterise.knee_line_section(result)
+
+
+def test_knee_line_page_shows_every_code_of_the_sweep():
+    point = characterise.KneePoint("tt", 0.184, 2, 0.024, 1.055)
+    network = characterise.Network(11.1, 5e-9, 1e-9, 2e-12, 6.0, -80.0, -2.5, characterise.KneeLine(0.75, 1.5, (point,)))
+    sweeps = {corner: sweep([40, 30, 24, 26, 35, None, 50, 60], lowest=0.54) for corner in ("tt", "ss", "ff")}
+    corners = {corner: types.SimpleNamespace(lower=0.537 if corner != "ss" else 0.55) for corner in sweeps}
+    result = characterise.Characterisation(corners, network, {}, {}, 1.0, "2026-12-23", (), sweeps)
+    page = characterise.knee_line_section(result)
+    print(page.splitlines()[-8:])
+    assert "| 2 | 1.0600 | 24.0 | 1.0600 | 24.0, below V_low | 1.0600 | 24.0 |" in page
+    assert "| 5 | 1.0000 | unsettled | 1.0000 | unsettled | 1.0000 | unsettled |" in page
