@@ -64,6 +64,7 @@ if settled eq 0
   quit
 end
 source $ROOT/benches/bias_limits.control
+source $ROOT/benches/lower_limit.control
 if lower eq 0
   quit
 end

@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from inura import characterise, convergence, ngspice, rate, shape, solvers
+from inura import characterise, convergence, driver, ngspice, rate, shape, solvers
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -49,8 +49,8 @@ def main(argv: list[str] | None = None) -> int:
         "characterise",
         "fit G_m and V_i per corner, find the bias limits and gain, and write the networks",
         "Fit the large-signal G_m and V_i of the bare driver and the stage at tt, ss, ff, sf and fs, "
-        "find V_high, V_low and the gain, pick Z_opt and the networks, run the headroom staircases at "
-        "tt, ss and ff, fit the knee line of the candidate codes, and write benches/network.inc, "
+        "find V_high, V_low and the gain, pick Z_opt and the networks, run the staircase of every trim code "
+        "at tt, ss and ff for the headroom and the knee line of the candidate codes, and write benches/network.inc, "
         "benches/characterisation.toml and doc/characterisation.md.",
         characterise_command,
     )
@@ -145,7 +145,7 @@ def characterise_command(arguments: argparse.Namespace) -> int:
     root = arguments.root.resolve()
     try:
         result = characterise.run(root, arguments.workers)
-    except (characterise.CharacterisationError, ngspice.NgspiceError, ValueError) as error:
+    except (driver.CharacterisationError, ngspice.NgspiceError, ValueError) as error:
         print(f"inura: {error}", file=sys.stderr)
         return 1
     for path in characterise.write(result, root):

@@ -7,9 +7,9 @@ from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from inura import characterise, equations, fit, ngspice
+from inura import driver, equations, fit, networks, ngspice
 
-CARRIER_HZ = characterise.CARRIER_HZ
+CARRIER_HZ = networks.CARRIER_HZ
 PERIOD = 1 / CARRIER_HZ
 
 # Windows of the plan's rules
@@ -21,7 +21,7 @@ DRIFT_WINDOW = 0.1e-6
 DRIFT_LIMIT = 0.1e-3
 GAIN_LIMIT_DB = 1.0
 STEP_DB = 10.0
-ABOVE_TOP_DB = characterise.ABOVE_TOP_DB
+ABOVE_TOP_DB = networks.ABOVE_TOP_DB
 
 # Points of the tracking error between levels
 GRID_DB = 0.05
@@ -31,7 +31,7 @@ MEETING_AGREEMENT_DB = 0.01
 
 TRACKING_EXPECT = (
     "supply", "input_top_dbm", "z_opt", "hold_count", "meeting_low_offset_db", "meeting_high_offset_db",
-    "gate_0", "current_0", "bias_0", "load_0", "vgb_no_input_code7", "candidates_qualified",
+    "gate_0", "current_0", "bias_0", "load_0", "vgb_no_input_code7", "low_amplitude", "candidates_qualified",
     "candidate_first", "candidate_second",
 )
 
@@ -208,11 +208,11 @@ def read_waveform(path: Path) -> tuple[list[float], list[float]]:
 
 def die_from(values: dict[str, float], squares: float) -> Die:
     """The die's line, gain table and limits from the forced runs"""
-    voltages, currents = characterise.table(values, "gate", "current")
-    biases, loads = characterise.table(values, "bias", "load")
+    voltages, currents = driver.table(values, "gate", "current")
+    biases, loads = driver.table(values, "bias", "load")
     supply = values["supply"]
     line = fit.line(voltages, currents, squares, supply)
-    gains = [characterise.transducer_gain(load) for load in loads]
+    gains = [networks.transducer_gain(load) for load in loads]
     upper = equations.upper_limit(supply, line.threshold)
     return Die(
         line,
@@ -304,6 +304,24 @@ def meeting_notes(die: Die, values: dict[str, float], offsets: Sequence[float]) 
                 f"so its hold sits at the {end}"
             )
     return notes
+
+
+def low_amplitude_check(die: Die, values: dict[str, float]) -> float:
+    """The deck's a_low against the die's own, in dB, failing beyond MEETING_AGREEMENT_DB.
+
+    The deck computes a_low in its control language from its own meeting
+    power, and its candidate codes rest on it.
+    """
+    own = networks.amplitude_at(die.meeting_dbm(die.lower))
+    printed = values["low_amplitude"]
+    if not (math.isfinite(printed) and printed > 0 and math.isfinite(own) and own > 0):
+        raise PostError(f"the deck's a_low of {printed} V can't be compared with the die's own of {own} V")
+    apart = 20 * math.log10(printed / own)
+    if abs(apart) > MEETING_AGREEMENT_DB:
+        raise PostError(
+            f"the deck puts a_low at {printed:.6f} V, the die's own is {own:.6f} V, {apart:+.4f} dB apart"
+        )
+    return apart
 
 
 def held_curve(holds: Sequence[Hold]) -> tuple[list[float], list[float]]:
@@ -410,7 +428,7 @@ def choose(candidates: Sequence[Figures]) -> Figures:
 def tracking(folder: Path, root: Path) -> list[str]:
     """The figure lines of a tracking run"""
     values = read_log(folder / "run.log", TRACKING_EXPECT)
-    die = die_from(values, characterise.driver_geometry(root).squares)
+    die = die_from(values, driver.driver_geometry(root).squares)
     lines = [
         f"v_high = {die.upper:.6g}",
         f"v_low = {die.lower:.6g}",
@@ -434,6 +452,7 @@ def tracking(folder: Path, root: Path) -> list[str]:
         candidates.append(figures(die, code, staircases[code], ends, means))
     chosen = choose(candidates)
     lines += meeting_notes(die, values, [hold.offset_db for hold in staircases[chosen.code]])
+    low_amplitude_check(die, values)
 
     # Print VGB of each hold and its least rise, for review finding R1
     holds = staircases[chosen.code]
@@ -469,7 +488,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     try:
         lines = BENCHES[arguments[0]](Path(folder), Path.cwd())
-    except (PostError, ValueError, KeyError, characterise.CharacterisationError) as error:
+    except (PostError, ValueError, KeyError, driver.CharacterisationError) as error:
         print(f"inura.post: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

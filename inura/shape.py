@@ -11,7 +11,9 @@ import numpy as np
 from scipy import optimize
 
 from inura import equations, units
-from inura.characterise import FIGURES_FILE, LEVEL_STEP_DB, LEVELS, PORT_OHM, TABLE_CORNERS
+from inura.characterise import FIGURES_FILE
+from inura.driver import TABLE_CORNERS
+from inura.networks import LEVEL_STEP_DB, LEVELS, PORT_OHM
 
 # Grid over the input range, in dB
 GRID_STEP_DB = 0.05
@@ -22,6 +24,9 @@ BELOW_FLOOR = 1e-6
 
 # Widths of the hinge's knee, in volts of amplitude
 KNEE_WIDTHS = (0.020, 0.040)
+
+# a0 of the exponential's start, as a fraction of the meeting amplitude
+EXPONENTIAL_START = 0.4
 
 # Stopping rule of each pass of the search
 # Fail a pass that reaches EVALUATIONS before it settles, so that a search
@@ -253,30 +258,27 @@ def hinge(width: float) -> Callable[[np.ndarray, np.ndarray], np.ndarray]:
 
 
 def square_starts(target: Target) -> list[list[float]]:
-    """Square laws that reach V_high at half, once and twice the meeting amplitude"""
+    """The square law that reaches V_high at the meeting amplitude"""
     span = target.upper - target.lower
-    return [[math.log(span / (scale * target.meeting) ** 2)] for scale in (0.5, 1.0, 2.0)]
+    return [[math.log(span / target.meeting**2)]]
 
 
 def exponential_starts(target: Target) -> list[list[float]]:
-    """Exponentials of a0 from a tenth to all of the meeting amplitude, each reaching V_high there"""
+    """The exponential of a0 at 0.4 of the meeting amplitude, reaching V_high there.
+
+    An a0 of a tenth or a fifth of the meeting amplitude stops the search
+    in a worse minimum, so the start sits at 0.4.
+    """
     span = target.upper - target.lower
-    starts = []
-    for fraction in (0.1, 0.2, 0.4, 0.8):
-        scale = fraction * target.meeting
-        starts.append([math.log(span / math.expm1(target.meeting / scale)), math.log(scale)])
-    return starts
+    scale = EXPONENTIAL_START * target.meeting
+    return [[math.log(span / math.expm1(target.meeting / scale)), math.log(scale)]]
 
 
 def hinge_starts(width: float) -> Callable[[Target], list[list[float]]]:
-    """Knees from one width below to two above a_low, at the target's slope and 1.2 times it"""
+    """The hinge whose knee lies at a_low, at the target's slope"""
 
     def starts(target: Target) -> list[list[float]]:
-        return [
-            [target.leaving + offset * width, math.log(scale * target.slope)]
-            for offset in (-1, 0, 1, 2)
-            for scale in (1.0, 1.2)
-        ]
+        return [[target.leaving, math.log(target.slope)]]
 
     return starts
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from inura import characterise, ngspice, post
+from inura import driver, networks, ngspice, post
 
 PROJECT = Path(__file__).resolve().parents[1]
 BENCHES = PROJECT / "benches"
@@ -43,7 +43,7 @@ AMPLITUDE_TOLERANCE = 1e-5
 
 @pytest.mark.parametrize("path", [BENCHES / "tracking.sp", BENCHES / "pae.sp"], ids=lambda path: path.name)
 def test_line_fit_takes_the_schematic_width_over_length(path):
-    geometry = characterise.driver_geometry(PROJECT)
+    geometry = driver.driver_geometry(PROJECT)
     found = SQUARES.findall(path.read_text())
     print(f"{path.name}: W/L {found}, driver_core {geometry.width * 1e6:g} um / {geometry.length * 1e6:g} um")
     assert len(found) == 1
@@ -68,7 +68,7 @@ def meeting_runs() -> dict[str, dict[str, float]]:
 
 def die_of(values: dict[str, float]) -> post.Die:
     """The die that the post script fits to the deck's sweeps"""
-    return post.die_from(values, characterise.driver_geometry(PROJECT).squares)
+    return post.die_from(values, driver.driver_geometry(PROJECT).squares)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -111,7 +111,7 @@ def test_staircase_holds_each_level_and_meeting(corner, meeting_runs):
         assert length == pytest.approx(wanted, abs=TIME_TOLERANCE)
 
     # Envelope of each hold, from its start or the edge after it to its stop, at the port's amplitude
-    top = characterise.port_amplitudes(values["input_top_dbm"])[characterise.LEVELS - 1]
+    top = networks.port_amplitudes(values["input_top_dbm"])[networks.LEVELS - 1]
     envelope = [values[f"envelope_{index}"] for index in range(4 * count)]
     for hold, offset in enumerate(offsets):
         begin, amplitude, end, held = envelope[4 * hold : 4 * hold + 4]

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from inura import characterise, fit, ngspice
+from inura import driver, fit, ngspice
 
 PROJECT = Path(__file__).resolve().parents[1]
 DECK = Path(__file__).parent / "cases" / "gm_vt_direct_sweep.sp"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-KINDS = characterise.KINDS
+KINDS = driver.KINDS
 
 # Figures that the deck must print
 FIGURES = tuple(f"{kind}_{figure}" for kind in KINDS for figure in ("gm", "vi", "passes"))
@@ -62,7 +62,7 @@ def deck_values() -> dict[str, dict[str, float]]:
 @pytest.fixture(scope="module")
 def python_lines():
     """Python's lines and sweeps by kind and corner"""
-    return characterise.fit_lines(PROJECT, CORNERS)
+    return driver.fit_lines(PROJECT, CORNERS)
 
 
 # Deck against Python
@@ -83,14 +83,14 @@ def test_deck_fit_matches_python_fit(corner, deck_values, python_lines):
 
 
 def test_deck_has_geometry_of_driver_core():
-    netlist = characterise.driver_geometry(PROJECT)
+    netlist = driver.driver_geometry(PROJECT)
     text = DECK.read_text()
 
     # Read the deck's XMD line
-    found = characterise.DRIVER_LINE.findall(text)
+    found = driver.DRIVER_LINE.findall(text)
     assert len(found) == 1, f"{DECK.name} holds {len(found)} XMD lines in the expected form, not one"
     width, length, fingers = found[0]
-    deck = characterise.Geometry(float(width) * 1e-6, float(length) * 1e-6, int(fingers))
+    deck = driver.Geometry(float(width) * 1e-6, float(length) * 1e-6, int(fingers))
     print(f"XMD in {DECK.name}: {deck}, in driver_core: {netlist}")
     assert deck == netlist
 

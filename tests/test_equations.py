@@ -1,5 +1,7 @@
 """Unit conversions, equations (1) and (2) and the bias limits"""
 
+import re
+
 import pytest
 import sympy
 
@@ -165,6 +167,21 @@ def test_lower_limit_just_past_the_edge():
     with pytest.raises(ValueError):
         equations.lower_limit([0.5, 0.8], [5.21, 6.2], 0.8)
     assert equations.lower_limit([0.5, 0.8], [5.19, 6.2], 0.8) == pytest.approx(0.5 + 0.3 * 0.01 / 1.01)
+
+
+@pytest.mark.parametrize("bias", [0.39, 0.85], ids=["below", "above"])
+def test_bias_outside_the_table_reports_its_ends(bias):
+    # The table BIASES runs from 0.40 V to 0.80 V by hand
+    with pytest.raises(ValueError, match="outside the table") as caught:
+        equations.gain_at(BIASES, GAINS, bias)
+    print(caught.value)
+
+    # Read the bias and both ends out of the message
+    found = re.search(r"bias (\S+) V lies outside the table, (\S+) to (\S+) V", str(caught.value))
+    assert found is not None
+    assert float(found.group(1)) == bias
+    assert float(found.group(2)) == 0.40
+    assert float(found.group(3)) == 0.80
 
 
 @pytest.mark.parametrize(

@@ -1,6 +1,7 @@
 """Line fit of G_m and V_i"""
 
 import math
+import re
 
 import pytest
 
@@ -104,6 +105,23 @@ def test_line_that_never_settles_fails():
         assert "still moved" in str(error) or "does not rise" in str(error)
     else:
         pytest.fail(f"the fit settled at V_i {line.threshold:.4f} V after {line.iterations} passes")
+
+
+@pytest.mark.parametrize("start_offset", [2.5e-3, -2.5e-3], ids=["start_above", "start_below"])
+def test_line_that_never_settles_reports_the_last_movement(monkeypatch, start_offset):
+    # Allow one pass, which moves V_i from the crossing onto THRESHOLD, so by 2.500 mV by hand.
+    # The crossing above V_i makes the movement negative, so the figure reads positive only through abs.
+    monkeypatch.setattr(fit, "ITERATIONS", 1)
+    voltages, currents = sweep(start_offset)
+    with pytest.raises(FitError, match="still moved") as caught:
+        fit.line(voltages, currents, SQUARES, SUPPLY)
+    print(caught.value)
+
+    # Read the figure and the passes out of the message
+    found = re.search(r"moved by (\S+) mV after (\d+) passes", str(caught.value))
+    assert found is not None
+    assert float(found.group(1)) == pytest.approx(2.5, abs=1e-3)
+    assert int(found.group(2)) == 1
 
 
 # Least number of points

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from inura import characterise, fit, ngspice, post
+from inura import driver, fit, networks, ngspice, post
 from inura.post import Die, Figures, Hold, PostError
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -545,6 +545,37 @@ def test_meeting_notes_of_meetings_outside_the_range():
         assert len(offsets) == 13
 
 
+@pytest.mark.parametrize("shift, agrees", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_low_amplitude_just_past_the_agreement(shift, agrees):
+    # a_low of R6_DIE moved by SHIFT in dB
+    own = networks.amplitude_at(R6_DIE.meeting_dbm(R6_DIE.lower))
+    values = {"low_amplitude": own * 10 ** (shift / 20)}
+    print(f"a_low {own:.6f} V moved {shift:+.3f} dB")
+    if agrees:
+        assert post.low_amplitude_check(R6_DIE, values) == pytest.approx(shift, abs=1e-9)
+    else:
+        with pytest.raises(PostError, match="die's own"):
+            post.low_amplitude_check(R6_DIE, values)
+
+
+def test_low_amplitude_by_hand():
+    # V_low's meeting power P gives a_low = sqrt(400 P), so 1 mW gives 0.6325 V
+    die = replace(R6_DIE, top_dbm=0.0)
+    power = die.meeting_dbm(die.lower)
+    own = math.sqrt(400 * 10 ** ((power - 30) / 10))
+    print(f"meeting {power:.4f} dBm, a_low {own:.6f} V")
+    assert post.low_amplitude_check(die, {"low_amplitude": own}) == pytest.approx(0.0, abs=1e-9)
+    assert networks.amplitude_at(0.0) == pytest.approx(0.632456, abs=1e-6)
+    with pytest.raises(PostError):
+        post.low_amplitude_check(die, {"low_amplitude": 2 * own})
+
+
+@pytest.mark.parametrize("printed", [0.0, -0.2, float("nan")])
+def test_low_amplitude_garbled_fails(printed):
+    with pytest.raises(PostError, match="can't be compared"):
+        post.low_amplitude_check(R6_DIE, {"low_amplitude": printed})
+
+
 def test_gain_deviation_counts_a_gain_above_the_reference():
     # Take a table that climbs 1.5 dB from V_high to 0.9 V, and VGB 26 mV over V_high at the top level
     die = replace(R6_DIE, gains=[5.88, 6.28, 7.78])
@@ -600,7 +631,7 @@ def run_sweeps() -> list[str]:
 def run_die() -> Die:
     """The die that the post script fits to the run's sweeps"""
     text = "\n".join(run_sweeps() + ["input_top_dbm = -2.5", "z_opt = 11.1", f"supply = {RUN_SUPPLY:g}"])
-    return post.die_from(ngspice.parse_output("run", text, "", 0), characterise.driver_geometry(PROJECT).squares)
+    return post.die_from(ngspice.parse_output("run", text, "", 0), driver.driver_geometry(PROJECT).squares)
 
 
 RUN_DIE = run_die()
@@ -645,6 +676,7 @@ def run_log(printed: dict[str, dict[str, float]]) -> str:
     # Meeting powers and the staircase
     low, high = meeting_offsets(RUN_DIE)
     lines += [f"meeting_low_offset_db = {low:g}", f"meeting_high_offset_db = {high:g}"]
+    lines.append(f"low_amplitude = {networks.amplitude_at(RUN_DIE.meeting_dbm(RUN_DIE.lower)):.8g}")
     for hold, (stop, offset) in enumerate(zip(RUN_STOPS, RUN_OFFSETS), 1):
         lines += [f"hold_stop{hold} = {stop:g}", f"hold_offset_db{hold} = {offset:g}"]
     lines.append(f"hold_count = {len(RUN_OFFSETS)}")
@@ -757,6 +789,12 @@ def moved_meeting(text: str) -> str:
     return text.replace(f"meeting_low_offset_db = {low:g}", f"meeting_low_offset_db = {low + 0.05:g}")
 
 
+def moved_low_amplitude(text: str) -> str:
+    """The log with the deck's a_low 1% above the die's own, 0.086 dB"""
+    own = networks.amplitude_at(RUN_DIE.meeting_dbm(RUN_DIE.lower))
+    return text.replace(f"low_amplitude = {own:.8g}", f"low_amplitude = {own * 1.01:.8g}")
+
+
 @pytest.mark.parametrize(
     "change",
     [
@@ -764,8 +802,10 @@ def moved_meeting(text: str) -> str:
         lambda text: text.replace("hold_count = 13", "hold_count = 13.5"),
         lambda text: text.replace("hold_count = 13", "hold_count = 14"),
         lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("hold_offset_db8 ")),
+        moved_low_amplitude,
+        lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("low_amplitude ")),
     ],
-    ids=["meeting_moved", "count_not_whole", "count_past_the_holds", "missing_offset"],
+    ids=["meeting_moved", "count_not_whole", "count_past_the_holds", "missing_offset", "a_low_moved", "missing_a_low"],
 )
 def test_tracking_run_with_a_bad_staircase_fails(run, tmp_path, change):
     folder, _ = run
@@ -786,7 +826,7 @@ def test_holds_from_just_past_the_movement_limit(run):
     values = post.read_log(folder / "run.log", post.TRACKING_EXPECT)
     times, vgb = staircase(run_vgbs(5), RUN_RISE, RUN_FALL)
     ramp_start = RUN_STOPS[1] - 50e-9
-    die = post.die_from(values, characterise.driver_geometry(PROJECT).squares)
+    die = post.die_from(values, driver.driver_geometry(PROJECT).squares)
     for movement, keeps in ((0.49e-3, True), (0.51e-3, False)):
         slope = movement / (50e-9 - PERIOD / 2)
         ramped = [

@@ -1,6 +1,7 @@
 """Shape bounds of the VGB curve"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -138,6 +139,23 @@ def test_just_past_the_floor_tolerance(targets, dip, refused):
         assert error == pytest.approx(dip, abs=1e-12)
 
 
+def test_dip_below_v_low_reports_its_depth_and_amplitude(targets):
+    # Dip 10 uV at the lowest level and 25 uV at -21.5 dBm, where a = 20 x 10^-2.575 = 0.0532 V by hand
+    target = targets["tt"]
+    curve = target.voltages.copy()
+    curve[0] = target.lower - 10e-6
+    curve[20] = target.lower - 25e-6
+    with pytest.raises(ShapeError, match="below V_low") as caught:
+        shape.worst_error(target, curve)
+    print(caught.value)
+
+    # Read the deeper dip and its amplitude out of the message
+    found = re.search(r"falls (\S+) uV below V_low at a = (\S+) V", str(caught.value))
+    assert found is not None
+    assert float(found.group(1)) == pytest.approx(25.0, abs=0.01)
+    assert float(found.group(2)) == pytest.approx(0.0532, abs=1e-4)
+
+
 @pytest.mark.parametrize(
     "curve",
     [
@@ -168,13 +186,53 @@ def test_bound_against_the_plan(found, index, name):
         assert bound.error * 1e3 >= plan - AGREEMENT_MV
 
 
+def exponential_from(fractions):
+    """The exponential searched from a0 at each of FRACTIONS of the meeting amplitude"""
+    exponential = shape.SHAPES[1]
+
+    def starts(target):
+        span = target.upper - target.lower
+        return [
+            [math.log(span / math.expm1(1 / fraction)), math.log(fraction * target.meeting)] for fraction in fractions
+        ]
+
+    return shape.Shape(exponential.name, exponential.lift, starts)
+
+
 def test_fit_takes_the_least_in_either_order(targets):
+    # a0 at a tenth of the meeting amplitude stops about 39 mV above a0 at 0.4 of it
     target = targets["tt"]
-    square = shape.SHAPES[0]
-    forward = shape.fit(target, square)
-    backward = shape.fit(target, shape.Shape(square.name, square.lift, lambda target: square.starts(target)[::-1]))
-    print(f"starts in order {forward.error * 1e3:.6f} mV, reversed {backward.error * 1e3:.6f} mV")
+    forward = shape.fit(target, exponential_from((0.1, 0.4)))
+    backward = shape.fit(target, exponential_from((0.4, 0.1)))
+    alone = shape.fit(target, exponential_from((0.1,)))
+    print(f"starts in order {forward.error * 1e3:.6f} mV, reversed {backward.error * 1e3:.6f} mV, 0.1 alone {alone.error * 1e3:.3f} mV")
     assert backward.error == pytest.approx(forward.error, abs=1e-9)
+    assert alone.error > forward.error + 0.03
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_one_start_a_shape_reaches_the_bound_of_many(targets, found, name):
+    # The starts that the search used before give the same bound as its one start
+    many = [
+        exponential_from((0.1, 0.2, 0.4, 0.8)),
+        *(
+            shape.Shape(item.name, item.lift, lambda target, width=width: [
+                [target.leaving + offset * width, math.log(scale * target.slope)]
+                for offset in (-1, 0, 1, 2)
+                for scale in (1.0, 1.2)
+            ])
+            for item, width in zip(shape.SHAPES[2:], shape.KNEE_WIDTHS)
+        ),
+    ]
+    square = shape.SHAPES[0]
+    span = targets[name].upper - targets[name].lower
+    many.insert(0, shape.Shape(square.name, square.lift, lambda target: [
+        [math.log(span / (scale * target.meeting) ** 2)] for scale in (0.5, 1.0, 2.0)
+    ]))
+    for index, item in enumerate(many):
+        bound = shape.fit(targets[name], item)
+        print(f"{item.name} at {name}: one start {found[index, name].error * 1e3:.4f} mV, many {bound.error * 1e3:.4f} mV")
+        assert found[index, name].error == pytest.approx(bound.error, abs=1e-6)
 
 
 def test_just_past_the_evaluation_limit(found, targets):

@@ -1,0 +1,156 @@
+"""Code sweep and knee line"""
+
+import dataclasses
+import math
+import types
+
+import pytest
+
+from inura import driver, fit, knee, networks
+
+
+# Knee line
+
+# Node A of 0.75 V + 1.5 x a at 0.25, 0.5 and 0.75 V, all exact in binary
+KNEE_POINTS = [(0.25, 1.125), (0.5, 1.5), (0.75, 1.875)]
+
+
+def test_knee_line_hand_points():
+    offset, slope = knee.knee_line(KNEE_POINTS)
+    print(f"knee line {offset * 1e3:g} mV + {slope * 1e3:g} mV/V x a")
+    assert (offset, slope) == (0.75, 1.5)
+
+
+def test_knee_line_in_either_order():
+    points = [(0.197, 1.052), (0.186, 1.021), (0.263, 1.091), (0.163, 1.002)]
+    forward = knee.knee_line(points)
+    backward = knee.knee_line(points[::-1])
+    print(f"forward {forward}, backward {backward}")
+    assert backward == pytest.approx(forward, rel=1e-12, abs=1e-15)
+
+
+def test_garbled_knee_points_fail():
+    for points in (
+        KNEE_POINTS[:2],
+        [(0.3, 1.07), (0.3, 1.06), (0.3, 1.05)],
+        KNEE_POINTS[:2] + [(0.75, float("nan"))],
+        KNEE_POINTS[:2] + [(float("nan"), 1.875)],
+    ):
+        with pytest.raises(driver.CharacterisationError):
+            knee.knee_line(points)
+
+
+# Code sweep results of a die with V_low at 0.537 V: node A falls 20 mV a code
+def sweep(errors, lowest=0.54):
+    """Code results with the given errors in mV, None for an unsettled code"""
+    return [
+        knee.CodeResult(code, 1.1 - 0.02 * code, None if error is None else error * 1e-3, lowest)
+        for code, error in enumerate(errors)
+    ]
+
+
+# A corner whose V_target meets V_low 8 dB and V_high 1 dB below a top of -2.6 dBm
+MEETING_CORNER = types.SimpleNamespace(
+    corner="tt", lower=0.537, upper=0.774, meeting_dbm=lambda voltage, load: -10.6 if voltage < 0.6 else -3.6
+)
+
+
+def test_sweep_holds_take_the_meeting_powers_in_order():
+    holds = knee.sweep_holds(MEETING_CORNER, 11.1, -2.6)
+    offsets = [round(offset, 6) for offset, _, _, _ in holds]
+    print(f"sweep offsets {offsets}")
+    assert offsets == [-20, -17.5, -15, -12.5, -10, -8, -7.5, -5, -2.5, -1, 0, 6]
+    assert [stop - start for _, _, start, stop in holds] == pytest.approx([0.3e-6] + [0.15e-6] * 11)
+    assert holds[-2][1] == pytest.approx(networks.amplitude_at(-2.6))
+
+
+def test_sweep_holds_refuse_a_meeting_power_that_is_not_finite():
+    corner = types.SimpleNamespace(corner="tt", lower=0.537, upper=0.774, meeting_dbm=lambda voltage, load: math.nan)
+    with pytest.raises(driver.CharacterisationError):
+        knee.sweep_holds(corner, 11.1, -2.6)
+
+
+def test_sweep_results_leave_an_unsettled_code_without_an_error():
+    # VGB at 0.6 V at every hold, once settled and once 0.6 mV off its drift at one hold
+    holds = knee.sweep_holds(MEETING_CORNER, 11.1, -2.6)
+    settled = {f"vgb_hold{index}": 0.6 for index in range(1, len(holds) + 1)}
+    settled.update({f"drift_hold{index}": 0.6 for index in range(1, len(holds) + 1)})
+    moving = dict(settled, drift_hold3=0.5994)
+    figures = types.SimpleNamespace(stage=fit.Line(43.2e-3, 0.348, (0.448, 0.774), 20, 3), upper=0.774, lower=0.537, gain=6.28)
+    results = knee.sweep_results(figures, 11.1, -2.6, holds, {0: settled, 1: moving}, {"a_code0": 1.09, "a_code1": 1.07})
+    print(f"errors {[result.error for result in results]}")
+    # The top level sits on V_high, 0.774 V, so the settled code reads 174 mV by hand
+    assert results[0].error == pytest.approx(0.174, abs=1e-9) and results[0].lowest == 0.6
+    assert results[1].error is None and not results[1].usable(0.537)
+
+
+def test_best_node_a_at_the_vertex():
+    # Errors of 30, 24 and 26 mV at node A 1.08, 1.06 and 1.04 V. In steps u of
+    # 20 mV from 1.06 V the parabola is 24 + 2u + 4u^2 mV, whose vertex lies at
+    # u = -0.25, so node A is 1.055 V by hand.
+    code, error, node_a = knee.best_node_a(sweep([40, 30, 24, 26, 35]), 0.537)
+    print(f"best code {code}, {error * 1e3:.1f} mV, node A {node_a:.4f} V")
+    assert (code, error) == (2, 0.024)
+    assert node_a == pytest.approx(1.055, abs=1e-9)
+
+
+def test_best_node_a_in_either_order():
+    results = sweep([40, 30, 24, 26, 35])
+    assert knee.best_node_a(results[::-1], 0.537) == knee.best_node_a(results, 0.537)
+    # Unequal errors at the two ends pick the lesser in both orders
+    for errors in ([20, 30, 40], [40, 30, 20]):
+        code, error, _ = knee.best_node_a(sweep(errors), 0.537)
+        assert error == pytest.approx(0.020, abs=1e-12) and code == errors.index(20)
+
+
+def test_best_node_a_at_the_end_of_the_trim():
+    code, error, node_a = knee.best_node_a(sweep([21, 30, 40]), 0.537)
+    assert (code, node_a) == (0, 1.1)
+    assert error == pytest.approx(0.021, abs=1e-12)
+
+
+def test_best_node_a_leaves_out_unsettled_and_low_codes():
+    results = sweep([None, 30, 24, 26])
+    results[2] = dataclasses.replace(results[2], lowest=0.5369)
+    code, error, node_a = knee.best_node_a(results, 0.537)
+    assert (code, node_a) == (3, 1.04)
+    assert error == pytest.approx(0.026, abs=1e-12)
+    with pytest.raises(driver.CharacterisationError):
+        knee.best_node_a(sweep([None, None]), 0.537)
+    with pytest.raises(driver.CharacterisationError):
+        knee.best_node_a(sweep([20, 30], lowest=0.5), 0.537)
+
+
+# Code sweep deck
+
+def test_code_sweep_deck_reads_the_headroom_at_the_top_level(tmp_path):
+    holds = knee.sweep_holds(MEETING_CORNER, 11.1, -2.6)
+    deck = knee.code_sweep_deck(tmp_path, "tt", 3, "* network", holds)
+    print(deck.text[-1500:])
+
+    # Find the top level's hold, the eleventh of twelve
+    top = [index for index, (offset, _, _, _) in enumerate(holds) if offset == 0]
+    assert top == [10]
+    stop = holds[10][3]
+    tail = stop - 20 / 2.4e9
+    window = f"from={tail:.6g} to={stop:.6g}"
+    for name, kind in (
+        ("detector_margin", "min"), ("control_current", "avg"), ("drain_source", "max"),
+        ("drain_gate", "max"), ("gate_source", "max"), ("vdd_current", "avg"),
+    ):
+        assert f"meas tran {name} {kind} " in deck.text
+        line = next(line for line in deck.text.splitlines() if line.startswith(f"meas tran {name} "))
+        assert line.endswith(window), line
+
+    # Expect the figures of every hold and of the top level
+    assert {"vgb_hold12", "drift_hold12", "clamp_hold12", "detector_margin", "vdd_current"} <= set(deck.expect)
+    assert "v(xdut.a) - v(xdut.detector_source) - " in deck.text
+
+
+def test_code_sweep_deck_without_a_top_level_fails(tmp_path):
+    holds = knee.sweep_holds(MEETING_CORNER, 11.1, -2.6)
+    without = [hold for hold in holds if hold[0] != 0]
+    twice = holds[:11] + [holds[10]] + holds[11:]
+    for garbled in (without, twice):
+        with pytest.raises(driver.CharacterisationError, match="top level"):
+            knee.code_sweep_deck(tmp_path, "tt", 3, "* network", garbled)
