@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, of the review of the simulation-cost change and of the review at the second landing, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again after the characterisation step widened MT to 3.24 um. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
+This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, of the review of the simulation-cost change, of the review at the second landing, of the review of the shape change and of the review of the knee as built, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again on 2026-12-23 on the present schematic, with the trim units, the floor copy and the lower clamp, where a row gives no other schematic. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
 
 First review
 ------------
@@ -29,12 +29,12 @@ First review
      - The VDD current is 181 uA at tt and 211 uA at ff with no input, over the 200 uA row before the top level adds more.
      - high
      - A few-uA detector, a ratioed reference in unit fingers, R2 and R3 of 60 kohm or more, and a 150 uA design target at ff, top level, code 7.
-     - With the VGB buffer the starting-sizes run gives 97.9 uA at no input and 117.7 uA 6 dB above the top at tt, code 4. The hold-check run gives 130.1 uA at ff, top level, code 7, within the 150 uA target, and 137.6 uA 6 dB above the top. ``inura run doc/branch_currents.sp --corner ff`` gives the node voltages at no input with code 7, and the branch currents by hand at the kit's best-case sheet resistance of 234 ohm add up to 117.5 uA against 118.0 uA for the whole VDD current of the same run and of the trim bench at ff, as the benches page shows. On the schematic the row reads 101.8 to 135.7 uA at tt, ss and ff in sign-off.
+     - With the VGB buffer the first starting-sizes run gave 97.9 uA at no input and 117.7 uA 6 dB above the top at tt, code 4, and its run of 2026-12-23 on the present schematic gives 86.9 and 108.3 uA. The hold-check run of 2026-12-23 on the present schematic gives 130.8 uA at ff, top level, code 7, within the 150 uA target, and 134.4 uA 6 dB above the top. ``inura run doc/branch_currents.sp --corner ff`` of 2026-12-23 on the present schematic gives the node voltages and the transistor currents at no input with code 7, and the branch currents by hand at the kit's best-case sheet resistances add up to 111.4 uA against 111.3 uA for the whole VDD current of the same run and of ``inura run benches/trim.sp --corner ff``, as the benches page shows. The earlier run on the schematic with the series trim ladder read 117.5 uA by hand against 118.0 uA. On the schematic the row reads 101.8 to 135.7 uA at tt, ss and ff in sign-off.
    * - R4
      - With Z_opt of 200 ohm, the drain crest of MD reaches 2.06 V at tt and 2.25 V at ff against the kit's 1.5 V, and no row saw it.
      - high
      - Z_opt chosen so that VDD + I_D Z_opt is at most 1.45 V at ff, and the row device_stress on the peak voltages of MD.
-     - ``inura characterise`` picks Z_opt = 11.10 ohm from I_D(V_high) of 22.51 mA at ff, so VDD + I_D(V_high) Z_opt is 1.407, 1.375 and 1.450 V at tt, ss and ff against the 1.5 V limit. Its headroom staircases through the 50 ohm port and the networks read a drain-source peak of MD at the top level of at most 1.362, 1.378 and 1.376 V. The tracking bench's stress figure on the schematic is 1.361, 1.377 and 1.376 V at tt, ss and ff in the sign-off of 2026-12-23, within the hand figure at tt and ff and 2 mV above it at ss, where the top level lies 2.0 dB above the power at which equation (2) meets V_high.
+     - ``inura characterise`` picks Z_opt = 11.10 ohm from I_D(V_high) of 22.51 mA at ff, so VDD + I_D(V_high) Z_opt is 1.407, 1.375 and 1.450 V at tt, ss and ff against the 1.5 V limit. Its code sweep through the 50 ohm port and the networks, at all eight codes, reads a drain-source peak of MD at the top level of at most 1.364, 1.377 and 1.377 V in its run of 2026-12-23 on the present schematic. The tracking bench's stress figure on the schematic is 1.361, 1.377 and 1.376 V at tt, ss and ff in the sign-off of 2026-12-23, within the hand figure at tt and ff and 2 mV above it at ss, where the top level lies 2.0 dB above the power at which equation (2) meets V_high.
    * - R5
      - Opening CF1 moves the residue at VGB only from 1.94 to 2.49 mV, because the carrier reaches VGB through RG and CD holds it down, so a CF1 fault could not be caught.
      - high
@@ -79,7 +79,7 @@ Second review
    * - 2
      - Each filter pole meets 60 ns, but three such poles in cascade leave 12% of a step after 0.3 us, so an unsettled level can read a passing error.
      - tracking_error_mv gets no value when cycle-averaged VGB moves more than 0.5 mV over the last 60 ns of any hold, and the pole limit comes from the step response of the whole cascade.
-     - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7, and VGB moves at most 0.36 mV over the last 60 ns of any hold. The post script leaves tracking_error_mv without a value where any level moves by more than 0.5 mV over its last 60 ns, which ``tests/test_post.py::test_tracking_error_just_past_the_movement_limit`` holds at 0.49 and 0.51 mV.
+     - At the first sizes, 0.3 us holds at tt left VGB 12.6 to 25.3 mV short and still moving 3.2 to 6.3 mV over the last 60 ns. With the VGB buffer and the shorter filter poles, the hold-check run holds the plan's staircase at tt, ss and ff, codes 0 and 7. In its run of 2026-12-23 on the present schematic VGB moves at most 0.33 mV over the last 60 ns of any hold, and 0.36 mV in the run before the trim units and the floor copy. The post script leaves tracking_error_mv without a value where any level moves by more than 0.5 mV over its last 60 ns, which ``tests/test_post.py::test_tracking_error_just_past_the_movement_limit`` holds at 0.49 and 0.51 mV.
 
 Review at the second landing
 ----------------------------
@@ -165,4 +165,43 @@ The design review's section Review of the shape change records findings S1 to S5
      - Headroom line 1 kept node A within 30 mV of M2's turn-off point, which holds the unclamped VGB near the floor, so the sizing search had no feasible point, and the attenuator's 17 mV swing at the gate of M1 gave a square-law rise.
      - high
      - Line 1 becomes the knee's placement over the trim span, and the detector and attenuator are sized for a near-linear rise above the knee.
-     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_characterise.py``. Its run of 2026-12-23 on the present schematic reads 0.196 to 0.263 V at tt, 0.194 to 0.262 V at ss and 0.197 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V. On the nine levels alone the reading can't fall below 0.196 V at the high codes, so the line misses at tt and ss, and ``test:headroom_knee_placement`` lists it. The same run's staircases at every code, which also hold the meeting powers, find the least tracking error at codes 2, 4 and 0 at tt, ss and ff. The gate of M1 swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope and the plot of the curves.
+     - ``inura characterise`` replaces line 1 by the amplitude where the clamp's injection falls below 10 nA at codes 0 and 7, held against a_low, with short tests of that reading in ``tests/test_headroom.py``. Since the review repairs it reads the knee on the code sweep's staircases, over every hold up to the top with the two meeting holds among the levels, and its run of 2026-12-23 on the present schematic finds 0.183 to 0.263 V at tt, 0.164 to 0.262 V at ss and 0.197 to 0.263 V at ff against a_low of 0.184, 0.165 and 0.204 V, so the line holds at all three corners. Read on the nine levels alone, the run before the repairs found 0.196 and 0.194 V at code 7 at tt and ss and missed there. The plan's condition over 6 sigma of mismatch is not checked, and ``test:headroom_knee_placement`` lists it. The same run's staircases at every code, which also hold the meeting powers, find the least tracking error at codes 2, 4 and 0 at tt, ss and ff. The gate of M1 swings about as much as the source's amplitude, and a bypassed source resistor makes M1 follow the crest. The shape page gives the hand figure of the slope and the plot of the curves.
+
+Review of the knee as built
+---------------------------
+
+The design review's section Review of the knee as built records findings K1 to K4 on the knee's landing, the floor copy and the knee line. Each is repaired by an open issue, and its row names that issue and the run that will cover it. The rows hold no figure of a repair yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - Each code lifts the floor by about 2.7 mV and moves the knee by one code, and the tracking deck raises a die's codes while its VGB at no input lies below V_low, so the floor picks the code. At tt the best code 2 leaves VGB at no input 1.7 mV above V_low against a sigma of 2.24 mV, 14 of the 40 samples were raised, and sample 3 misses at 30.5 mV.
+     - high
+     - The raise rule goes, and VGB at no input lies between V_low + 3 sigma and V_low + 8 mV at each corner's knee code, with the floor's sigma counted over every floor device and sized to about 0.8 mV.
+     - The issue on the floor that never chooses the code, the upper clamp and the fault draw's survivors. Its sign-off over the 40 samples must print no raised die, and the shape page gives VGB at no input less V_low at each corner's chosen code. ``test:floor_mismatch_sigma`` and ``spec:tracking_error_mc/schematic`` stay listed until then.
+   * - K2
+     - The knee line predicts the code from node A at no input and from a_low, and neither sees capacitance at the detector's gate. With 15 fF added at DETECTOR_GATE at ff the deck ran code 0 alone and read 31.8 mV, where code 1 reads 27.5 mV.
+     - high
+     - The deck reads the detector under carrier in a short hold at the die's own a_low at two codes, and runs the code whose reading places the knee at a_low.
+     - The issue on one staircase a run at a code predicted under carrier. Its 15 fF case at ff must choose the code that reads about 27.5 mV, and its staircases at all eight codes at tt, ss and ff give the prediction's loss.
+   * - K3
+     - The knee line's bracket runs two staircases in nearly every tracking run, and pinned to 2 cores a fresh clone's CI took 3,841 s, over the specification's 60 minutes on the schematic alone.
+     - high
+     - One staircase a run at the predicted code, and a second only where the die lies within a quarter of a code of the midpoint between two codes.
+     - The same issue. Its 2-core CI time, with the count of second staircases over the 43 tracking runs, goes on the timing page, and ``test:signoff_time`` stays listed until then.
+   * - K4
+     - The M2 headroom line allows 1 uA at the top level, which leaves VGB up to 60 mV under the upper clamp. At ff, code 0, M2 carries 0.55 uA and the line holds, yet VGB reads 0.7256 V at the top level against V_high of 0.7514 V, and that sets ff's 27.4 mV.
+     - medium
+     - The line is stated on what it protects: at the power where the target meets V_high, VGB lies within 3 mV of V_high at each corner's chosen code.
+     - The issue on the floor and the upper clamp. ``inura characterise`` will state the line that way, and the shape page gives VGB at the V_high meeting at tt, ss and ff.
+
+The same review drew 8 faults at random at tt (seed 20261224). Five failed a row and three survived: RCOPY shorted (tracking error 29.5 mV, every row met), XMT2D doubled in width (no figure moves, since tt chooses code 2) and CA opened (tracking error 26.5 mV, residue met). The issue on the floor and the upper clamp runs each at tt, ss and ff.
+
+It also drew 30 changes to the measurement code at random (seed 20261224), and 9 survived. Three are equivalent to the code they change. Five change only a figure inside an error message: the V_i movement in ``inura/fit.py``, by its scale and by its absolute value, the table's span in ``inura/equations.py``, the depth below V_low in ``inura/shape.py`` and the current of the knee message in ``inura/headroom.py``. Each now has a case that reads the figure out of the message against a hand figure, in ``tests/test_fit.py``, ``tests/test_equations.py``, ``tests/test_shape.py`` and ``tests/test_headroom.py``. The last changed the scale 1.0 of the square law's starts in ``inura/shape.py`` without moving a bound. Every start beyond one a shape gave the same bound within 1 uV on the plan's figures and the present ones, so each shape now keeps one start, and ``tests/test_shape.py`` compares its bound with that of the former starts at tt, ss and ff. The mutation draw was not run again on the changed code.

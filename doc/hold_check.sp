@@ -26,8 +26,8 @@ bin rf_in 0 v = pwl(time,
 
 xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 
-* Keep the saturation voltage of one M1 unit for the headroom margin
-.save all @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+* Keep the saturation voltage of one M1 unit and the current of M2
+.save all @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[ids]
 
 .control
 let period = 1 / 2.4e9
@@ -51,7 +51,9 @@ foreach code 0 1 2 3 4 5 6 7
     continue
   end
   tran $tran_step 2.1u 0 $tran_step
-  let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+  * Take M1's margin above its degenerated source, not above ground
+  let saturation_margin = v(xdut.a) - v(xdut.detector_source) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+  let control_current = @n.xdut.xm2.nsg13_lv_nmos[ids]
   let drain_source = v(rf_out) - v(xdut.xdriver.source)
   let drain_gate = v(rf_out) - v(xdut.driver_gate)
   let gate_source = v(xdut.driver_gate) - v(xdut.xdriver.source)
@@ -101,6 +103,7 @@ foreach code 0 1 2 3 4 5 6 7
     meas tran a_hold{$hold}_code$code avg v(xdut.a) from=$&tail to=$&stop
     meas tran t_hold{$hold}_code$code avg v(xdut.t) from=$&tail to=$&stop
     meas tran control_source_hold{$hold}_code$code avg v(xdut.control_source) from=$&tail to=$&stop
+    meas tran control_current_hold{$hold}_code$code avg control_current from=$&tail to=$&stop
     meas tran saturation_margin_hold{$hold}_code$code min saturation_margin from=$&tail to=$&stop
     meas tran drain_source_peak_hold{$hold}_code$code max drain_source from=$&tail to=$&stop
     meas tran drain_gate_peak_hold{$hold}_code$code max drain_gate from=$&tail to=$&stop

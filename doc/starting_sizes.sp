@@ -47,7 +47,8 @@ alter vtrim2 dc = 1.2
 
 * Staircase
 tran $tran_step 11u 0 $tran_step
-let saturation_margin = v(xdut.a) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
+* Take M1's margin above its degenerated source, not above ground
+let saturation_margin = v(xdut.a) - v(xdut.detector_source) - @n.xdut.xdetector.xm1a.nsg13_lv_nmos[vdss]
 foreach level 1 2 3 4 5 6 7 8 9 10
   let t1 = $level * 1u + 0.7u
   let t2 = $level * 1u + 0.99u

@@ -18,7 +18,7 @@ The deck measures one die and prints raw values. `inura.post` then computes ever
 |---|---|
 | 1 | Forces VGB through 1 mohm, sweeps it from 0 V to VDD in 5 mV steps and prints the drain current. |
 | 2 | Fits G_m and V_i with `benches/line_fit.control`, the fit of `inura.fit` in ngspice's control language, for V_high. |
-| 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V with `benches/bias_limits.control`, prints the load's amplitude for a unit port amplitude, and finds V_low where the gain is 1 dB below its value at V_high. |
+| 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V with `benches/bias_limits.control` and prints the load's amplitude for a unit port amplitude. It then finds V_low with `benches/lower_limit.control`, walking down from V_high itself to the first bias where the gain is 1 dB below its value at V_high, as `inura.equations.lower_limit` does. |
 | 4 | Inverts equation (2) with `benches/meeting_powers.control`, as `inura.equations.input_dbm_at` does, and prints the two powers where this die's V_target meets V_low and V_high as `meeting_low_offset_db` and `meeting_high_offset_db`, in dB from the top level. |
 | 5 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
 | 6 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
@@ -37,7 +37,7 @@ The staircase holds each level for long enough to settle, and the two 10 dB step
 
 A meeting power that lies outside the range from -20 dB to the top is held at the range's end, and the post script prints a note that says so.
 
-`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It computes both meeting powers again and fails the run where the deck's printed power, or the offset of its hold, lies more than 0.01 dB from its own. It then computes the figures of each candidate and chooses the candidate with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
+`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It computes both meeting powers and this die's a_low again and fails the run where the deck's printed power or a_low, or the offset of the power's hold, lies more than 0.01 dB from its own. It then computes the figures of each candidate and chooses the candidate with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
 
 | Figure | How `inura.post` computes it |
 |---|---|
@@ -73,18 +73,18 @@ The two agree within 0.00011 dB, against the 0.01 dB that the post script allows
 
 The settling holds after the two 10 dB steps last 0.3 us, and the rule reads the drift over their last 0.1 us against 0.1 mV. The other holds stay at 0.15 us with the 60 ns movement window, since levels of 0.1 us moved VGB by up to 2.5 mV over their last 40 ns at ss in a review run of the plan.
 
-`inura run doc/hold_check.sp --corner tt ss ff` holds the same lengths with an ideal source at RF_IN, at codes 0 and 7, on 2026-12-23. The starting-sizes page gives its movement over the last 60 ns of every hold, at most 0.36 mV. The drift of cycle-averaged VGB over the last 0.1 us of the two settling holds is below.
+`inura run doc/hold_check.sp --corner tt ss ff` holds the same lengths with an ideal source at RF_IN, at codes 0 and 7. The run of 2026-12-23 on the present schematic, with the trim units and the floor copy, gives the figures here. The starting-sizes page gives its movement over the last 60 ns of every hold, at most 0.33 mV. The drift of cycle-averaged VGB over the last 0.1 us of the two settling holds is below.
 
 | Corner | Code | Top level, after the step up (mV) | 10 dB below, after the step down (mV) |
 |---|---|---|---|
-| tt | 0 | 0.0034 | 0.0004 |
-| tt | 7 | 0.0001 | 0.0003 |
-| ss | 0 | 0.0018 | 0.0023 |
-| ss | 7 | 0.0014 | 0.0013 |
-| ff | 0 | 0.0272 | 0.0002 |
-| ff | 7 | 0.0010 | 0.0002 |
+| tt | 0 | 0.0043 | 0.0015 |
+| tt | 7 | 0.0019 | 0.0003 |
+| ss | 0 | 0.0100 | 0.0053 |
+| ss | 7 | 0.0014 | 0.0007 |
+| ff | 0 | 0.0027 | 0.0004 |
+| ff | 7 | 0.0014 | 0.0002 |
 
-Every settling hold drifts by less than 0.03 mV, against the rule's 0.1 mV.
+Every settling hold drifts by at most 0.010 mV, against the rule's 0.1 mV. The earlier run on the schematic with the series trim ladder read at most 0.027 mV, at ff and code 0.
 
 ## Long holds
 
@@ -157,22 +157,29 @@ These runs cover the design review's findings R1 to R5 on the schematic. The des
 |---|---|---|
 | R1, VGB rises through the levels | tracking bench in sign-off | VGB rises from each held power to the next, the meeting powers among them, and through 6 dB above the top, by at least 2.82, 0.43 and 1.37 mV at tt, ss and ff, and by at least 1.99 mV over the 40 samples |
 | R2, offset against the trim span | trim bench in sign-off, 40 samples | VGB at code 4 lies from 14.8 mV below to 14.1 mV above the nominal die, sigma 6.69 mV, against a span of at least 80.7 mV. Every sample's codes reach from at most 528.2 mV to at least 582.6 mV, around V_low of 537.0 mV |
-| R3, VDD current by hand | `inura run doc/branch_currents.sp --corner ff` and the trim bench at ff | 117.5 uA by hand against 118.0 uA simulated, at no input and code 7 |
+| R3, VDD current by hand | `inura run doc/branch_currents.sp --corner ff` and `inura run benches/trim.sp --corner ff`, 2026-12-23 | 111.4 uA by hand against 111.3 uA simulated, at no input and code 7 |
 | R4, stress by hand | tracking bench in sign-off and `inura characterise` | 1.361, 1.377 and 1.376 V against VDD + I_D(V_high) Z_opt of 1.407, 1.375 and 1.450 V |
 | R5, residue with CD opened | `inura run doc/residue_without_cd.sp --corner tt ss ff` | 11.7, 10.1 and 13.8 mV at the top level against 0.85, 0.63 and 1.17 mV as drawn |
 
-The hand calculation of R3 takes the node voltages of the run and the kit's rppd formula at the best-case sheet resistance of 234 ohm a square, with 140 ohm of heads.
+The hand calculation of R3 takes the node voltages of `inura run doc/branch_currents.sp --corner ff` of 2026-12-23, at no input and code 7. Each resistor follows the kit's formula at the best-case sheet resistance, 234 ohm a square with 140 ohm of heads for rppd and 1020 ohm a square with 320 ohm of heads for rhigh, over the width plus 6 nm for rppd and less 40 nm for rhigh. XMCL7 and XMCOPYMIRROR1 feed resistors to ground, so their currents come from the voltages across XRCL and XRCOPY. The other transistors take the currents that the run prints from the operating point.
 
 | Branch from VDD | Resistance | Voltage across it | Current |
 |---|---|---|---|
-| R1 to node A | 40.37 kohm | 1.2 - 0.6249 V | 14.25 uA |
-| RB0 to the trim ladder | 78.76 kohm | 1.2 - 0.2539 V | 12.01 uA |
-| R2 to CONTROL | 53.32 kohm | 1.2 - 0.5574 V | 12.05 uA |
-| RBUF to the buffer's bias | 156.45 kohm | 1.2 - 0.2755 V | 5.91 uA |
-| MBUF3 and MBUF4, the buffer's tail | | | 73.30 uA |
-| sum | | | 117.52 uA |
+| R1 to node A | 39.15 kohm | 1.2 - 0.9390 V | 6.67 uA |
+| RB0 to REFERENCE | 533.61 kohm | 1.2 - 0.2594 V | 1.76 uA |
+| the seven trim units XMT0A to XMT2D to REFERENCE, from the run | | | 3.88 uA |
+| R2 to CONTROL | 106.73 kohm | 1.2 - 0.5135 V | 6.43 uA |
+| XRFEEDHIGH (rhigh) to FEED | 27.22 kohm | 1.2 - 1.1240 V | 2.79 uA |
+| XRFLOORTOP to FLOOR | 266.81 kohm | 1.2 - 0.5492 V | 2.44 uA |
+| XMCOPYMIRROR1, through XMCOPY and XRCOPY | 115.63 kohm | 0.0491 V across XRCOPY | 0.42 uA |
+| XMCOPYMIRROR2 into FLOOR, from the run | | | 0.44 uA |
+| XMCL7, the clamp's bias, through XRCL | 80.06 kohm | 0.6064 V across XRCL | 7.57 uA |
+| XMCL3, the clamp's tail, from the run | | | 19.41 uA |
+| RBUF (rhigh) to the buffer's bias | 432.39 kohm | 1.2 - 0.2210 V | 2.26 uA |
+| MBUF3 and MBUF4, the buffer's tail, from the run | | | 57.34 uA |
+| sum | | | 111.42 uA |
 
-The run gives 118.05 uA for the whole VDD current, 0.45% more than the sum.
+The run gives 111.29 uA for the whole VDD current, 0.12% less than the sum, and the trim bench gives the same 111.29 uA at ff and code 7. The run prints 7.66 uA for XMCL7 and 0.43 uA for XMCOPYMIRROR1, within 1.2% of the hand figures. The earlier run, on the schematic with the series trim ladder and without the lower clamp and the threshold replica, read 117.52 uA by hand against 118.05 uA.
 
 ## Timing
 

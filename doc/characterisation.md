@@ -4,8 +4,6 @@ This page gives the driver's large-signal line, its bias limits and gain at ever
 
 The figures below come from `inura characterise` run on 2026-12-23 on the schematics in `cells/`, with the shared settings (reltol 1e-4, KLU and a step of one 32nd of the carrier period).
 
-A check fails, so this run ended with an error: tt: the DC gain from the gate of M1 is 0.248 forced and 0.300 over the trim codes, 21.0% apart; ss: the DC gain from the gate of M1 is 0.286 forced and 0.331 over the trim codes, 15.8% apart; ff: the DC gain from the gate of M1 is 0.228 forced and 0.285 over the trim codes, 24.9% apart.
-
 ## The driver's line and limits
 
 The fit follows the plan's section The target curve. It takes I_D against the gate voltage with the drain at VDD, starts from the gate voltage at 100 nA times W/L, and fits a least-squares line over V_i + 0.1 V to V_high until V_i moves by less than 0.1 mV. The bare device is MD alone at the schematic's geometry, and the stage is MD with RS, which defines the target. V_high is (VDD + V_i)/2 of the stage. G is the transducer gain from the 50 ohm port to the 50 ohm load at V_high, and V_low is the gate bias below V_high where that gain is 1 dB lower, both with the networks below and VGB forced.
@@ -44,28 +42,28 @@ The output L-section also cancels the choke's admittance and the blocking capaci
 
 ## Driver stress (review finding R4)
 
-The hand figure VDD + I_D(V_high) Z_opt stands beside the largest drain-source peak of the headroom staircases at the top level, over the codes that they ran.
+The hand figure VDD + I_D(V_high) Z_opt stands beside the largest drain-source peak at the top level over the staircases of all eight codes.
 
 | Corner | I_D(V_high) (mA) | VDD + I_D Z_opt (V) | Limit (V) | Peak V_DS, staircase (V) |
 |---|---|---|---|---|
 | tt | 18.66 | 1.407 | 1.5 | 1.364 |
-| ss | 15.74 | 1.375 | 1.5 | 1.375 |
+| ss | 15.74 | 1.375 | 1.5 | 1.377 |
 | ff | 22.51 | 1.450 | 1.5 | 1.377 |
 
 ## Headroom
 
-The headroom runs drive the port through the nine levels, from the lowest up to the top, and then 6 dB above the top. The lowest level holds for 0.3 us from the no-input operating point and each other level for 0.15 us, and each figure is read over the last 20 carrier cycles of its hold. They run at codes 0 and 7 and at the nominal code, the least code whose VGB at no input reaches V_low (tt 2, ss 5, ff 0). Each line gives the worst of those codes. The last line comes from the operating points of the clamp below.
+The headroom lines come from the staircases of the code sweep below, which hold the nine levels and the corner's two meeting powers in rising order, and then 6 dB above the top. The lowest level holds for 0.3 us from the no-input operating point and each other hold for 0.15 us, and each figure is read over the last 20 carrier cycles of its hold. The staircases run at all eight codes, and each line gives the worst of them. The last line comes from the operating points of the clamp below.
 
 | Line | Condition | tt | ss | ff |
 |---|---|---|---|---|
-| over the trim span, the amplitude at which VGB leaves the floor covers a_low | knee at code 7 <= a_low <= knee at code 0 | code 7 0.1961 V, code 0 0.2626 V, a_low 0.1841 V, misses | code 7 0.1940 V, code 0 0.2618 V, a_low 0.1649 V, misses | code 7 0.1967 V, code 0 0.2629 V, a_low 0.2041 V, holds |
-| M1 margin above V_DSsat at the crest, top level | at least 100 mV | -186.3 mV, code 7, misses | -180.0 mV, code 7, misses | -193.8 mV, code 7, misses |
+| over the trim span, the amplitude at which VGB leaves the floor covers a_low | knee at code 7 <= a_low <= knee at code 0 | code 7 0.1829 V, code 0 0.2626 V, a_low 0.1841 V, holds | code 7 0.1636 V, code 0 0.2618 V, a_low 0.1649 V, holds | code 7 0.1967 V, code 0 0.2628 V, a_low 0.2041 V, holds |
+| M1 margin above V_DSsat at the crest, top level | at least 100 mV | -186.3 mV, code 7, misses | -179.9 mV, code 7, misses | -193.8 mV, code 7, misses |
 | M2 current at the top level | below 1 uA | 0.27 uA, code 0, holds | 0.10 uA, code 0, holds | 0.55 uA, code 0, holds |
-| least rise of VGB from a level to the next, through 6 dB above the top | above 0 | 0.9 mV, code 0, holds | 1.4 mV, code 0, holds | 0.7 mV, code 0, holds |
-| MD peak V_DS, V_DG or V_GS at the top level | at most 1.5 V | 1.364 V, code 0, holds | 1.375 V, code 0, holds | 1.377 V, code 7, holds |
+| least rise of VGB from a level to the next, through 6 dB above the top | above 0 | 0.9 mV, code 0, holds | 1.4 mV, code 0, holds | 0.3 mV, code 7, holds |
+| MD peak V_DS, V_DG or V_GS at the top level | at most 1.5 V | 1.364 V, code 0, holds | 1.377 V, code 1, holds | 1.377 V, code 7, holds |
 | upper clamp, VGB with M2 off less V_high | shown for review finding R8 | -0.6 mV | -3.6 mV | +2.0 mV |
 
-The first line places the knee of the floor clamp. At low input the clamp holds VGB at FLOOR by injecting current through XMCL6 into CONTROL_SOURCE, and VGB leaves the floor where that injection falls below 10 nA. The knee of a code is the port's open-circuit amplitude at that point, interpolated linearly between the two holds around the fall. a_low is the amplitude sqrt(400 P) at the power where equation (2) meets V_low. The line holds when a_low lies between the knees of codes 7 and 0, so that some code puts the knee at a_low. The plan's condition also asks for that with the 6 sigma mismatch of VGB, and this page does not check that part.
+The first line places the knee of the floor clamp. At low input the clamp holds VGB at FLOOR by injecting current through XMCL6 into CONTROL_SOURCE, and VGB leaves the floor where that injection falls below 10 nA. The knee of a code is the port's open-circuit amplitude at that point, interpolated linearly between the two holds around the fall, over every hold up to the top level. a_low is the amplitude sqrt(400 P) at the power where equation (2) meets V_low. The line holds when a_low lies between the knees of codes 7 and 0, so that some code puts the knee at a_low. The plan's condition also asks for that with the 6 sigma mismatch of VGB, and this page does not check that part.
 
 The M1 margin is the drain of one M1 unit less its degenerated source and its V_DSsat.
 
@@ -103,7 +101,7 @@ The code sweep behind the line is below.
 
 ## Bias current
 
-The block's VDD current must stay within its design target at the ff corner and code 7. The figure is the mean over the last 20 carrier cycles of the top level in the headroom staircase. A miss ends the run with an error.
+The block's VDD current must stay within its design target at the ff corner and code 7. The figure is the mean over the last 20 carrier cycles of the top level in the code sweep's staircase at code 7. A miss ends the run with an error.
 
 | Corner | Code | VDD current, top level (uA) | Target (uA) | Verdict |
 |---|---|---|---|---|
@@ -133,15 +131,17 @@ Node T is the gate of XMREPLICA, a diode at the driver's length fed from VDD thr
 
 ## DC gain and mismatch at no input
 
-The DC gains come from the no-input operating point at code 4, with the node forced 1 mV above and below its operating value through a source that is otherwise open. As a second figure, the secant of VGB against the gate of M1 between codes 3 and 5 is 0.30 at tt, and the step fails if the two differ by more than 10%. The sigma of VGB combines the kit's mismatch parameters (delvto and factuo over the square root of the gate area) with these gains. The budget of the plan's section Trim and mismatch is 14 mV at code 4.
+The DC gains come from the no-input operating point at code 4, with the node forced 1 mV above and below its operating value through a source that is otherwise open. The gain from the gate of M1 has a second figure, the secant of VGB against the gate of M1 between codes 3 and 5. The step compares the two with FLOOR held at its voltage at code 4 and fails if they differ by more than 10%.
 
-| Corner | Gain from the gate of M1 | Gain from node B | Gain from node T | Sigma of VGB (mV) |
-|---|---|---|---|---|
-| tt | 0.25 | -0.064 | 0.637 | 2.08 |
-| ss | 0.29 | -0.093 | 0.624 | 2.09 |
-| ff | 0.23 | -0.047 | 0.639 | 2.07 |
+FLOOR is held because the trim reaches it by a second path. The floor copy XMCOPY takes its gate from REFERENCE, so the code raises FLOOR with the reference current, and forcing the gate of M1 also moves REFERENCE through RDB and so FLOOR. With FLOOR free both figures hold part of that path, in different shares, and they are shown beside the held ones. The sigma of VGB combines the kit's mismatch parameters (delvto and factuo over the square root of the gate area) with these gains. The budget of the plan's section Trim and mismatch is 14 mV at code 4.
 
-The shares at tt are below. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
+| Corner | Gate of M1, forced, FLOOR held | Secant, FLOOR held | Gate of M1, forced | Secant | Gain from node B | Gain from node T | Sigma of VGB (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1157 | 0.1158 | 0.248 | 0.300 | -0.064 | 0.637 | 2.08 |
+| ss | 0.1673 | 0.1671 | 0.286 | 0.331 | -0.093 | 0.624 | 2.09 |
+| ff | 0.0862 | 0.0864 | 0.228 | 0.285 | -0.047 | 0.639 | 2.07 |
+
+The shares at tt are below. The detector pair's terms take the forced gain with FLOOR free. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
 
 | Device | Gate area (um2) | Sigma of one device (mV) | Gain to VGB | Share of VGB (mV) |
 |---|---|---|---|---|

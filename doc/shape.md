@@ -29,7 +29,7 @@ The block therefore moves the floor itself with the code. XMCOPY copies the refe
 
 ## The bound of a shape
 
-`inura shape` computes the least worst error of four simple rises against the hinge, on a 0.05 dB grid over the 20 dB range, with an ideal upper clamp at V_high and VGB never below V_low. SciPy's Nelder-Mead search minimises the worst error from fixed starts, and a search that reaches its count of evaluations fails instead of giving a bound. The knee of a hinge is the softplus, s w ln(1 + exp((a - a_knee)/w)), with width w. Each rise is measured from its value at the lowest level, so VGB sits exactly on V_low there. Measured from no input instead, the square law reads 1.5 to 2.0 mV higher.
+`inura shape` computes the least worst error of four simple rises against the hinge, on a 0.05 dB grid over the 20 dB range, with an ideal upper clamp at V_high and VGB never below V_low. SciPy's Nelder-Mead search minimises the worst error from one fixed start for each shape, and a search that reaches its count of evaluations fails instead of giving a bound. The square law starts where it reaches V_high at the meeting amplitude, the exponential with a0 at 0.4 of that amplitude, and a hinge with its knee at a_low and the target's slope. The search once started from 3, 4 and 8 points for these shapes. On both the plan's figures and those of the characterisation of 2026-12-23, each of the extra starts gave the same bound within 1 uV, except the exponential's a0 at a tenth and a fifth of the meeting amplitude, which stopped up to 39 and 12 mV higher, so each shape now keeps one start. `tests/test_shape.py` repeats that comparison on the plan's figures. The knee of a hinge is the softplus, s w ln(1 + exp((a - a_knee)/w)), with width w. Each rise is measured from its value at the lowest level, so VGB sits exactly on V_low there. Measured from no input instead, the square law reads 1.5 to 2.0 mV higher.
 
 | Rise of VGB above its floor | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The plan asks for a floor at the largest corner ratio (V_low - V_i)/(VDD - V_i),
 
 The gate swing of M1 is the RF_IN swing divided by the capacitors. At resonance RF_IN swings 1.44 times the open-circuit amplitude at tt (the 83.4 ohm reactance of RF_IN over the 57.2 ohm loop), and CDET of 0.5 pF over CAT of 0.05 pF and about 0.15 pF of M1's gate gives 0.5/0.7, so the gate swings about 1.03 times a. Once M1 conducts only near the crest, its source follows the crest, and its mean current grows by 1/XRS1 for each volt of gate swing, 83 uA/V. R1 of 44 kohm and the gain of M2's stage, the 60 kohm of R2 and R3 in parallel over RM2 of 56 kohm and M2's own 1/gm near 40 kohm, about 0.63, turn that into 1.03 x 83 uA/V x 44 kohm x 0.63 = 2.4 V/V at CONTROL if the crest were followed fully. The crest is followed only in part at these swings, since M1's overdrive at the crest is comparable with the swing itself. The plot below compares the rise with V_target, and the sizing step must take the slope from simulation.
 
-The trim moves the reference current of M1R in equal steps, which moves node A at no input by 20 to 23 mV a code and with it the amplitude where CONTROL crosses FLOOR. The characterisation's headroom line 1 reads the amplitude where the clamp's injection falls below 10 nA on the nine levels only. It gives 0.196 V at code 7 and 0.263 V at code 0 at tt, 0.194 and 0.262 V at ss and 0.197 and 0.263 V at ff, against a_low of 0.184, 0.165 and 0.204 V, so the line misses at tt and ss. The levels lie 2.5 dB apart and the injection falls between the levels of 0.147 and 0.196 V at the high codes, so the reading can't go below 0.196 V there. The code sweep, which also holds the meeting powers, finds the least tracking error at codes 2, 4 and 0 at tt, ss and ff, inside the trim span at tt and ss and at its end at ff.
+The trim moves the reference current of M1R in equal steps, which moves node A at no input by 20 to 23 mV a code and with it the amplitude where CONTROL crosses FLOOR. The characterisation's headroom line 1 reads the amplitude where the clamp's injection falls below 10 nA on the code sweep's staircases, over every hold up to the top with the two meeting powers among the nine levels. Its run of 2026-12-23 gives 0.183 V at code 7 and 0.263 V at code 0 at tt, 0.164 and 0.262 V at ss and 0.197 and 0.263 V at ff, against a_low of 0.184, 0.165 and 0.204 V, so the line holds at every corner. The V_low meeting hold lies at a_low itself, and the knee at code 7 lies just below it at tt and ss. On the nine levels alone, which lie 2.5 dB apart, the reading could not go below 0.196 V at the high codes. The code sweep, which also holds the meeting powers, finds the least tracking error at codes 2, 4 and 0 at tt, ss and ff, inside the trim span at tt and ss and at its end at ff.
 
 ## Candidate codes
 

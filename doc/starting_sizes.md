@@ -41,7 +41,7 @@ M2 and the divider R2, R3 and MT now work on an internal node, CONTROL. A unity-
 
 ## Hand calculation
 
-The figures below come from runs on the schematic, `inura run doc/starting_vlow.sp --corner tt ss ff`, `inura run doc/starting_sizes.sp`, `inura run doc/buffer_loop.sp --corner tt ss ff`, `inura run doc/hold_check.sp --corner tt ss ff` and `inura run doc/gate_pole.sp`, made on 2026-12-23 with the shared settings of the timing page (reltol 1e-4, KLU, a step of one 32nd of the carrier period). The runs other than the hold check had MT at its starting width of 2 um. The characterisation step then widened MT to 3.24 um (review finding R8, see the characterisation page), and `inura run doc/hold_check.sp --corner tt ss ff` was run again on that schematic, so the section on the hold check gives the current MT. The first forces VGB and gives the driver's current and gain against bias. The second leaves VGB free at tt, steps RF_IN through the range with 1 us levels and prints the operating points. The third gives the small-signal response of the VGB buffer, and the fourth holds the plan's staircase at three corners. The last gives the gate capacitance and gate resistance of MD.
+The figures below come from runs on the schematic, `inura run doc/starting_vlow.sp --corner tt ss ff`, `inura run doc/starting_sizes.sp`, `inura run doc/buffer_loop.sp --corner tt ss ff`, `inura run doc/hold_check.sp --corner tt ss ff` and `inura run doc/gate_pole.sp`, made on 2026-12-23 with the shared settings of the timing page (reltol 1e-4, KLU, a step of one 32nd of the carrier period). The runs other than the hold check and the 1 us check had MT at its starting width of 2 um. The characterisation step then widened MT to 3.24 um (review finding R8, see the characterisation page). `inura run doc/hold_check.sp --corner tt ss ff` and `inura run doc/starting_sizes.sp` were run again on 2026-12-23 on the present schematic, with the trim units, the floor copy and the lower clamp, so their two sections describe it. The first forces VGB and gives the driver's current and gain against bias. The second leaves VGB free at tt, steps RF_IN through the range with 1 us levels and prints the operating points. The third gives the small-signal response of the VGB buffer, and the fourth holds the plan's staircase at three corners. The last gives the gate capacitance and gate resistance of MD.
 
 1. **Driver.** MD at W 1279.8 um with RS of 15 ohm is the plan's driver. The forced-bias run gives I_D of 10.76 mA at 0.6 V and 19.90 mA at 0.8 V at tt. A line through those two points gives G_m = 45.7 mS and V_i = 0.6 V - 10.76 mA / 45.7 mS = 0.365 V, so V_high = (1.2 V + 0.365 V)/2 = 0.782 V and I_D(V_high) is about 19.1 mA. The driver of 128 fingers gave 17.84 mA at 0.8 V. Wider fingers carry more current at the same bias, because the kit's model has a narrow-width effect.
 2. **Load.** The stress bound asks VDD + I_D Z_opt at most 1.45 V at ff. At ff the same two points give 25.17 mA at 0.8 V, and V_high there is 0.763 V. I_D(V_high) is then about 23.2 mA, which gives Z_opt = 0.25 V / 23.2 mA = 10.8 ohm. The benches here keep 11 ohm until the characterisation step picks Z_opt, and the hold check reads a drain peak of 1.345 V at the top level at ff.
@@ -123,71 +123,70 @@ The two agree within 0.02 ohm. The RF mode also adds a fixed 40 ohm, the kit's `
 
 ## Hold check at tt, ss and ff
 
-`doc/hold_check.sp` drives RF_IN from an ideal source through the staircase of the plan's tracking bench, nine levels 2.5 dB apart up to 0.6 V and a level 6 dB above the top. Level 5, 10 dB below the top, settles for 0.3 us. The top and level 5 follow for 0.3 us each, and levels 1 to 4, 6 to 8 and the level above the top for 0.15 us each. The staircase leaves out the tracking bench's two meeting holds. It runs at code 0 and at code 7, the two ends of the trim. The movement is the change of cycle-averaged VGB from the carrier cycle that starts 60 ns before the end of a hold to the last cycle of the hold. The table gives the larger movement of the two codes, from `inura run doc/hold_check.sp --corner tt ss ff` on 2026-12-23, on the schematic with MT at 3.24 um.
+`doc/hold_check.sp` drives RF_IN from an ideal source through the staircase of the plan's tracking bench, nine levels 2.5 dB apart up to 0.6 V and a level 6 dB above the top. Level 5, 10 dB below the top, settles for 0.3 us. The top and level 5 follow for 0.3 us each, and levels 1 to 4, 6 to 8 and the level above the top for 0.15 us each. The staircase leaves out the tracking bench's two meeting holds. It runs at code 0 and at code 7, the two ends of the trim. The movement is the change of cycle-averaged VGB from the carrier cycle that starts 60 ns before the end of a hold to the last cycle of the hold. The table gives the larger movement of the two codes, from `inura run doc/hold_check.sp --corner tt ss ff` on 2026-12-23, on the present schematic with the trim units, the floor copy and the lower clamp.
 
 | Hold | Level | Length (us) | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|---|---|
 | 1 | 5 | 0.3 | 0.00 | 0.00 | 0.00 |
-| 2 | 9, the top | 0.3 | 0.00 | 0.00 | 0.01 |
+| 2 | 9, the top | 0.3 | 0.01 | 0.01 | 0.00 |
 | 3 | 5 | 0.3 | 0.00 | 0.00 | 0.00 |
-| 4 | 1 | 0.15 | 0.10 | 0.31 | 0.03 |
-| 5 | 2 | 0.15 | 0.01 | 0.03 | 0.00 |
-| 6 | 3 | 0.15 | 0.02 | 0.05 | 0.01 |
-| 7 | 4 | 0.15 | 0.03 | 0.08 | 0.01 |
-| 8 | 6 | 0.15 | 0.12 | 0.34 | 0.04 |
-| 9 | 7 | 0.15 | 0.11 | 0.31 | 0.04 |
-| 10 | 8 | 0.15 | 0.14 | 0.36 | 0.06 |
-| 11 | 6 dB above the top | 0.15 | 0.07 | 0.12 | 0.10 |
+| 4 | 1 | 0.15 | 0.02 | 0.03 | 0.01 |
+| 5 | 2 | 0.15 | 0.00 | 0.00 | 0.00 |
+| 6 | 3 | 0.15 | 0.00 | 0.01 | 0.00 |
+| 7 | 4 | 0.15 | 0.01 | 0.01 | 0.00 |
+| 8 | 6 | 0.15 | 0.02 | 0.08 | 0.04 |
+| 9 | 7 | 0.15 | 0.07 | 0.13 | 0.06 |
+| 10 | 8 | 0.15 | 0.14 | 0.23 | 0.12 |
+| 11 | 6 dB above the top | 0.15 | 0.15 | 0.33 | 0.07 |
 
-Every hold moves less than 0.5 mV over its last 60 ns, by 0.36 mV at most. The gate of MD lags VGB behind the gate feed. Its mean over 20 cycles moves by at most 0.51 mV over the same 60 ns, at ss. The benches page gives the drift of the two settling holds over their last 0.1 us, which the settling rule reads. The run takes the gate's mean over 20 cycles, since a one-cycle mean of its 0.4 V swing carries about 1 mV of error from where the window's edges fall between time points.
+Every hold moves less than 0.5 mV over its last 60 ns, by 0.33 mV at most. The gate of MD lags VGB behind the gate feed. Its mean over 20 cycles moves by at most 0.55 mV over the same 60 ns, at ss 6 dB above the top. The benches page gives the drift of the two settling holds over their last 0.1 us, which the settling rule reads. The run takes the gate's mean over 20 cycles, since a one-cycle mean of its 0.4 V swing carries about 1 mV of error from where the window's edges fall between time points.
 
 The same runs give the other targets.
 
 | Target | tt | ss | ff |
 |---|---|---|---|
-| residue at the top level, at most 2 mV | 0.74 mV | 0.55 mV | 1.01 mV |
-| residue 6 dB above the top | 1.47 mV | 1.09 mV | 2.01 mV |
-| VDD current at the top level, code 7, at most 150 uA at ff | 112.4 uA | 97.2 uA | 130.1 uA |
-| VDD current 6 dB above the top, code 7 | 118.6 uA | 102.6 uA | 137.6 uA |
+| residue at the top level, at most 2 mV | 0.71 mV | 0.53 mV | 0.97 mV |
+| residue 6 dB above the top | 1.43 mV | 1.06 mV | 1.94 mV |
+| VDD current at the top level, code 7, at most 150 uA at ff | 106.6 uA | 88.2 uA | 130.8 uA |
+| VDD current 6 dB above the top, code 7 | 109.6 uA | 90.8 uA | 134.4 uA |
 | VGB rises from level to level and through 6 dB above the top, codes 0 and 7 | yes | yes | yes |
 
-At code 0, VGB runs from 517.6 mV at level 1 to 748.5 mV at the top and 771.8 mV above it at tt, from 552.0 to 777.2 and 786.5 mV at ss, and from 488.2 to 713.0 and 758.7 mV at ff.
+At code 0, VGB runs from 533.9 mV at level 1 to 737.8 mV at the top and 772.6 mV above it at tt, from 566.1 to 777.0 and 796.0 mV at ss, and from 505.8 to 697.8 and 751.2 mV at ff.
 
-The plan's headroom lines at the same runs follow. Line 1 is judged at the lowest code whose VGB at no input lies at or above V_low, as the calibration chooses (code 3 at tt, code 4 at ss, code 2 at ff). The lines at the top level are given at code 0 and code 7, the two ends of the trim.
+The plan's headroom lines at the top level follow, at code 0 and code 7, the two ends of the trim. M1's margin is its drain-source voltage less its V_DSsat, with the drain at node A and the source at DETECTOR_SOURCE, and the line reads its least value over the last 20 cycles. M2's current is the drain current that the run saves.
 
 | Headroom line | tt | ss | ff | Holds |
 |---|---|---|---|---|
-| node A at no input within 30 mV of the node-A voltage that holds VGB at V_low | 6.9 mV | 12.2 mV | 3.4 mV | yes |
-| M1 saturated at the crest of the top level, V_DS at least 100 mV above V_DSsat, code 0 | 190 mV | 178 mV | 207 mV | yes |
-| the same, code 7 | 89 mV | 80 mV | 102 mV | no at tt and ss |
-| node A at the top level low enough that M2 carries under 1 uA, code 0 | 0.77 uA | 0.31 uA | 1.51 uA | no at ff |
-| the same, code 7 | 0.18 uA | 0.04 uA | 0.54 uA | yes |
-| VGB rises from level to level and through 6 dB above the top | yes | yes | yes | yes |
-| MD peak V_DS, V_DG and V_GS at most 1.5 V at the top level | 1.350, 1.020 and 0.605 V | 1.350, 0.996 and 0.643 V | 1.350, 1.047 and 0.564 V | yes |
+| M1 margin above V_DSsat at the crest, at least 100 mV, code 0 | -4.0 mV | -18.0 mV | 10.5 mV | no |
+| the same, code 7 | -135.2 mV | -130.4 mV | -138.6 mV | no |
+| M2 current at the top level, below 1 uA, code 0 | 0.63 uA | 0.31 uA | 1.10 uA | no at ff |
+| the same, code 7 | 0.21 uA | 0.08 uA | 0.43 uA | yes |
+| least rise of VGB from a level to the next, through 6 dB above the top, codes 0 and 7 | 0.70 mV | 1.08 mV | 0.49 mV | yes |
+| MD peak V_DS, V_DG and V_GS at most 1.5 V at the top level | 1.352, 1.029 and 0.604 V | 1.350, 0.996 and 0.644 V | 1.355, 1.062 and 0.562 V | yes |
 
-Line 1 uses node A at no input from the operating points at every code. Between the two codes on either side of V_low, node A moves 1.17 mV for each mV of VGB at tt, 1.20 at ss and 1.19 at ff. M2's current is the voltage across RM2 over 5.3 kohm.
-
-Two lines miss. The trim moves node A at the top level by about 100 mV from code 0 to code 7, and no corner meets both lines at both ends. A low code leaves M2 conducting at the top level at ff, and a high code takes M1 towards triode at the crest at tt and ss. The run does not cover the codes between the two ends. signoff/pending lists them as `test:headroom_detector_saturation` and `test:headroom_control_off_current`, and the sizing step must hold both lines over the whole trim. 6 dB above the top the drain of MD peaks at 1.501 V at ff, above the top of the range that the stress line covers. The characterisation page gives the same lines with the 50 ohm port and its networks in place of the ideal source.
+Two lines miss. M1's margin misses at both ends of the trim at every corner, since the detector follows the crest and swings its gate by about the source's amplitude, which takes M1 into triode at the crest. `test:headroom_detector_saturation` lists it. M2 carries 1.10 uA at ff and code 0 with the ideal source at 0.6 V, where the characterisation, with the 50 ohm port and its networks at its own top level, reads 0.55 uA. `test:headroom_control_off_current` lists that. 6 dB above the top the drain of MD peaks at 1.498 V at ff, just inside the stress limit, above the range that the stress line covers. The characterisation page gives the same lines over all eight codes with the port and its networks.
 
 ## Check at tt with 1 us levels
 
-`doc/starting_sizes.sp` drives RF_IN from an ideal source in nine levels 2.5 dB apart up to 0.6 V, holds each level for 1 us, then steps 6 dB above the top, at code 4. The driver sees an ideal choke and 11 ohm.
+`doc/starting_sizes.sp` drives RF_IN from an ideal source in nine levels 2.5 dB apart up to 0.6 V, holds each level for 1 us, then steps 6 dB above the top, at code 4. The driver sees an ideal choke and 11 ohm. The table gives its run of 2026-12-23 on the present schematic, with the trim units, the floor copy and the lower clamp.
 
 | Figure | Value |
 |---|---|
-| VGB at no input, codes 0 to 7 | 0.527, 0.538, 0.549, 0.560, 0.573, 0.585, 0.598, 0.612 V |
-| trim step at no input | 10.4 to 13.5 mV |
-| DC gain from the gate of M1 to VGB, codes 4 to 5 | 5.96 |
-| VGB over the nine levels, then 6 dB above the top | 0.576, 0.579, 0.584, 0.592, 0.607, 0.632, 0.671, 0.726, 0.778, then 0.790 V |
-| VDD current at no input, at the top level, and 6 dB above it | 97.9, 110.4 and 117.7 uA |
-| driver drain current at the lowest level, at the top level, and 6 dB above it | 9.75, 19.50 and 23.20 mA |
-| drain peak and gate peak of MD at the top level | 1.388 V and 1.166 V |
-| node T at the top level, and 6 dB above it | 0.385 V and 0.387 V |
+| VGB at no input, codes 0 to 7 | 0.533, 0.536, 0.539, 0.542, 0.545, 0.548, 0.552, 0.555 V |
+| trim step at no input | 2.7 to 3.6 mV |
+| secant of VGB against the gate of M1, codes 4 to 5, with the floor copy's path | 0.31 |
+| VGB over the nine levels, then 6 dB above the top | 0.546, 0.547, 0.549, 0.553, 0.559, 0.569, 0.619, 0.694, 0.757, then 0.773 V |
+| VDD current at no input, at the top level, and 6 dB above it | 86.9, 104.7 and 108.3 uA |
+| driver drain current at the lowest level, at the top level, and 6 dB above it | 8.49, 18.57 and 22.69 mA |
+| drain peak and gate peak of MD at the top level | 1.385 V and 1.146 V |
+| node T at the top level, and 6 dB above it | 0.349 V and 0.349 V |
+
+The first run of this deck, on the starting sizes with the series trim ladder and MT at 2 um, read trim steps of 10.4 to 13.5 mV and a DC gain of 5.96 from the gate of M1 to VGB. The lower clamp now holds VGB near FLOOR at no input, so the gain at no input is small, and the floor copy sets the trim step.
 
 ## What these checks leave out
 
 The checks drive RF_IN from an ideal source in place of the 50 ohm port and its match. The top level of 0.6 V is the hand figure of step 3, not the power where equation (2) meets V_high, which the characterisation step computes. The hold check runs at two codes of the trim, not at the code that the tracking bench chooses for each die.
 
-In the 1 us run at tt, with MT at 2 um, VGB reached 0.790 V 6 dB above the top, 8 mV above the V_high of the two-point line. CONTROL sat at the upper clamp, (1.2 V + 0.387 V)/2 = 0.793 V with node T as the run read it, and the buffer's offset took 3 mV off. With MT at 3.24 um the hold check reads CONTROL 6 dB above the top at 0.774, 0.792 and 0.757 V at tt, ss and ff, with node T at 0.348, 0.383 and 0.315 V. The characterisation page sets the clamp against the fitted V_high.
+In the first 1 us run at tt, with MT at 2 um, VGB reached 0.790 V 6 dB above the top, 8 mV above the V_high of the two-point line. CONTROL sat at the upper clamp, (1.2 V + 0.387 V)/2 = 0.793 V with node T as the run read it, and the buffer's offset took 3 mV off. On the present schematic the hold check reads CONTROL 6 dB above the top at code 0 at 0.774, 0.801 and 0.749 V at tt, ss and ff, with node T at 0.349, 0.402 and 0.302 V. The characterisation page sets the clamp against the fitted V_high.
 
 The kit's RF mode puts the whole gate resistance of MD at 47.7 ohm and the gate pole below the carrier, as the section on the gate pole shows. No bench models that resistance, and the kit does not settle how much of the fixed 40 ohm a driver of this size really has.

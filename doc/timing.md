@@ -116,6 +116,17 @@ Both cases pass the plan's 40 minutes on 2 cores, by 54.6 min and by 7.7 min. On
 
 The plan's next lever is one staircase for most mismatch samples, with the code predicted from the no-input operating points and the die's own fitted curve, and the second staircase only where the prediction leaves two codes within one trim step (the plan's section Simulation cost, lever 3). Its prediction must pass the unit test of review finding R6 first. With one staircase a run the projection stays 7.7 min over the budget, so the plan's lever 4 (a level's final value from the tail of its hold) or a VGB system faster than 10 ns must close the rest.
 
+## The characterisation step
+
+`inura characterise` ran its headroom staircases apart from the code sweep, at codes 0 and 7 and the nominal code of each of tt, ss and ff, until the review repairs read the headroom lines from the code sweep's own staircases. The two versions ran at once on 2026-12-23 on this 8-core machine, each with `--workers 4` and pinned to four cores of its own, on the present schematic.
+
+| Version | Runs | Wall time | Core time |
+|---|---|---|---|
+| before, with eight headroom staircases, since ff's nominal code is code 0 | 96 | 24 min 41 s | 5,590 s |
+| after, headroom from the code sweep | 88 | 19 min 47 s | 4,498 s |
+
+The version before reproduced the committed `benches/network.inc`, `benches/characterisation.toml` and characterisation page exactly. The version after gave the same networks and figures file, and its page moved only in the headroom table, the stress figure at ss and the gain check, which the review repairs changed. The final run of the version after, with the gain check on FLOOR held, took 18 min 41 s and 4,240 core-seconds on four cores while the hand decks ran on the other four.
+
 ## Layout checks and CI
 
 The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with the staircase of 2.4 us and an empty HOME, read from sign-off's report.json, once on 8 cores and once pinned to 2 with `taskset -c 0,1 bash .ci/run`. Both runs gave the same figure for every row. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
