@@ -1,10 +1,11 @@
 Tracking bench of adaptive_bias_driver
 * One die in one run. The deck forces VGB for the driver's DC sweep and its
 * gain table, finds V_low and the powers where this die's V_target meets
-* V_low and V_high, reads VGB and node A at no input at every trim code,
-* picks at most two candidate codes by the knee line and runs one staircase
-* for each. It only measures and prints, and inura.post computes the
-* figures.
+* V_low and V_high, and reads VGB and node A at no input at every trim code.
+* It then holds this die's a_low at two neighbouring codes, predicts the
+* code from node A under carrier, and runs the staircase at that code, or
+* at both neighbours where the prediction lies near their midpoint. It only
+* measures and prints, and inura.post computes the figures.
 .include $ROOT/cells/adaptive_bias_driver.spice
 .include $ROOT/benches/network.inc
 
@@ -16,6 +17,10 @@ vtrim2 trim2 0 0
 .csparam supply = {vdd}
 .csparam top_dbm = {input_top_dbm} load_line = {z_opt} top_amplitude = {port_level9}
 .csparam knee_line_offset = {knee_line_offset} knee_line_slope = {knee_line_slope}
+.csparam carrier_line_offset = {carrier_line_offset} carrier_line_slope = {carrier_line_slope}
+
+* Probe holds at a_low, as long as a level, and the drift rule of a level
+.csparam probe_hold = 0.15e-6 probe_shift = 60e-9 drift_limit = 0.5e-3
 
 * Hold lengths and the edge between holds
 * The long-hold study of the benches page sets hold_scale to 4, and sign-off
@@ -72,8 +77,6 @@ end
 * Find the powers where V_target meets V_low and V_high
 source $ROOT/benches/meeting_powers.control
 
-* Order the holds and write the staircase's envelope
-source $ROOT/benches/staircase.control
 
 * Release VGB and read it and node A at no input for every code
 alter rforce = 1T
@@ -103,10 +106,47 @@ let low_power = 10 ^ ((top_dbm + meeting_low - 30) / 10)
 let low_amplitude = sqrt(400 * low_power)
 echo low_amplitude = $&low_amplitude
 
-* Pick the candidates from the knee line
-source $ROOT/benches/candidates.control
+* Choose two neighbouring codes to probe from node A at no input
+source $ROOT/benches/probe_codes.control
+set first = $&probe_first
+set second = $&probe_second
+
+* Hold a_low at each probe code from the no-input point and read node A
+setplot const
+let carrier = vector(8) * 0
+let carrier_drift = vector(8) * 0
+set points = ( 0 $&low_amplitude 1e-6 $&low_amplitude )
+alter @venvelope[pwl] = [ $points ]
+foreach code $first $second
+  alter vtrim0 dc = $&supply * ($code % 2)
+  alter vtrim1 dc = $&supply * (floor($code / 2) % 2)
+  alter vtrim2 dc = $&supply * floor($code / 4)
+  tran $tran_step $&probe_hold 0 $tran_step
+  let stop = probe_hold
+  let tail = stop - 20 * period
+  let early_stop = stop - probe_shift
+  let early_tail = tail - probe_shift
+  meas tran probe_a_code$code avg v(xdut.a) from=$&tail to=$&stop
+  meas tran probe_early_code$code avg v(xdut.a) from=$&early_tail to=$&early_stop
+  let value = probe_a_code$code
+  set value = $&value
+  let const.carrier[$code] = $value
+  let value = probe_a_code$code - probe_early_code$code
+  set value = $&value
+  let const.carrier_drift[$code] = $value
+end
+
+* Predict the code from the probes, and stop where a hold still moves
+source $ROOT/benches/prediction.control
 set first = $&candidate_first
 set second = $&candidate_second
+if prediction_settled eq 0
+  echo tracking: a probe hold at a_low did not settle, so no staircase runs
+  quit
+end
+
+* Order the holds and write the staircase's envelope
+source $ROOT/benches/staircase.control
 
 * Run the staircase for each candidate
 foreach code $first $second

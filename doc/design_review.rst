@@ -170,7 +170,7 @@ The design review's section Review of the shape change records findings S1 to S5
 Review of the knee as built
 ---------------------------
 
-The design review's section Review of the knee as built records findings K1 to K4 on the knee's landing, the floor copy and the knee line. Each is repaired by an open issue, and its row names that issue and the run that will cover it. The rows hold no figure of a repair yet.
+The design review's section Review of the knee as built records findings K1 to K4 on the knee's landing, the floor copy and the knee line. Each is repaired by an issue, and its row names that issue and the runs that cover it or will.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The design review's section Review of the knee as built records findings K1 to K
      - The knee line predicts the code from node A at no input and from a_low, and neither sees capacitance at the detector's gate. With 15 fF added at DETECTOR_GATE at ff the deck ran code 0 alone and read 31.8 mV, where code 1 reads 27.5 mV.
      - high
      - The deck reads the detector under carrier in a short hold at the die's own a_low at two codes, and runs the code whose reading places the knee at a_low.
-     - The issue on one staircase a run at a code predicted under carrier. Its 15 fF case at ff must choose the code that reads about 27.5 mV, and its staircases at all eight codes at tt, ss and ff give the prediction's loss.
+     - The issue on one staircase a run at a code predicted under carrier. The deck now probes two codes at a_low and predicts the code from node A under carrier, and ``tests/test_prediction.py`` runs its rule in ngspice on readings of its own. In the 15 fF case at ff of 2026-12-23, on the benches page, the deck predicted code 0.46, ran codes 0 and 1 and chose code 1 at 27.4 mV, where code 0 read 31.8 mV. The capacitor moved the prediction by only 0.36 of a code, so the choice rested on the midpoint rule, and ``test:prediction_gate_capacitance`` lists that. At tt, ss and ff the deck chose the best code of the characterisation's sweep at all eight codes, so the prediction lost nothing there.
    * - K3
      - The knee line's bracket runs two staircases in nearly every tracking run, and pinned to 2 cores a fresh clone's CI took 3,841 s, over the specification's 60 minutes on the schematic alone.
      - high

@@ -38,6 +38,7 @@ class Characterisation:
     misses: tuple[str, ...] = ()
     sweeps: dict[str, list[knee.CodeResult]] | None = None
     knee_line: knee.KneeLine | None = None
+    probes: dict[str, dict[int, float]] | None = None
 
 
 def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -> Characterisation:
@@ -106,20 +107,29 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
         offset = (replica[corner]["t"] - figures[corner].stage.threshold) * 1e3
         report(f"characterise: node T at {corner} {replica[corner]['t']:.4f} V, {offset:+.1f} mV from V_i")
 
-    # Sweep every code through the tracking bench's holds
-    report("characterise: staircases of every code for the knee line and the headroom")
+    # Sweep every code through the tracking bench's holds, and probe it at a_low
+    report("characterise: staircases and probe holds of every code for the knee line and the headroom")
     holds = {corner: knee.sweep_holds(figures[corner], load, top) for corner in driver.TABLE_CORNERS}
+    lows = {
+        corner: networks.amplitude_at(figures[corner].meeting_dbm(figures[corner].lower, load))
+        for corner in driver.TABLE_CORNERS
+    }
     jobs = [(corner, code) for corner in driver.TABLE_CORNERS for code in knee.SWEEP_CODES]
     decks = [knee.code_sweep_deck(root, corner, code, text, holds[corner]) for corner, code in jobs]
+    decks += [knee.probe_deck(root, corner, code, text, lows[corner]) for corner, code in jobs]
     results = ngspice.run_decks(decks, root=root, workers=workers)
+    probes = {
+        corner: knee.probe_readings({code: values for (name, code), values in zip(jobs, results[len(jobs) :]) if name == corner}, corner)
+        for corner in driver.TABLE_CORNERS
+    }
+    results = results[: len(jobs)]
 
     # Read the headroom lines from the staircases
     table = {}
     for corner in driver.TABLE_CORNERS:
         staircases = {code: values for (name, code), values in zip(jobs, results) if name == corner}
         amplitudes = [amplitude for offset, amplitude, _, _ in holds[corner] if offset <= 0]
-        low_amplitude = networks.amplitude_at(figures[corner].meeting_dbm(figures[corner].lower, load))
-        found = headroom.headroom(staircases, amplitudes, low_amplitude)
+        found = headroom.headroom(staircases, amplitudes, lows[corner])
         for line in found:
             report(f"characterise: {corner}, {line.name}: {line.shown()}")
         table[corner] = TableCorner(
@@ -129,19 +139,24 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
             mismatch.sigma_terms(root, ngspice.pdk_root(), operating[corner]),
         )
 
-    # Fit node A of each corner's best code against a_low
+    # Fit node A of each corner's best code against a_low, at no input and under carrier
     points = []
     sweeps = {}
     for corner in driver.TABLE_CORNERS:
         sweeps[corner] = knee.sweep_results(figures[corner], load, top, holds[corner], table[corner].runs, operating[corner])
         code, error, node_a = knee.best_node_a(sweeps[corner], figures[corner].lower)
-        low_amplitude = networks.amplitude_at(figures[corner].meeting_dbm(figures[corner].lower, load))
-        points.append(knee.KneePoint(corner, low_amplitude, code, error, node_a))
-        report(f"characterise: {corner}, least tracking error {error * 1e3:.1f} mV at code {code}, node A {node_a:.4f} V at the optimum")
+        carrier = knee.carrier_at(sweeps[corner], probes[corner], node_a)
+        points.append(knee.KneePoint(corner, lows[corner], code, error, node_a, carrier))
+        report(
+            f"characterise: {corner}, least tracking error {error * 1e3:.1f} mV at code {code}, "
+            f"node A {node_a:.4f} V at no input and {carrier:.4f} V under carrier at the optimum"
+        )
     offset, slope = knee.knee_line([(point.low_amplitude, point.node_a) for point in points])
-    line = knee.KneeLine(offset, slope, tuple(points))
+    carrier_offset, carrier_slope = knee.knee_line([(point.low_amplitude, point.carrier_a) for point in points])
+    line = knee.KneeLine(offset, slope, carrier_offset, carrier_slope, tuple(points))
     report(f"characterise: knee line, node A {offset * 1e3:.2f} mV + {slope * 1e3:.2f} mV/V x a_low")
-    network = replace(network, knee_line=(offset, slope))
+    report(f"characterise: carrier line, node A {carrier_offset * 1e3:.2f} mV + {carrier_slope * 1e3:.2f} mV/V x a_low")
+    network = replace(network, knee_line=(offset, slope, carrier_offset, carrier_slope))
 
     # Check the forced gain against the trim, and the sigma formula against the samples
     sampled = mismatch.sample_sigma(samples) * 1e3
@@ -167,7 +182,8 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
     except driver.CharacterisationError as error:
         misses.append(f"{headroom.BIAS_CORNER}: {error}")
     return Characterisation(
-        figures, network, table, replica, sampled, datetime.date.today().isoformat(), tuple(misses), sweeps, line
+        figures, network, table, replica, sampled, datetime.date.today().isoformat(), tuple(misses), sweeps, line,
+        probes,
     )
 
 
@@ -203,6 +219,8 @@ def figures_text(result: Characterisation) -> str:
         f"input_top_dbm = {result.network.top_dbm:.1f}",
         f"knee_line_offset = {line.offset:.6g}",
         f"knee_line_slope = {line.slope:.6g}",
+        f"carrier_line_offset = {line.carrier_offset:.6g}",
+        f"carrier_line_slope = {line.carrier_slope:.6g}",
     ]
     for corner, figures in result.corners.items():
         lines += [
@@ -334,16 +352,24 @@ The M1 margin is the drain of one M1 unit less its degenerated source and its V_
 
 
 def knee_line_section(result: Characterisation) -> str:
-    """The knee line that picks the tracking bench's candidate codes, and the code sweep behind it"""
+    """The knee line and the carrier line that choose the tracking bench's codes, and the code sweep behind them"""
     line = fitted_knee_line(result)
     rows = [
-        [point.corner, f"{point.low_amplitude:.4f}", str(point.code), f"{point.error * 1e3:.1f}", f"{point.node_a:.4f}"]
+        [
+            point.corner, f"{point.low_amplitude:.4f}", str(point.code), f"{point.error * 1e3:.1f}",
+            f"{point.node_a:.4f}", f"{point.carrier_a:.4f}",
+        ]
         for point in line.points
     ]
-    header = ["Corner", "a_low (V)", "Best code", "Its tracking error (mV)", "Node A at the optimum (V)"]
-    # Refuse a result without the whole sweep
+    header = [
+        "Corner", "a_low (V)", "Best code", "Its tracking error (mV)", "Node A at no input at the optimum (V)",
+        "Node A under carrier at the optimum (V)",
+    ]
+    # Refuse a result without the whole sweep and its probes
     if result.sweeps is None or any(len(result.sweeps.get(corner, [])) != len(knee.SWEEP_CODES) for corner in driver.TABLE_CORNERS):
         raise driver.CharacterisationError("the result lacks the code sweep behind the knee line")
+    if result.probes is None or any(len(result.probes.get(corner, {})) != len(knee.SWEEP_CODES) for corner in driver.TABLE_CORNERS):
+        raise driver.CharacterisationError("the result lacks the probe holds behind the carrier line")
     by_code = {corner: {entry.code: entry for entry in result.sweeps[corner]} for corner in driver.TABLE_CORNERS}
     sweep_rows = []
     for code in knee.SWEEP_CODES:
@@ -353,25 +379,31 @@ def knee_line_section(result: Characterisation) -> str:
             error = "unsettled" if item.error is None else f"{item.error * 1e3:.1f}"
             if item.error is not None and not item.usable(result.corners[corner].lower):
                 error += ", below V_low"
-            row += [f"{item.node_a:.4f}", error]
+            row += [f"{item.node_a:.4f}", f"{result.probes[corner][code]:.4f}", error]
         sweep_rows.append(row)
-    sweep_header = ["Code"] + [f"{name} {corner}" for corner in driver.TABLE_CORNERS for name in ("Node A (V)", "error (mV)")]
-    return f"""## Knee line (candidate codes)
+    sweep_header = ["Code"] + [
+        f"{name} {corner}" for corner in driver.TABLE_CORNERS for name in ("Node A (V)", "under carrier (V)", "error (mV)")
+    ]
+    return f"""## Knee line and carrier line (staircase codes)
 
-The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set mostly by the detector's quiescent current, which node A shows at no input as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude.
+The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set by the detector's current under carrier, which node A shows as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude. Node A at no input can't see the gate swing of the detector, which capacitance at DETECTOR_GATE changes, so the tracking bench reads node A under carrier at the die's own a_low.
 
-The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. Node A at the optimum is that of the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors. A least-squares line through the three corners gives the node A voltage at no input that places the knee best for a die whose a_low is a, as offset + slope x a. `benches/network.inc` carries it as two parameters.
+The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. The optimum is the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors against node A at no input. The step also holds the corner's a_low for {knee.PROBE_HOLD * 1e6:g} us from the no-input point at every code, as the tracking bench does, and reads node A over the last {block.WINDOW_CYCLES} cycles. A hold whose node A moves by more than {knee.PROBE_DRIFT_LIMIT * 1e3:g} mV over its last {knee.PROBE_SHIFT * 1e9:g} ns ends the step with an error. Node A under carrier at the optimum is interpolated between the two codes around it.
+
+Two least-squares lines through the three corners follow, each as offset + slope x a_low. The knee line gives node A at no input at the optimum, and the carrier line node A under carrier. `benches/network.inc` carries both.
 
 | Parameter | Value |
 |---|---|
 | `knee_line_offset` | {line.offset * 1e3:.2f} mV |
 | `knee_line_slope` | {line.slope * 1e3:.2f} mV/V |
+| `carrier_line_offset` | {line.carrier_offset * 1e3:.2f} mV |
+| `carrier_line_slope` | {line.carrier_slope * 1e3:.2f} mV/V |
 
-The tracking bench sets its target to the line's value at the die's a_low. It takes the first code whose node A lies at or above the target while the next code's lies below it, and runs both. Where no pair brackets the target, it runs code 0 alone if the target lies above node A of code 0, and code 7 alone otherwise. It then raises the codes one at a time while the higher of them sits below V_low at no input, since such a code seldom holds the gain row.
+The tracking bench probes the first code whose node A at no input lies at or above the knee line's value at the die's a_low, and the next code, or the end pair where no pair brackets it. It holds a_low at both probe codes and interpolates, between their readings under carrier, the code whose reading meets the carrier line's value. It runs the staircase at the nearest code, or at both neighbours where the predicted code lies within a quarter of a code of their midpoint. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, since such a code may miss the gain row.
 
 {table_rows(header, rows)}
 
-The code sweep behind the line is below.
+The code sweep and the probe holds behind the lines are below.
 
 {table_rows(sweep_header, sweep_rows)}"""
 

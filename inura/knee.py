@@ -13,6 +13,13 @@ SWEEP_CODES = tuple(range(8))
 # Read the drift over the 20 cycles this long before each hold's end
 DRIFT_SHIFT = 60e-9
 
+# Probe hold of the tracking bench at a_low, from the no-input point
+# The hold is as long as a level, and node A may move by at most the
+# level's 0.5 mV over its last 60 ns.
+PROBE_HOLD = 0.15e-6
+PROBE_SHIFT = 60e-9
+PROBE_DRIFT_LIMIT = 0.5e-3
+
 # Device figures of the headroom lines
 CLAMP_CURRENT = "@n.xdut.xmcl6.nsg13_lv_pmos[ids]"
 CONTROL_CURRENT = "@n.xdut.xm2.nsg13_lv_nmos[ids]"
@@ -96,6 +103,55 @@ let vdd_current = -i(vdd)
     )
 
 
+def probe_deck(root: Path, corner: str, code: int, network: str, amplitude: float) -> ngspice.Deck:
+    """The tracking bench's probe hold at AMPLITUDE and one code, which reads node A under carrier"""
+    drive = block.staircase_drive([(f"{amplitude:.6g}", 0.0, PROBE_HOLD)])
+    tail = PROBE_HOLD - block.WINDOW_CYCLES / networks.CARRIER_HZ
+    control = f"""tran $tran_step {PROBE_HOLD:g} 0 $tran_step
+
+* Node A over the last {block.WINDOW_CYCLES} cycles and {PROBE_SHIFT * 1e9:g} ns before
+meas tran probe_a avg v(xdut.a) from={tail:.6g} to={PROBE_HOLD:.6g}
+meas tran probe_early avg v(xdut.a) from={tail - PROBE_SHIFT:.6g} to={PROBE_HOLD - PROBE_SHIFT:.6g}"""
+    return block.block_deck(
+        f"characterise_probe_{corner}_code{code}", f"probe hold at code {code}", corner, root, network, drive,
+        control, ("probe_a", "probe_early"), code=code,
+    )
+
+
+def probe_readings(runs: dict[int, dict[str, float]], corner: str) -> dict[int, float]:
+    """Node A under carrier by code, failing where a probe hold still moves"""
+    readings = {}
+    for code, values in sorted(runs.items()):
+        drift = values["probe_a"] - values["probe_early"]
+        if not (math.isfinite(values["probe_a"]) and math.isfinite(drift)) or abs(drift) > PROBE_DRIFT_LIMIT:
+            raise driver.CharacterisationError(
+                f"the probe hold at {corner}, code {code} moves node A by {drift * 1e3:.3f} mV over its last "
+                f"{PROBE_SHIFT * 1e9:g} ns, against {PROBE_DRIFT_LIMIT * 1e3:g} mV"
+            )
+        readings[code] = values["probe_a"]
+    return readings
+
+
+def carrier_at(results: Sequence["CodeResult"], readings: dict[int, float], node_a: float) -> float:
+    """Node A under carrier at the point where node A at no input reads NODE_A.
+
+    Both are interpolated linearly between the two codes whose no-input
+    node A brackets NODE_A, so a fractional optimum between codes keeps
+    its place.
+    """
+    points = sorted((result.node_a, readings[result.code]) for result in results if result.code in readings)
+    if len(points) < 2:
+        raise driver.CharacterisationError("the carrier reading needs two or more codes")
+    for (low, low_reading), (high, high_reading) in zip(points, points[1:]):
+        if low <= node_a <= high:
+            if high == low:
+                return low_reading
+            return low_reading + (node_a - low) / (high - low) * (high_reading - low_reading)
+    raise driver.CharacterisationError(
+        f"node A at no input of {node_a:.4f} V lies outside the codes, {points[0][0]:.4f} to {points[-1][0]:.4f} V"
+    )
+
+
 @dataclass(frozen=True)
 class CodeResult:
     """The tracking error of one code at one corner, None where a level is unsettled"""
@@ -131,13 +187,14 @@ def sweep_results(
 
 @dataclass(frozen=True)
 class KneePoint:
-    """The best placed knee at one corner, as node A at no input against a_low"""
+    """The best placed knee at one corner, as node A at no input and under carrier against a_low"""
 
     corner: str
     low_amplitude: float
     code: int
     error: float
     node_a: float
+    carrier_a: float
 
 
 def best_node_a(results: Sequence[CodeResult], lower: float) -> tuple[int, float, float]:
@@ -170,10 +227,12 @@ def best_node_a(results: Sequence[CodeResult], lower: float) -> tuple[int, float
 
 @dataclass(frozen=True)
 class KneeLine:
-    """The line of node A at no input against a_low, and its points"""
+    """The lines of node A at no input and under carrier against a_low, and their points"""
 
     offset: float
     slope: float
+    carrier_offset: float
+    carrier_slope: float
     points: tuple[KneePoint, ...]
 
 

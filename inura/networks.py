@@ -22,7 +22,7 @@ ABOVE_TOP_DB = 6.0
 
 @dataclass(frozen=True)
 class Network:
-    """The ideal input and output networks, the top input level and the knee line's offset and slope"""
+    """The ideal input and output networks, the top input level, and the knee line's and the carrier line's offsets and slopes"""
 
     load: float
     match_h: float
@@ -31,18 +31,18 @@ class Network:
     input_resistance: float
     input_reactance: float
     top_dbm: float
-    knee_line: tuple[float, float] | None = None
+    knee_line: tuple[float, float, float, float] | None = None
 
     def text(self) -> str:
-        """The include file of the benches, with the knee line once it is known"""
+        """The include file of the benches, with the two lines once they are known"""
         amplitudes = port_amplitudes(self.top_dbm)
         levels = "\n".join(
             f".param port_level{index}={value:.6g}" for index, value in enumerate(amplitudes[:LEVELS], 1)
         )
         knee = ""
         if self.knee_line is not None:
-            offset, slope = self.knee_line
-            knee = KNEE_LINE.format(offset=offset, slope=slope)
+            offset, slope, carrier_offset, carrier_slope = self.knee_line
+            knee = KNEE_LINE.format(offset=offset, slope=slope, carrier_offset=carrier_offset, carrier_slope=carrier_slope)
         return NETWORK.format(
             load=self.load,
             match_h=self.match_h,
@@ -87,11 +87,15 @@ lmatch match rf_in {match_h:.6g}
 
 
 KNEE_LINE = """
-* Knee line of the candidate codes
-* The tracking bench takes the codes whose node A voltage at no input
-* brackets offset + slope x a_low.
+* Knee line and carrier line of the staircase codes
+* The tracking bench probes the two codes whose node A voltage at no input
+* brackets knee_line_offset + knee_line_slope x a_low, and predicts the
+* code whose node A under carrier at a_low reads carrier_line_offset +
+* carrier_line_slope x a_low.
 .param knee_line_offset={offset:.6g}
 .param knee_line_slope={slope:.6g}
+.param carrier_line_offset={carrier_offset:.6g}
+.param carrier_line_slope={carrier_slope:.6g}
 """
 
 

@@ -31,9 +31,17 @@ MEETING_AGREEMENT_DB = 0.01
 
 TRACKING_EXPECT = (
     "supply", "input_top_dbm", "z_opt", "hold_count", "meeting_low_offset_db", "meeting_high_offset_db",
-    "gate_0", "current_0", "bias_0", "load_0", "vgb_no_input_code7", "low_amplitude", "candidates_qualified",
-    "candidate_first", "candidate_second",
+    "gate_0", "current_0", "bias_0", "load_0", "vgb_no_input_code7", "low_amplitude", "prediction_settled",
+    "predicted_code", "staircase_count", "staircase_reason", "candidate_first", "candidate_second",
 )
+
+
+# Why the deck ran its staircases, by its staircase_reason
+STAIRCASE_REASONS = {
+    1: "the prediction lies clear of a midpoint",
+    2: "the prediction lies within a quarter of a code of a midpoint",
+    3: "the predicted code sits below V_low at no input",
+}
 
 
 class PostError(Exception):
@@ -436,8 +444,16 @@ def tracking(folder: Path, root: Path) -> list[str]:
         f"gm = {die.line.transconductance:.6g}",
         f"vi = {die.line.threshold:.6g}",
     ]
-    if values["candidates_qualified"] != 1:
-        lines.append("note: no two codes bracketed the knee line's node A at a_low, so the end code nearest it ran")
+    if values["prediction_settled"] != 1:
+        raise PostError("a probe hold at a_low moved node A by more than the drift rule allows, so no staircase ran")
+    count = int(values["staircase_count"])
+    reason = STAIRCASE_REASONS.get(values["staircase_reason"])
+    if reason is None:
+        raise PostError(f"the deck printed staircase_reason = {values['staircase_reason']:g}, not one of 1 to 3")
+    lines.append(
+        f"note: the probes under carrier put this die at code {values['predicted_code']:.2f}, "
+        f"and {count} staircase{'s' if count != 1 else ''} ran, since {reason}"
+    )
 
     # Figures of each candidate
     candidates = []
@@ -471,6 +487,8 @@ def tracking(folder: Path, root: Path) -> list[str]:
         else:
             lines.append(f"{name} = {value:.6g}")
     lines.append(f"trim_code = {chosen.code}")
+    lines.append(f"predicted_code = {values['predicted_code']:.6g}")
+    lines.append(f"staircase_count = {count}")
     return lines
 
 

@@ -15,7 +15,8 @@ CORNERS = ("tt", "ss", "ff")
 # The tracking deck's front, up to the release of VGB, runs with this in place of the rest. It prints the
 # envelope that the staircase wrote, time and amplitude in turn.
 FRONT_END = "* Release VGB"
-ENVELOPE_PRINT = """* Print the envelope
+ENVELOPE_PRINT = """* Order the holds, as the deck does after its probes, and print the envelope
+source $ROOT/benches/staircase.control
 let points = @venvelope[pwl]
 let index = 0
 while index lt length(points)
@@ -52,7 +53,7 @@ def test_line_fit_takes_the_schematic_width_over_length(path):
 
 
 def tracking_front() -> str:
-    """benches/tracking.sp up to the release of VGB, with the envelope printed in place of the rest"""
+    """benches/tracking.sp up to the release of VGB, with the staircase's envelope printed in place of the rest"""
     text = (BENCHES / "tracking.sp").read_text()
     assert text.count(FRONT_END) == 1, f"tracking.sp holds the line {FRONT_END!r} {text.count(FRONT_END)} times"
     return text[: text.index(FRONT_END)] + ENVELOPE_PRINT

@@ -154,3 +154,57 @@ def test_code_sweep_deck_without_a_top_level_fails(tmp_path):
     for garbled in (without, twice):
         with pytest.raises(driver.CharacterisationError, match="top level"):
             knee.code_sweep_deck(tmp_path, "tt", 3, "* network", garbled)
+
+
+# Probe holds under carrier
+
+# Node A under carrier falling 22 mV a code, against node A at no input of sweep()
+CARRIER = {code: 0.85 - 0.022 * code for code in range(8)}
+
+
+def test_carrier_at_between_codes_by_hand():
+    # Node A at no input of 1.055 V lies a quarter of the way from code 2 to code 3,
+    # so the reading is 0.85 V - 2.25 x 22 mV = 0.8005 V by hand
+    results = sweep([30] * 8)
+    reading = knee.carrier_at(results, CARRIER, 1.055)
+    print(f"node A under carrier {reading:.6f} V")
+    assert reading == pytest.approx(0.8005, abs=1e-12)
+    assert knee.carrier_at(results[::-1], CARRIER, 1.055) == pytest.approx(reading, abs=1e-15)
+    assert knee.carrier_at(results, CARRIER, 1.04) == pytest.approx(CARRIER[3], abs=1e-12)
+
+
+def test_carrier_at_outside_the_codes_fails():
+    results = sweep([30] * 8)
+    for node_a in (1.1001, 0.9599):
+        with pytest.raises(driver.CharacterisationError, match="outside the codes"):
+            knee.carrier_at(results, CARRIER, node_a)
+    with pytest.raises(driver.CharacterisationError):
+        knee.carrier_at(results, {2: 0.8}, 1.055)
+
+
+@pytest.mark.parametrize("drift, settles", [(0.499e-3, True), (-0.499e-3, True), (0.501e-3, False), (-0.501e-3, False)])
+def test_probe_hold_just_past_the_drift_limit(drift, settles):
+    runs = {0: {"probe_a": 0.85, "probe_early": 0.85}, 1: {"probe_a": 0.828, "probe_early": 0.828 - drift}}
+    print(f"node A moves {drift * 1e3:+.3f} mV over the last 60 ns")
+    if settles:
+        assert knee.probe_readings(runs, "tt") == {0: 0.85, 1: 0.828}
+    else:
+        with pytest.raises(driver.CharacterisationError, match="code 1"):
+            knee.probe_readings(runs, "tt")
+
+
+def test_garbled_probe_hold_fails():
+    with pytest.raises(driver.CharacterisationError):
+        knee.probe_readings({0: {"probe_a": float("nan"), "probe_early": 0.85}}, "tt")
+    with pytest.raises(KeyError):
+        knee.probe_readings({0: {"probe_a": 0.85}}, "tt")
+
+
+def test_probe_deck_holds_a_low_from_the_no_input_point(tmp_path):
+    deck = knee.probe_deck(tmp_path, "ff", 3, "* network", 0.2041)
+    print(deck.text[-700:])
+    assert "0, 0.2041, 1.5e-07, 0.2041" in deck.text
+    tail = 0.15e-6 - 20 / 2.4e9
+    assert f"meas tran probe_a avg v(xdut.a) from={tail:.6g} to=1.5e-07" in deck.text
+    assert f"meas tran probe_early avg v(xdut.a) from={tail - 60e-9:.6g} to=9e-08" in deck.text
+    assert deck.expect == ("probe_a", "probe_early") and deck.corner == "ff"

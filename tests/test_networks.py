@@ -65,7 +65,9 @@ def test_amplitude_at_hand_point():
 
 def test_network_carries_the_knee_line():
     network = networks.Network(11.1, 5e-9, 1e-9, 2e-12, 6.0, -80.0, -2.5)
-    assert "knee_line" not in network.text()
-    lines = dataclasses.replace(network, knee_line=(0.75, 1.5)).text().splitlines()
+    assert "knee_line" not in network.text() and "carrier_line" not in network.text()
+    lines = dataclasses.replace(network, knee_line=(0.75, 1.5, 0.7, 0.5)).text().splitlines()
     assert ".param knee_line_offset=0.75" in lines
     assert ".param knee_line_slope=1.5" in lines
+    assert ".param carrier_line_offset=0.7" in lines
+    assert ".param carrier_line_slope=0.5" in lines

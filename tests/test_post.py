@@ -683,7 +683,8 @@ def run_log(printed: dict[str, dict[str, float]]) -> str:
 
     # No-input operating points and candidates
     lines += [f"vgb_no_input_code{code} = {0.509 + 0.012 * code:g}" for code in range(8)]
-    lines += ["candidates_qualified = 1", "candidate_first = 4", "candidate_second = 5"]
+    lines += ["prediction_settled = 1", "predicted_code = 4.5", "staircase_count = 2", "staircase_reason = 2"]
+    lines += ["candidate_first = 4", "candidate_second = 5"]
 
     # Measures of each staircase, in the form of meas
     for values in printed.values():
@@ -721,7 +722,12 @@ def test_tracking_run_prints_each_figure_once(run):
     names = [line.split(" = ")[0] for line in lines if " = " in line]
     for name in FIGURE_NAMES + ("v_high", "v_low", "gain_db", "gm", "vi"):
         assert names.count(name) == 1, name
-    assert not [line for line in lines if line.startswith("note:")]
+    notes = [line for line in lines if line.startswith("note:")]
+    assert notes == [
+        "note: the probes under carrier put this die at code 4.50, and 2 staircases ran, "
+        "since the prediction lies within a quarter of a code of a midpoint"
+    ]
+    assert figure_values(lines)["staircase_count"] == 2 and figure_values(lines)["predicted_code"] == 4.5
 
 
 def test_tracking_run_against_hand_figures(run):
@@ -769,18 +775,43 @@ def test_tracking_run_residue_and_settling_by_hand(run):
     assert found["settling_us"] == pytest.approx(settling * 1e6, abs=PERIOD * 1e6)
 
 
-def test_tracking_run_with_one_unqualified_candidate(run, tmp_path):
-    # Keep code 4 alone and mark the run as a fallback
+def test_tracking_run_with_one_staircase(run, tmp_path):
+    # Keep code 4 alone, as a clear prediction runs it
     folder, _ = run
     text = (folder / "run.log").read_text()
-    text = text.replace("candidates_qualified = 1", "candidates_qualified = 0")
+    text = text.replace("predicted_code = 4.5", "predicted_code = 4.1").replace("staircase_count = 2", "staircase_count = 1")
+    text = text.replace("staircase_reason = 2", "staircase_reason = 1")
     (tmp_path / "run.log").write_text(text.replace("candidate_second = 5", "candidate_second = -1"))
     shutil.copy(folder / "vgb_code4.txt", tmp_path)
     lines = post.tracking(tmp_path, PROJECT)
     print("\n".join(lines))
     assert figure_values(lines)["trim_code"] == 4
     assert figure_values(lines)["tracking_error_mv"] == pytest.approx(30.0, abs=0.05)
-    assert sum(line.startswith("note:") for line in lines) == 1
+    assert [line for line in lines if line.startswith("note:")] == [
+        "note: the probes under carrier put this die at code 4.10, and 1 staircase ran, "
+        "since the prediction lies clear of a midpoint"
+    ]
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("prediction_settled = 1", "prediction_settled = 0", "probe hold"),
+        ("staircase_reason = 2", "staircase_reason = 4", "staircase_reason"),
+        ("staircase_reason = 2", "staircase_reason = 0", "staircase_reason"),
+    ],
+    ids=["unsettled", "reason_past_3", "no_reason"],
+)
+def test_tracking_run_with_a_bad_prediction_fails(run, tmp_path, old, new, message):
+    folder, _ = run
+    text = (folder / "run.log").read_text()
+    assert old in text
+    (tmp_path / "run.log").write_text(text.replace(old, new))
+    for code in RUN_LEVELS:
+        shutil.copy(folder / f"vgb_code{code}.txt", tmp_path)
+    with pytest.raises(PostError, match=message) as caught:
+        post.tracking(tmp_path, PROJECT)
+    print(caught.value)
 
 
 def moved_meeting(text: str) -> str:

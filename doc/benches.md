@@ -20,10 +20,11 @@ The deck measures one die and prints raw values. `inura.post` then computes ever
 | 2 | Fits G_m and V_i with `benches/line_fit.control`, the fit of `inura.fit` in ngspice's control language, for V_high. |
 | 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V with `benches/bias_limits.control` and prints the load's amplitude for a unit port amplitude. It then finds V_low with `benches/lower_limit.control`, walking down from V_high itself to the first bias where the gain is 1 dB below its value at V_high, as `inura.equations.lower_limit` does. |
 | 4 | Inverts equation (2) with `benches/meeting_powers.control`, as `inura.equations.input_dbm_at` does, and prints the two powers where this die's V_target meets V_low and V_high as `meeting_low_offset_db` and `meeting_high_offset_db`, in dB from the top level. |
-| 5 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
-| 6 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
-| 7 | Computes this die's a_low from the V_low meeting power and, with `benches/candidates.control`, the knee line's node A at a_low. It takes as candidates the first code whose node A lies at or above that target and the next code, whose node A lies below it. Where no pair brackets the target, it takes code 0 or code 7 alone, whichever is nearer, and prints `candidates_qualified = 0`. It then raises the candidates one code at a time while the higher of them has VGB at no input below V_low, and prints how far as `candidates_raised`. |
-| 8 | Runs one staircase for each candidate, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
+| 5 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
+| 6 | Computes this die's a_low from the V_low meeting power and, with `benches/probe_codes.control`, the knee line's node A at no input at a_low. It takes as probe codes the first code whose node A lies at or above that value and the next code, or the end pair where no pair brackets it. |
+| 7 | Holds the port at a_low for 0.15 us from the no-input point at each probe code, and prints node A over the last 20 carrier cycles and 60 ns before. With `benches/prediction.control` it interpolates, between the two readings, the code whose node A under carrier meets the carrier line's value at a_low, and prints it as `predicted_code`. It runs the nearest code, or both neighbours where the predicted code lies within a quarter of a code of their midpoint, and prints the number as `staircase_count`. A probe whose node A moves by more than 0.5 mV over the last 60 ns prints `prediction_settled = 0`, and no staircase runs. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, as far as `candidates_raised` prints. The deck prints why it ran its staircases as `staircase_reason`, 1 for a clear prediction, 2 near a midpoint and 3 for a code below V_low. |
+| 8 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
+| 9 | Runs one staircase for each code, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
 
 The staircase holds each level for long enough to settle, and the two 10 dB steps for longer, for the settling figure. It holds the two meeting powers among the other levels in rising order, so that no step between holds is larger than a level's. One staircase is 2.4 us long.
 
@@ -37,7 +38,7 @@ The staircase holds each level for long enough to settle, and the two 10 dB step
 
 A meeting power that lies outside the range from -20 dB to the top is held at the range's end, and the post script prints a note that says so.
 
-`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It computes both meeting powers and this die's a_low again and fails the run where the deck's printed power or a_low, or the offset of the power's hold, lies more than 0.01 dB from its own. It then computes the figures of each candidate and chooses the candidate with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
+`inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It computes both meeting powers and this die's a_low again and fails the run where the deck's printed power or a_low, or the offset of the power's hold, lies more than 0.01 dB from its own. It fails the run where a probe hold did not settle, and prints the predicted code and the number of staircases. It then computes the figures of each staircase's code and chooses the code with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
 
 | Figure | How `inura.post` computes it |
 |---|---|
@@ -54,6 +55,41 @@ A meeting power that lies outside the range from -20 dB to the top is held at th
 The post script also prints G_m, V_i, V_high, V_low and G of the die, VGB of each hold of the chosen code, and `least_rise_mv`, the least rise of VGB from one held power to the next through the level above the top.
 
 Settling follows the plan's rule on VGB averaged over each whole carrier cycle. The final value is the mean of the last 20 cycles of the hold, and the settling time runs from the step to the end of the last cycle whose average lies more than 3 mV from it. The figure has no value where the average still moves by more than 0.1 mV over the last 0.1 us of the hold, or where no cycle after the step leaves the 3 mV band. With holds of 0.3 us, the rule decides only for tails of a few tens of ns. A tail of 100 ns after a step of 100 mV still drifts by 8.5 mV over the last 0.1 us, so it reads as no value, and `tests/test_post.py` shows both cases.
+
+## Code prediction under carrier
+
+The deck runs one staircase where it can. Node A at no input can't see the detector's gate swing, which capacitance at DETECTOR_GATE changes, so the deck reads node A under carrier at the die's own a_low and predicts the code from that (review finding K2). The knee line on node A at no input only chooses which two neighbouring codes to probe. The carrier line, which `inura characterise` fits on its code sweep at tt, ss and ff, gives node A under carrier that puts the knee at a_low. The characterisation page gives both lines and the readings behind them.
+
+The table gives how the deck decides, by the fraction of the predicted code above the code below it.
+
+| Predicted code | Staircases | `staircase_reason` |
+|---|---|---|
+| at or below 0, or at or above 7 | the end code alone | 1 |
+| fraction below 0.25 or above 0.75 | the nearest code alone | 1 |
+| fraction from 0.25 to 0.75, ends excluded | both neighbours | 2 |
+| a single code whose VGB at no input lies below V_low | that code and the one above it | 3 |
+
+The third case stays until the floor no longer chooses the code (review finding K1). `tests/test_prediction.py` runs both control scripts in ngspice on readings of its own, with a case just past each quarter, a probe hold just past the drift rule in both signs, and missing or garbled readings.
+
+`inura run benches/tracking.sp --corner tt ss ff` with `python -m inura.post tracking` on each run folder, on 2026-12-23 on the schematic, gave the figures below. The code sweep of `inura characterise` of the same day runs the staircase at all eight codes at each corner, and gives the best code among those that hold the gain row.
+
+| Corner | Predicted code | Staircases and why | Chosen code, tracking error (mV) | Best code of the sweep, its error (mV) | Loss (mV) |
+|---|---|---|---|---|---|
+| tt | 1.90 | 2 alone, clear | 2, 25.0 | 2, 25.3 | 0 |
+| ss | 4.11 | 4 and 5, code 4 below V_low at no input | 4, 26.4 | 4, 26.6 | 0 |
+| ff | 0.10 | 0 alone, clear | 0, 27.4 | 0, 26.7 | 0 |
+
+At each corner the deck chooses the sweep's best code, so the prediction loses nothing there. The two columns of errors differ by up to 0.7 mV, since the deck fits its own die and holds the levels in the tracking order, where the sweep takes the characterisation's figures and holds them in rising order. The study over the 40 samples belongs to the calibration step.
+
+The review's case adds 15 fF from DETECTOR_GATE to VSS at ff, about what routing adds to the 7.5 fF that the extracted detector cell already holds there. `doc/detector_gate_15ff.patch` adds it to a copy of the tree, and the run follows.
+
+    mkdir -p build/exp/k2 && rsync -a --exclude build --exclude .venv --exclude .git ./ build/exp/k2/
+    cd build/exp/k2 && patch -p1 < doc/detector_gate_15ff.patch
+    ../../../.venv/bin/inura run benches/tracking.sp --corner ff
+    cp build/runs/tracking/stdout.txt build/runs/tracking/run.log
+    SIGNOFF_DIR=build/runs/tracking ../../../.venv/bin/python -m inura.post tracking
+
+On 2026-12-23 node A under carrier read 822.9 and 795.0 mV at codes 0 and 1, against the carrier line's 810.1 mV, so the deck predicted code 0.46 and ran both codes. Code 0 read 31.8 mV and code 1 27.4 mV, and the post script chose code 1, the code that the review found best. The same codes without the capacitor read 812.1 and 784.2 mV, and the prediction was 0.10. The capacitor thus moved the prediction by 0.36 of a code, where the best code moved by about one, and code 1 ran only because the prediction fell near the midpoint. `test:prediction_gate_capacitance` lists that margin.
 
 ## Meeting holds
 

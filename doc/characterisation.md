@@ -67,37 +67,41 @@ The first line places the knee of the floor clamp. At low input the clamp holds 
 
 The M1 margin is the drain of one M1 unit less its degenerated source and its V_DSsat.
 
-## Knee line (candidate codes)
+## Knee line and carrier line (staircase codes)
 
-The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set mostly by the detector's quiescent current, which node A shows at no input as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude.
+The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set by the detector's current under carrier, which node A shows as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude. Node A at no input can't see the gate swing of the detector, which capacitance at DETECTOR_GATE changes, so the tracking bench reads node A under carrier at the die's own a_low.
 
-The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. Node A at the optimum is that of the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors. A least-squares line through the three corners gives the node A voltage at no input that places the knee best for a die whose a_low is a, as offset + slope x a. `benches/network.inc` carries it as two parameters.
+The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. The optimum is the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors against node A at no input. The step also holds the corner's a_low for 0.15 us from the no-input point at every code, as the tracking bench does, and reads node A over the last 20 cycles. A hold whose node A moves by more than 0.5 mV over its last 60 ns ends the step with an error. Node A under carrier at the optimum is interpolated between the two codes around it.
+
+Two least-squares lines through the three corners follow, each as offset + slope x a_low. The knee line gives node A at no input at the optimum, and the carrier line node A under carrier. `benches/network.inc` carries both.
 
 | Parameter | Value |
 |---|---|
 | `knee_line_offset` | 724.06 mV |
 | `knee_line_slope` | 1797.09 mV/V |
+| `carrier_line_offset` | 702.29 mV |
+| `carrier_line_slope` | 526.71 mV/V |
 
-The tracking bench sets its target to the line's value at the die's a_low. It takes the first code whose node A lies at or above the target while the next code's lies below it, and runs both. Where no pair brackets the target, it runs code 0 alone if the target lies above node A of code 0, and code 7 alone otherwise. It then raises the codes one at a time while the higher of them sits below V_low at no input, since such a code seldom holds the gain row.
+The tracking bench probes the first code whose node A at no input lies at or above the knee line's value at the die's a_low, and the next code, or the end pair where no pair brackets it. It holds a_low at both probe codes and interpolates, between their readings under carrier, the code whose reading meets the carrier line's value. It runs the staircase at the nearest code, or at both neighbours where the predicted code lies within a quarter of a code of their midpoint. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, since such a code may miss the gain row.
 
-| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at the optimum (V) |
-|---|---|---|---|---|
-| tt | 0.1841 | 2 | 25.3 | 1.0542 |
-| ss | 0.1649 | 4 | 26.6 | 1.0207 |
-| ff | 0.2041 | 0 | 26.7 | 1.0911 |
+| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at no input at the optimum (V) | Node A under carrier at the optimum (V) |
+|---|---|---|---|---|---|
+| tt | 0.1841 | 2 | 25.3 | 1.0542 | 0.7976 |
+| ss | 0.1649 | 4 | 26.6 | 1.0207 | 0.7900 |
+| ff | 0.2041 | 0 | 26.7 | 1.0911 | 0.8106 |
 
-The code sweep behind the line is below.
+The code sweep and the probe holds behind the lines are below.
 
-| Code | Node A (V) tt | error (mV) tt | Node A (V) ss | error (mV) ss | Node A (V) ff | error (mV) ff |
-|---|---|---|---|---|---|---|
-| 0 | 1.0950 | 36.0, below V_low | 1.0996 | 50.7, below V_low | 1.0911 | 26.7 |
-| 1 | 1.0731 | 28.7 | 1.0791 | 41.6, below V_low | 1.0678 | 28.8 |
-| 2 | 1.0519 | 25.3 | 1.0592 | 34.3, below V_low | 1.0453 | 35.0 |
-| 3 | 1.0313 | 30.4 | 1.0398 | 28.1, below V_low | 1.0234 | 44.9 |
-| 4 | 1.0110 | 36.5 | 1.0207 | 26.6 | 1.0018 | 55.8 |
-| 5 | 0.9910 | 46.9 | 1.0020 | 31.3 | 0.9806 | 66.6 |
-| 6 | 0.9713 | 56.9 | 0.9835 | 38.1 | 0.9597 | 77.0 |
-| 7 | 0.9519 | 66.4 | 0.9652 | 47.7 | 0.9390 | 86.9 |
+| Code | Node A (V) tt | under carrier (V) tt | error (mV) tt | Node A (V) ss | under carrier (V) ss | error (mV) ss | Node A (V) ff | under carrier (V) ff | error (mV) ff |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.0950 | 0.8457 | 36.0, below V_low | 1.0996 | 0.8799 | 50.7, below V_low | 1.0911 | 0.8106 | 26.7 |
+| 1 | 1.0731 | 0.8193 | 28.7 | 1.0791 | 0.8550 | 41.6, below V_low | 1.0678 | 0.7826 | 28.8 |
+| 2 | 1.0519 | 0.7950 | 25.3 | 1.0592 | 0.8320 | 34.3, below V_low | 1.0453 | 0.7570 | 35.0 |
+| 3 | 1.0313 | 0.7723 | 30.4 | 1.0398 | 0.8105 | 28.1, below V_low | 1.0234 | 0.7331 | 44.9 |
+| 4 | 1.0110 | 0.7506 | 36.5 | 1.0207 | 0.7900 | 26.6 | 1.0018 | 0.7103 | 55.8 |
+| 5 | 0.9910 | 0.7297 | 46.9 | 1.0020 | 0.7702 | 31.3 | 0.9806 | 0.6885 | 66.6 |
+| 6 | 0.9713 | 0.7097 | 56.9 | 0.9835 | 0.7511 | 38.1 | 0.9597 | 0.6674 | 77.0 |
+| 7 | 0.9519 | 0.6900 | 66.4 | 0.9652 | 0.7325 | 47.7 | 0.9390 | 0.6469 | 86.9 |
 
 ## Bias current
 
