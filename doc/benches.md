@@ -12,7 +12,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/adaptive
 
 ## Tracking bench
 
-The deck measures one die and prints raw values. `inura.post` then computes every figure with the Python code of the tool, so each equation, fit and selection rule has one implementation, except the line fit that the deck needs to pick its candidates.
+The deck measures one die and prints raw values. `inura.post` then computes every figure with the Python code of the tool, so each equation, fit and selection rule has one implementation, except the line fit that the deck needs to choose its staircase codes.
 
 | Step | What the deck does |
 |---|---|
@@ -39,6 +39,8 @@ The staircase holds each level for long enough to settle, and the two 10 dB step
 A meeting power that lies outside the range from -20 dB to the top is held at the range's end, and the post script prints a note that says so.
 
 `inura.post` fits G_m and V_i of the die from step 1 with `inura.fit`, finds V_high, V_low and G from step 3 with `inura.equations`, and reads Z_opt and the top level from the log. It computes both meeting powers and this die's a_low again and fails the run where the deck's printed power or a_low, or the offset of the power's hold, lies more than 0.01 dB from its own. It fails the run where a probe hold did not settle, and prints the predicted code and the number of staircases. It then computes the figures of each staircase's code and chooses the code with the least tracking error among those whose gain stays within 1 dB at every level. Where no candidate does, it chooses the least gain deviation. Equal candidates go to the lower code.
+
+`tests/test_lower_limit.py` runs `benches/lower_limit.control` in ngspice on gain tables of its own and compares its V_low with that of `inura.equations.lower_limit`: a smooth rise, a gain that falls 3 dB between V_high and the table point below it, and one that crosses the edge twice. On the second table the search before the review repairs, which began its walk at the table point below V_high, printed no V_low in a run of 2026-12-23, where both now give 0.7712 V.
 
 | Figure | How `inura.post` computes it |
 |---|---|

@@ -68,15 +68,15 @@ The trim moves the reference current of M1R in equal steps, which moves node A a
 
 ## Candidate codes
 
-The tracking bench predicts the code from node A at no input, the drop of the detector's quiescent current across R1, which the code moves by 20 mV or more. VGB at no input moves by only 3 mV a code, and mostly through the floor copy, so it says little about the knee. `inura characterise` runs the staircase at every code at tt, ss and ff and fits node A of the best code against a_low, the knee line, which `benches/network.inc` carries.
+The tracking bench predicts the code from node A, the drop of the detector's current across R1, which the code moves by 20 mV or more. VGB at no input moves by only 3 mV a code, and mostly through the floor copy, so it says little about the knee. `inura characterise` runs the staircase at every code at tt, ss and ff and fits node A of the best code against a_low, once at no input (the knee line) and once under carrier at a_low (the carrier line). `benches/network.inc` carries both.
 
-| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at the optimum (V) |
-|---|---|---|---|---|
-| tt | 0.1841 | 2 | 25.3 | 1.0542 |
-| ss | 0.1649 | 4 | 26.6 | 1.0207 |
-| ff | 0.2041 | 0 | 26.7 | 1.0911 |
+| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at no input at the optimum (V) | Node A under carrier at the optimum (V) |
+|---|---|---|---|---|---|
+| tt | 0.1841 | 2 | 25.3 | 1.0542 | 0.7976 |
+| ss | 0.1649 | 4 | 26.6 | 1.0207 | 0.7900 |
+| ff | 0.2041 | 0 | 26.7 | 1.0911 | 0.8106 |
 
-The line is node A = 724.06 mV + 1797.09 mV/V x a_low. The deck computes its die's a_low from the meeting power of V_low, takes the two codes whose node A brackets the line's value, and runs a staircase for each. Where the higher of the two has VGB at no input below V_low, the deck raises both by a code until it doesn't, because a floor that low fails the gain row. A sign-off of 2026-12-23 on this schematic without that raise found 4 of the 40 samples above 1 dB of gain deviation, at 1.008 dB at worst. That worst die, sample 33, had VGB at no input about 3 mV below the typical die's at every code, and the deck had picked codes 1 and 2. The post script then picks between the two by the measured curves, as before, so the test of review finding R6 stands. `tests/test_candidates.py` runs `benches/candidates.control` in ngspice on readings of its own, and the characterisation page lists the whole sweep.
+The knee line is node A = 724.06 mV + 1797.09 mV/V x a_low at no input, and the carrier line node A = 702.29 mV + 526.71 mV/V x a_low under carrier. The deck computes its die's a_low from the meeting power of V_low, probes the two codes whose node A at no input brackets the knee line's value, and holds a_low at each to read node A under carrier. It predicts the code whose reading meets the carrier line and runs that code, or both neighbours near their midpoint, as the benches page describes. A single code whose VGB at no input lies below V_low runs with the code above it, because a floor that low may fail the gain row. A sign-off of 2026-12-23 on this schematic without any such step found 4 of the 40 samples above 1 dB of gain deviation, at 1.008 dB at worst. That worst die, sample 33, had VGB at no input about 3 mV below the typical die's at every code. The post script picks among the codes that ran by the measured curves, as before, so the test of review finding R6 stands. `tests/test_prediction.py` runs both control scripts in ngspice on readings of its own, and the characterisation page lists the whole sweep.
 
 ## Curves
 
