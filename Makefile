@@ -11,7 +11,7 @@ CELLS = detector_core driver_core adaptive_bias_driver
 PYTHON = .venv/bin/python
 VENV = .venv/.installed
 
-.PHONY: all netlist build-netlist layout extract characterise rate converge solvers signoff test clean FORCE
+.PHONY: all netlist build-netlist layout extract characterise rate converge converge-staircase solvers signoff test clean FORCE
 all: $(VENV) build-netlist layout signoff
 
 # Python environment
@@ -60,9 +60,12 @@ characterise: $(VENV)
 rate: $(VENV) extract
 	.venv/bin/inura rate
 
-# Tolerance and step study, and KLU against the default solver
+# Tolerance and step studies, and KLU against the default solver
 converge: $(VENV)
 	.venv/bin/inura converge
+
+converge-staircase: $(VENV)
+	.venv/bin/inura converge --staircase
 
 solvers: $(VENV) extract
 	.venv/bin/inura solvers

@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from inura import characterise, convergence, driver, ngspice, rate, shape, solvers
+from inura import characterise, convergence, driver, ngspice, rate, shape, solvers, truncation
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -65,14 +65,18 @@ def main(argv: list[str] | None = None) -> int:
         lambda arguments: rate.report(arguments.root),
         parallel=False,
     )
-    study(
+    converge = study(
         commands,
         "converge",
-        "choose the Newton tolerance and transient step against a tight reference",
+        "choose the Newton tolerance, transient step and truncation tolerance against a tight reference",
         "Run the block's convergence bench at tt, ss and ff for every pair of tolerance and "
         "step, compare each with reltol 1e-5 at 64 steps a period, and print the cheapest pair "
-        "that agrees.",
-        lambda arguments: convergence.study(arguments.root, arguments.workers),
+        "that agrees. With --staircase, run the tracking staircase instead for every pair of step "
+        "and trtol at reltol 1e-4, against reltol 1e-5 at 64 steps a period with holds 40/3 times longer.",
+        converge_command,
+    )
+    converge.add_argument(
+        "--staircase", action="store_true", help="study the step and trtol on the tracking staircase"
     )
     study(
         commands,
@@ -98,13 +102,21 @@ def main(argv: list[str] | None = None) -> int:
     return arguments.handler(arguments)
 
 
-def study(commands, name: str, summary: str, description: str, handler, parallel: bool = True) -> None:
+def study(commands, name: str, summary: str, description: str, handler, parallel: bool = True):
     """Add one study command with its project root and, where it runs in parallel, its workers"""
     command = commands.add_parser(name, help=summary, description=description)
     command.add_argument("--root", type=Path, default=Path.cwd(), help="project root")
     if parallel:
         command.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
     command.set_defaults(handler=handler)
+    return command
+
+
+def converge_command(arguments: argparse.Namespace) -> int:
+    # Choose the study
+    if arguments.staircase:
+        return truncation.study(arguments.root, arguments.workers)
+    return convergence.study(arguments.root, arguments.workers)
 
 
 def run_command(arguments: argparse.Namespace) -> int:

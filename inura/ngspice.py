@@ -41,6 +41,8 @@ ERRORS = (
     re.compile(r"^warning from checkvalid: vector .* is not available", re.IGNORECASE),
     # ngspice only warns of a pwl whose times do not rise, and runs on with another waveform
     re.compile(r"has non-increasing pwl time points", re.IGNORECASE),
+    # ngspice only warns of a vector index out of range, and reads the nearest element
+    re.compile(r"^warning: (upper|lower) limit \S+ should be", re.IGNORECASE),
 )
 
 # Value lines

@@ -117,6 +117,12 @@ def test_falling_pwl_raises(tmp_path):
     assert "non-increasing PWL time points" in error.line
 
 
+def test_index_out_of_range_raises(tmp_path):
+    error = raised(case("index_out_of_range", ["value"]), tmp_path)
+    assert error.reason == "error in the output"
+    assert error.line.startswith("Warning: upper limit -1 should be 0")
+
+
 def test_failed_measure_raises(tmp_path):
     error = raised(case("failed_measure"), tmp_path)
     assert error.reason == "failed measure"
