@@ -195,7 +195,7 @@ The design review's section Review of the knee as built records findings K1 to K
      - The knee line's bracket runs two staircases in nearly every tracking run, and pinned to 2 cores a fresh clone's CI took 3,841 s, over the specification's 60 minutes on the schematic alone.
      - high
      - One staircase a run at the predicted code, and a second only where the die lies within a quarter of a code of the midpoint between two codes.
-     - The same issue. Its 2-core CI time, with the count of second staircases over the 43 tracking runs, goes on the timing page, and ``test:signoff_time`` stays listed until then.
+     - The same issue. The deck runs one staircase where its prediction is clear, and ``tests/test_prediction.py`` covers the rule, a hold that does not settle and garbled readings. Pinned to 2 cores, a fresh clone's CI of 2026-12-24 took 6232 s, with a second staircase in 22 of the 43 tracking runs, 16 of them for a predicted code below V_low at no input (finding K1), so the CI still misses 60 minutes and ``test:signoff_time`` stays listed. ``inura converge --staircase`` of the same day tried looser trtol and larger steps against the long-hold reference, and no candidate kept the peak stress within the convergence rule's 5 mV, so the settings did not move (timing page, ``test:stress_peak_step``).
    * - K4
      - The M2 headroom line allows 1 uA at the top level, which leaves VGB up to 60 mV under the upper clamp. At ff, code 0, M2 carries 0.55 uA and the line holds, yet VGB reads 0.7256 V at the top level against V_high of 0.7514 V, and that sets ff's 27.4 mV.
      - medium

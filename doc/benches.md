@@ -73,6 +73,8 @@ The table gives how the deck decides, by the fraction of the predicted code abov
 
 The third case stays until the floor no longer chooses the code (review finding K1). `tests/test_prediction.py` runs both control scripts in ngspice on readings of its own, with a case just past each quarter, a probe hold just past the drift rule in both signs, and missing or garbled readings.
 
+ngspice evaluates every term of a condition in its control language, so the scripts index the codes only inside a test of the index. Before 2026-12-24 the deck's raise loop read the codes at index -1 in every run with one staircase, and ngspice warned of the index and read code 0. The loop's outcome did not change, since the index test in the same condition was false, but sign-off fails a run on that warning, and the first 2-core CI of 2026-12-24 failed 21 of its 43 tracking runs that way. `inura run` now fails a run on the warning too (`tests/cases/index_out_of_range.cir`), and `tests/test_prediction.py` catches the old loop.
+
 `inura run benches/tracking.sp --corner tt ss ff` with `python -m inura.post tracking` on each run folder, on 2026-12-23 on the schematic, gave the figures below. The code sweep of `inura characterise` of the same day runs the staircase at all eight codes at each corner, and gives the best code among those that hold the gain row.
 
 | Corner | Predicted code | Staircases and why | Chosen code, tracking error (mV) | Best code of the sweep, its error (mV) | Loss (mV) |
