@@ -85,6 +85,16 @@ ngspice evaluates every term of a condition in its control language, so the scri
 
 At each corner the deck chooses the sweep's best code, so the prediction loses nothing there. The two columns of errors differ by up to 0.7 mV, since the deck fits its own die and holds the levels in the tracking order, where the sweep takes the characterisation's figures and holds them in rising order. The study over the 40 samples belongs to the calibration step.
 
+Under mismatch the prediction can miss. In the sign-off of 2026-12-24 on the schematic, samples 3, 9, 18, 24 and 27 read 30.0 to 33.8 mV, each at code 2 alone with a prediction clear of a midpoint. Copies of the decks of samples 3, 9 and 18 with codes 1 and 3 forced gave these figures.
+
+| Sample | Predicted code | Code 1 (mV) | Code 2, chosen (mV) | Code 3 (mV) |
+|---|---|---|---|---|
+| 3 | 1.99 | 36.2, gain 1.001 dB | 30.5 | 29.2 |
+| 9 | 1.80 | 28.8 | 33.8 | 38.8 |
+| 18 | 2.09 | 26.8 | 31.6 | 36.7 |
+
+Each die's best code lay one code from the chosen one, so a reading at a_low does not place these dies' knees within half a code. `spec:tracking_error_mc/schematic` lists them.
+
 The review's case adds 15 fF from DETECTOR_GATE to VSS at ff, about what routing adds to the 7.5 fF that the extracted detector cell already holds there. `doc/detector_gate_15ff.patch` adds it to a copy of the tree, and the run follows.
 
     mkdir -p build/exp/k2 && rsync -a --exclude build --exclude .venv --exclude .git ./ build/exp/k2/

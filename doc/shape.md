@@ -86,20 +86,20 @@ The knee line is node A = 724.06 mV + 1797.09 mV/V x a_low at no input, and the 
 
 ## Sign-off on the schematic
 
-`signoff run signoff/adaptive_bias_driver.toml` of 2026-12-23 ran the benches on this schematic at tt, ss and ff and over 40 samples at tt. Each figure is that of the code the tracking deck chose, which was code 2 at tt, 4 at ss and 0 at ff, and codes 1 to 4 over the samples.
+`signoff run signoff/adaptive_bias_driver.toml` in the 2-core `bash .ci/run` of 2026-12-24 ran the benches on this schematic at tt, ss and ff and over 40 samples at tt, with the code predicted under carrier. Each figure is that of the code the post script chose among the staircases that ran, which was code 2 at tt, 4 at ss and 0 at ff, and codes 2 to 4 over the samples.
 
 | Row | tt | ss | ff | 40 samples | Limit |
 |---|---|---|---|---|---|
-| tracking error (mV) | 25.0 | 26.4 | 27.4 | 23.9 to 30.5 | 30 at most |
-| gain deviation (dB) | 0.976 | 0.992 | 0.952 | 0.941 to 0.999 | 1 at most |
-| current ratio | 0.430 | 0.417 | 0.450 | 0.425 to 0.437 | 0.5 at most |
+| tracking error (mV) | 25.0 | 26.4 | 27.4 | 23.9 to 33.8 | 30 at most |
+| gain deviation (dB) | 0.976 | 0.992 | 0.952 | 0.919 to 0.999 | 1 at most |
+| current ratio | 0.430 | 0.417 | 0.450 | 0.425 to 0.440 | 0.5 at most |
 | residue (mV) | 1.62 | 1.20 | 2.24 | 1.52 to 1.69 | 5 at most |
 | settling (us) | 0.065 | 0.069 | 0.054 | 0.063 to 0.068 | 5 at most |
 | bias current (uA) | 107.7 | 89.9 | 131.0 | 104.3 to 112.5 | 200 at most |
 | trim step (mV) | 2.75 | 2.75 | 2.88 | 2.59 to 2.95 | 2 at least |
-| stress (V) | 1.360 | 1.370 | 1.374 | | 1.5 at most |
+| stress (V) | 1.360 | 1.370 | 1.374 | 1.359 to 1.368 | 1.5 at most |
 
-The tracking row holds at tt, ss and ff on the schematic, and sample 3 alone misses it, at 30.5 mV. The residue stays within the 3 mV design target, and `inura characterise` reads 131.7 uA at ff, code 7, top level, within the 150 uA design target. Both faults of the block now fail their rows. The doubled detector width reads 28.0 to 37.1 mV of tracking error, above 30 mV at two corners, and the shorted switch reads a trim step of 0 mV.
+The tracking row holds at tt, ss and ff on the schematic. Samples 3, 9, 18, 24 and 27 miss it, at 30.0 to 33.8 mV, each at code 2 alone, where the sign-off of 2026-12-23 with the knee line's two codes missed at sample 3 alone, at 30.5 mV. The benches page shows with forced runs that the best code of samples 3, 9 and 18 lay one code away. The corner figures match those of 2026-12-23, since the same codes ran. The residue stays within the 3 mV design target, and `inura characterise` reads 131.7 uA at ff, code 7, top level, within the 150 uA design target. Both faults of the block now fail their rows. The doubled detector width reads 28.0 to 37.1 mV of tracking error, above 30 mV at two corners, and the shorted switch reads a trim step of 0 mV.
 
 The code sweep of `inura characterise` is a second simulation of the tracking error at the codes that sign-off chose. It reads 25.3, 26.6 and 26.7 mV at tt, ss and ff against sign-off's 25.0, 26.4 and 27.4 mV, so the two agree within 0.7 mV. The sweep measures the settling drift with a window 60 ns earlier in place of the cycle averages, and it has no gain table, so it counts a code as holding the gain row where VGB never falls below V_low.
 

@@ -1,6 +1,6 @@
 # Timing
 
-This page gives the Newton tolerance, solver and transient step that every simulation uses, why the tolerance is tighter than ngspice's default, the simulation rates of the extracted driver and block at those settings, and the projection of a whole sign-off. Every figure names the run that made it. The runs were made on 2026-12-22 and 2026-12-23 on a machine with 8 usable cores, one ngspice thread a run, on the schematic of the commit that carries this page (MD of 18 fingers of 71.1 um, and VGB driven by the unity-gain buffer that the starting-sizes page describes). The first tolerance deck below models the coupling and gate feed of the first sizes on its own.
+This page gives the Newton tolerance, solver and transient step that every simulation uses, why the tolerance is tighter than ngspice's default, the study of ngspice's truncation tolerance, the simulation rates of the extracted driver and block at those settings, the projection of a whole sign-off, and the time of CI on 8 and 2 cores. Every figure names the run that made it. The runs were made from 2026-12-22 to 2026-12-24 on a machine with 8 usable cores, one ngspice thread a run, on the schematic of the commit that carries this page (MD of 18 fingers of 71.1 um, and VGB driven by the unity-gain buffer that the starting-sizes page describes). The first tolerance deck below models the coupling and gate feed of the first sizes on its own.
 
 ## Shared settings
 
@@ -72,6 +72,44 @@ Every pair at reltol 1e-3 misses, by up to 7.75 mV of VGB, 1.96% of drain curren
 
 On the first block, where VGB was held only through R2 and R3, every pair at reltol 1e-4 missed by 1.2 to 2.1 mV of VGB at tt and ff, and the study chose reltol 3e-5 at 32 steps a period. The buffer now drives VGB from a low impedance, so VGB no longer gathers the tolerance error, and the shared settings take reltol 1e-4.
 
+## The truncation tolerance
+
+ngspice's truncation tolerance, trtol, scales the local error that the step control allows, and the shared settings leave it at ngspice's default of 7. `make converge-staircase` runs `inura converge --staircase`, which checks whether a looser trtol with a larger step could halve every transient. It runs the tracking bench's staircase alone on the block's schematic, at the best code of the characterisation's code sweep at each corner (code 2 at tt, 4 at ss and 0 at ff), with the nominal die's meeting powers from `benches/characterisation.toml`. Each candidate pairs 8, 12, 16, 24 or 32 steps a period with trtol 7, 14, 28 or 56, at reltol 1e-4 and with KLU. The reference runs at reltol 1e-5, 64 steps a period and trtol 7, with every hold 40/3 times longer, so that a level lasts 2 us.
+
+A candidate agrees under the rules of the study above, applied to every hold of the staircase and the hold 6 dB above the top among them. Cycle-averaged VGB must lie within 1 mV of the reference, the mean drain current within 1%, the residue within 0.2 mV and the peak stress within 5 mV, and every hold must settle by the post script's 0.5 mV rule. The command picks the agreeing candidate with the fewest transient iterations over the three corners. It also prints the stress at the top level alone, where the stress row reads it, and the tracking error's distance from the reference's, which the rule does not use.
+
+The run of 2026-12-24 ended with "no candidate agrees with the reference at every corner" before it printed its table. The table below was then printed by the command's own table function from that run's folders, and the command now prints it in that case too. Each figure is given as tt / ss / ff.
+
+| steps a period | trtol | VGB (mV) | drain current (%) | residue (mV) | stress (mV) | stress at the top (mV) | tracking error (mV) | iterations, tt + ss + ff | time points | agrees |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 64, reltol 1e-05, long holds | 7 | reference | reference | reference | reference | reference | 25.36 / 26.64 / 26.74 | 66715416 | 21387025 | |
+| 8 | 7 | 0.21 / 0.19 / 0.19 | 0.11 / 0.12 / 0.09 | 0.004 / 0.004 / 0.008 | 10.9 / 11.9 / 9.9 | 5.7 / 6.4 / 2.8 | 0.00 / 0.01 / 0.08 | 2166347 | 658957 | no, tt, ss, ff |
+| 8 | 14 | 0.53 / 0.42 / 0.26 | 0.07 / 0.08 / 0.05 | 0.011 / 0.009 / 0.016 | 19.6 / 20.9 / 30.5 | 9.5 / 10.9 / 3.3 | 0.07 / 0.05 / 0.13 | 1608556 | 471455 | no, tt, ss, ff |
+| 8 | 28 | 1.13 / 1.49 / 0.99 | 0.31 / 0.43 / 0.31 | 0.025 / 0.015 / 0.031 | 59.4 / 58.7 / 45.8 | 10.2 / 28.2 / 0.9 | 0.25 / 0.25 / 0.05 | 1166772 | 331986 | no, tt, ss, ff |
+| 8 | 56 | 5.16 / 4.52 / 4.19 | 1.60 / 1.52 / 1.50 | 0.078 / 0.068 / 0.114 | 134.2 / 123.4 / 131.4 | 11.3 / 27.3 / 5.7 | 0.91 / 0.52 / 0.52 | 790643 | 215402 | no, tt, ss, ff |
+| 12 | 7 | 0.21 / 0.19 / 0.19 | 0.11 / 0.12 / 0.08 | 0.004 / 0.005 / 0.007 | 10.6 / 11.9 / 9.9 | 5.7 / 6.6 / 2.8 | 0.00 / 0.01 / 0.08 | 2165780 | 658825 | no, tt, ss, ff |
+| 12 | 14 | 0.52 / 0.33 / 0.26 | 0.08 / 0.07 / 0.06 | 0.014 / 0.007 / 0.016 | 21.8 / 23.1 / 24.6 | 12.9 / 12.2 / 3.2 | 0.07 / 0.05 / 0.14 | 1606168 | 470286 | no, tt, ss, ff |
+| 12 | 28 | 1.20 / 1.33 / 0.94 | 0.33 / 0.51 / 0.29 | 0.057 / 0.015 / 0.025 | 45.8 / 45.1 / 51.6 | 10.6 / 36.1 / 2.1 | 0.26 / 0.30 / 0.10 | 1077985 | 303217 | no, tt, ss, ff |
+| 12 | 56 | 2.11 / 1.86 / 2.11 | 0.59 / 0.64 / 0.51 | 0.085 / 0.038 / 0.055 | 161.6 / 130.6 / 130.0 | 10.0 / 42.9 / 0.3 | 0.34 / 0.37 / 0.81 | 811375 | 220433 | no, tt, ss, ff |
+| 16 | 7 | 0.21 / 0.19 / 0.19 | 0.11 / 0.12 / 0.08 | 0.005 / 0.005 / 0.007 | 11.0 / 11.9 / 9.8 | 5.6 / 7.6 / 2.8 | 0.00 / 0.01 / 0.09 | 2162815 | 658390 | no, tt, ss, ff |
+| 16 | 14 | 0.44 / 0.48 / 0.49 | 0.08 / 0.09 / 0.08 | 0.016 / 0.006 / 0.015 | 21.6 / 23.4 / 31.9 | 10.0 / 14.0 / 3.5 | 0.06 / 0.08 / 0.09 | 1532369 | 448353 | no, tt, ss, ff |
+| 16 | 28 | 0.88 / 0.88 / 0.81 | 0.22 / 0.28 / 0.23 | 0.022 / 0.013 / 0.036 | 55.8 / 49.9 / 57.7 | 9.9 / 32.6 / 2.1 | 0.16 / 0.18 / 0.24 | 1080778 | 303216 | no, tt, ss, ff |
+| 16 | 56 | 0.89 / 0.89 / 0.79 | 0.22 / 0.28 / 0.23 | 0.041 / 0.030 / 0.048 | 146.5 / 111.0 / 107.1 | 11.3 / 36.7 / 4.4 | 0.16 / 0.18 / 0.34 | 1023175 | 285004 | no, tt, ss, ff |
+| 24 | 7 | 0.19 / 0.19 / 0.18 | 0.10 / 0.12 / 0.08 | 0.005 / 0.005 / 0.012 | 10.7 / 11.5 / 9.7 | 5.5 / 8.6 / 2.9 | 0.01 / 0.02 / 0.05 | 1963137 | 602342 | no, tt, ss, ff |
+| 24 | 14 | 0.25 / 0.25 / 0.28 | 0.05 / 0.07 / 0.07 | 0.009 / 0.005 / 0.011 | 24.0 / 20.8 / 20.1 | 8.7 / 11.0 / 3.1 | 0.04 / 0.04 / 0.10 | 1522963 | 456297 | no, tt, ss, ff |
+| 24 | 28 | 0.31 / 0.23 / 0.21 | 0.08 / 0.10 / 0.04 | 0.028 / 0.011 / 0.030 | 45.9 / 45.0 / 47.6 | 10.0 / 20.4 / 3.1 | 0.04 / 0.04 / 0.09 | 1420916 | 425460 | no, tt, ss, ff |
+| 24 | 56 | 0.25 / 0.23 / 0.19 | 0.12 / 0.22 / 0.06 | 0.026 / 0.019 / 0.046 | 95.8 / 87.2 / 101.2 | 10.0 / 23.1 / 3.2 | 0.04 / 0.05 / 0.11 | 1396692 | 417923 | no, tt, ss, ff |
+| 32 | 7 | 0.18 / 0.23 / 0.20 | 0.10 / 0.13 / 0.10 | 0.008 / 0.003 / 0.005 | 11.2 / 11.4 / 10.4 | 8.1 / 9.7 / 2.2 | 0.01 / 0.01 / 0.04 | 1954577 | 613608 | no, tt, ss, ff |
+| 32 | 14 | 0.31 / 0.17 / 0.16 | 0.13 / 0.11 / 0.10 | 0.010 / 0.003 / 0.012 | 19.3 / 19.8 / 26.1 | 6.9 / 9.1 / 2.6 | 0.01 / 0.02 / 0.04 | 1827617 | 573123 | no, tt, ss, ff |
+| 32 | 28 | 0.22 / 0.17 / 0.10 | 0.16 / 0.19 / 0.09 | 0.010 / 0.008 / 0.017 | 38.1 / 41.9 / 52.9 | 5.4 / 9.8 / 2.8 | 0.01 / 0.01 / 0.04 | 1783181 | 559524 | no, tt, ss, ff |
+| 32 | 56 | 0.10 / 0.28 / 0.07 | 0.17 / 0.25 / 0.12 | 0.013 / 0.011 / 0.020 | 58.1 / 70.7 / 55.6 | 6.3 / 11.3 / 2.2 | 0.01 / 0.01 / 0.06 | 1763698 | 552995 | no, tt, ss, ff |
+
+No candidate agrees, so the shared settings stay at reltol 1e-4, 32 steps a period and trtol 7. Every candidate misses the peak stress rule, today's settings too. The candidates at 8 and 12 steps a period with trtol 28 or 56 also miss the VGB rule, by up to 5.16 mV, and 8 steps with trtol 56 the drain current rule.
+
+At trtol 7 the step control, not the largest step, sets the step. Every candidate at trtol 7 took 200,000 to 220,000 time points for each corner's 2.4 us, 35 to 38 a carrier period, whatever its largest step. A looser trtol takes fewer points until the largest step holds them, at about 32 a period at 32 steps and 17 a period at 16 steps. At 16 steps a period and trtol 28, the pair that the plan named, a staircase costs 0.55 times the iterations of today's settings, VGB lies within 0.88 mV of the reference and the tracking error within 0.24 mV. Its peak stress reads up to 58 mV low 6 dB above the top and 32.6 mV low at ss's top level.
+
+Today's settings read the peak stress 8.1, 9.7 and 2.2 mV below the reference at the top level at tt, ss and ff. The reference's settings with sign-off's own hold lengths (the same staircase at reltol 1e-5 and 64 steps a period, run once on 2026-12-24 with `inura.truncation.deck` at tt and ss, where the ff run was stopped) read 1.3676 and 1.3802 V at the top level, the same as the long reference to the millivolt, 1.368 and 1.380 V. The shortfall therefore comes from the step and tolerance, not from the hold lengths, and the stress row's figures on the schematic lie about 10 mV below the block's own peak. That leaves the row met, at 1.374 V at worst against 1.5 V, and `test:stress_peak_step` lists the shortfall.
+
 ## KLU
 
 `make solvers` runs `inura solvers`. It runs the driver rate bench on the schematic and the extracted driver, and `doc/starting_sizes.sp`, at tt, ss and ff with the shared tolerance and step, once with ngspice's default solver and once with KLU. The rule is VGB within 0.1 mV and the drain current within 0.1%.
@@ -114,7 +152,7 @@ Both cases pass the plan's 40 minutes on 2 cores, by 54.6 min and by 7.7 min. On
 
 `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner tt --samples 0` took 129 s of wall time on 2026-12-23 with the new staircase, for 4.8 us of transient on the block's schematic, which is 26.8 s per simulated us with the DC and AC parts included. The same command took 130 s for the 5.0 us of the earlier staircase. The whole sign-off on the schematic, 43 tracking runs and the faults, is timed in the section below.
 
-The plan's next lever is one staircase for most mismatch samples, with the code predicted from the no-input operating points and the die's own fitted curve, and the second staircase only where the prediction leaves two codes within one trim step (the plan's section Simulation cost, lever 3). Its prediction must pass the unit test of review finding R6 first. With one staircase a run the projection stays 7.7 min over the budget, so the plan's lever 4 (a level's final value from the tail of its hold) or a VGB system faster than 10 ns must close the rest.
+The tracking bench now runs one staircase where the prediction under carrier is clear, and two near a midpoint or where the predicted code's VGB at no input lies below V_low (the benches page). The section on CI below gives what that saves, and why it is still not enough.
 
 ## The characterisation step
 
@@ -129,15 +167,19 @@ The version before reproduced the committed `benches/network.inc`, `benches/char
 
 ## Layout checks and CI
 
-The times below are from `bash .ci/run` on a fresh clone on 2026-12-23, with the staircase of 2.4 us and an empty HOME, read from sign-off's report.json, once on 8 cores and once pinned to 2 with `taskset -c 0,1 bash .ci/run`. Both runs gave the same figure for every row. The layout checks cover both leaf cells. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them, and the faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
+The times below come from sign-off's report.json of `bash .ci/run` on fresh clones of 2026-12-24 with an empty HOME, on the schematic with the code predicted under carrier. One ran pinned to 2 cores with `taskset -c 0,1 bash .ci/run`, with nothing else running after its first 10 minutes. The other ran on all 8 cores, on the commit after it, which changed only documents and the reasons of open items, with three forced-code runs on three of the cores for its first 3 minutes. The spec check runs the three benches on the block's schematic at three corners and over 40 samples, 43 tracking runs among them. The faults run the tracking bench at three corners for the doubled detector, the trim bench for the shorted switch, and the equation tests.
 
 | Step | Wall time on 8 cores | Wall time on 2 cores |
 |---|---|---|
-| drc, kit's KLayout deck, both cells | 7 s | 80 s |
-| lvs, Magic and Netgen, both cells | 2 s | 1 s |
-| pex, Magic R/C extraction, both cells | 8 s | 9 s |
-| spec, the three benches on the schematic | 840 s | 2884 s |
-| faults | 149 s | 228 s |
-| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1045 s | 3160 s |
+| drc, kit's KLayout deck, both cells | 12 s | 175 s |
+| lvs, Magic and Netgen, both cells | 2 s | 2 s |
+| pex, Magic R/C extraction, both cells | 7 s | 15 s |
+| spec, the three benches on the schematic | 1441 s | 5167 s |
+| faults | 441 s | 987 s |
+| whole `.ci/run`, with the Python install, tests, netlists, layouts and sign-off | 1954 s | 6232 s |
 
-On 2 cores CI ends in 52.7 min, within the specification's 60 min, but only on the block's schematic. The earlier runs of the same day, with the staircase of 2.5 us, took 1015 s on 8 cores and, as the issue on sign-off time records, 3271 s on 2 cores. The extracted block will run about twice as slow as its schematic (the rate table above), so the spec check on it needs the levers of the projection.
+Both runs gave the same figure for every row. On 8 cores CI took 32.6 min. On 2 cores it took 103.9 min, well over the specification's 60 min, on the block's schematic alone. Of the 43 tracking runs, 21 ran one staircase and 22 ran two. Of the second staircases, 16 ran because the predicted code's VGB at no input lay below V_low and 6 because the prediction lay within a quarter of a code of a midpoint. From the times of the run folders, a run took 158 s of wall time with one staircase and 309 s with two.
+
+With one staircase in every run, the spec check would take about 43 x 158 s / 2 = 57 min on 2 cores on the schematic. The block with extracted leaf cells runs 1.96 times slower than its schematic (the rate table above), which gives about 111 min, and the fully extracted block at the plan's estimate of 70 s per simulated us about 160 min. The floor issue removes the runs that a code below V_low adds, and the plan's lever 4 or a faster VGB system must close the rest. `test:signoff_time` lists the miss.
+
+The first 2-core run of the same day, before the index fix that the benches page describes, took 5068 s for the spec check while the truncation study and a characterisation ran on the other six cores. The issue on one staircase a run quotes 3,841 s on 2 cores for the schematic with the knee line on 2026-12-23, from a run whose run folders are not kept here, so this page does not compare the two.
