@@ -38,7 +38,11 @@ BENCH = Path("doc", "starting_bench.inc")
 MATCH_H = 5.40e-9
 WINDOW_PERIODS = 20
 
-ITERATIONS = re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.MULTILINE)
+# Lines of rusage, by the name of the count
+RUSAGE = {
+    "transient iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$", re.MULTILINE),
+    "transient time points": re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$", re.MULTILINE),
+}
 
 BLOCK = """Convergence bench, {corner}, reltol {reltol:g}, {steps} steps a period
 * Block with code 4, the ideal choke, the 11 ohm load and the 50 ohm port
@@ -159,12 +163,17 @@ def figures(values: dict[str, float], level: str) -> Figures:
     return Figures(mean, -values[f"{level}_current"], residue, stress)
 
 
+def rusage_count(stdout: str, name: str, count: str) -> int:
+    """One count that a run's rusage printed, named as in RUSAGE"""
+    found = RUSAGE[count].findall(stdout)
+    if len(found) != 1:
+        raise ConvergenceError(f"{name}: {len(found)} lines of {count}, not one")
+    return int(found[0])
+
+
 def iterations(stdout: str, name: str) -> int:
     """The transient iterations that a run's rusage printed"""
-    found = ITERATIONS.findall(stdout)
-    if len(found) != 1:
-        raise ConvergenceError(f"{name}: {len(found)} lines of transient iterations, not one")
-    return int(found[0])
+    return rusage_count(stdout, name, "transient iterations")
 
 
 def deviations(run: Run, reference: Run) -> dict[str, float]:

@@ -1,7 +1,6 @@
 """Truncation tolerance on the tracking staircase"""
 
 import math
-import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -46,7 +45,6 @@ FIGURES_FILE = Path("benches", "characterisation.toml")
 # The reference stores about five million time points, so saving every node
 # would take gigabytes of memory in each run.
 SAVES = "\n.save v(vgb) v(rf_out) v(xdut.xdriver.source) v(xdut.driver_gate) i(vdrain)"
-POINTS = re.compile(r"^Transient timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
 
 HOLD_MEASURES = """meas tran vgb_hold{index} avg v(vgb) from={tail:.6e} to={stop:.6e}
 meas tran vgb_max_hold{index} max v(vgb) from={tail:.6e} to={stop:.6e}
@@ -176,10 +174,7 @@ let drain_current = -i(vdrain)
 
 def points(stdout: str, name: str) -> int:
     """The transient time points that a run's rusage printed"""
-    found = POINTS.findall(stdout)
-    if len(found) != 1:
-        raise ConvergenceError(f"{name}: {len(found)} lines of transient time points, not one")
-    return int(found[0])
+    return convergence.rusage_count(stdout, name, "transient time points")
 
 
 def staircase(values: dict[str, float], die: post.Die, holds: list[Hold], iterations: int, count: int) -> Staircase:
