@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from inura import characterise, convergence, driver, ngspice, rate, shape, solvers, truncation
+from inura import characterise, convergence, driver, ngspice, rate, shape, sizing, solvers, truncation
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -96,6 +96,23 @@ def main(argv: list[str] | None = None) -> int:
         "error of each with the target's slope and meeting amplitudes.",
         lambda arguments: shape.study(arguments.root),
         parallel=False,
+    )
+
+    evaluate = study(
+        commands,
+        "evaluate",
+        "run the sizing evaluator on the schematic at tt, ss and ff",
+        "Run the tracking deck's front at tt, ss and ff for the die, its meeting powers and the codes "
+        "of its rule, then hold every power of the staircase at those codes, each in its own short "
+        "transient from the no-input point, and print the figures by inura.post's rules.",
+        lambda arguments: sizing.evaluate_command(arguments.root, arguments.workers, arguments.against),
+    )
+    evaluate.add_argument(
+        "--against",
+        type=Path,
+        metavar="FOLDER",
+        help="a tracking run's folder with one folder per corner, such as sign-off's "
+        "build/signoff/adaptive_bias_driver/spec/tracking, to compare VGB and the tracking error with",
     )
 
     arguments = parser.parse_args(argv)

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from collections.abc import Callable, Iterable, Sequence
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -265,12 +266,14 @@ def run_decks(
     root: str | os.PathLike | None = None,
     workers: int | None = None,
     report: Callable[[str], None] = print_progress,
+    seconds: list[float] | None = None,
 ) -> list[dict[str, float]]:
     """Run decks in parallel, one ngspice each, and return their values in order.
 
     At most WORKERS run at once, by default as many as the cores this process
     may use. The first failure cancels the decks not yet started, waits for
-    those running and is raised.
+    those running and is raised. Where SECONDS is a list, it receives each
+    deck's wall time in order.
     """
     decks = list(decks)
 
@@ -289,20 +292,30 @@ def run_decks(
     # Run the decks
     workers = min(workers or available_cores(), len(decks))
     results: list[dict[str, float]] = [{} for _ in decks]
+    times = [0.0] * len(decks)
     finished = 0
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {
-            pool.submit(run_deck, deck, kit=kit, root=root): index
+            pool.submit(timed_run, deck, kit, root): index
             for index, deck in enumerate(decks)
         }
         for future in as_completed(futures):
             index = futures[future]
             finished += 1
             try:
-                results[index] = future.result()
+                results[index], times[index] = future.result()
             except Exception:
                 report(f"ngspice {finished}/{len(decks)} {names[index]} failed")
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
             report(f"ngspice {finished}/{len(decks)} {names[index]} done")
+    if seconds is not None:
+        seconds[:] = times
     return results
+
+
+def timed_run(deck: Deck, kit: str, root: str | os.PathLike | None) -> tuple[dict[str, float], float]:
+    """One deck's values and its wall time in seconds"""
+    start = time.perf_counter()
+    values = run_deck(deck, kit=kit, root=root)
+    return values, time.perf_counter() - start

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 from collections.abc import Sequence
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from inura import driver, equations, fit, networks, ngspice
@@ -258,27 +258,39 @@ def holds_from(
     holds = []
     start = 0.0
     for index in range(1, hold_count(values) + 1):
-        stop = values[f"hold_stop{index}"]
-        tail = stop - WINDOW_CYCLES * PERIOD
-        level = window(ends, means, tail, stop)
-        recent = window(ends, means, stop - MOVEMENT_WINDOW, stop)
-        samples = [value for time, value in zip(times, vgb) if tail <= time <= stop]
-        mean = sum(level) / len(level)
-        holds.append(
-            Hold(
-                start,
-                stop,
-                values[f"hold_offset_db{index}"],
-                mean,
-                max(recent) - min(recent),
-                max(abs(value - mean) for value in samples),
-                values[f"vdd_current_code{code}_hold{index}"],
-                values[f"drain_current_code{code}_hold{index}"],
-                max(values[f"{name}_code{code}_hold{index}"] for name in ("drain_source", "drain_gate", "gate_source")),
-            )
-        )
-        start = stop
+        holds.append(hold_from(values, code, index, start, times, vgb, ends, means))
+        start = holds[-1].stop
     return holds
+
+
+def hold_from(
+    values: dict[str, float],
+    code: int,
+    index: int,
+    start: float,
+    times: Sequence[float],
+    vgb: Sequence[float],
+    ends: Sequence[float],
+    means: Sequence[float],
+) -> Hold:
+    """Hold INDEX of a run, from START to its printed stop, with VGB over its last cycles"""
+    stop = values[f"hold_stop{index}"]
+    tail = stop - WINDOW_CYCLES * PERIOD
+    level = window(ends, means, tail, stop)
+    recent = window(ends, means, stop - MOVEMENT_WINDOW, stop)
+    samples = [value for time, value in zip(times, vgb) if tail <= time <= stop]
+    mean = sum(level) / len(level)
+    return Hold(
+        start,
+        stop,
+        values[f"hold_offset_db{index}"],
+        mean,
+        max(recent) - min(recent),
+        max(abs(value - mean) for value in samples),
+        values[f"vdd_current_code{code}_hold{index}"],
+        values[f"drain_current_code{code}_hold{index}"],
+        max(values[f"{name}_code{code}_hold{index}"] for name in ("drain_source", "drain_gate", "gate_source")),
+    )
 
 
 def meeting_notes(die: Die, values: dict[str, float], offsets: Sequence[float]) -> list[str]:
@@ -378,10 +390,6 @@ def interpolate(xs: Sequence[float], ys: Sequence[float], x: float) -> float:
 
 def figures(die: Die, code: int, holds: Sequence[Hold], ends: Sequence[float], means: Sequence[float]) -> Figures:
     """The figures of one candidate code"""
-    levels = [hold for hold in holds if hold.offset_db <= 0]
-    lowest = min(levels, key=lambda hold: hold.offset_db)
-    top = max(levels, key=lambda hold: hold.offset_db)
-    gains = [equations.gain_at(die.biases, die.gains, hold.vgb) for hold in levels]
 
     # Settling after the 10 dB steps up to the top and back down
     times = []
@@ -392,7 +400,17 @@ def figures(die: Die, code: int, holds: Sequence[Hold], ends: Sequence[float], m
     if not times:
         raise PostError("the staircase holds no 10 dB step")
     settling = None if any(time is None for time in times) else max(times)
+    return replace(curve_figures(die, code, holds), settling_us=None if settling is None else settling * 1e6)
 
+
+def curve_figures(die: Die, code: int, holds: Sequence[Hold]) -> Figures:
+    """The figures of one code from its held powers alone, without a settling time"""
+    levels = [hold for hold in holds if hold.offset_db <= 0]
+    if not levels:
+        raise PostError("no hold lies inside the range")
+    lowest = min(levels, key=lambda hold: hold.offset_db)
+    top = max(levels, key=lambda hold: hold.offset_db)
+    gains = [equations.gain_at(die.biases, die.gains, hold.vgb) for hold in levels]
     error = tracking_error(die, holds)
     return Figures(
         code,
@@ -400,7 +418,7 @@ def figures(die: Die, code: int, holds: Sequence[Hold], ends: Sequence[float], m
         max(abs(gain - die.gain) for gain in gains),
         lowest.drain_current / top.drain_current,
         max(hold.residue for hold in holds) * 1e3,
-        None if settling is None else settling * 1e6,
+        None,
         max(hold.vdd_current for hold in holds) * 1e6,
         max(hold.stress for hold in levels),
         top.offset_db - lowest.offset_db,

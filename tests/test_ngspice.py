@@ -2,11 +2,12 @@
 
 import math
 import re
+import time
 from pathlib import Path
 
 import pytest
 
-from inura import cli
+from inura import cli, ngspice
 from inura.ngspice import (
     KIT,
     Deck,
@@ -178,6 +179,23 @@ def test_parallel_runs_keep_order_and_folders(tmp_path):
     assert math.isfinite(results[1]["id"])
     for deck in decks:
         assert (tmp_path / "build" / "runs" / deck.name / f"{deck.name}.cir").is_file()
+
+
+def test_parallel_runs_time_each_deck_in_order(tmp_path, monkeypatch):
+    # Stand in for ngspice with runs of unequal length, the longer first
+    lengths = {"long": 0.2, "short": 0.05}
+
+    def sleeper(deck, kit, root):
+        time.sleep(lengths[deck.name])
+        return {"t_tau": 1.0}
+
+    monkeypatch.setattr(ngspice, "run_deck", sleeper)
+    monkeypatch.setattr(ngspice, "kit_spiceinit", lambda kit, deck="": tmp_path)
+    seconds: list[float] = []
+    run_decks([Deck("long", "", []), Deck("short", "", [])], root=tmp_path, workers=2, seconds=seconds)
+    print(f"seconds {seconds}")
+    assert len(seconds) == 2
+    assert seconds[0] >= 0.2 and 0.05 <= seconds[1] < 0.2
 
 
 def test_parallel_failure_raises(tmp_path):

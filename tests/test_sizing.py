@@ -1,0 +1,200 @@
+"""Sizing evaluator"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from inura import fit, networks, post, sizing
+
+PROJECT = Path(__file__).resolve().parents[1]
+
+# Meeting powers of the tt corner in dB from the top, as the front prints them
+MEETINGS = {"meeting_low_offset_db": -8.1852, "meeting_high_offset_db": -1.13868}
+
+
+def hold(offset: float, vgb: float) -> post.Hold:
+    """A settled hold at OFFSET with VGB"""
+    return post.Hold(0.0, sizing.POWER_HOLD, offset, vgb, 0.0, 0.0, 1e-4, 1e-2, 1.3)
+
+
+def figures(code: int, error: float | None) -> post.Figures:
+    """Figures of one code with a tracking error in mV"""
+    return post.Figures(code, error, 0.9, 0.4, 1.5, None, 100.0, 1.36, 20.0)
+
+
+def result(corner: str, code: int, error: float | None, holds: tuple[post.Hold, ...] = ()) -> sizing.CornerResult:
+    """A corner of an evaluation, without a die"""
+    line = fit.Line(0.04, 0.35, (0.45, 0.77), 20, 3)
+    die = post.Die(line, [], [], 0.77, 0.54, 6.0, 11.1, -2.6)
+    return sizing.CornerResult(corner, float(code), (code,), figures(code, error), holds, 1e-3, die)
+
+
+def write_bench(folder: Path, code: int, offsets: list[float], voltages: list[float], error: float | None) -> Path:
+    """A tracking run's run.log and post.log with these holds"""
+    folder.mkdir(parents=True)
+    run = [f"hold_count = {len(offsets)}"]
+    for index, offset in enumerate(offsets, 1):
+        run += [f"hold_stop{index} = {0.15e-6 * index:g}", f"hold_offset_db{index} = {offset:g}"]
+    (folder / "run.log").write_text("\n".join(run) + "\n")
+    printed = [f"vgb_hold{index} = {voltage:g}" for index, voltage in enumerate(voltages, 1)]
+    if error is not None:
+        printed.append(f"tracking_error_mv = {error:g}")
+    printed.append(f"trim_code = {code}")
+    (folder / "post.log").write_text("\n".join(printed) + "\n")
+    return folder
+
+
+def test_held_offsets_take_the_meetings_in_rising_order():
+    offsets = sizing.held_offsets(MEETINGS)
+    print(f"held offsets: {offsets}")
+    assert offsets == sorted(offsets[:-1]) + [6.0]
+    assert len(offsets) == networks.LEVELS + 3
+    assert -8.1852 in offsets and -1.13868 in offsets
+
+
+def test_held_offsets_hold_a_meeting_outside_the_range_at_its_end():
+    offsets = sizing.held_offsets({"meeting_low_offset_db": -25.0, "meeting_high_offset_db": 0.117})
+    print(f"held offsets: {offsets}")
+    assert offsets == list(sizing.LEVEL_OFFSETS) + [6.0]
+
+
+@pytest.mark.parametrize("values", [{"meeting_low_offset_db": math.nan, "meeting_high_offset_db": -1.0},
+                                    {"meeting_high_offset_db": -1.0}], ids=["not finite", "missing"])
+def test_held_offsets_refuse_a_garbled_or_missing_meeting(values):
+    with pytest.raises(sizing.SizingError, match="meeting_low_offset_db"):
+        sizing.held_offsets(values)
+
+
+@pytest.mark.parametrize(
+    "first, second, codes",
+    [(2, -1, (2,)), (4, 5, (4, 5)), (0, -1, (0,)), (6, 7, (6, 7))],
+)
+def test_candidates_take_the_rule_s_codes(first, second, codes):
+    values = {"prediction_settled": 1, "candidate_first": first, "candidate_second": second}
+    assert sizing.candidates(values, "tt") == codes
+
+
+@pytest.mark.parametrize(
+    "settled, first, second, message",
+    [
+        (0, 2, -1, "did not settle"),
+        (1, 2.5, -1, "not a code"),
+        (1, 8, -1, "not a code"),
+        (1, 3, -2, "not a code"),
+        (1, -1, -1, "no code"),
+    ],
+)
+def test_candidates_refuse_an_unsettled_probe_or_a_garbled_code(settled, first, second, message):
+    values = {"prediction_settled": settled, "candidate_first": first, "candidate_second": second}
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.candidates(values, "tt")
+
+
+def test_front_deck_stops_before_the_staircase():
+    deck = sizing.front_deck(PROJECT, "tt")
+    print(deck.text[-200:])
+    assert "staircase.control" not in deck.text
+    assert "prediction.control" in deck.text
+    assert deck.text.rstrip().endswith("quit\n.endc\n.end")
+    assert "hold_count" not in deck.expect and "candidate_first" in deck.expect
+
+
+def test_front_deck_refuses_a_deck_without_its_marker(tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (PROJECT / "benches" / "tracking.sp").read_text().replace(sizing.FRONT_END, "* Order the holds")
+    (tmp_path / "benches" / "tracking.sp").write_text(text)
+    with pytest.raises(sizing.SizingError, match="0 times"):
+        sizing.front_deck(tmp_path, "tt")
+
+
+def test_front_deck_refuses_a_missing_deck(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.front_deck(tmp_path, "tt")
+
+
+def test_power_deck_holds_the_port_amplitude_by_hand():
+    # 10 dB below a top of -2.6 dBm is -12.6 dBm, and E = sqrt(400 P) = 0.148262 V
+    deck = sizing.power_deck(PROJECT, "tt", 2, 5, -10.0, -2.6)
+    by_hand = math.sqrt(400 * 10 ** ((-12.6 - 30) / 10))
+    print(f"amplitude by hand {by_hand:.6f} V")
+    assert f"{by_hand:.6f}" == "0.148262"
+    assert f"0, {by_hand:.9g}, 3e-07, {by_hand:.9g}" in deck.text
+    assert "echo hold_stop5 = 3e-07" in deck.text
+    assert "echo hold_offset_db5 = -10" in deck.text
+    assert "vdd_current_code2_hold5" in deck.expect
+    assert "vtrim1 trim1 0 1.2" in deck.text and "vtrim0 trim0 0 0" in deck.text
+
+
+@pytest.mark.parametrize("errors, worst", [((25.0, 26.4, 27.4), 27.4), ((27.4, 26.4, 25.0), 27.4)])
+def test_worst_error_takes_the_largest_in_either_order(errors, worst):
+    evaluation = sizing.Evaluation(tuple(result(corner, 0, error) for corner, error in zip("abc", errors)), (1.0,))
+    assert evaluation.worst_error_mv == worst
+
+
+def test_worst_error_has_no_value_where_a_corner_has_none():
+    evaluation = sizing.Evaluation((result("tt", 2, 25.0), result("ss", 4, None)), (1.0,))
+    assert evaluation.worst_error_mv is None
+
+
+@pytest.mark.parametrize("voltages, worst, at", [((0.540, 0.770), 3e-3, 0.0), ((0.545, 0.767), 5e-3, -20.0)])
+def test_agreement_takes_the_largest_vgb_difference_in_either_order(tmp_path, voltages, worst, at):
+    bench = write_bench(tmp_path / "tt", 2, [-20.0, 0.0], [0.540, 0.767], 24.0)
+    found = sizing.agreement(result("tt", 2, 25.0, tuple(hold(o, v) for o, v in zip((-20.0, 0.0), voltages))), bench)
+    print(found)
+    assert found.worst_vgb == pytest.approx(worst)
+    assert found.worst_offset_db == at
+    assert found.error_difference_mv == pytest.approx(1.0)
+
+
+def test_agreement_takes_the_last_hold_of_a_power(tmp_path):
+    bench = write_bench(tmp_path / "tt", 2, [-10.0, 0.0, -10.0], [0.500, 0.767, 0.550], 24.0)
+    found = sizing.agreement(result("tt", 2, 24.0, (hold(-10.0, 0.550), hold(0.0, 0.767))), bench)
+    assert found.worst_vgb == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("apart, matches", [(0.9e-3, True), (1.1e-3, False)])
+def test_agreement_matches_powers_within_their_agreement(tmp_path, apart, matches):
+    bench = write_bench(tmp_path / "tt", 2, [-8.1852, 0.0], [0.56, 0.76], 24.0)
+    ours = result("tt", 2, 24.0, (hold(-8.1852 + apart, 0.56), hold(0.0, 0.76)))
+    if matches:
+        assert sizing.agreement(ours, bench).worst_vgb == pytest.approx(0.0)
+    else:
+        with pytest.raises(sizing.SizingError, match="0 powers"):
+            sizing.agreement(ours, bench)
+
+
+def test_agreement_refuses_another_code(tmp_path):
+    bench = write_bench(tmp_path / "ss", 5, [0.0, -20.0], [0.79, 0.58], 26.0)
+    with pytest.raises(sizing.SizingError, match="code 5 and the evaluator code 4"):
+        sizing.agreement(result("ss", 4, 26.0, (hold(0.0, 0.79),)), bench)
+
+
+def test_agreement_refuses_a_missing_hold_voltage(tmp_path):
+    bench = write_bench(tmp_path / "tt", 2, [-20.0, 0.0], [0.54], 24.0)
+    with pytest.raises(sizing.SizingError, match="no vgb_hold2"):
+        sizing.agreement(result("tt", 2, 24.0, (hold(-20.0, 0.54),)), bench)
+
+
+def test_agreement_refuses_a_missing_post_log(tmp_path):
+    bench = write_bench(tmp_path / "tt", 2, [-20.0, 0.0], [0.54, 0.76], 24.0)
+    (bench / "post.log").unlink()
+    with pytest.raises(post.PostError, match="cannot read"):
+        sizing.agreement(result("tt", 2, 24.0, (hold(-20.0, 0.54),)), bench)
+
+
+def test_agreement_has_no_error_difference_where_the_bench_has_none(tmp_path):
+    bench = write_bench(tmp_path / "tt", 2, [-20.0, 0.0], [0.54, 0.76], None)
+    found = sizing.agreement(result("tt", 2, 24.0, (hold(-20.0, 0.54), hold(0.0, 0.76))), bench)
+    assert found.error_difference_mv is None
+
+
+def test_report_names_every_corner_and_the_cost():
+    holds = (hold(-20.0, 0.54), hold(0.0, 0.76), hold(6.0, 0.77))
+    evaluation = sizing.Evaluation((result("tt", 2, 25.0, holds), result("ss", 4, None, holds)), (10.0, 30.5))
+    text = sizing.report(evaluation)
+    print(text)
+    assert "| tt | 2.00 | 2 | 2 | 25.00 |" in text
+    assert "| ss | 4.00 | 4 | 4 | none |" in text
+    assert "above the range" in text
+    assert "2 ngspice runs took 40.5 core-seconds, the longest 30.5 s." in text
