@@ -115,6 +115,18 @@ def main(argv: list[str] | None = None) -> int:
         "build/signoff/adaptive_bias_driver/spec/tracking, to compare VGB and the tracking error with",
     )
 
+    size = study(
+        commands,
+        "size",
+        "search the block's continuous sizes for the least worst tracking error over tt, ss and ff",
+        "Search the sizes of the detector, its attenuator, the gate-control device, the resistors, the "
+        "filter and the clamp in a work copy under build/sizing, evaluating each point with inura evaluate's "
+        "evaluator, and write the best point that meets every limit into the schematics in xschem/.",
+        lambda arguments: sizing.size_command(arguments.root, arguments.workers, arguments.count, arguments.seed),
+    )
+    size.add_argument("--count", type=int, default=sizing.SEARCH_COUNT, help="evaluations, by default %(default)s")
+    size.add_argument("--seed", type=int, default=sizing.SEARCH_SEED, help="seed of the draws, by default %(default)s")
+
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

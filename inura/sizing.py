@@ -1,18 +1,22 @@
-"""Sizing evaluator of the tracking curve"""
+"""Sizing evaluator and search"""
 
 import math
+import shutil
+import subprocess
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from inura import block, driver, networks, ngspice, post
+from inura import block, driver, networks, ngspice, post, schematic
 
 CORNERS = ("tt", "ss", "ff")
 
 # The tracking deck up to its staircase, which the evaluator runs as it is
 TRACKING_DECK = Path("benches", "tracking.sp")
 FRONT_END = "* Order the holds and write the staircase's envelope"
-FRONT_EXPECT = tuple(name for name in post.TRACKING_EXPECT if name != "hold_count")
+FRONT_EXPECT = tuple(name for name in post.TRACKING_EXPECT if name != "hold_count") + tuple(
+    f"vgb_no_input_code{code}" for code in range(7)
+)
 
 # Held powers in dB from the top, and the hold of each from the no-input point
 LEVEL_OFFSETS = tuple(-networks.LEVEL_STEP_DB * (networks.LEVELS - 1 - index) for index in range(networks.LEVELS))
@@ -20,6 +24,10 @@ POWER_HOLD = block.FIRST_HOLD
 
 # Waveform that each power's deck writes in its run folder
 WAVEFORM = "vgb.txt"
+
+# The block's VDD current is held to its design target at the top level here
+TOP_CURRENT_CORNER = "ff"
+TOP_CURRENT_CODE = 7
 
 
 class SizingError(Exception):
@@ -37,6 +45,7 @@ class CornerResult:
     holds: tuple[post.Hold, ...]
     least_rise: float
     die: post.Die
+    no_input: tuple[float, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -45,6 +54,7 @@ class Evaluation:
 
     corners: tuple[CornerResult, ...]
     seconds: tuple[float, ...]
+    top_current_ua: float | None = None
 
     @property
     def worst_error_mv(self) -> float | None:
@@ -84,7 +94,9 @@ def held_offsets(values: dict[str, float]) -> list[float]:
     return sorted(offsets) + [networks.ABOVE_TOP_DB]
 
 
-def power_deck(root: Path, corner: str, code: int, index: int, offset: float, top_dbm: float) -> ngspice.Deck:
+def power_deck(
+    root: Path, corner: str, code: int, index: int, offset: float, top_dbm: float, name: str | None = None
+) -> ngspice.Deck:
     """One held power at one code, from the no-input point, with the tracking deck's readings of a hold.
 
     The deck prints the names that the tracking deck prints for hold
@@ -121,7 +133,7 @@ wrdata {WAVEFORM} v(vgb)"""
     ) + (f"hold_stop{index}", f"hold_offset_db{index}")
     network = f".include {root / 'benches' / 'network.inc'}"
     return block.block_deck(
-        f"evaluate_{corner}_code{code}_hold{index}", f"held power {offset:+.4f} dB at code {code}", corner, root,
+        name or f"evaluate_{corner}_code{code}_hold{index}", f"held power {offset:+.4f} dB at code {code}", corner, root,
         network, drive, control, expect, code=code, heading="Sizing evaluator", generator="inura evaluate",
     )
 
@@ -157,9 +169,17 @@ def corner_holds(
     return tuple(holds)
 
 
-def evaluate(root: Path, corners: Sequence[str] = CORNERS, workers: int | None = None) -> Evaluation:
-    """Run the front of the tracking deck at each corner, then every held power of its codes in parallel"""
+def evaluate(
+    root: Path, corners: Sequence[str] = CORNERS, workers: int | None = None, top_current: bool = False
+) -> Evaluation:
+    """Run the front of the tracking deck at each corner, then every held power of its codes in parallel.
+
+    With TOP_CURRENT the second batch also holds the top level at ff, code
+    7, for the block's VDD current there.
+    """
     root = Path(root)
+    if top_current and TOP_CURRENT_CORNER not in corners:
+        raise SizingError(f"the VDD current at the top level needs the corner {TOP_CURRENT_CORNER}")
     squares = driver.driver_geometry(root).squares
     seconds: list[float] = []
 
@@ -183,6 +203,13 @@ def evaluate(root: Path, corners: Sequence[str] = CORNERS, workers: int | None =
                 decks.append(deck)
                 names.append(deck.name)
             plans.append((corner, code, names))
+    top_deck = None
+    if top_current:
+        top_dbm = post.die_from(fronts[list(corners).index(TOP_CURRENT_CORNER)], squares).top_dbm
+        top_deck = power_deck(
+            root, TOP_CURRENT_CORNER, TOP_CURRENT_CODE, 1, 0.0, top_dbm, name="evaluate_top_current"
+        )
+        decks.append(top_deck)
     print(f"evaluate: {len(decks)} held powers", flush=True)
     power_seconds: list[float] = []
     runs = ngspice.run_decks(decks, root=root, workers=workers, seconds=power_seconds)
@@ -201,12 +228,18 @@ def evaluate(root: Path, corners: Sequence[str] = CORNERS, workers: int | None =
             scored[code] = (post.curve_figures(die, code, holds), holds)
         chosen = post.choose([figures for figures, _ in scored.values()])
         holds = scored[chosen.code][1]
+        no_input = tuple(values[f"vgb_no_input_code{code}"] for code in range(8))
         results.append(
-            CornerResult(corner, values["predicted_code"], tuple(scored), chosen, holds, post.least_rise(holds), die)
+            CornerResult(
+                corner, values["predicted_code"], tuple(scored), chosen, holds, post.least_rise(holds), die, no_input
+            )
         )
         error = "none" if chosen.tracking_error_mv is None else f"{chosen.tracking_error_mv:.2f} mV"
         print(f"evaluate: {corner} code {chosen.code} of {sorted(scored)}, tracking error {error}", flush=True)
-    return Evaluation(tuple(results), tuple(seconds))
+    current = None
+    if top_deck is not None:
+        current = by_name[top_deck.name][f"vdd_current_code{TOP_CURRENT_CODE}_hold1"] * 1e6
+    return Evaluation(tuple(results), tuple(seconds), current)
 
 
 # Agreement of a held power's offset with the tracking bench's, in dB
@@ -317,4 +350,341 @@ def evaluate_command(root: Path, workers: int | None, against: Path | None = Non
     except (SizingError, post.PostError, ngspice.NgspiceError, driver.CharacterisationError) as error:
         print(f"inura evaluate: {error}", flush=True)
         return 1
+    return 0
+
+
+# Search over the sizes
+
+# Seeded draws around the start before the local search, and their span in each variable's log range
+START_DRAWS = 8
+START_SPAN = 0.1
+
+# First step of COBYLA in each variable's log range, and the objective of a point without one
+FIRST_STEP = 0.1
+NO_OBJECTIVE = 1e3
+
+
+@dataclass(frozen=True)
+class Variable:
+    """One continuous size in metres, shared by instances of one schematic, in log-scaled bounds"""
+
+    name: str
+    schematic: str
+    keys: tuple[tuple[str, str], ...]
+    lower: float
+    upper: float
+
+    def __post_init__(self):
+        if not 0 < self.lower < self.upper:
+            raise SizingError(f"{self.name} has bounds {self.lower:g} to {self.upper:g} m, not 0 < lower < upper")
+
+    def position(self, size: float) -> float:
+        """The size's place in the log range, 0 at the lower bound and 1 at the upper"""
+        return math.log(size / self.lower) / math.log(self.upper / self.lower)
+
+    def size(self, position: float) -> float:
+        """The size at a place in the log range, held within the bounds"""
+        return self.lower * (self.upper / self.lower) ** min(max(position, 0.0), 1.0)
+
+
+@dataclass(frozen=True)
+class Limit:
+    """A constraint on one figure, at most or at least its bound"""
+
+    name: str
+    bound: float
+    most: bool
+
+    def margin(self, value: float | None) -> float:
+        """The margin relative to the bound, negative past it, and minus infinity without a value"""
+        if value is None or not math.isfinite(value):
+            return -math.inf
+        scale = abs(self.bound) or 1.0
+        return (self.bound - value) / scale if self.most else (value - self.bound) / scale
+
+
+@dataclass(frozen=True)
+class Point:
+    """One evaluated point of the search"""
+
+    count: int
+    sizes: dict[str, float]
+    objective: float | None
+    margins: dict[str, float]
+    note: str
+
+    @property
+    def feasible(self) -> bool:
+        """A point with an objective and every limit met"""
+        return self.objective is not None and all(margin >= 0 for margin in self.margins.values())
+
+    @property
+    def binding(self) -> str:
+        """The limit with the least margin"""
+        if not self.margins:
+            return "none"
+        return min(self.margins, key=lambda name: (self.margins[name], name))
+
+
+class CountReached(Exception):
+    """The search has used its count of evaluations"""
+
+
+class Search:
+    """A seeded search of the sizes for the least objective with every limit met.
+
+    MEASURE takes the sizes by variable name and returns the objective (None
+    where it has no value), the value of each limit's figure by its name, and
+    a note. A measure that raises SizingError gives an infeasible point. The
+    search draws START_DRAWS points around the start with a seeded Latin
+    hypercube, then runs SciPy's COBYLA from the best of them, and stops at
+    COUNT evaluations.
+    """
+
+    def __init__(self, variables, limits, measure, count: int, seed: int, report=print):
+        if count < 1:
+            raise SizingError(f"a search needs a count of one or more evaluations, not {count}")
+        names = [variable.name for variable in variables]
+        if len(set(names)) != len(names) or not names:
+            raise SizingError(f"the variables {names} are empty or repeat a name")
+        self.variables = tuple(variables)
+        self.limits = tuple(limits)
+        self.measure = measure
+        self.count = count
+        self.seed = seed
+        self.report = report
+        self.points: list[Point] = []
+        self.cache: dict[tuple[float, ...], Point] = {}
+
+    def sizes_at(self, position) -> dict[str, float]:
+        """The sizes at a place in the unit cube"""
+        return {variable.name: variable.size(float(value)) for variable, value in zip(self.variables, position)}
+
+    def evaluate(self, position) -> Point:
+        """Measure one place once, count it and report it"""
+        key = tuple(round(float(value), 12) for value in position)
+        if key in self.cache:
+            return self.cache[key]
+        if len(self.points) >= self.count:
+            raise CountReached
+        sizes = self.sizes_at(key)
+        try:
+            objective, values, note = self.measure(sizes)
+            margins = {limit.name: limit.margin(values.get(limit.name)) for limit in self.limits}
+        except SizingError as error:
+            objective, margins, note = None, {limit.name: -math.inf for limit in self.limits}, str(error)
+        point = Point(len(self.points) + 1, sizes, objective, margins, note)
+        self.points.append(point)
+        self.cache[key] = point
+        best = self.best()
+        shown = "none" if point.objective is None else f"{point.objective:.3f}"
+        best_shown = "none yet" if best is None else f"{best.objective:.3f} at {best.count}"
+        self.report(
+            f"size: {point.count}/{self.count} objective {shown}, {'feasible' if point.feasible else 'infeasible'}, "
+            f"best so far {best_shown}, binding {point.binding}"
+            + (f" ({point.margins[point.binding]:+.3f})" if point.margins else "")
+            + (f", {note}" if note else "")
+        )
+        return point
+
+    def best(self) -> Point | None:
+        """The feasible point with the least objective, the earlier of equals"""
+        feasible = [point for point in self.points if point.feasible]
+        if not feasible:
+            return None
+        return min(feasible, key=lambda point: (point.objective, point.count))
+
+    def penalised(self, position) -> float:
+        """COBYLA's objective, with a large value where the point has none"""
+        point = self.evaluate(position)
+        return NO_OBJECTIVE if point.objective is None else point.objective
+
+    def run(self, start: dict[str, float]) -> Point:
+        """Search from the start's sizes and return the best feasible point"""
+        from scipy.optimize import minimize
+        from scipy.stats import qmc
+
+        # Place the start
+        origin = [variable.position(start[variable.name]) for variable in self.variables]
+        for variable, value in zip(self.variables, origin):
+            if not 0 <= value <= 1:
+                raise SizingError(f"the start of {variable.name}, {start[variable.name]:g} m, lies outside its bounds")
+
+        try:
+            # Draw around the start
+            self.evaluate(origin)
+            draws = qmc.LatinHypercube(d=len(origin), seed=self.seed).random(START_DRAWS)
+            for draw in draws:
+                self.evaluate([min(max(o + START_SPAN * (2 * d - 1), 0.0), 1.0) for o, d in zip(origin, draw)])
+
+            # Search locally from the best draw, or the least violation where none is feasible
+            first = self.best() or max(self.points, key=lambda point: (min(point.margins.values(), default=0), -point.count))
+            constraints = [
+                {"type": "ineq", "fun": lambda position, name=limit.name: max(self.evaluate(position).margins[name], -NO_OBJECTIVE)}
+                for limit in self.limits
+            ]
+            minimize(
+                self.penalised,
+                [variable.position(first.sizes[variable.name]) for variable in self.variables],
+                method="COBYLA",
+                bounds=[(0.0, 1.0)] * len(self.variables),
+                constraints=constraints,
+                options={"maxiter": self.count, "rhobeg": FIRST_STEP},
+            )
+        except CountReached:
+            pass
+
+        best = self.best()
+        if best is None:
+            raise SizingError(f"no point of {len(self.points)} met every limit")
+        return best
+
+
+# The block's search
+
+BLOCK_SCHEMATIC = "xschem/adaptive_bias_driver.sch"
+DETECTOR_SCHEMATIC = "xschem/detector_core.sch"
+SEARCH_SEED = 20261224
+SEARCH_COUNT = 300
+
+
+def side(instance: str) -> tuple[tuple[str, str], ...]:
+    """Both sides of a square capacitor"""
+    return ((instance, "w"), (instance, "l"))
+
+
+# Continuous sizes of the search, each within a factor of about 2 of the starting schematic's
+# The detector's units keep the plan's gate area of 8 um2 at L 1 um.
+BLOCK_VARIABLES = (
+    Variable("detector_width", DETECTOR_SCHEMATIC, tuple((unit, "w") for unit in ("M1A", "M1B", "M1RA", "M1RB")),
+             8e-6, 24e-6),
+    Variable("detector_degeneration", BLOCK_SCHEMATIC, (("RS1", "l"), ("RS1R", "l")), 11.4e-6, 45.6e-6),
+    Variable("detector_coupling", BLOCK_SCHEMATIC, side("CDET"), 9.1e-6, 36.5e-6),
+    Variable("attenuator", BLOCK_SCHEMATIC, side("CAT"), 2.9e-6, 11.5e-6),
+    Variable("trim_base", BLOCK_SCHEMATIC, (("RB0", "l"),), 577e-6, 2307e-6),
+    Variable("detector_load", BLOCK_SCHEMATIC, (("R1", "l"),), 42e-6, 169e-6),
+    Variable("node_a_filter", BLOCK_SCHEMATIC, side("CA"), 4.1e-6, 16.3e-6),
+    Variable("control_width", BLOCK_SCHEMATIC, (("M2", "w"),), 0.25e-6, 1e-6),
+    Variable("control_length", BLOCK_SCHEMATIC, (("M2", "l"),), 1e-6, 4e-6),
+    Variable("control_degeneration", BLOCK_SCHEMATIC, (("RM2", "l"),), 54e-6, 215e-6),
+    Variable("control_top", BLOCK_SCHEMATIC, (("R2", "l"),), 115e-6, 461e-6),
+    Variable("control_bottom", BLOCK_SCHEMATIC, (("R3", "l"),), 115e-6, 461e-6),
+    Variable("filter_resistor", BLOCK_SCHEMATIC, (("RF1", "l"),), 46e-6, 184e-6),
+    Variable("filter_capacitor", BLOCK_SCHEMATIC, side("CF1"), 2.2e-6, 8.9e-6),
+    Variable("clamp_pair", BLOCK_SCHEMATIC, (("MCL1", "w"), ("MCL2", "w")), 8e-6, 32e-6),
+)
+
+# Constraints of the search, on the worst corner
+BLOCK_LIMITS = (
+    Limit("gain_deviation_db", 1.0, most=True),
+    Limit("current_ratio", 0.5, most=True),
+    Limit("residue_mv", 3.0, most=True),
+    Limit("stress_v", 1.5, most=True),
+    Limit("top_current_ua", 150.0, most=True),
+    Limit("trim_step_mv", 2.0, most=False),
+    Limit("least_rise_mv", 0.0, most=False),
+)
+
+
+def start_sizes(root: Path, variables: Sequence[Variable]) -> dict[str, float]:
+    """Each variable's size in the schematics, failing where its instances differ"""
+    sizes = {}
+    for variable in variables:
+        found = schematic.read_sizes(root / variable.schematic, variable.keys)
+        values = sorted(set(round(value, 12) for value in found.values()))
+        if len(values) != 1:
+            raise SizingError(f"{variable.name} has the sizes {values} m in {variable.schematic}, not one")
+        sizes[variable.name] = values[0]
+    return sizes
+
+
+def write_variables(root: Path, variables: Sequence[Variable], sizes: dict[str, float]) -> None:
+    """Write each variable's size into every instance it holds"""
+    by_file: dict[str, dict[tuple[str, str], float]] = {}
+    for variable in variables:
+        for key in variable.keys:
+            by_file.setdefault(variable.schematic, {})[key] = sizes[variable.name]
+    for name, values in by_file.items():
+        schematic.write_sizes(root / name, values)
+
+
+def worst_figures(evaluation: Evaluation) -> dict[str, float | None]:
+    """The worst value of each limited figure over the corners"""
+    figures = [result.figures for result in evaluation.corners]
+    steps = [later - earlier for result in evaluation.corners for earlier, later in zip(result.no_input, result.no_input[1:])]
+    return {
+        "gain_deviation_db": max(figure.gain_deviation_db for figure in figures),
+        "current_ratio": max(figure.current_ratio for figure in figures),
+        "residue_mv": max(figure.residue_mv for figure in figures),
+        "stress_v": max(figure.stress_v for figure in figures),
+        "top_current_ua": evaluation.top_current_ua,
+        "trim_step_mv": min(steps) * 1e3 if steps else None,
+        "least_rise_mv": min(result.least_rise for result in evaluation.corners) * 1e3,
+    }
+
+
+class BlockProblem:
+    """The block's sizes written into a work copy of the project, netlisted and evaluated"""
+
+    def __init__(self, root: Path, variables: Sequence[Variable], workers: int | None = None):
+        self.root = Path(root)
+        self.work = self.root / "build" / "sizing" / "tree"
+        self.variables = tuple(variables)
+        self.workers = workers
+
+    def prepare(self) -> None:
+        """A fresh work copy of the schematics, netlists, benches and Makefile"""
+        if self.work.exists():
+            shutil.rmtree(self.work)
+        self.work.mkdir(parents=True)
+        for name in ("xschem", "cells", "benches"):
+            shutil.copytree(self.root / name, self.work / name)
+        shutil.copyfile(self.root / "Makefile", self.work / "Makefile")
+
+    def build(self, sizes: dict[str, float]) -> None:
+        """Write the sizes into the work copy's schematics and its netlists"""
+        try:
+            write_variables(self.work, self.variables, sizes)
+        except schematic.SchematicError as error:
+            raise SizingError(str(error)) from None
+        netlisted = subprocess.run(["make", "-s", "netlist"], cwd=self.work, capture_output=True, text=True)
+        if netlisted.returncode != 0:
+            raise SizingError(f"make netlist failed in {self.work}: {netlisted.stderr.strip()[-300:]}")
+
+    def measure(self, sizes: dict[str, float]) -> tuple[float | None, dict[str, float | None], str]:
+        """The worst tracking error and the limited figures at these sizes, failing with SizingError"""
+        self.build(sizes)
+        try:
+            evaluation = evaluate(self.work, CORNERS, self.workers, top_current=True)
+        except (post.PostError, ngspice.NgspiceError, driver.CharacterisationError, schematic.SchematicError) as error:
+            raise SizingError(str(error)) from None
+        codes = ", ".join(f"{result.corner} {result.figures.code}" for result in evaluation.corners)
+        return evaluation.worst_error_mv, worst_figures(evaluation), f"codes {codes}"
+
+
+def size_command(root: Path, workers: int | None, count: int, seed: int) -> int:
+    """Search the block's sizes from its schematics and write the best into them"""
+    root = Path(root)
+    try:
+        start = start_sizes(root, BLOCK_VARIABLES)
+        problem = BlockProblem(root, BLOCK_VARIABLES, workers)
+        problem.prepare()
+        search = Search(BLOCK_VARIABLES, BLOCK_LIMITS, problem.measure, count, seed, report=lambda line: print(line, flush=True))
+        best = search.run(start)
+    except (SizingError, schematic.SchematicError) as error:
+        print(f"inura size: {error}", flush=True)
+        return 1
+
+    # Write the best point into the project's schematics
+    write_variables(root, BLOCK_VARIABLES, best.sizes)
+    print(f"inura size: point {best.count} of {len(search.points)}, worst tracking error {best.objective:.2f} mV", flush=True)
+    print("| Variable | Lower (um) | Start (um) | Chosen (um) | Upper (um) |", flush=True)
+    print("|---|---|---|---|---|", flush=True)
+    for variable in BLOCK_VARIABLES:
+        print(
+            f"| {variable.name} | {variable.lower * 1e6:.3f} | {start[variable.name] * 1e6:.3f} "
+            f"| {best.sizes[variable.name] * 1e6:.3f} | {variable.upper * 1e6:.3f} |",
+            flush=True,
+        )
+    print("inura size: the schematics hold the chosen sizes; run make netlist and inura characterise", flush=True)
     return 0

@@ -1,6 +1,7 @@
 """Sizing evaluator"""
 
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -198,3 +199,190 @@ def test_report_names_every_corner_and_the_cost():
     assert "| ss | 4.00 | 4 | 4 | none |" in text
     assert "above the range" in text
     assert "2 ngspice runs took 40.5 core-seconds, the longest 30.5 s." in text
+
+
+# Search on a cheap function
+
+
+def bowl(target_a: float, target_b: float, calls: list[dict[str, float]] | None = None):
+    """A measure whose objective is least at the two target sizes, with b in um as a figure"""
+
+    def measure(sizes):
+        if calls is not None:
+            calls.append(sizes)
+        objective = math.log10(sizes["a"] / target_a) ** 2 + math.log10(sizes["b"] / target_b) ** 2
+        return objective, {"b_um": sizes["b"] * 1e6}, ""
+
+    return measure
+
+
+VARIABLES = (
+    sizing.Variable("a", "xschem/x.sch", (("R1", "l"),), 1e-6, 1e-4),
+    sizing.Variable("b", "xschem/x.sch", (("R2", "l"),), 1e-6, 1e-4),
+)
+START = {"a": 3e-6, "b": 5e-5}
+COUNT = 80
+
+
+def quiet(message: str) -> None:
+    """Keep a search's progress lines out of the test's output"""
+
+
+def test_search_finds_the_least_point_within_its_count():
+    calls: list[dict[str, float]] = []
+    found = sizing.Search(VARIABLES, (), bowl(1e-5, 3e-5, calls), COUNT, 7, print).run(START)
+    print(f"found {found.sizes} after {len(calls)} evaluations")
+    assert len(calls) <= COUNT
+    assert found.sizes["a"] == pytest.approx(1e-5, rel=0.02)
+    assert found.sizes["b"] == pytest.approx(3e-5, rel=0.02)
+
+
+def test_search_holds_a_limit_at_its_bound():
+    limit = sizing.Limit("b_um", 20.0, most=True)
+    found = sizing.Search(VARIABLES, (limit,), bowl(1e-5, 3e-5), COUNT, 7, quiet).run(START)
+    print(f"found {found.sizes}, b margin {found.margins['b_um']:+.5f}")
+    assert found.feasible
+    assert found.sizes["b"] == pytest.approx(2e-5, rel=0.02)
+    assert found.sizes["b"] <= 2e-5
+
+
+def test_search_gives_the_same_answer_twice_with_one_seed():
+    first = sizing.Search(VARIABLES, (), bowl(1e-5, 3e-5), 30, 11, quiet).run(START)
+    second = sizing.Search(VARIABLES, (), bowl(1e-5, 3e-5), 30, 11, quiet).run(START)
+    assert first.sizes == second.sizes and first.count == second.count
+
+
+def test_search_stops_at_its_count():
+    calls: list[dict[str, float]] = []
+    search = sizing.Search(VARIABLES, (), bowl(1e-5, 3e-5, calls), 5, 7, quiet)
+    search.run(START)
+    assert len(calls) == 5 and len(search.points) == 5
+
+
+@pytest.mark.parametrize("value, feasible", [(19.99, True), (20.01, False)])
+def test_a_figure_just_past_its_limit_marks_the_point_infeasible(value, feasible):
+    search = sizing.Search(VARIABLES, (sizing.Limit("b_um", 20.0, most=True),), lambda sizes: (1.0, {"b_um": value}, ""),
+                           1, 7, quiet)
+    point = search.evaluate([0.5, 0.5])
+    assert point.feasible is feasible
+
+
+@pytest.mark.parametrize("value, feasible", [(2.01, True), (1.99, False)])
+def test_a_lower_limit_marks_the_point_infeasible_just_below_it(value, feasible):
+    limit = sizing.Limit("step_mv", 2.0, most=False)
+    assert (limit.margin(value) >= 0) is feasible
+
+
+@pytest.mark.parametrize("value", [None, math.nan])
+def test_a_figure_without_a_value_marks_the_point_infeasible(value):
+    assert sizing.Limit("residue_mv", 3.0, most=True).margin(value) == -math.inf
+
+
+@pytest.mark.parametrize("margins, binding", [({"x": 0.2, "y": -0.1}, "y"), ({"x": -0.1, "y": 0.2}, "x")])
+def test_binding_limit_is_the_least_margin_in_either_order(margins, binding):
+    assert sizing.Point(1, {}, 1.0, margins, "").binding == binding
+
+
+def test_a_measure_that_fails_gives_an_infeasible_point_and_the_search_goes_on():
+    def measure(sizes):
+        if sizes["a"] > 2e-5:
+            raise sizing.SizingError("a probe did not settle")
+        return bowl(1e-5, 3e-5)(sizes)
+
+    search = sizing.Search(VARIABLES, (), measure, 20, 7, quiet)
+    found = search.run({"a": 1.5e-5, "b": 3e-5})
+    failed = [point for point in search.points if not point.feasible]
+    print(f"{len(failed)} failed points, found {found.sizes}")
+    assert all("did not settle" in point.note for point in failed)
+    assert found.feasible
+
+
+def test_a_search_without_a_feasible_point_fails():
+    limit = sizing.Limit("b_um", 0.5, most=True)
+    with pytest.raises(sizing.SizingError, match="no point of 12 met every limit"):
+        sizing.Search(VARIABLES, (limit,), bowl(1e-5, 3e-5), 12, 7, quiet).run(START)
+
+
+def test_a_start_outside_the_bounds_fails():
+    with pytest.raises(sizing.SizingError, match="outside its bounds"):
+        sizing.Search(VARIABLES, (), bowl(1e-5, 3e-5), 12, 7, quiet).run({"a": 2e-4, "b": 3e-5})
+
+
+@pytest.mark.parametrize("lower, upper", [(0.0, 1e-6), (2e-6, 1e-6), (1e-6, 1e-6)])
+def test_a_variable_refuses_bounds_out_of_order(lower, upper):
+    with pytest.raises(sizing.SizingError, match="not 0 < lower < upper"):
+        sizing.Variable("a", "xschem/x.sch", (("R1", "l"),), lower, upper)
+
+
+def test_a_variable_places_its_sizes_on_a_log_scale():
+    variable = VARIABLES[0]
+    assert variable.position(1e-5) == pytest.approx(0.5)
+    assert variable.size(0.5) == pytest.approx(1e-5)
+    assert variable.size(1.2) == pytest.approx(1e-4) and variable.size(-0.1) == pytest.approx(1e-6)
+
+
+# The block's search
+
+
+def test_start_sizes_read_every_variable_from_the_schematics():
+    sizes = sizing.start_sizes(PROJECT, sizing.BLOCK_VARIABLES)
+    print({name: f"{size * 1e6:.3f} um" for name, size in sizes.items()})
+    assert sizes["detector_width"] == pytest.approx(8e-6)
+    assert sizes["trim_base"] == pytest.approx(1153.577e-6)
+    for variable in sizing.BLOCK_VARIABLES:
+        assert 0 <= variable.position(sizes[variable.name]) <= 1, variable.name
+
+
+def test_start_sizes_refuse_instances_of_one_variable_that_differ(tmp_path):
+    (tmp_path / "xschem").mkdir()
+    text = (PROJECT / "xschem" / "adaptive_bias_driver.sch").read_text()
+    (tmp_path / "xschem" / "adaptive_bias_driver.sch").write_text(
+        text.replace("name=RS1R w=0.5e-6 l=22.808e-6", "name=RS1R w=0.5e-6 l=12.000e-6")
+    )
+    variable = next(variable for variable in sizing.BLOCK_VARIABLES if variable.name == "detector_degeneration")
+    with pytest.raises(sizing.SizingError, match="detector_degeneration has the sizes"):
+        sizing.start_sizes(tmp_path, [variable])
+
+
+def test_block_problem_writes_sizes_into_its_work_copy_and_netlists(tmp_path):
+    for name in ("xschem", "cells", "benches"):
+        shutil.copytree(PROJECT / name, tmp_path / name)
+    shutil.copyfile(PROJECT / "Makefile", tmp_path / "Makefile")
+    problem = sizing.BlockProblem(tmp_path, sizing.BLOCK_VARIABLES)
+    problem.prepare()
+    sizes = sizing.start_sizes(tmp_path, sizing.BLOCK_VARIABLES)
+    sizes["detector_load"] = 100.5e-6
+    sizes["detector_width"] = 12e-6
+    problem.build(sizes)
+    block = (problem.work / "cells" / "adaptive_bias_driver.spice").read_text()
+    detector = (problem.work / "cells" / "detector_core.spice").read_text()
+    assert "XR1 " in block and "l=100.500e-6" in block
+    assert detector.count("w=12.000u") == 4
+    assert (tmp_path / "cells" / "adaptive_bias_driver.spice").read_text() == (
+        PROJECT / "cells" / "adaptive_bias_driver.spice"
+    ).read_text()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_figures_take_the_worst_corner_in_either_order(order):
+    first = result("tt", 2, 25.0)
+    second = sizing.CornerResult(
+        "ss", 4.0, (4,), post.Figures(4, 26.0, 0.95, 0.45, 2.5, None, 90.0, 1.40, 20.0), (), 0.5e-3, first.die,
+        (0.570, 0.5725, 0.575),
+    )
+    first = sizing.CornerResult(
+        "tt", 2.0, (2,), first.figures, (), 1e-3, first.die, (0.530, 0.533, 0.536)
+    )
+    corners = (first, second)
+    evaluation = sizing.Evaluation(tuple(corners[index] for index in order), (1.0,), 140.0)
+    worst = sizing.worst_figures(evaluation)
+    print(worst)
+    assert worst["gain_deviation_db"] == 0.95 and worst["current_ratio"] == 0.45
+    assert worst["residue_mv"] == 2.5 and worst["stress_v"] == 1.40
+    assert worst["trim_step_mv"] == pytest.approx(2.5) and worst["least_rise_mv"] == pytest.approx(0.5)
+    assert worst["top_current_ua"] == 140.0
+
+
+def test_evaluate_refuses_the_top_current_without_ff():
+    with pytest.raises(sizing.SizingError, match="needs the corner ff"):
+        sizing.evaluate(PROJECT, ("tt", "ss"), top_current=True)

@@ -1,6 +1,6 @@
 # Sizing
 
-The sizing step searches the block's continuous sizes for the least worst tracking error over tt, ss and ff, as the plan's section The tool describes. This page covers its evaluator, the part that is built. The search itself, `inura size`, is not built yet, and `signoff/pending` lists it as `step:sizing_scipy`.
+The sizing step searches the block's continuous sizes for the least worst tracking error over tt, ss and ff, as the plan's section The tool describes. This page covers its evaluator and its search, `inura size`. No search over the block has run yet, so the page gives no chosen sizes, and `signoff/pending` lists that as `step:sizing_scipy`.
 
 ## The evaluator
 
@@ -39,3 +39,47 @@ A hold from the no-input point gives the same VGB as the staircase's hold from t
 ## Cost
 
 The same run took 51 ngspice runs, the 3 fronts and 48 held powers, since ss ran two codes. They took 894.5 core-seconds in all, and the longest took 37.3 s, so an evaluation took about 3 minutes on 7 workers. The tracking bench on the same schematic, run the same day as three `inura run` processes at once, one for each corner, took 160, 307 and 162 s at tt, ss and ff, 629 core-seconds in all. So the evaluator spends about 1.4 times the bench's core-seconds, and on 7 workers it ends in about 3 minutes, where the bench's ss run alone takes 5.1 minutes. The issue allows a looser tolerance or a coarser step for the search, and no such setting has been measured against these figures yet.
+
+## The search
+
+`inura size` searches the block's continuous sizes for the least worst tracking error over tt, ss and ff, with every limit below met at the worst corner. It writes each point into a work copy of the schematics, netlists and benches under `build/sizing/tree`, runs `make netlist` there and evaluates the copy with the evaluator above. When it ends, it writes the best point that met every limit into the schematics in `xschem/`, and you then run `make netlist` and `inura characterise`.
+
+    inura size --workers 7 --count 300 --seed 20261224
+
+The search starts from the sizes in the schematics. It evaluates the start and 8 points drawn around it by a Latin hypercube with the seed, each within a tenth of every variable's log range. It then runs SciPy's COBYLA from the best of them, with a first step of a tenth of each log range, until the count of evaluations is used or COBYLA ends. Every variable moves on a log scale between its bounds. Each evaluation prints its count, its objective, whether it met every limit, the best objective so far and the limit with the least margin.
+
+| Variable | Instances | Lower (um) | Start (um) | Upper (um) |
+|---|---|---|---|---|
+| detector_width | W of M1A, M1B, M1RA and M1RB in detector_core | 8 | 8 | 24 |
+| detector_degeneration | L of RS1 and RS1R | 11.4 | 22.808 | 45.6 |
+| detector_coupling | side of CDET | 9.1 | 18.26 | 36.5 |
+| attenuator | side of CAT | 2.9 | 5.774 | 11.5 |
+| trim_base | L of RB0 | 577 | 1153.577 | 2307 |
+| detector_load | L of R1 | 42 | 84.346 | 169 |
+| node_a_filter | side of CA | 4.1 | 8.165 | 16.3 |
+| control_width | W of M2 | 0.25 | 0.5 | 1 |
+| control_length | L of M2 | 1 | 2 | 4 |
+| control_degeneration | L of RM2 | 54 | 107.423 | 215 |
+| control_top | L of R2 | 115 | 230.5 | 461 |
+| control_bottom | L of R3 | 115 | 230.5 | 461 |
+| filter_resistor | L of RF1 | 46 | 92.038 | 184 |
+| filter_capacitor | side of CF1 | 2.2 | 4.472 | 8.9 |
+| clamp_pair | W of MCL1 and MCL2 | 8 | 16 | 32 |
+
+Each bound lies about a factor of 2 from the start. The detector's units keep a gate area of at least 8 um2 at L 1 um, as the plan's trim budget asks.
+
+| Limit | Figure, worst over tt, ss and ff | Bound |
+|---|---|---|
+| gain_deviation_db | gain deviation | at most 1 dB |
+| current_ratio | drain current at the lowest level over the top | at most 0.5 |
+| residue_mv | residue | at most 3 mV |
+| stress_v | MD's peak V_DS, V_DG or V_GS inside the range | at most 1.5 V |
+| top_current_ua | the block's VDD current at ff, code 7, top level | at most 150 uA |
+| trim_step_mv | least step of VGB at no input between neighbouring codes | at least 2 mV |
+| least_rise_mv | least rise of VGB from one held power to the next | at least 0 |
+
+A point whose tracking error has no value, because a held power still moved, or whose evaluation failed, does not meet the limits. A margin is counted relative to its bound.
+
+The tracking deck chooses each corner's code with the knee line and carrier line in `benches/network.inc`, which `inura characterise` fitted on the starting schematic. Far from the start those lines may put a corner one code or more from its best, so the search's figures hold for the lines of the start. After a search, run `inura characterise` on the chosen sizes before sign-off.
+
+`tests/test_sizing.py` runs the search on a cheap function of two sizes with a known least point. It finds the point within 80 evaluations, holds a limit at its bound, gives the same point twice with one seed, stops at its count, goes on past a point whose measure fails, and fails where no point meets the limits. `tests/test_schematic.py` writes sizes into a copy of the block's schematic and reads them back, and a missing schematic, an unknown or repeated instance and a garbled size each fail.
