@@ -124,6 +124,12 @@ rforce force vgb 1m"""
     )
 
 
+# Peak voltages across MD, as ngspice control lines of a transient of the block
+DRIVER_VOLTAGES = """let drain_source = abs(v(rf_out) - v(xdut.xdriver.source))
+let drain_gate = abs(v(rf_out) - v(xdut.driver_gate))
+let gate_source = abs(v(xdut.driver_gate) - v(xdut.xdriver.source))"""
+
+
 # Staircase of the block's runs: the first level holds from the operating
 # point, then each level in turn
 FIRST_HOLD = 0.3e-6

@@ -87,9 +87,7 @@ def code_sweep_deck(
 
 * Margin of one M1 unit above its degenerated source, and the voltages across MD
 let margin = v(xdut.a) - v(xdut.detector_source) - {DETECTOR_SATURATION}
-let drain_source = abs(v(rf_out) - v(xdut.xdriver.source))
-let drain_gate = abs(v(rf_out) - v(xdut.driver_gate))
-let gate_source = abs(v(xdut.driver_gate) - v(xdut.xdriver.source))
+{block.DRIVER_VOLTAGES}
 let vdd_current = -i(vdd)
 
 * VGB over the last {block.WINDOW_CYCLES} cycles of each hold and {DRIFT_SHIFT * 1e9:g} ns before, the clamp's injection, and the top level's figures

@@ -7,6 +7,9 @@ from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.optimize import minimize
+from scipy.stats import qmc
+
 from inura import block, driver, networks, ngspice, post, schematic
 
 CORNERS = ("tt", "ss", "ff")
@@ -110,9 +113,7 @@ def power_deck(
     control = f"""tran $tran_step {POWER_HOLD:g} 0 $tran_step
 
 * Voltages across MD and the currents
-let drain_source = abs(v(rf_out) - v(xdut.xdriver.source))
-let drain_gate = abs(v(rf_out) - v(xdut.driver_gate))
-let gate_source = abs(v(xdut.driver_gate) - v(xdut.xdriver.source))
+{block.DRIVER_VOLTAGES}
 let supply_current = -i(vdd)
 let drain_current = -i(vdrain)
 
@@ -191,23 +192,22 @@ def evaluate(
     seconds += front_seconds
 
     # Lay out the held powers of every candidate code
-    plans = []
+    dies = {corner: post.die_from(values, squares) for corner, values in zip(corners, fronts)}
+    plans: dict[str, dict[int, list[str]]] = {}
     decks = []
     for corner, values in zip(corners, fronts):
-        die = post.die_from(values, squares)
         offsets = held_offsets(values)
+        plans[corner] = {}
         for code in candidates(values, corner):
-            names = []
-            for index, offset in enumerate(offsets, 1):
-                deck = power_deck(root, corner, code, index, offset, die.top_dbm)
-                decks.append(deck)
-                names.append(deck.name)
-            plans.append((corner, code, names))
+            powers = [power_deck(root, corner, code, index, offset, dies[corner].top_dbm)
+                      for index, offset in enumerate(offsets, 1)]
+            decks += powers
+            plans[corner][code] = [deck.name for deck in powers]
     top_deck = None
     if top_current:
-        top_dbm = post.die_from(fronts[list(corners).index(TOP_CURRENT_CORNER)], squares).top_dbm
         top_deck = power_deck(
-            root, TOP_CURRENT_CORNER, TOP_CURRENT_CODE, 1, 0.0, top_dbm, name="evaluate_top_current"
+            root, TOP_CURRENT_CORNER, TOP_CURRENT_CODE, 1, 0.0, dies[TOP_CURRENT_CORNER].top_dbm,
+            name="evaluate_top_current",
         )
         decks.append(top_deck)
     print(f"evaluate: {len(decks)} held powers", flush=True)
@@ -219,11 +219,9 @@ def evaluate(
     # Score each corner's codes and choose among them
     results = []
     for corner, values in zip(corners, fronts):
-        die = post.die_from(values, squares)
+        die = dies[corner]
         scored = {}
-        for plan_corner, code, names in plans:
-            if plan_corner != corner:
-                continue
+        for code, names in plans[corner].items():
             holds = corner_holds(root, names, [by_name[name] for name in names], code)
             scored[code] = (post.curve_figures(die, code, holds), holds)
         chosen = post.choose([figures for figures, _ in scored.values()])
@@ -501,9 +499,6 @@ class Search:
 
     def run(self, start: dict[str, float]) -> Point:
         """Search from the start's sizes and return the best feasible point"""
-        from scipy.optimize import minimize
-        from scipy.stats import qmc
-
         # Place the start
         origin = [variable.position(start[variable.name]) for variable in self.variables]
         for variable, value in zip(self.variables, origin):

@@ -152,9 +152,7 @@ def deck(root: Path, corner: str, die: post.Die, reltol: float, steps: int, trun
 rusage traniter tranpoints
 
 * Voltages across MD and its drain current
-let drain_source = abs(v(rf_out) - v(xdut.xdriver.source))
-let drain_gate = abs(v(rf_out) - v(xdut.driver_gate))
-let gate_source = abs(v(xdut.driver_gate) - v(xdut.xdriver.source))
+{block.DRIVER_VOLTAGES}
 let drain_current = -i(vdrain)
 
 * Figures over the last {block.WINDOW_CYCLES} cycles of each hold
