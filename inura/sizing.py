@@ -549,10 +549,11 @@ def side(instance: str) -> tuple[tuple[str, str], ...]:
 
 
 # Continuous sizes of the search, each within a factor of about 2 of the starting schematic's
-# The detector's units keep the plan's gate area of 8 um2 at L 1 um.
+# The detector's units keep the plan's gate area of 8 um2 at L 1 um. Its dummies
+# take the units' width too, since the layout draws one unit size for all six.
 BLOCK_VARIABLES = (
-    Variable("detector_width", DETECTOR_SCHEMATIC, tuple((unit, "w") for unit in ("M1A", "M1B", "M1RA", "M1RB")),
-             8e-6, 24e-6),
+    Variable("detector_width", DETECTOR_SCHEMATIC,
+             tuple((unit, "w") for unit in ("M1A", "M1B", "M1RA", "M1RB", "MDUMMY1", "MDUMMY2")), 8e-6, 24e-6),
     Variable("detector_degeneration", BLOCK_SCHEMATIC, (("RS1", "l"), ("RS1R", "l")), 11.4e-6, 45.6e-6),
     Variable("detector_coupling", BLOCK_SCHEMATIC, side("CDET"), 9.1e-6, 36.5e-6),
     Variable("attenuator", BLOCK_SCHEMATIC, side("CAT"), 2.9e-6, 11.5e-6),

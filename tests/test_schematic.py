@@ -7,9 +7,10 @@ import pytest
 
 from inura import schematic
 
-PROJECT = Path(__file__).resolve().parents[1]
-BLOCK = PROJECT / "xschem" / "adaptive_bias_driver.sch"
-DETECTOR = PROJECT / "xschem" / "detector_core.sch"
+# Copies of the schematics of commit 23c0154, so that a new sizing leaves these cases as they are
+CASES = Path(__file__).resolve().parent / "cases"
+BLOCK = CASES / "block_schematic_23c0154.sch"
+DETECTOR = CASES / "detector_schematic_23c0154.sch"
 
 
 @pytest.fixture

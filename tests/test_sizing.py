@@ -327,8 +327,8 @@ def test_a_variable_places_its_sizes_on_a_log_scale():
 def test_start_sizes_read_every_variable_from_the_schematics():
     sizes = sizing.start_sizes(PROJECT, sizing.BLOCK_VARIABLES)
     print({name: f"{size * 1e6:.3f} um" for name, size in sizes.items()})
-    assert sizes["detector_width"] == pytest.approx(8e-6)
-    assert sizes["trim_base"] == pytest.approx(1153.577e-6)
+    assert sizes["detector_width"] == pytest.approx(8.11e-6)
+    assert sizes["trim_base"] == pytest.approx(1186.643e-6)
     for variable in sizing.BLOCK_VARIABLES:
         assert 0 <= variable.position(sizes[variable.name]) <= 1, variable.name
 
@@ -337,7 +337,7 @@ def test_start_sizes_refuse_instances_of_one_variable_that_differ(tmp_path):
     (tmp_path / "xschem").mkdir()
     text = (PROJECT / "xschem" / "adaptive_bias_driver.sch").read_text()
     (tmp_path / "xschem" / "adaptive_bias_driver.sch").write_text(
-        text.replace("name=RS1R w=0.5e-6 l=22.808e-6", "name=RS1R w=0.5e-6 l=12.000e-6")
+        text.replace("name=RS1R w=0.5e-6 l=21.693e-6", "name=RS1R w=0.5e-6 l=12.000e-6")
     )
     variable = next(variable for variable in sizing.BLOCK_VARIABLES if variable.name == "detector_degeneration")
     with pytest.raises(sizing.SizingError, match="detector_degeneration has the sizes"):
@@ -357,7 +357,7 @@ def test_block_problem_writes_sizes_into_its_work_copy_and_netlists(tmp_path):
     block = (problem.work / "cells" / "adaptive_bias_driver.spice").read_text()
     detector = (problem.work / "cells" / "detector_core.spice").read_text()
     assert "XR1 " in block and "l=100.500e-6" in block
-    assert detector.count("w=12.000u") == 4
+    assert detector.count("w=12.000u") == 6
     assert (tmp_path / "cells" / "adaptive_bias_driver.spice").read_text() == (
         PROJECT / "cells" / "adaptive_bias_driver.spice"
     ).read_text()

@@ -34,10 +34,10 @@ C {sg13g2_pr/cap_cmim.sym} 1380 -200 0 0 {name=CD model=cap_cmim w=31.6e-6 l=31.
 C {lab_pin.sym} 1380 -230 0 0 {name=l12 lab=VGB}
 C {lab_pin.sym} 1380 -170 0 0 {name=l13 lab=VSS}
 T {Attenuator, detector, degeneration and reference feed} 0 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 80 60 0 0 {name=CDET model=cap_cmim w=1.826e-05 l=1.826e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 60 0 0 {name=CDET model=cap_cmim w=16.780e-6 l=16.780e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 80 30 0 0 {name=l14 lab=RF_IN}
 C {lab_pin.sym} 80 90 0 0 {name=l15 lab=DETECTOR_GATE}
-C {sg13g2_pr/cap_cmim.sym} 340 60 0 0 {name=CAT model=cap_cmim w=5.774e-06 l=5.774e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 60 0 0 {name=CAT model=cap_cmim w=6.562e-6 l=6.562e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l16 lab=DETECTOR_GATE}
 C {lab_pin.sym} 340 90 0 0 {name=l17 lab=VSS}
 C {detector_core.sym} 600 60 0 0 {name=DETECTOR}
@@ -47,10 +47,10 @@ C {lab_pin.sym} 520 80 0 0 {name=l20 lab=REFERENCE}
 C {lab_pin.sym} 680 120 0 1 {name=l21 lab=DETECTOR_SOURCE}
 C {lab_pin.sym} 520 120 0 0 {name=l22 lab=REFERENCE_SOURCE}
 C {lab_pin.sym} 680 80 0 1 {name=l23 lab=VSS}
-C {sg13g2_pr/rppd.sym} 860 60 0 0 {name=RS1 w=0.5e-6 l=22.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 60 0 0 {name=RS1 w=0.5e-6 l=21.693e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 30 0 0 {name=l24 lab=DETECTOR_SOURCE}
 C {lab_pin.sym} 860 90 0 0 {name=l25 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1120 60 0 0 {name=RS1R w=0.5e-6 l=22.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 60 0 0 {name=RS1R w=0.5e-6 l=21.693e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 30 0 0 {name=l26 lab=REFERENCE_SOURCE}
 C {lab_pin.sym} 1120 90 0 0 {name=l27 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1380 60 0 0 {name=CS model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
@@ -60,7 +60,7 @@ C {sg13g2_pr/rppd.sym} 1640 60 0 0 {name=RDB w=0.5e-6 l=18e-6 model=rppd body=VS
 C {lab_pin.sym} 1640 30 0 0 {name=l30 lab=REFERENCE}
 C {lab_pin.sym} 1640 90 0 0 {name=l31 lab=DETECTOR_GATE}
 T {Reference current and trim} 0 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 320 0 0 {name=RB0 w=0.5e-6 l=1153.577e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 320 0 0 {name=RB0 w=0.5e-6 l=1186.643e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 290 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 80 350 0 0 {name=l33 lab=REFERENCE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 320 0 0 {name=MT0A l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -114,31 +114,31 @@ C {lab_pin.sym} 2660 320 0 0 {name=l71 lab=TRIM2}
 C {lab_pin.sym} 2700 350 0 1 {name=l72 lab=REFERENCE}
 C {lab_pin.sym} 2700 320 0 1 {name=l73 lab=VSS}
 T {Detector load and carrier filter} 0 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 80 580 0 0 {name=R1 w=0.5e-6 l=84.346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 80 580 0 0 {name=R1 w=0.5e-6 l=94.074e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 550 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 80 610 0 0 {name=l75 lab=A}
-C {sg13g2_pr/cap_cmim.sym} 340 580 0 0 {name=CA model=cap_cmim w=8.165e-06 l=8.165e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 580 0 0 {name=CA model=cap_cmim w=8.409e-6 l=8.409e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 550 0 0 {name=l76 lab=A}
 C {lab_pin.sym} 340 610 0 0 {name=l77 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 580 0 0 {name=RF1 w=0.5e-6 l=92.038e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 580 0 0 {name=RF1 w=0.5e-6 l=84.588e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 550 0 0 {name=l78 lab=A}
 C {lab_pin.sym} 600 610 0 0 {name=l79 lab=B}
-C {sg13g2_pr/cap_cmim.sym} 860 580 0 0 {name=CF1 model=cap_cmim w=4.472e-06 l=4.472e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 580 0 0 {name=CF1 model=cap_cmim w=4.014e-6 l=4.014e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 550 0 0 {name=l80 lab=B}
 C {lab_pin.sym} 860 610 0 0 {name=l81 lab=VSS}
 T {Gate control and upper clamp} 0 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 840 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 840 0 0 {name=M2 l=1.776u w=0.547u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 810 0 1 {name=l82 lab=CONTROL}
 C {lab_pin.sym} 60 840 0 0 {name=l83 lab=B}
 C {lab_pin.sym} 100 870 0 1 {name=l84 lab=CONTROL_SOURCE}
 C {lab_pin.sym} 100 840 0 1 {name=l85 lab=VSS}
-C {sg13g2_pr/rppd.sym} 340 840 0 0 {name=RM2 w=0.5e-6 l=107.423e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 340 840 0 0 {name=RM2 w=0.5e-6 l=116.152e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 810 0 0 {name=l86 lab=CONTROL_SOURCE}
 C {lab_pin.sym} 340 870 0 0 {name=l87 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 840 0 0 {name=R2 w=0.5e-6 l=230.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 840 0 0 {name=R2 w=0.5e-6 l=230.283e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 810 0 0 {name=l88 lab=VDD}
 C {lab_pin.sym} 600 870 0 0 {name=l89 lab=CONTROL}
-C {sg13g2_pr/rppd.sym} 860 840 0 0 {name=R3 w=0.5e-6 l=230.500e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 840 0 0 {name=R3 w=0.5e-6 l=224.785e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 810 0 0 {name=l90 lab=CONTROL}
 C {lab_pin.sym} 860 870 0 0 {name=l91 lab=T}
 T {Threshold replica at node T and floor divider} 0 1010 0 0 0.3 0.3 {}
@@ -179,12 +179,12 @@ C {lab_pin.sym} 840 1360 0 0 {name=l115 lab=COPY_MIRROR}
 C {lab_pin.sym} 880 1390 0 1 {name=l116 lab=FLOOR}
 C {lab_pin.sym} 880 1360 0 1 {name=l117 lab=VDD}
 T {Lower clamp on VGB} 0 1530 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 1620 0 0 {name=MCL1 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1620 0 0 {name=MCL1 l=1u w=17.924u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 1590 0 1 {name=l118 lab=CLAMP_TAIL}
 C {lab_pin.sym} 60 1620 0 0 {name=l119 lab=VGB}
 C {lab_pin.sym} 100 1650 0 1 {name=l120 lab=CLAMP_OUT}
 C {lab_pin.sym} 100 1620 0 1 {name=l121 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1620 0 0 {name=MCL2 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1620 0 0 {name=MCL2 l=1u w=17.924u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 1590 0 1 {name=l122 lab=CLAMP_TAIL}
 C {lab_pin.sym} 320 1620 0 0 {name=l123 lab=FLOOR}
 C {lab_pin.sym} 360 1650 0 1 {name=l124 lab=CLAMP_MIRROR}

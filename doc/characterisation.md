@@ -2,7 +2,7 @@
 
 This page gives the driver's large-signal line, its bias limits and gain at every corner of the kit's cornerMOSlv library, the ideal networks of the benches, and the headroom of the block at tt, ss and ff. `inura characterise` writes it, together with `benches/network.inc` and `benches/characterisation.toml`, so do not edit it by hand. Run the command again after you change a schematic.
 
-The figures below come from `inura characterise` run on 2026-12-23 on the schematics in `cells/`, with the shared settings (reltol 1e-4, KLU and a step of one 32nd of the carrier period).
+The figures below come from `inura characterise` run on 2026-12-24 on the schematics in `cells/`, with the shared settings (reltol 1e-4, KLU and a step of one 32nd of the carrier period).
 
 ## The driver's line and limits
 
@@ -10,11 +10,11 @@ The fit follows the plan's section The target curve. It takes I_D against the ga
 
 | Corner | Models | Device G_m (mS) | Device V_i (V) | Stage G_m (mS) | Stage V_i (V) | V_high (V) | V_low (V) | G (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | mos_tt, res_typ, cap_typ | 899.4 | 0.5473 | 43.18 | 0.3477 | 0.7738 | 0.5369 | 6.41 |
-| ss | mos_ss, res_wcs, cap_wcs | 769.7 | 0.5775 | 38.84 | 0.3994 | 0.7997 | 0.5787 | 5.98 |
-| ff | mos_ff, res_bcs, cap_bcs | 1019.5 | 0.5116 | 49.45 | 0.3027 | 0.7514 | 0.4993 | 7.02 |
-| sf | mos_sf, res_typ, cap_typ | 832.5 | 0.5625 | 43.22 | 0.3758 | 0.7879 | 0.5627 | 6.51 |
-| fs | mos_fs, res_typ, cap_typ | 959.8 | 0.5297 | 43.46 | 0.3225 | 0.7613 | 0.5127 | 6.36 |
+| tt | mos_tt, res_typ, cap_typ | 899.4 | 0.5473 | 43.18 | 0.3477 | 0.7738 | 0.5369 | 6.37 |
+| ss | mos_ss, res_wcs, cap_wcs | 769.7 | 0.5775 | 38.84 | 0.3994 | 0.7997 | 0.5787 | 5.92 |
+| ff | mos_ff, res_bcs, cap_bcs | 1019.5 | 0.5116 | 49.45 | 0.3027 | 0.7514 | 0.4993 | 6.99 |
+| sf | mos_sf, res_typ, cap_typ | 832.5 | 0.5625 | 43.22 | 0.3758 | 0.7879 | 0.5628 | 6.46 |
+| fs | mos_fs, res_typ, cap_typ | 959.8 | 0.5297 | 43.46 | 0.3225 | 0.7613 | 0.5128 | 6.32 |
 
 The sf and fs corners take the typical resistors and capacitors, since the specification's table pairs passive corners with tt, ss and ff only. `tests/test_direct_sweep.py` computes the same line in ngspice's control language at every corner and holds it to this fit.
 
@@ -25,8 +25,8 @@ Z_opt comes from the stress bound of the plan's section Why the output swing is 
 | Element | Value |
 |---|---|
 | Z_opt | 11.10 ohm |
-| RF_IN at tt with VGB at V_high | 7.16 -83.38j ohm |
-| series match `lmatch` | 5.529 nH |
+| RF_IN at tt with VGB at V_high | 6.99 -82.70j ohm |
+| series match `lmatch` | 5.484 nH |
 | choke `lchoke` and blocking capacitor `cblock` | 100 nH and 1 nF |
 | output L-section, `loutput` and `coutput` | 1.377 nH and 2.483 pF |
 | load | 50 ohm |
@@ -36,9 +36,9 @@ The output L-section also cancels the choke's admittance and the blocking capaci
 
 | Corner | I_D(V_high) (mA) | Equation (2) meets V_low (dBm) | Equation (2) meets V_high (dBm) |
 |---|---|---|---|
-| tt | 18.66 | -10.72 | -3.67 |
-| ss | 15.74 | -11.68 | -4.70 |
-| ff | 22.51 | -9.83 | -2.66 |
+| tt | 18.66 | -10.67 | -3.62 |
+| ss | 15.74 | -11.62 | -4.64 |
+| ff | 22.51 | -9.79 | -2.62 |
 
 ## Driver stress (review finding R4)
 
@@ -46,9 +46,9 @@ The hand figure VDD + I_D(V_high) Z_opt stands beside the largest drain-source p
 
 | Corner | I_D(V_high) (mA) | VDD + I_D Z_opt (V) | Limit (V) | Peak V_DS, staircase (V) |
 |---|---|---|---|---|
-| tt | 18.66 | 1.407 | 1.5 | 1.364 |
-| ss | 15.74 | 1.375 | 1.5 | 1.377 |
-| ff | 22.51 | 1.450 | 1.5 | 1.377 |
+| tt | 18.66 | 1.407 | 1.5 | 1.362 |
+| ss | 15.74 | 1.375 | 1.5 | 1.375 |
+| ff | 22.51 | 1.450 | 1.5 | 1.376 |
 
 ## Headroom
 
@@ -56,12 +56,12 @@ The headroom lines come from the staircases of the code sweep below, which hold 
 
 | Line | Condition | tt | ss | ff |
 |---|---|---|---|---|
-| over the trim span, the amplitude at which VGB leaves the floor covers a_low | knee at code 7 <= a_low <= knee at code 0 | code 7 0.1829 V, code 0 0.2626 V, a_low 0.1841 V, holds | code 7 0.1636 V, code 0 0.2618 V, a_low 0.1649 V, holds | code 7 0.1967 V, code 0 0.2628 V, a_low 0.2041 V, holds |
-| M1 margin above V_DSsat at the crest, top level | at least 100 mV | -186.3 mV, code 7, misses | -179.9 mV, code 7, misses | -193.8 mV, code 7, misses |
-| M2 current at the top level | below 1 uA | 0.27 uA, code 0, holds | 0.10 uA, code 0, holds | 0.55 uA, code 0, holds |
-| least rise of VGB from a level to the next, through 6 dB above the top | above 0 | 0.9 mV, code 0, holds | 1.4 mV, code 0, holds | 0.3 mV, code 7, holds |
-| MD peak V_DS, V_DG or V_GS at the top level | at most 1.5 V | 1.364 V, code 0, holds | 1.377 V, code 1, holds | 1.377 V, code 7, holds |
-| upper clamp, VGB with M2 off less V_high | shown for review finding R8 | -0.6 mV | -3.6 mV | +2.0 mV |
+| over the trim span, the amplitude at which VGB leaves the floor covers a_low | knee at code 7 <= a_low <= knee at code 0 | code 7 0.1773 V, code 0 0.2622 V, a_low 0.1851 V, holds | code 7 0.1477 V, code 0 0.2609 V, a_low 0.1660 V, holds | code 7 0.1953 V, code 0 0.2626 V, a_low 0.2049 V, holds |
+| M1 margin above V_DSsat at the crest, top level | at least 100 mV | -182.1 mV, code 7, misses | -177.5 mV, code 7, misses | -189.4 mV, code 7, misses |
+| M2 current at the top level | below 1 uA | 0.18 uA, code 0, holds | 0.05 uA, code 0, holds | 0.41 uA, code 0, holds |
+| least rise of VGB from a level to the next, through 6 dB above the top | above 0 | 0.8 mV, code 0, holds | 1.3 mV, code 7, holds | 0.1 mV, code 7, holds |
+| MD peak V_DS, V_DG or V_GS at the top level | at most 1.5 V | 1.362 V, code 0, holds | 1.375 V, code 0, holds | 1.376 V, code 7, holds |
+| upper clamp, VGB with M2 off less V_high | shown for review finding R8 | -5.3 mV | -8.1 mV | -3.0 mV |
 
 The first line places the knee of the floor clamp. At low input the clamp holds VGB at FLOOR by injecting current through XMCL6 into CONTROL_SOURCE, and VGB leaves the floor where that injection falls below 10 nA. The knee of a code is the port's open-circuit amplitude at that point, interpolated linearly between the two holds around the fall, over every hold up to the top level. a_low is the amplitude sqrt(400 P) at the power where equation (2) meets V_low. The line holds when a_low lies between the knees of codes 7 and 0, so that some code puts the knee at a_low. The plan's condition also asks for that with the 6 sigma mismatch of VGB, and this page does not check that part.
 
@@ -77,31 +77,31 @@ Two least-squares lines through the three corners follow, each as offset + slope
 
 | Parameter | Value |
 |---|---|
-| `knee_line_offset` | 724.06 mV |
-| `knee_line_slope` | 1797.09 mV/V |
-| `carrier_line_offset` | 702.29 mV |
-| `carrier_line_slope` | 526.71 mV/V |
+| `knee_line_offset` | 672.94 mV |
+| `knee_line_slope` | 2020.42 mV/V |
+| `carrier_line_offset` | 648.75 mV |
+| `carrier_line_slope` | 709.92 mV/V |
 
 The tracking bench probes the first code whose node A at no input lies at or above the knee line's value at the die's a_low, and the next code, or the end pair where no pair brackets it. It holds a_low at both probe codes and interpolates, between their readings under carrier, the code whose reading meets the carrier line's value. It runs the staircase at the nearest code, or at both neighbours where the predicted code lies within a quarter of a code of their midpoint. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, since such a code may miss the gain row.
 
 | Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at no input at the optimum (V) | Node A under carrier at the optimum (V) |
 |---|---|---|---|---|---|
-| tt | 0.1841 | 2 | 25.3 | 1.0542 | 0.7976 |
-| ss | 0.1649 | 4 | 26.6 | 1.0207 | 0.7900 |
-| ff | 0.2041 | 0 | 26.7 | 1.0911 | 0.8106 |
+| tt | 0.1851 | 1 | 23.6 | 1.0601 | 0.7943 |
+| ss | 0.1660 | 4 | 29.2 | 1.0015 | 0.7594 |
+| ff | 0.2049 | 0 | 24.6 | 1.0804 | 0.7873 |
 
 The code sweep and the probe holds behind the lines are below.
 
 | Code | Node A (V) tt | under carrier (V) tt | error (mV) tt | Node A (V) ss | under carrier (V) ss | error (mV) ss | Node A (V) ff | under carrier (V) ff | error (mV) ff |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.0950 | 0.8457 | 36.0, below V_low | 1.0996 | 0.8799 | 50.7, below V_low | 1.0911 | 0.8106 | 26.7 |
-| 1 | 1.0731 | 0.8193 | 28.7 | 1.0791 | 0.8550 | 41.6, below V_low | 1.0678 | 0.7826 | 28.8 |
-| 2 | 1.0519 | 0.7950 | 25.3 | 1.0592 | 0.8320 | 34.3, below V_low | 1.0453 | 0.7570 | 35.0 |
-| 3 | 1.0313 | 0.7723 | 30.4 | 1.0398 | 0.8105 | 28.1, below V_low | 1.0234 | 0.7331 | 44.9 |
-| 4 | 1.0110 | 0.7506 | 36.5 | 1.0207 | 0.7900 | 26.6 | 1.0018 | 0.7103 | 55.8 |
-| 5 | 0.9910 | 0.7297 | 46.9 | 1.0020 | 0.7702 | 31.3 | 0.9806 | 0.6885 | 66.6 |
-| 6 | 0.9713 | 0.7097 | 56.9 | 0.9835 | 0.7511 | 38.1 | 0.9597 | 0.6674 | 77.0 |
-| 7 | 0.9519 | 0.6900 | 66.4 | 0.9652 | 0.7325 | 47.7 | 0.9390 | 0.6469 | 86.9 |
+| 0 | 1.0847 | 0.8239 | 29.6, below V_low | 1.0898 | 0.8597 | 42.6, below V_low | 1.0804 | 0.7873 | 24.6 |
+| 1 | 1.0601 | 0.7943 | 23.6 | 1.0667 | 0.8317 | 33.9, below V_low | 1.0543 | 0.7560 | 30.8 |
+| 2 | 1.0364 | 0.7672 | 27.2 | 1.0445 | 0.8060 | 27.2, below V_low | 1.0291 | 0.7275 | 43.6 |
+| 3 | 1.0133 | 0.7418 | 35.8 | 1.0227 | 0.7821 | 24.2, below V_low | 1.0045 | 0.7009 | 55.5 |
+| 4 | 0.9907 | 0.7179 | 47.4 | 1.0015 | 0.7594 | 29.2 | 0.9805 | 0.6758 | 66.7 |
+| 5 | 0.9684 | 0.6948 | 58.4 | 0.9806 | 0.7375 | 38.7 | 0.9569 | 0.6517 | 78.2 |
+| 6 | 0.9465 | 0.6726 | 68.8 | 0.9600 | 0.7164 | 49.3 | 0.9336 | 0.6285 | 89.0 |
+| 7 | 0.9249 | 0.6511 | 78.8 | 0.9396 | 0.6959 | 59.4 | 0.9106 | 0.6058 | 99.4 |
 
 ## Bias current
 
@@ -109,7 +109,7 @@ The block's VDD current must stay within its design target at the ff corner and 
 
 | Corner | Code | VDD current, top level (uA) | Target (uA) | Verdict |
 |---|---|---|---|---|
-| ff | 7 | 131.7 | at most 150 | holds |
+| ff | 7 | 130.0 | at most 150 | holds |
 
 ## Upper clamp (review finding R8)
 
@@ -117,9 +117,9 @@ With M2 off, CONTROL sits at (VDD + V_T)/2 and the buffer copies it to VGB. The 
 
 | Corner | Stage V_i (V) | Node T (V) | CONTROL (V) | VGB (V) | V_high (V) | VGB - V_high (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.3477 | 0.3492 | 0.7746 | 0.7733 | 0.7738 | -0.6 |
-| ss | 0.3994 | 0.4020 | 0.8010 | 0.7961 | 0.7997 | -3.6 |
-| ff | 0.3027 | 0.3027 | 0.7513 | 0.7534 | 0.7514 | +2.0 |
+| tt | 0.3477 | 0.3493 | 0.7695 | 0.7685 | 0.7738 | -5.3 |
+| ss | 0.3994 | 0.4022 | 0.7963 | 0.7916 | 0.7997 | -8.1 |
+| ff | 0.3027 | 0.3029 | 0.7460 | 0.7484 | 0.7514 | -3.0 |
 
 ## Threshold replica
 
@@ -127,11 +127,11 @@ Node T is the gate of XMREPLICA, a diode at the driver's length fed from VDD thr
 
 | Corner | Stage V_i (V) | Node T (V) | T - V_i (mV) |
 |---|---|---|---|
-| tt | 0.3477 | 0.3492 | +1.5 |
-| ss | 0.3994 | 0.4020 | +2.6 |
-| ff | 0.3027 | 0.3027 | -0.0 |
-| sf | 0.3758 | 0.3773 | +1.5 |
-| fs | 0.3225 | 0.3240 | +1.4 |
+| tt | 0.3477 | 0.3493 | +1.7 |
+| ss | 0.3994 | 0.4022 | +2.8 |
+| ff | 0.3027 | 0.3029 | +0.1 |
+| sf | 0.3758 | 0.3775 | +1.6 |
+| fs | 0.3225 | 0.3241 | +1.6 |
 
 ## DC gain and mismatch at no input
 
@@ -141,32 +141,32 @@ FLOOR is held because the trim reaches it by a second path. The floor copy XMCOP
 
 | Corner | Gate of M1, forced, FLOOR held | Secant, FLOOR held | Gate of M1, forced | Secant | Gain from node B | Gain from node T | Sigma of VGB (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1157 | 0.1158 | 0.248 | 0.300 | -0.064 | 0.637 | 2.08 |
-| ss | 0.1673 | 0.1671 | 0.286 | 0.331 | -0.093 | 0.624 | 2.09 |
-| ff | 0.0862 | 0.0864 | 0.228 | 0.285 | -0.047 | 0.639 | 2.07 |
+| tt | 0.1256 | 0.1255 | 0.258 | 0.311 | -0.061 | 0.647 | 2.10 |
+| ss | 0.1841 | 0.1839 | 0.303 | 0.349 | -0.090 | 0.636 | 2.11 |
+| ff | 0.0917 | 0.0918 | 0.234 | 0.292 | -0.044 | 0.648 | 2.09 |
 
 The shares at tt are below. The detector pair's terms take the forced gain with FLOOR free. The formula counts the detector pair M1 and M1R, M2, the threshold replica XMREPLICA through the gain from node T, and the buffer's pair and mirror. It leaves out the floor clamp, XMCL1 to XMCL7, and every resistor. A pair counts both of its devices. The buffer's mirror is referred to its input pair by the ratio of their transconductances.
 
 | Device | Gate area (um2) | Sigma of one device (mV) | Gain to VGB | Share of VGB (mV) |
 |---|---|---|---|---|
-| M1 and M1R, threshold | 16 | 0.975 | 0.248 | 0.34 |
-| M1 and M1R, current factor | 16 | 0.049 | 0.248 | 0.02 |
-| M2 | 1 | 3.900 | -0.064 | 0.25 |
-| MREPLICA | 2.6 | 2.419 | 0.637 | 1.54 |
+| M1 and M1R, threshold | 16.22 | 0.968 | 0.258 | 0.35 |
+| M1 and M1R, current factor | 16.22 | 0.048 | 0.258 | 0.02 |
+| M2 | 0.971472 | 3.957 | -0.061 | 0.24 |
+| MREPLICA | 2.6 | 2.419 | 0.647 | 1.57 |
 | MBUF1 and MBUF2 | 20 | 0.872 | 1.000 | 1.23 |
 | MBUF3 and MBUF4 | 16 | 0.550 | 0.655 | 0.51 |
 
-As a second simulation, 40 mismatch samples at tt (seeds 1 to 40, with the kit's mismatch sections of the transistors, resistors and capacitors) give a sigma of VGB of 2.24 mV at code 4, against 2.08 mV by the formula. The step fails if the ratio leaves 0.67 to 1.5.
+As a second simulation, 40 mismatch samples at tt (seeds 1 to 40, with the kit's mismatch sections of the transistors, resistors and capacitors) give a sigma of VGB of 2.23 mV at code 4, against 2.10 mV by the formula. The step fails if the ratio leaves 0.67 to 1.5.
 
 ## Operating points at no input
 
 | Code | VGB tt (V) | VGB ss (V) | VGB ff (V) | VDD current tt (uA) | ss (uA) | ff (uA) |
 |---|---|---|---|---|---|---|
-| 0 | 0.5329 | 0.5647 | 0.5051 | 83.0 | 67.9 | 103.0 |
-| 1 | 0.5357 | 0.5674 | 0.5080 | 84.0 | 68.7 | 104.2 |
-| 2 | 0.5386 | 0.5704 | 0.5110 | 85.0 | 69.5 | 105.4 |
-| 3 | 0.5416 | 0.5735 | 0.5141 | 86.0 | 70.3 | 106.6 |
-| 4 | 0.5448 | 0.5768 | 0.5173 | 86.9 | 71.1 | 107.8 |
-| 5 | 0.5481 | 0.5802 | 0.5205 | 87.9 | 71.8 | 109.0 |
-| 6 | 0.5515 | 0.5839 | 0.5239 | 88.8 | 72.6 | 110.1 |
-| 7 | 0.5551 | 0.5877 | 0.5275 | 89.8 | 73.3 | 111.3 |
+| 0 | 0.5349 | 0.5671 | 0.5067 | 83.0 | 67.9 | 102.9 |
+| 1 | 0.5376 | 0.5698 | 0.5095 | 84.0 | 68.7 | 104.2 |
+| 2 | 0.5405 | 0.5728 | 0.5125 | 85.0 | 69.5 | 105.4 |
+| 3 | 0.5435 | 0.5760 | 0.5155 | 86.0 | 70.3 | 106.6 |
+| 4 | 0.5467 | 0.5794 | 0.5187 | 86.9 | 71.0 | 107.7 |
+| 5 | 0.5501 | 0.5830 | 0.5220 | 87.9 | 71.8 | 108.9 |
+| 6 | 0.5536 | 0.5867 | 0.5254 | 88.8 | 72.6 | 110.1 |
+| 7 | 0.5574 | 0.5907 | 0.5290 | 89.8 | 73.3 | 111.3 |

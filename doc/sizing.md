@@ -1,6 +1,6 @@
 # Sizing
 
-The sizing step searches the block's continuous sizes for the least worst tracking error over tt, ss and ff, as the plan's section The tool describes. This page covers its evaluator and its search, `inura size`. No search over the block has run yet, so the page gives no chosen sizes, and `signoff/pending` lists that as `step:sizing_scipy`.
+The sizing step searches the block's continuous sizes for the least worst tracking error over tt, ss and ff, as the plan's section The tool describes. This page covers its evaluator, its search, `inura size`, and the search's result, which the schematics now hold.
 
 ## The evaluator
 
@@ -48,25 +48,27 @@ The same run took 51 ngspice runs, the 3 fronts and 48 held powers, since ss ran
 
 The search starts from the sizes in the schematics. It evaluates the start and 8 points drawn around it by a Latin hypercube with the seed, each within a tenth of every variable's log range. It then runs SciPy's COBYLA from the best of them, with a first step of a tenth of each log range, until the count of evaluations is used or COBYLA ends. Every variable moves on a log scale between its bounds. Each evaluation prints its count, its objective, whether it met every limit, the best objective so far and the limit with the least margin.
 
-| Variable | Instances | Lower (um) | Start (um) | Upper (um) |
-|---|---|---|---|---|
-| detector_width | W of M1A, M1B, M1RA and M1RB in detector_core | 8 | 8 | 24 |
-| detector_degeneration | L of RS1 and RS1R | 11.4 | 22.808 | 45.6 |
-| detector_coupling | side of CDET | 9.1 | 18.26 | 36.5 |
-| attenuator | side of CAT | 2.9 | 5.774 | 11.5 |
-| trim_base | L of RB0 | 577 | 1153.577 | 2307 |
-| detector_load | L of R1 | 42 | 84.346 | 169 |
-| node_a_filter | side of CA | 4.1 | 8.165 | 16.3 |
-| control_width | W of M2 | 0.25 | 0.5 | 1 |
-| control_length | L of M2 | 1 | 2 | 4 |
-| control_degeneration | L of RM2 | 54 | 107.423 | 215 |
-| control_top | L of R2 | 115 | 230.5 | 461 |
-| control_bottom | L of R3 | 115 | 230.5 | 461 |
-| filter_resistor | L of RF1 | 46 | 92.038 | 184 |
-| filter_capacitor | side of CF1 | 2.2 | 4.472 | 8.9 |
-| clamp_pair | W of MCL1 and MCL2 | 8 | 16 | 32 |
+| Variable | Instances | Lower (um) | Start (um) | Chosen (um) | Upper (um) |
+|---|---|---|---|---|---|
+| detector_width | W of M1A, M1B, M1RA, M1RB and the dummies MDUMMY1 and MDUMMY2 in detector_core | 8 | 8 | 8.11 | 24 |
+| detector_degeneration | L of RS1 and RS1R | 11.4 | 22.808 | 21.693 | 45.6 |
+| detector_coupling | side of CDET | 9.1 | 18.26 | 16.78 | 36.5 |
+| attenuator | side of CAT | 2.9 | 5.774 | 6.562 | 11.5 |
+| trim_base | L of RB0 | 577 | 1153.577 | 1186.643 | 2307 |
+| detector_load | L of R1 | 42 | 84.346 | 94.074 | 169 |
+| node_a_filter | side of CA | 4.1 | 8.165 | 8.409 | 16.3 |
+| control_width | W of M2 | 0.25 | 0.5 | 0.547 | 1 |
+| control_length | L of M2 | 1 | 2 | 1.776 | 4 |
+| control_degeneration | L of RM2 | 54 | 107.423 | 116.152 | 215 |
+| control_top | L of R2 | 115 | 230.5 | 230.283 | 461 |
+| control_bottom | L of R3 | 115 | 230.5 | 224.785 | 461 |
+| filter_resistor | L of RF1 | 46 | 92.038 | 84.588 | 184 |
+| filter_capacitor | side of CF1 | 2.2 | 4.472 | 4.014 | 8.9 |
+| clamp_pair | W of MCL1 and MCL2 | 8 | 16 | 17.924 | 32 |
 
 Each bound lies about a factor of 2 from the start. The detector's units keep a gate area of at least 8 um2 at L 1 um, as the plan's trim budget asks.
+
+The Start column gives the sizes of the main branch's commit 23c0154, and the Chosen column point 37 of the search below. The schematic rounds the detector's width from the search's 8.111 um to 8.11 um, onto the layout's 5 nm grid. The dummies take the same width, since the detector's layout draws one unit size, and their every terminal lies on VSS, so they change no figure. The search below ran with the four units alone in the variable, and `make layout` then refused the unequal units, so the variable now holds the dummies too.
 
 | Limit | Figure, worst over tt, ss and ff | Bound |
 |---|---|---|
@@ -83,3 +85,19 @@ A point whose tracking error has no value, because a held power still moved, or 
 The tracking deck chooses each corner's code with the knee line and carrier line in `benches/network.inc`, which `inura characterise` fitted on the starting schematic. Far from the start those lines may put a corner one code or more from its best, so the search's figures hold for the lines of the start. After a search, run `inura characterise` on the chosen sizes before sign-off.
 
 `tests/test_sizing.py` runs the search on a cheap function of two sizes with a known least point. It finds the point within 80 evaluations, holds a limit at its bound, gives the same point twice with one seed, stops at its count, goes on past a point whose measure fails, and fails where no point meets the limits. `tests/test_schematic.py` writes sizes into a copy of the block's schematic and reads them back, and a missing schematic, an unknown or repeated instance and a garbled size each fail.
+
+## The search of 2026-12-24
+
+`inura size --workers 8 --count 40` ran on 2026-12-24 in a clone of the main branch's commit 23c0154, with the seed 20261224. It took 107.7 minutes, 2.7 minutes an evaluation. The count is 40, not the command's default of 300, since 300 evaluations would take about 13 hours on this machine. `doc/sizing_search.txt` keeps the lines that the run printed for each evaluation and its closing table.
+
+![The search's objective against the evaluation count, and VGB against input power at the chosen sizes](sizing.png)
+
+`doc/sizing_plot.py` draws both panels from `doc/sizing_search.txt` and `doc/sizing_evaluation.txt`, and the picture is generated and committed with its script.
+
+| Point | What it is | tt (mV) | ss (mV) | ff (mV) | Codes at tt, ss and ff |
+|---|---|---|---|---|---|
+| 1 | the start | 24.99 | 26.42 | 27.40 | 2, 4, 0 |
+| 3 | the best of the 8 draws, where COBYLA began | 23.55 | 24.34 | 24.68 | 1, 3, 0 |
+| 37 | the best point, the chosen sizes | 24.27 | 24.15 | 24.44 | 1, 3, 0 |
+
+Every one of the 40 points met every limit, and the gain deviation had the least margin at each of them, 0.002 to 0.078 of its 1 dB bound. The 8 draws, each within a tenth of every log range from the start, read 24.7 to 62.8 mV at worst, and COBYLA's points read 24.4 to 55.6 mV. The objective is steep at this scale. Some points moved the codes, point 4 to 5, 7 and 2, but point 9 read 62.8 mV at the best point's codes 1, 3 and 0, so the codes alone do not explain the spread, and no run here looked further into it. The best point lies 2.96 mV below the start. The three corners lie within 0.3 mV of each other there, so no corner alone holds it.

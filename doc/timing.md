@@ -128,16 +128,18 @@ KLU agrees at every corner, so the shared options carry `klu`.
 
 `make rate` extracts both leaf cells with `signoff extract` and runs `inura rate`. Each netlist runs for 0.05 us and for 0.25 us, one run at a time, and the rate is the difference in wall time over the 0.2 us between them, so that start-up time cancels. The driver bench drives the gate at 0.79 V with a 0.39 V swing into an ideal choke and 11 ohm. The block bench drives the block at code 4 through the 50 ohm port and its series match at the convergence bench's top level. The block with extracted leaf cells takes `detector_core` and `driver_core` from extraction and the rest from the block's schematic.
 
-The table gives the middle one of three runs of `taskset -c 7 .venv/bin/inura rate` on 2026-12-23, after `make rate` had extracted the leaf cells, on the schematic with MT at 3.24 um and with nothing else running on the machine. The block with extracted leaf cells ran at 47.0, 47.9 and 53.3 s per simulated us in the three runs, and its schematic at 25.7, 24.5 and 24.5 s.
+The table gives the middle one of three runs of `taskset -c 7 make rate` and `taskset -c 7 .venv/bin/inura rate` on 2026-12-24, on the chosen sizes of the sizing page, with nothing else running on the machine during the first two. The block's schematic ran at 48.6, 48.3 and 50.7 s per simulated us in the three runs, and with extracted leaf cells at 77.3, 72.8 and 73.4 s.
 
 | Netlist | 0.05 us run (s) | 0.25 us run (s) | s per simulated us | Mean drain current (mA) | Drain peak (V) |
 |---|---|---|---|---|---|
-| driver, schematic | 0.22 | 0.68 | 2.3 | 20.03 | 1.392 |
-| driver, extracted | 1.16 | 5.53 | 21.9 | 19.53 | 1.391 |
-| block, schematic | 1.53 | 6.43 | 24.5 | 18.77 | 1.389 |
-| block, extracted leaf cells | 2.47 | 12.06 | 47.9 | 17.44 | 1.362 |
+| driver, schematic | 0.22 | 0.63 | 2.0 | 20.03 | 1.392 |
+| driver, extracted | 1.29 | 6.05 | 23.8 | 19.53 | 1.391 |
+| block, schematic | 2.94 | 12.66 | 48.6 | 18.72 | 1.391 |
+| block, extracted leaf cells | 3.93 | 19.39 | 77.3 | 17.59 | 1.365 |
 
-The extracted driver holds 18 devices and 98 wiring resistors, where the driver of 128 fingers held 128 devices and 1213 resistors and ran at 123.8 s per simulated us at the default tolerance and 16 steps a period. The block runs much slower than the driver alone at the tight tolerance, because the truncation-error control shortens the step for the detector and filter nodes as well. The block with extracted leaf cells runs 2.0 times slower than its schematic. Before the characterisation step, which widened MT from 2 to 3.24 um, the same command gave 22.5 s per simulated us on the block's schematic and 45.4 s with extracted leaf cells, with 19.56 and 18.21 mA of drain current. The first block, before the VGB buffer, ran at 31.7 and 51.1 s at reltol 3e-5. The whole block is not laid out yet, so its own extracted rate is still to be measured.
+The sizes before the search, those of commit 23c0154, ran at 46.6 s per simulated us on the block's schematic and 72.9 s with extracted leaf cells, the middle of three runs of the same commands on one core of their own the same day, while `inura characterise` ran on six other cores. So the search's sizes leave the rate within 5%. The block's rate has nearly doubled since 2026-12-23, when the same command gave 24.5 and 47.9 s on the schematic with MT at 3.24 um. The schematic changed in between, and no run here finds which change slowed it. The block with extracted leaf cells now runs 1.6 times slower than its schematic.
+
+The extracted driver holds 18 devices and 98 wiring resistors, where the driver of 128 fingers held 128 devices and 1213 resistors and ran at 123.8 s per simulated us at the default tolerance and 16 steps a period. The block runs much slower than the driver alone at the tight tolerance, because the truncation-error control shortens the step for the detector and filter nodes as well. Before the characterisation step, which widened MT from 2 to 3.24 um, the same command gave 22.5 s per simulated us on the block's schematic and 45.4 s with extracted leaf cells, with 19.56 and 18.21 mA of drain current. The first block, before the VGB buffer, ran at 31.7 and 51.1 s at reltol 3e-5. The whole block is not laid out yet, so its own extracted rate is still to be measured.
 
 ## Projection of a whole sign-off
 
