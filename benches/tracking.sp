@@ -20,7 +20,10 @@ vtrim2 trim2 0 0
 .csparam carrier_line_offset = {carrier_line_offset} carrier_line_slope = {carrier_line_slope}
 
 * Probe holds at a_low, as long as a level, and the drift rule of a level
+* A probe that still moves runs again 4 times longer, at most twice, so that
+* a slow die gives a prediction rather than no figure.
 .csparam probe_hold = 0.15e-6 probe_shift = 60e-9 drift_limit = 0.5e-3
+.csparam probe_lengthen = 4 probe_tries = 3
 
 * Hold lengths and the edge between holds
 * The long-hold study of the benches page sets hold_scale to 4, and sign-off
@@ -115,26 +118,41 @@ set second = $&probe_second
 setplot const
 let carrier = vector(8) * 0
 let carrier_drift = vector(8) * 0
-set points = ( 0 $&low_amplitude 1e-6 $&low_amplitude )
-alter @venvelope[pwl] = [ $points ]
-foreach code $first $second
-  alter vtrim0 dc = $&supply * ($code % 2)
-  alter vtrim1 dc = $&supply * (floor($code / 2) % 2)
-  alter vtrim2 dc = $&supply * floor($code / 4)
-  tran $tran_step $&probe_hold 0 $tran_step
-  let stop = probe_hold
-  let tail = stop - 20 * period
-  let early_stop = stop - probe_shift
-  let early_tail = tail - probe_shift
-  meas tran probe_a_code$code avg v(xdut.a) from=$&tail to=$&stop
-  meas tran probe_early_code$code avg v(xdut.a) from=$&early_tail to=$&early_stop
-  let value = probe_a_code$code
-  set value = $&value
-  let const.carrier[$code] = $value
-  let value = probe_a_code$code - probe_early_code$code
-  set value = $&value
-  let const.carrier_drift[$code] = $value
+let probe_moving = 1
+let probe_try = 0
+while probe_moving eq 1 and probe_try lt probe_tries
+  setplot const
+  let stop = probe_hold * probe_lengthen ^ probe_try
+  echo probe_stop_try$&probe_try = $&stop
+  set points = ( 0 $&low_amplitude $&stop $&low_amplitude )
+  alter @venvelope[pwl] = [ $points ]
+  foreach code $first $second
+    alter vtrim0 dc = $&supply * ($code % 2)
+    alter vtrim1 dc = $&supply * (floor($code / 2) % 2)
+    alter vtrim2 dc = $&supply * floor($code / 4)
+    tran $tran_step $&stop 0 $tran_step
+    let tail = stop - 20 * period
+    let early_stop = stop - probe_shift
+    let early_tail = tail - probe_shift
+    meas tran probe_a_code$code avg v(xdut.a) from=$&tail to=$&stop
+    meas tran probe_early_code$code avg v(xdut.a) from=$&early_tail to=$&early_stop
+    let value = probe_a_code$code
+    set value = $&value
+    let const.carrier[$code] = $value
+    let value = probe_a_code$code - probe_early_code$code
+    set value = $&value
+    let const.carrier_drift[$code] = $value
+  end
+
+  * Lengthen the holds where a probe still moves
+  setplot const
+  let probe_moving = 0
+  if abs(carrier_drift[$first]) gt drift_limit or abs(carrier_drift[$second]) gt drift_limit
+    let probe_moving = 1
+  end
+  let probe_try = probe_try + 1
 end
+echo probe_tries_run = $&probe_try
 
 * Predict the code from the probes, and stop where a hold still moves
 source $ROOT/benches/prediction.control

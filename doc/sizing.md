@@ -101,3 +101,17 @@ The tracking deck chooses each corner's code with the knee line and carrier line
 | 37 | the best point, the chosen sizes | 24.27 | 24.15 | 24.44 | 1, 3, 0 |
 
 Every one of the 40 points met every limit, and the gain deviation had the least margin at each of them, 0.002 to 0.078 of its 1 dB bound. The 8 draws, each within a tenth of every log range from the start, read 24.7 to 62.8 mV at worst, and COBYLA's points read 24.4 to 55.6 mV. The objective is steep at this scale. Some points moved the codes, point 4 to 5, 7 and 2, but point 9 read 62.8 mV at the best point's codes 1, 3 and 0, so the codes alone do not explain the spread, and no run here looked further into it. The best point lies 2.96 mV below the start. The three corners lie within 0.3 mV of each other there, so no corner alone holds it.
+
+## The characterisation at the chosen sizes
+
+`inura characterise --workers 6` ran on the chosen sizes on 2026-12-24 and wrote new networks, lines and figures. The characterisation page gives them in full. The search held the starting schematic's lines and series match at every point, and the table shows how far they moved.
+
+| Figure | Start | Chosen sizes |
+|---|---|---|
+| `knee_line_offset` | 724.06 mV | 672.94 mV |
+| `knee_line_slope` | 1797.09 mV/V | 2020.42 mV/V |
+| `carrier_line_offset` | 702.29 mV | 648.75 mV |
+| `carrier_line_slope` | 526.71 mV/V | 709.92 mV/V |
+| series match `lmatch` | 5.529 nH | 5.484 nH |
+
+The code sweep of the same run reads its best code, by its own rule, as code 1 at 23.6 mV at tt and code 0 at 24.6 mV at ff. At ss its best code is code 4 at 29.2 mV, since code 3, at 24.2 mV, leaves VGB at no input below V_low and the sweep counts that as missing the gain row. The headroom lines of the same run hold as before, apart from M1's margin above V_DSsat, which still misses at -177.5 to -189.4 mV (`test:headroom_detector_saturation`). The knee covers a_low over the trim span at every corner, M2 carries at most 0.41 uA at the top level, and the block draws 130.0 uA at ff, code 7, top level.
