@@ -124,6 +124,15 @@ while probe_moving eq 1 and probe_try lt probe_tries
   setplot const
   let stop = probe_hold * probe_lengthen ^ probe_try
   echo probe_stop_try$&probe_try = $&stop
+
+  * Name each try's readings apart, since a log must not print a name twice
+  set probe_key = code
+  if probe_try eq 1
+    set probe_key = longer_code
+  end
+  if probe_try eq 2
+    set probe_key = longest_code
+  end
   set points = ( 0 $&low_amplitude $&stop $&low_amplitude )
   alter @venvelope[pwl] = [ $points ]
   foreach code $first $second
@@ -134,12 +143,12 @@ while probe_moving eq 1 and probe_try lt probe_tries
     let tail = stop - 20 * period
     let early_stop = stop - probe_shift
     let early_tail = tail - probe_shift
-    meas tran probe_a_code$code avg v(xdut.a) from=$&tail to=$&stop
-    meas tran probe_early_code$code avg v(xdut.a) from=$&early_tail to=$&early_stop
-    let value = probe_a_code$code
+    meas tran probe_a_$probe_key$code avg v(xdut.a) from=$&tail to=$&stop
+    meas tran probe_early_$probe_key$code avg v(xdut.a) from=$&early_tail to=$&early_stop
+    let value = probe_a_$probe_key$code
     set value = $&value
     let const.carrier[$code] = $value
-    let value = probe_a_code$code - probe_early_code$code
+    let value = probe_a_$probe_key$code - probe_early_$probe_key$code
     set value = $&value
     let const.carrier_drift[$code] = $value
   end

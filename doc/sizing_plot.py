@@ -67,9 +67,16 @@ def history(lines):
 def curves(lines):
     """Power from the top, VGB and V_target (None above the range) of each corner's chosen code"""
     found = {corner: [] for corner in CORNERS}
+    inside = False
     for line in lines:
-        if not line.startswith(("| tt |", "| ss |", "| ff |")) or line.count("|") != 6:
+        # Read only the table of held powers
+        if line.startswith("| Corner | Power from the top (dB) |"):
+            inside = True
             continue
+        if not inside or line.startswith("|---"):
+            continue
+        if not line.startswith("|"):
+            break
         match = CURVE_LINE.match(line)
         if match is None:
             fail(f"{EVALUATION.name}: unparsed line {line!r}")

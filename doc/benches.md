@@ -22,7 +22,7 @@ The deck measures one die and prints raw values. `inura.post` then computes ever
 | 4 | Inverts equation (2) with `benches/meeting_powers.control`, as `inura.equations.input_dbm_at` does, and prints the two powers where this die's V_target meets V_low and V_high as `meeting_low_offset_db` and `meeting_high_offset_db`, in dB from the top level. |
 | 5 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
 | 6 | Computes this die's a_low from the V_low meeting power and, with `benches/probe_codes.control`, the knee line's node A at no input at a_low. It takes as probe codes the first code whose node A lies at or above that value and the next code, or the end pair where no pair brackets it. |
-| 7 | Holds the port at a_low for 0.15 us from the no-input point at each probe code, and prints node A over the last 20 carrier cycles and 60 ns before. With `benches/prediction.control` it interpolates, between the two readings, the code whose node A under carrier meets the carrier line's value at a_low, and prints it as `predicted_code`. It runs the nearest code, or both neighbours where the predicted code lies within a quarter of a code of their midpoint, and prints the number as `staircase_count`. A probe whose node A moves by more than 0.5 mV over the last 60 ns prints `prediction_settled = 0`, and no staircase runs. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, as far as `candidates_raised` prints. The deck prints why it ran its staircases as `staircase_reason`, 1 for a clear prediction, 2 near a midpoint and 3 for a code below V_low. |
+| 7 | Holds the port at a_low for 0.15 us from the no-input point at each probe code, and prints node A over the last 20 carrier cycles and 60 ns before. With `benches/prediction.control` it interpolates, between the two readings, the code whose node A under carrier meets the carrier line's value at a_low, and prints it as `predicted_code`. It runs the nearest code, or both neighbours where the predicted code lies within a quarter of a code of their midpoint, and prints the number as `staircase_count`. A probe pair where either node A moves by more than 0.5 mV over the last 60 ns runs again from the no-input point with holds 4 times longer, 0.6 us and then 2.4 us, and the deck prints each try's hold as `probe_stop_try0` onwards and their number as `probe_tries_run`. Where the third try still moves, it prints `prediction_settled = 0`, and no staircase runs. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, as far as `candidates_raised` prints. The deck prints why it ran its staircases as `staircase_reason`, 1 for a clear prediction, 2 near a midpoint and 3 for a code below V_low. |
 | 8 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
 | 9 | Runs one staircase for each code, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
 

@@ -86,7 +86,7 @@ The knee line is node A = 724.06 mV + 1797.09 mV/V x a_low at no input, and the 
 
 ## Sign-off on the schematic
 
-`signoff run signoff/adaptive_bias_driver.toml` in the 2-core `bash .ci/run` of 2026-12-24 ran the benches on this schematic at tt, ss and ff and over 40 samples at tt, with the code predicted under carrier. Each figure is that of the code the post script chose among the staircases that ran, which was code 2 at tt, 4 at ss and 0 at ff, and codes 2 to 4 over the samples.
+This section gives the sizes before the SciPy search, those of commit 23c0154. The sizing page gives sign-off on the sizes that the schematic now holds. `signoff run signoff/adaptive_bias_driver.toml` in the 2-core `bash .ci/run` of 2026-12-24 ran the benches on that schematic at tt, ss and ff and over 40 samples at tt, with the code predicted under carrier. Each figure is that of the code the post script chose among the staircases that ran, which was code 2 at tt, 4 at ss and 0 at ff, and codes 2 to 4 over the samples.
 
 | Row | tt | ss | ff | 40 samples | Limit |
 |---|---|---|---|---|---|

@@ -115,3 +115,68 @@ Every one of the 40 points met every limit, and the gain deviation had the least
 | series match `lmatch` | 5.529 nH | 5.484 nH |
 
 The code sweep of the same run reads its best code, by its own rule, as code 1 at 23.6 mV at tt and code 0 at 24.6 mV at ff. At ss its best code is code 4 at 29.2 mV, since code 3, at 24.2 mV, leaves VGB at no input below V_low and the sweep counts that as missing the gain row. The headroom lines of the same run hold as before, apart from M1's margin above V_DSsat, which still misses at -177.5 to -189.4 mV (`test:headroom_detector_saturation`). The knee covers a_low over the trim span at every corner, M2 carries at most 0.41 uA at the top level, and the block draws 130.0 uA at ff, code 7, top level.
+
+## Sign-off at the chosen sizes
+
+Sign-off ran on the chosen sizes in the fresh-clone `bash .ci/run` of commit 1993414 on 2026-12-24, on 8 cores, with the 40 mismatch samples at tt. The table gives every row on the schematic.
+
+| Row | tt | ss | ff | 40 samples at tt | Limit |
+|---|---|---|---|---|---|
+| tracking error (mV) | 24.3 (code 1) | 29.0 (code 4) | 24.2 (code 0) | 22.4 to 33.4, 2 above 30 | 30 at most |
+| gain deviation (dB) | 0.986 | 0.971 | 0.942 | 0.913 to 1.000 | 1 at most |
+| current ratio | 0.429 | 0.426 | 0.451 | 0.425 to 0.444 | 0.5 at most |
+| residue (mV) | 1.61 | 1.20 | 2.24 | 1.51 to 1.68 | 5 at most |
+| settling (us) | 0.066 | 0.075 | 0.055 | 0.063 to 0.070 | 5 at most |
+| bias current (uA) | 105.2 | 88.1 | 128.7 | 101.8 to 110.1 | 200 at most |
+| input range (dB) | 20 | 20 | 20 | | 20 at least |
+| trim step (mV) | 2.71 to 2.82 over the corners | | | 2.54 to 2.91 | 2 at least |
+| stress (V) | 1.362 | 1.373 | 1.373 | | 1.5 at most |
+
+Against the start's sign-off of the same day (25.0, 26.4 and 27.4 mV, and 5 samples above 30 mV), the tracking error fell at tt and ff and over the samples, but rose at ss, so the worst corner is 1.6 mV worse.
+
+**What binds at ss.** The probes put the ss die at code 3.75, so the deck ran codes 3 and 4. Code 3 leaves VGB at no input at 0.5760 V, 2.7 mV below V_low. `inura.post`'s figures of code 3, computed from the same run folder, read 24.04 mV of tracking error and 1.0009 dB of gain deviation, 0.0009 dB past the gain row, so the post script took code 4 at 29.0 mV. The search had read code 3 at ss at 24.15 mV, with the gain row its least margin, 0.002 of 1 dB. The characterisation on the chosen sizes then moved the series match and the lines, and code 3 no longer held. So the floor binds at ss, as review finding K1 says, and the search sat on the edge of the gain row. The plan's tracking budget of 25 mV holds at tt and ff and misses at ss, and `signoff/pending` lists the figure as `test:tracking_budget_ss`.
+
+**Samples above 30 mV.** Sample 9's prediction of 1.50 lay at a midpoint, so it ran codes 1 and 2, and read 30.5 mV at code 1, the better of the two. Sample 18 ran code 2 alone from a prediction of 1.76 and read 33.4 mV. No forced-code run of these two samples was made at the chosen sizes. `spec:tracking_error_mc/schematic` keeps the figures. How often the prediction misses the best code over the samples belongs to the calibration study.
+
+## The evaluator against sign-off at the chosen sizes
+
+`inura evaluate --workers 5 --against` ran on 2026-12-24 on the chosen sizes, against the tracking runs of the CI of commit 1993414 above. `doc/sizing_evaluation.txt` keeps what it printed, and the right panel of the plot above draws its curves. It chose the codes that sign-off chose at every corner.
+
+| Corner | Codes run | Chosen code | Tracking error, evaluator (mV) | Tracking error, sign-off (mV) | Largest VGB difference (mV) | At (dB from the top) |
+|---|---|---|---|---|---|---|
+| tt | 1 and 2 | 1 | 24.30 | 24.28 | 0.02 | -1.061 |
+| ss | 3 and 4 | 4 | 28.97 | 28.96 | 0.06 | +6.000 |
+| ff | 0 | 0 | 24.21 | 24.20 | 0.09 | -5.000 |
+
+The two agree within 0.02 mV on the tracking error, against the issue's 2 mV. The run took 63 ngspice runs and 1231.1 core-seconds, more than the start's 894.5, since tt and ss each ran two codes. Three hand runs of the faults below shared the machine with it.
+
+## Faults at the chosen sizes
+
+**The doubled detector.** In the CI of commit 1993414, the fault `detector_width_doubled` read 37.2 mV at ff, past the row, but the faulty die's probes at a_low still moved by more than 0.5 mV at tt and ss after 0.15 us. The deck then ran no staircase there, and sign-off counts a row with a run that gave no value as not measured, so the fault counted as not caught. The tracking deck now runs a probe pair that still moves again from the no-input point with holds 4 times longer, at most twice, as the benches page describes. A die whose probes settle in 0.15 us runs exactly as before. `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner C --samples 0` on a copy with the fault's patch, run on 2026-12-24 with the new deck, gave the figures below.
+
+| Corner | Probe tries | Predicted code | Chosen code | Tracking error with the fault (mV) | Without the fault, sign-off (mV) |
+|---|---|---|---|---|---|
+| tt | 2, the second of 0.6 us | -0.38 | 0 | 23.6 | 24.3 |
+| ss | 2, the second of 0.6 us | 1.19, raised to codes 2 and 3 below V_low | 2 | 34.5 | 29.0 |
+| ff | 1 | -1.78 | 0 | 37.2 | 24.2 |
+
+The fault fails the tracking row at ss and ff, and every corner now gives a value, so sign-off can count it as caught. The ff figure comes from a run of the same copy with the earlier form of the deck, which ran alike there, since its probes settled on the first try.
+
+**The fault draw's survivors.** The review's draw of 2026-12-23 left MBUF1 and MBUF3 doubled in width. The same command on copies of the chosen sizes' netlist with each doubled, run on 2026-12-24, fails the tracking row at every corner.
+
+| Fault | tt (mV) | ss (mV) | ff (mV) |
+|---|---|---|---|
+| none, sign-off of 1993414 | 24.3 | 29.0 | 24.2 |
+| MBUF1 doubled in width, 80 um | 51.3 | 58.1 | 57.9 |
+| MBUF3 doubled in width, 64 um | 72.8 | 84.8 | 72.3 |
+
+MBUF1 and MBUF3 ran with an earlier form of the new deck, which gave a try's readings the same names as the first try's. Each of their probe pairs settled on its first try of 0.15 us, where the two forms run alike.
+
+## What the search leaves out
+
+- **The count.** The search ran 40 evaluations, where the command allows up to 300, since 300 would take about 13 hours on this machine.
+- **The headroom lines.** They are not among the search's limits. `inura characterise` checked them on the chosen sizes only after the search, as the section above gives.
+- **The lines and the match.** During a search the knee and carrier lines and the series match stay those of the starting schematic. With the new ones at the chosen sizes, code 3 at ss missed the gain row by 0.0009 dB in sign-off, and the tracking error there rose from the search's 24.15 mV to 29.0 mV at code 4. No second search with the new lines has run.
+- **No margin on the limits.** The search takes each limit at its bound, so the chosen point kept only 0.002 of the gain row's bound at ss, and the move of the match took code 3 past it.
+
+`signoff/pending` lists these as `step:sizing_scipy` and `test:tracking_budget_ss`.

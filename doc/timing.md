@@ -184,4 +184,10 @@ Both runs gave the same figure for every row. On 8 cores CI took 32.6 min. On 2 
 
 With one staircase in every run, the spec check would take about 43 x 158 s / 2 = 57 min on 2 cores on the schematic. The block with extracted leaf cells runs 1.96 times slower than its schematic (the rate table above), which gives about 111 min, and the fully extracted block at the plan's estimate of 70 s per simulated us about 160 min. The floor issue removes the runs that a code below V_low adds, and the plan's lever 4 or a faster VGB system must close the rest. `test:signoff_time` lists the miss.
 
+### On the sizes of the SciPy search
+
+The fresh-clone `bash .ci/run` of commit 1993414 on 2026-12-24 ran on all 8 cores, on the sizes that the sizing page chose, with no other simulation running. It took 2083 s in all, with 1805 s for the spec check, 219 s for the faults, 10 s for drc and 160 s for pex. 36 of its 43 tracking runs ran two staircases, all because the prediction lay within a quarter of a code of a midpoint, since the tt die now sits near code 1.5. From the times of the run folders, a run took 324 s with two staircases and 174 s with one.
+
+On 2 cores the spec check would take about (36 x 324 s + 7 x 174 s) / 2 = 107 min on the schematic, against 86 min before the search, and about 1.6 times that with extracted leaf cells. No 2-core CI ran on these sizes. `test:signoff_time` lists the miss.
+
 The first 2-core run of the same day, before the index fix that the benches page describes, took 5068 s for the spec check while the truncation study and a characterisation ran on the other six cores. The issue on one staircase a run quotes 3,841 s on 2 cores for the schematic with the knee line on 2026-12-23, from a run whose run folders are not kept here, so this page does not compare the two.
