@@ -152,12 +152,12 @@ The two agree within 0.02 mV on the tracking error, against the issue's 2 mV. Th
 
 ## Faults at the chosen sizes
 
-**The doubled detector.** In the CI of commit 1993414, the fault `detector_width_doubled` read 37.2 mV at ff, past the row, but the faulty die's probes at a_low still moved by more than 0.5 mV at tt and ss after 0.15 us. The deck then ran no staircase there, and sign-off counts a row with a run that gave no value as not measured, so the fault counted as not caught. The tracking deck now runs a probe pair that still moves again from the no-input point with holds 4 times longer, at most twice, as the benches page describes. A die whose probes settle in 0.15 us runs exactly as before. `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner C --samples 0` on a copy with the fault's patch, run on 2026-12-24 with the new deck, gave the figures below.
+**The doubled detector.** In the CI of commit 1993414, the fault `detector_width_doubled` read 37.2 mV at ff, past the row, but the faulty die's probes at a_low still moved by more than 0.5 mV at tt and ss after 0.15 us. The deck then ran no staircase there, and sign-off counts a row with a run that gave no value as not measured, so the fault counted as not caught. The tracking deck now runs a probe pair that still moves again from the no-input point with holds 4 times longer, at most twice, as the benches page describes. A die whose probes settle in 0.15 us runs as before, and the nominal tt die read 24.2766 mV with the new deck, the figure of sign-off. `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner C --samples 0` on a copy with the fault's patch, run on 2026-12-24 with the new deck, gave the figures below.
 
 | Corner | Probe tries | Predicted code | Chosen code | Tracking error with the fault (mV) | Without the fault, sign-off (mV) |
 |---|---|---|---|---|---|
 | tt | 2, the second of 0.6 us | -0.38 | 0 | 23.6 | 24.3 |
-| ss | 2, the second of 0.6 us | 1.19, raised to codes 2 and 3 below V_low | 2 | 34.5 | 29.0 |
+| ss | 2, the second of 0.6 us | 1.19, and codes 2 and 3 ran, since code 1 lies below V_low | 2 | 34.5 | 29.0 |
 | ff | 1 | -1.78 | 0 | 37.2 | 24.2 |
 
 The fault fails the tracking row at ss and ff, and every corner now gives a value, so sign-off can count it as caught. The ff figure comes from a run of the same copy with the earlier form of the deck, which ran alike there, since its probes settled on the first try.
