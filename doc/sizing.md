@@ -100,7 +100,7 @@ The tracking deck chooses each corner's code with the knee line and carrier line
 | 3 | the best of the 8 draws, where COBYLA began | 23.55 | 24.34 | 24.68 | 1, 3, 0 |
 | 37 | the best point, the chosen sizes | 24.27 | 24.15 | 24.44 | 1, 3, 0 |
 
-Every one of the 40 points met every limit, and the gain deviation had the least margin at each of them, 0.002 to 0.078 of its 1 dB bound. The 8 draws, each within a tenth of every log range from the start, read 24.7 to 62.8 mV at worst, and COBYLA's points read 24.4 to 55.6 mV. The objective is steep at this scale. Some points moved the codes, point 4 to 5, 7 and 2, but point 9 read 62.8 mV at the best point's codes 1, 3 and 0, so the codes alone do not explain the spread, and no run here looked further into it. The best point lies 2.96 mV below the start. The three corners lie within 0.3 mV of each other there, so no corner alone holds it.
+Every one of the 40 points met every limit, and the gain deviation had the least margin at each of them, from under 0.0005 to 0.078 of its 1 dB bound. At points 31, 33 and 37 the run printed that margin as +0.000. The 8 draws, each within a tenth of every log range from the start, read 24.7 to 62.8 mV at worst, and COBYLA's points read 24.4 to 55.6 mV. The objective is steep at this scale. Some points moved the codes, point 4 to 5, 7 and 2, but point 9 read 62.8 mV at the best point's codes 1, 3 and 0, so the codes alone do not explain the spread, and no run here looked further into it. The best point lies 2.96 mV below the start. The three corners lie within 0.3 mV of each other there, so no corner alone holds it.
 
 ## The characterisation at the chosen sizes
 
@@ -134,7 +134,7 @@ Sign-off ran on the chosen sizes in the fresh-clone `bash .ci/run` of commit 199
 
 Against the start's sign-off of the same day (25.0, 26.4 and 27.4 mV, and 5 samples above 30 mV), the tracking error fell at tt and ff and over the samples, but rose at ss, so the worst corner is 1.6 mV worse.
 
-**What binds at ss.** The probes put the ss die at code 3.75, so the deck ran codes 3 and 4. Code 3 leaves VGB at no input at 0.5760 V, 2.7 mV below V_low. `inura.post`'s figures of code 3, computed from the same run folder, read 24.04 mV of tracking error and 1.0009 dB of gain deviation, 0.0009 dB past the gain row, so the post script took code 4 at 29.0 mV. The search had read code 3 at ss at 24.15 mV, with the gain row its least margin, 0.002 of 1 dB. The characterisation on the chosen sizes then moved the series match and the lines, and code 3 no longer held. So the floor binds at ss, as review finding K1 says, and the search sat on the edge of the gain row. The plan's tracking budget of 25 mV holds at tt and ff and misses at ss, and `signoff/pending` lists the figure as `test:tracking_budget_ss`.
+**What binds at ss.** The probes put the ss die at code 3.75, so the deck ran codes 3 and 4. Code 3 leaves VGB at no input at 0.5760 V, 2.7 mV below V_low. `inura.post`'s figures of code 3, computed from the same run folder, read 24.04 mV of tracking error and 1.0009 dB of gain deviation, 0.0009 dB past the gain row, so the post script took code 4 at 29.0 mV. The search had read code 3 at ss at 24.15 mV, and its worst gain deviation over the corners lay less than 0.0005 dB inside the row. The characterisation on the chosen sizes then moved the series match and the lines, and code 3 no longer held. So the floor binds at ss, as review finding K1 says, and the search sat on the edge of the gain row. The plan's tracking budget of 25 mV holds at tt and ff and misses at ss, and `signoff/pending` lists the figure as `test:tracking_budget_ss`.
 
 **Samples above 30 mV.** Sample 9's prediction of 1.50 lay at a midpoint, so it ran codes 1 and 2, and read 30.5 mV at code 1, the better of the two. Sample 18 ran code 2 alone from a prediction of 1.76 and read 33.4 mV. No forced-code run of these two samples was made at the chosen sizes. `spec:tracking_error_mc/schematic` keeps the figures. How often the prediction misses the best code over the samples belongs to the calibration study.
 
@@ -177,6 +177,6 @@ MBUF1 and MBUF3 ran with an earlier form of the new deck, which gave a try's rea
 - **The count.** The search ran 40 evaluations, where the command allows up to 300, since 300 would take about 13 hours on this machine.
 - **The headroom lines.** They are not among the search's limits. `inura characterise` checked them on the chosen sizes only after the search, as the section above gives.
 - **The lines and the match.** During a search the knee and carrier lines and the series match stay those of the starting schematic. With the new ones at the chosen sizes, code 3 at ss missed the gain row by 0.0009 dB in sign-off, and the tracking error there rose from the search's 24.15 mV to 29.0 mV at code 4. No second search with the new lines has run.
-- **No margin on the limits.** The search takes each limit at its bound, so the chosen point kept only 0.002 of the gain row's bound at ss, and the move of the match took code 3 past it.
+- **No margin on the limits.** The search takes each limit at its bound, so the chosen point kept less than 0.0005 dB of the gain row at its worst corner, and the move of the match took code 3 at ss past it.
 
 `signoff/pending` lists these as `step:sizing_scipy` and `test:tracking_budget_ss`.
