@@ -84,7 +84,7 @@ A point whose tracking error has no value, because a held power still moved, or 
 
 The tracking deck chooses each corner's code with the knee line and carrier line in `benches/network.inc`, which `inura characterise` fitted on the starting schematic. Far from the start those lines may put a corner one code or more from its best, so the search's figures hold for the lines of the start. After a search, run `inura characterise` on the chosen sizes before sign-off.
 
-`tests/test_sizing.py` runs the search on a cheap function of two sizes with a known least point. It finds the point within 80 evaluations, holds a limit at its bound, gives the same point twice with one seed, stops at its count, goes on past a point whose measure fails, and fails where no point meets the limits. `tests/test_schematic.py` writes sizes into a copy of the block's schematic and reads them back, and a missing schematic, an unknown or repeated instance and a garbled size each fail.
+`tests/test_sizing.py` runs the search on a cheap function of two sizes with a known least point. It finds the point within 80 evaluations, holds a limit at its bound, gives the same point twice with one seed, stops at its count, goes on past a point whose measure fails, and fails where no point meets the limits. `tests/test_schematic.py` writes sizes into a copy of the block's schematic of commit 23c0154, kept in `tests/cases`, and reads them back, and a missing schematic, an unknown or repeated instance and a garbled size each fail.
 
 ## The search of 2026-12-24
 

@@ -188,6 +188,8 @@ With one staircase in every run, the spec check would take about 43 x 158 s / 2 
 
 The fresh-clone `bash .ci/run` of commit 1993414 on 2026-12-24 ran on all 8 cores, on the sizes that the sizing page chose, with no other simulation running. It took 2083 s in all, with 1805 s for the spec check, 219 s for the faults, 10 s for drc and 160 s for pex. 36 of its 43 tracking runs ran two staircases, all because the prediction lay within a quarter of a code of a midpoint, since the tt die now sits near code 1.5. From the times of the run folders, a run took 324 s with two staircases and 174 s with one.
 
+The fresh-clone CI of commit 3796d20 the same day, also on 8 cores with no other simulation running, carried the tracking deck's longer probe tries. It took 2107 s, with 1669 s for the spec check and 370 s for the faults. The faults took 151 s longer than in the run before, since the doubled detector's probes at tt and ss now run a second try of 0.6 us and then a staircase, where before they ended without one.
+
 On 2 cores the spec check would take about (36 x 324 s + 7 x 174 s) / 2 = 107 min on the schematic, against 86 min before the search, and about 1.6 times that with extracted leaf cells. No 2-core CI ran on these sizes. `test:signoff_time` lists the miss.
 
 The first 2-core run of the same day, before the index fix that the benches page describes, took 5068 s for the spec check while the truncation study and a characterisation ran on the other six cores. The issue on one staircase a run quotes 3,841 s on 2 cores for the schematic with the knee line on 2026-12-23, from a run whose run folders are not kept here, so this page does not compare the two.
