@@ -335,9 +335,9 @@ def test_start_sizes_read_every_variable_from_the_schematics():
 
 def test_start_sizes_refuse_instances_of_one_variable_that_differ(tmp_path):
     (tmp_path / "xschem").mkdir()
-    text = (PROJECT / "xschem" / "adaptive_bias_driver.sch").read_text()
+    text = (PROJECT / "tests" / "cases" / "block_schematic_23c0154.sch").read_text()
     (tmp_path / "xschem" / "adaptive_bias_driver.sch").write_text(
-        text.replace("name=RS1R w=0.5e-6 l=21.693e-6", "name=RS1R w=0.5e-6 l=12.000e-6")
+        text.replace("name=RS1R w=0.5e-6 l=22.808e-6", "name=RS1R w=0.5e-6 l=12.000e-6")
     )
     variable = next(variable for variable in sizing.BLOCK_VARIABLES if variable.name == "detector_degeneration")
     with pytest.raises(sizing.SizingError, match="detector_degeneration has the sizes"):
