@@ -2,10 +2,13 @@ Tracking bench of adaptive_bias_driver
 * One die in one run. The deck forces VGB for the driver's DC sweep and its
 * gain table, finds V_low and the powers where this die's V_target meets
 * V_low and V_high, and reads VGB and node A at no input at every trim code.
-* It then holds this die's a_low at two neighbouring codes, predicts the
-* code from node A under carrier, and runs the staircase at that code, or
-* at both neighbours where the prediction lies near their midpoint. It only
-* measures and prints, and inura.post computes the figures.
+* It then holds this die's a_low at two neighbouring codes, finds the knee
+* code from node A under carrier, and runs the staircase at the knee code
+* plus the code sweep's offset to the best code. From that staircase and
+* the sweep's local steps it predicts the codes next to it, and runs a
+* second staircase only where one is predicted better by more than a
+* threshold or where the first code's lowest level lies below V_low. It
+* only measures and prints, and inura.post computes the figures.
 .include $ROOT/cells/adaptive_bias_driver.spice
 .include $ROOT/benches/network.inc
 
@@ -18,6 +21,15 @@ vtrim2 trim2 0 0
 .csparam top_dbm = {input_top_dbm} load_line = {z_opt} top_amplitude = {port_level9}
 .csparam knee_line_offset = {knee_line_offset} knee_line_slope = {knee_line_slope}
 .csparam carrier_line_offset = {carrier_line_offset} carrier_line_slope = {carrier_line_slope}
+
+* Second staircase where a neighbour is predicted better by more than this
+* The calibration study is to set it from the prediction's measured error.
+.csparam neighbour_threshold = 1e-3
+
+* First code from the prediction, or a code that a study forces
+* A study of the prediction sets first_code_forced to a code, and sign-off
+* runs it at -1.
+.csparam first_code_forced = -1
 
 * Probe holds at a_low, as long as a level, and the drift rule of a level
 * A probe that still moves runs again 4 times longer, at most twice, so that
@@ -79,6 +91,10 @@ end
 
 * Find the powers where V_target meets V_low and V_high
 source $ROOT/benches/meeting_powers.control
+
+* Read the code sweep and weigh its corners by this die's V_i
+source $ROOT/benches/code_sweep.control
+source $ROOT/benches/sweep_weights.control
 
 
 * Release VGB and read it and node A at no input for every code
@@ -163,10 +179,8 @@ while probe_moving eq 1 and probe_try lt probe_tries
 end
 echo probe_tries_run = $&probe_try
 
-* Predict the code from the probes, and stop where a hold still moves
+* Predict the first code from the probes, and stop where a hold still moves
 source $ROOT/benches/prediction.control
-set first = $&candidate_first
-set second = $&candidate_second
 if prediction_settled eq 0
   echo tracking: a probe hold at a_low did not settle, so no staircase runs
   quit
@@ -175,9 +189,18 @@ end
 * Order the holds and write the staircase's envelope
 source $ROOT/benches/staircase.control
 
-* Run the staircase for each candidate
-foreach code $first $second
-  if $code ge 0
+* Run the first staircase, then a second where the rule asks for one
+setplot const
+let staircase_vgb = staircase_offsets * 0
+let candidate_second = -1
+foreach run 1 2
+  setplot const
+  let run_code = candidate_first
+  if $run eq 2
+    let run_code = candidate_second
+  end
+  if run_code ge 0
+    set code = $&run_code
     alter vtrim0 dc = $&supply * ($code % 2)
     alter vtrim1 dc = $&supply * (floor($code / 2) % 2)
     alter vtrim2 dc = $&supply * floor($code / 4)
@@ -194,6 +217,7 @@ foreach code $first $second
     foreach hold $holds
       let stop = hold_stop$hold
       let tail = stop - 20 * period
+      meas tran vgb_code{$code}_hold$hold avg v(vgb) from=$&tail to=$&stop
       meas tran vdd_current_code{$code}_hold$hold avg supply_current from=$&tail to=$&stop
       meas tran drain_current_code{$code}_hold$hold avg drain_current from=$&tail to=$&stop
       meas tran drain_source_code{$code}_hold$hold max drain_source from=$&tail to=$&stop
@@ -201,9 +225,25 @@ foreach code $first $second
       meas tran gate_source_code{$code}_hold$hold max gate_source from=$&tail to=$&stop
     end
 
+    * Keep the first staircase's VGB of each hold for the rule
+    if $run eq 1
+      foreach hold $holds
+        let value = vgb_code{$code}_hold$hold
+        set value = $&value
+        let index = $hold - 1
+        set index = $&index
+        let const.staircase_vgb[$index] = $value
+      end
+    end
+
     * Write VGB on an even time grid for the cycle averages
     linearize v(vgb)
     wrdata vgb_code{$code}.txt v(vgb)
+
+    * Predict the codes next to the first, and choose a second staircase
+    if $run eq 1
+      source $ROOT/benches/neighbours.control
+    end
   end
 end
 quit

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from inura import block, driver, equations, headroom, knee, mismatch, networks, ngspice, simulation
+from inura import block, driver, equations, headroom, knee, mismatch, networks, ngspice, simulation, trim
 
 
 def misses_text(result: "Characterisation") -> str:
@@ -39,6 +39,8 @@ class Characterisation:
     sweeps: dict[str, list[knee.CodeResult]] | None = None
     knee_line: knee.KneeLine | None = None
     probes: dict[str, dict[int, float]] | None = None
+    injections: dict[str, dict[int, float]] | None = None
+    sweep_corners: tuple[trim.SweepCorner, ...] = ()
 
 
 def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -> Characterisation:
@@ -118,10 +120,12 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
     decks = [knee.code_sweep_deck(root, corner, code, text, holds[corner]) for corner, code in jobs]
     decks += [knee.probe_deck(root, corner, code, text, lows[corner]) for corner, code in jobs]
     results = ngspice.run_decks(decks, root=root, workers=workers)
-    probes = {
-        corner: knee.probe_readings({code: values for (name, code), values in zip(jobs, results[len(jobs) :]) if name == corner}, corner)
+    probe_runs = {
+        corner: {code: values for (name, code), values in zip(jobs, results[len(jobs) :]) if name == corner}
         for corner in driver.TABLE_CORNERS
     }
+    probes = {corner: knee.probe_readings(probe_runs[corner], corner) for corner in driver.TABLE_CORNERS}
+    injections = {corner: knee.probe_injections(probe_runs[corner], corner) for corner in driver.TABLE_CORNERS}
     results = results[: len(jobs)]
 
     # Read the headroom lines from the staircases
@@ -139,24 +143,50 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
             mismatch.sigma_terms(root, ngspice.pdk_root(), operating[corner]),
         )
 
-    # Fit node A of each corner's best code against a_low, at no input and under carrier
+    # Find each corner's knee code and best code
     points = []
     sweeps = {}
     for corner in driver.TABLE_CORNERS:
         sweeps[corner] = knee.sweep_results(figures[corner], load, top, holds[corner], table[corner].runs, operating[corner])
-        code, error, node_a = knee.best_node_a(sweeps[corner], figures[corner].lower)
-        carrier = knee.carrier_at(sweeps[corner], probes[corner], node_a)
-        points.append(knee.KneePoint(corner, lows[corner], code, error, node_a, carrier))
+        code, error, best = knee.best_code(sweeps[corner], figures[corner].lower)
+        knee_code = knee.knee_code(injections[corner])
+        detector = {code: operating[corner][f"a_code{code}"] for code in knee.SWEEP_CODES}
+        node_a = knee.at_code(detector, knee_code)
+        carrier = knee.at_code(probes[corner], knee_code)
+        points.append(knee.KneePoint(corner, lows[corner], code, error, best, knee_code, node_a, carrier))
         report(
-            f"characterise: {corner}, least tracking error {error * 1e3:.1f} mV at code {code}, "
-            f"node A {node_a:.4f} V at no input and {carrier:.4f} V under carrier at the optimum"
+            f"characterise: {corner}, least tracking error {error * 1e3:.1f} mV at code {code}, best code {best:.3f}, "
+            f"knee code {knee_code:.3f}, node A {node_a:.4f} V at no input and {carrier:.4f} V under carrier there"
         )
+
+    # Fit node A at the knee code against a_low, at no input and under carrier
     offset, slope = knee.knee_line([(point.low_amplitude, point.node_a) for point in points])
     carrier_offset, carrier_slope = knee.knee_line([(point.low_amplitude, point.carrier_a) for point in points])
-    line = knee.KneeLine(offset, slope, carrier_offset, carrier_slope, tuple(points))
+    lines_fitted = (offset, slope, carrier_offset, carrier_slope)
     report(f"characterise: knee line, node A {offset * 1e3:.2f} mV + {slope * 1e3:.2f} mV/V x a_low")
     report(f"characterise: carrier line, node A {carrier_offset * 1e3:.2f} mV + {carrier_slope * 1e3:.2f} mV/V x a_low")
-    network = replace(network, knee_line=(offset, slope, carrier_offset, carrier_slope))
+
+    # Offset from the deck's knee code to the best code at each corner
+    first_codes = []
+    for point in points:
+        detector = {code: operating[point.corner][f"a_code{code}"] for code in knee.SWEEP_CODES}
+        predicted = knee.deck_knee_code(detector, probes[point.corner], lines_fitted, point.low_amplitude)
+        first = knee.FirstCode(
+            point.corner, figures[point.corner].stage.threshold, predicted, point.best - predicted, point.best
+        )
+        first_codes.append(first)
+        report(
+            f"characterise: {point.corner}, the deck's knee code {predicted:.3f}, offset {first.offset:+.3f}, "
+            f"first code {first.first:.3f} against the best code {point.best:.3f}"
+        )
+    knee.check_first_codes(first_codes)
+    line = knee.KneeLine(offset, slope, carrier_offset, carrier_slope, tuple(points), tuple(first_codes))
+    network = replace(network, knee_line=line.lines)
+
+    # Keep the code sweep's VGB at every held power inside the range, for the local steps
+    sweep_corners = tuple(
+        knee.sweep_corner(first, holds[first.corner], table[first.corner].runs) for first in first_codes
+    )
 
     # Check the forced gain against the trim, and the sigma formula against the samples
     sampled = mismatch.sample_sigma(samples) * 1e3
@@ -183,7 +213,7 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
         misses.append(f"{headroom.BIAS_CORNER}: {error}")
     return Characterisation(
         figures, network, table, replica, sampled, datetime.date.today().isoformat(), tuple(misses), sweeps, line,
-        probes,
+        probes, injections, sweep_corners,
     )
 
 
@@ -352,24 +382,34 @@ The M1 margin is the drain of one M1 unit less its degenerated source and its V_
 
 
 def knee_line_section(result: Characterisation) -> str:
-    """The knee line and the carrier line that choose the tracking bench's codes, and the code sweep behind them"""
+    """The knee code, the first code and the local steps of the tracking bench, and the code sweep behind them"""
     line = fitted_knee_line(result)
-    rows = [
-        [
-            point.corner, f"{point.low_amplitude:.4f}", str(point.code), f"{point.error * 1e3:.1f}",
-            f"{point.node_a:.4f}", f"{point.carrier_a:.4f}",
-        ]
-        for point in line.points
-    ]
-    header = [
-        "Corner", "a_low (V)", "Best code", "Its tracking error (mV)", "Node A at no input at the optimum (V)",
-        "Node A under carrier at the optimum (V)",
-    ]
+
     # Refuse a result without the whole sweep and its probes
     if result.sweeps is None or any(len(result.sweeps.get(corner, [])) != len(knee.SWEEP_CODES) for corner in driver.TABLE_CORNERS):
         raise driver.CharacterisationError("the result lacks the code sweep behind the knee line")
-    if result.probes is None or any(len(result.probes.get(corner, {})) != len(knee.SWEEP_CODES) for corner in driver.TABLE_CORNERS):
-        raise driver.CharacterisationError("the result lacks the probe holds behind the carrier line")
+    for readings in (result.probes, result.injections):
+        if readings is None or any(len(readings.get(corner, {})) != len(knee.SWEEP_CODES) for corner in driver.TABLE_CORNERS):
+            raise driver.CharacterisationError("the result lacks the probe holds behind the carrier line")
+    if len(line.first_codes) != len(driver.TABLE_CORNERS) or len(result.sweep_corners) != len(driver.TABLE_CORNERS):
+        raise driver.CharacterisationError("the result lacks the first codes and the local steps of the corners")
+
+    # Knee and first code of each corner
+    firsts = {first.corner: first for first in line.first_codes}
+    rows = []
+    for point in line.points:
+        first = firsts[point.corner]
+        rows.append([
+            point.corner, f"{point.low_amplitude:.4f}", f"{point.knee:.3f}", f"{point.node_a:.4f}", f"{point.carrier_a:.4f}",
+            f"{first.predicted_knee:.3f}", f"{first.offset:+.3f}", f"{first.first:.3f}", f"{point.best:.3f}",
+            f"{point.code}, {point.error * 1e3:.1f} mV",
+        ])
+    header = [
+        "Corner", "a_low (V)", "Knee code", "Node A at no input there (V)", "Node A under carrier there (V)",
+        "The deck's knee code", "Offset", "First code", "Best code", "Best whole code, its error",
+    ]
+
+    # Code sweep and probes
     by_code = {corner: {entry.code: entry for entry in result.sweeps[corner]} for corner in driver.TABLE_CORNERS}
     sweep_rows = []
     for code in knee.SWEEP_CODES:
@@ -379,18 +419,38 @@ def knee_line_section(result: Characterisation) -> str:
             error = "unsettled" if item.error is None else f"{item.error * 1e3:.1f}"
             if item.error is not None and not item.usable(result.corners[corner].lower):
                 error += ", below V_low"
-            row += [f"{item.node_a:.4f}", f"{result.probes[corner][code]:.4f}", error]
+            row += [
+                f"{item.node_a:.4f}", f"{result.probes[corner][code]:.4f}",
+                f"{result.injections[corner][code] * 1e9:.2f}", error,
+            ]
         sweep_rows.append(row)
     sweep_header = ["Code"] + [
-        f"{name} {corner}" for corner in driver.TABLE_CORNERS for name in ("Node A (V)", "under carrier (V)", "error (mV)")
+        f"{name} {corner}" for corner in driver.TABLE_CORNERS
+        for name in ("Node A (V)", "under carrier (V)", "injection (nA)", "error (mV)")
     ]
-    return f"""## Knee line and carrier line (staircase codes)
+
+    # Local steps at the two meeting powers
+    sweeps = {corner.name: corner for corner in result.sweep_corners}
+    step_rows = []
+    for code in knee.SWEEP_CODES[:-1]:
+        row = [f"{code} to {code + 1}"]
+        for name in driver.TABLE_CORNERS:
+            figures = result.corners[name]
+            for voltage in (figures.lower, figures.upper):
+                offset = figures.meeting_dbm(voltage, result.network.load) - result.network.top_dbm
+                step = sweeps[name].vgb_at(code + 1, offset) - sweeps[name].vgb_at(code, offset)
+                row.append(f"{step * 1e3:.2f}")
+        step_rows.append(row)
+    step_header = ["Codes"] + [f"{corner}, V_{limit} meeting" for corner in driver.TABLE_CORNERS for limit in ("low", "high")]
+    return f"""## Knee code, first code and local steps (staircase codes)
 
 The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set by the detector's current under carrier, which node A shows as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude. Node A at no input can't see the gate swing of the detector, which capacitance at DETECTOR_GATE changes, so the tracking bench reads node A under carrier at the die's own a_low.
 
-The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. The optimum is the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors against node A at no input. The step also holds the corner's a_low for {knee.PROBE_HOLD * 1e6:g} us from the no-input point at every code, as the tracking bench does, and reads node A over the last {block.WINDOW_CYCLES} cycles. A hold whose node A moves by more than {knee.PROBE_DRIFT_LIMIT * 1e3:g} mV over its last {knee.PROBE_SHIFT * 1e9:g} ns ends the step with an error. Node A under carrier at the optimum is interpolated between the two codes around it.
+The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. The best code is the one with the least error. Where both of its neighbours count, the best code taken as continuous is the vertex of the parabola through the three errors against the code, and elsewhere it is the best whole code.
 
-Two least-squares lines through the three corners follow, each as offset + slope x a_low. The knee line gives node A at no input at the optimum, and the carrier line node A under carrier. `benches/network.inc` carries both.
+The step also holds the corner's a_low for {knee.PROBE_HOLD * 1e6:g} us from the no-input point at every code, as the tracking bench does, and reads node A and the floor clamp's injection through XMCL6 over the last {block.WINDOW_CYCLES} cycles. A hold whose node A moves by more than {knee.PROBE_DRIFT_LIMIT * 1e3:g} mV over its last {knee.PROBE_SHIFT * 1e9:g} ns ends the step with an error. The knee code is the code, taken as continuous, at which the injection falls to {headroom.KNEE_CURRENT_A * 1e9:g} nA, interpolated linearly in the current between the two codes around it. That code places the knee at a_low. Node A at no input and under carrier are interpolated there.
+
+Two least-squares lines through the three corners follow, each as offset + slope x a_low. The knee line gives node A at no input at the knee code, and the carrier line node A under carrier. `benches/network.inc` carries both.
 
 | Parameter | Value |
 |---|---|
@@ -399,13 +459,17 @@ Two least-squares lines through the three corners follow, each as offset + slope
 | `carrier_line_offset` | {line.carrier_offset * 1e3:.2f} mV |
 | `carrier_line_slope` | {line.carrier_slope * 1e3:.2f} mV/V |
 
-The tracking bench probes the first code whose node A at no input lies at or above the knee line's value at the die's a_low, and the next code, or the end pair where no pair brackets it. It holds a_low at both probe codes and interpolates, between their readings under carrier, the code whose reading meets the carrier line's value. It runs the staircase at the nearest code, or at both neighbours where the predicted code lies within a quarter of a code of their midpoint. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, since such a code may miss the gain row.
+The knee code is not the best code, since the error where the target meets V_high moves with the code too (review finding M1). The step therefore finds at each corner the knee code that the tracking bench's own rule gives from these probes, and the offset from it to the best code, so that the knee code plus the offset lands on the best code. The check fails where it lands more than {knee.FIRST_CODE_AGREEMENT:g} of a code away. `benches/code_sweep.control` carries each corner's offset with the stage's V_i. The tracking bench weighs the corners' offsets linearly in its own fitted V_i between the two corners around it, or takes the end corner beyond them, and runs first the nearest code to its knee code plus that offset.
 
 {table_rows(header, rows)}
 
 The code sweep and the probe holds behind the lines are below.
 
-{table_rows(sweep_header, sweep_rows)}"""
+{table_rows(sweep_header, sweep_rows)}
+
+`benches/code_sweep.control` also carries VGB of every code at every held power inside the range, at each corner. After its first staircase the tracking bench takes the step of VGB between neighbouring codes at each of its own held powers, interpolated linearly in dB between the sweep's powers and weighed over the corners as the offset is. With the staircase's own VGB it predicts the curve of each code next to the first, and the tracking error and lowest level of that curve by the post script's rule. It runs a second staircase at the code above where the first code's lowest level lies below V_low, for the gain row (review finding M3). Else it runs a second staircase at a code predicted better by more than {trim.NEIGHBOUR_THRESHOLD * 1e3:g} mV whose predicted lowest level holds V_low, the larger gain of two. The steps are not constant in code (review finding M2). Those at the two meeting powers follow, in mV.
+
+{table_rows(step_header, step_rows)}"""
 
 
 def bias_section(result: Characterisation) -> str:
@@ -521,7 +585,7 @@ def report_text(result: Characterisation) -> str:
     """doc/characterisation.md"""
     introduction = f"""# Characterisation
 
-This page gives the driver's large-signal line, its bias limits and gain at every corner of the kit's cornerMOSlv library, the ideal networks of the benches, and the headroom of the block at tt, ss and ff. `inura characterise` writes it, together with `benches/network.inc` and `benches/characterisation.toml`, so do not edit it by hand. Run the command again after you change a schematic.
+This page gives the driver's large-signal line, its bias limits and gain at every corner of the kit's cornerMOSlv library, the ideal networks of the benches, and the headroom of the block at tt, ss and ff. `inura characterise` writes it, together with `benches/network.inc`, `benches/code_sweep.control` and `benches/characterisation.toml`, so do not edit it by hand. Run the command again after you change a schematic.
 
 The figures below come from `inura characterise` run on {result.date} on the schematics in `cells/`, with the shared settings ({settings_words()}).
 
@@ -542,11 +606,14 @@ The figures below come from `inura characterise` run on {result.date} on the sch
 
 
 def write(result: Characterisation, root: Path) -> list[Path]:
-    """Write the network include, the figures and the report"""
+    """Write the network include, the code sweep, the figures and the report"""
     fitted_knee_line(result)
+    if not result.sweep_corners:
+        raise driver.CharacterisationError("the result holds no code sweep, so the tracking bench would lack its local steps")
     written = []
     for relative, text in (
         (networks.NETWORK_FILE, result.network.text()),
+        (trim.SWEEP_FILE, trim.sweep_text(result.sweep_corners, result.date)),
         (FIGURES_FILE, figures_text(result)),
         (REPORT_FILE, report_text(result)),
     ):

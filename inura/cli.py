@@ -5,7 +5,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from inura import characterise, convergence, driver, ngspice, rate, shape, sizing, solvers, truncation
+from inura import calibrate, characterise, convergence, driver, ngspice, rate, shape, sizing, solvers, truncation
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -102,9 +102,10 @@ def main(argv: list[str] | None = None) -> int:
         commands,
         "evaluate",
         "run the sizing evaluator on the schematic at tt, ss and ff",
-        "Run the tracking deck's front at tt, ss and ff for the die, its meeting powers and the codes "
-        "of its rule, then hold every power of the staircase at those codes, each in its own short "
-        "transient from the no-input point, and print the figures by inura.post's rules.",
+        "Run the tracking deck's front at tt, ss and ff for the die, its meeting powers and its first "
+        "code, then hold every power of the staircase at that code, each in its own short transient from "
+        "the no-input point, and at a second code where the deck's rule asks for one, and print the "
+        "figures by inura.post's rules.",
         lambda arguments: sizing.evaluate_command(arguments.root, arguments.workers, arguments.against),
     )
     evaluate.add_argument(
@@ -126,6 +127,20 @@ def main(argv: list[str] | None = None) -> int:
     )
     size.add_argument("--count", type=int, default=sizing.SEARCH_COUNT, help="evaluations, by default %(default)s")
     size.add_argument("--seed", type=int, default=sizing.SEARCH_SEED, help="seed of the draws, by default %(default)s")
+
+    calibration = study(
+        commands,
+        "calibrate",
+        "run the tracking deck with its first code forced, to measure the second staircase's prediction",
+        "With the study neighbours, run the tracking deck at tt, ss and ff, then with the first code forced to "
+        "each code next to the one that the rule chose, and at tt with codes 3 and 4 forced on the nominal die "
+        "and one mismatch draw, and print each neighbour's predicted and measured tracking error.",
+        lambda arguments: calibrate.neighbours_study(arguments.root, arguments.workers, arguments.cases),
+    )
+    calibration.add_argument("study", choices=["neighbours"], help="the study to run")
+    calibration.add_argument(
+        "--cases", type=Path, metavar="FOLDER", help="write the runs of codes 3 and 4 and the code sweep as test cases here"
+    )
 
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)

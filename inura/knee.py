@@ -5,7 +5,7 @@ from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from inura import block, driver, fit, networks, ngspice, post
+from inura import block, driver, fit, headroom, networks, ngspice, post, trim
 
 # Staircases of every code for the knee line
 SWEEP_CODES = tuple(range(8))
@@ -102,17 +102,18 @@ let vdd_current = -i(vdd)
 
 
 def probe_deck(root: Path, corner: str, code: int, network: str, amplitude: float) -> ngspice.Deck:
-    """The tracking bench's probe hold at AMPLITUDE and one code, which reads node A under carrier"""
+    """The tracking bench's probe hold at AMPLITUDE and one code, which reads node A and the floor clamp's injection under carrier"""
     drive = block.staircase_drive([(f"{amplitude:.6g}", 0.0, PROBE_HOLD)])
     tail = PROBE_HOLD - block.WINDOW_CYCLES / networks.CARRIER_HZ
     control = f"""tran $tran_step {PROBE_HOLD:g} 0 $tran_step
 
-* Node A over the last {block.WINDOW_CYCLES} cycles and {PROBE_SHIFT * 1e9:g} ns before
+* Node A over the last {block.WINDOW_CYCLES} cycles and {PROBE_SHIFT * 1e9:g} ns before, and the clamp's injection
 meas tran probe_a avg v(xdut.a) from={tail:.6g} to={PROBE_HOLD:.6g}
-meas tran probe_early avg v(xdut.a) from={tail - PROBE_SHIFT:.6g} to={PROBE_HOLD - PROBE_SHIFT:.6g}"""
+meas tran probe_early avg v(xdut.a) from={tail - PROBE_SHIFT:.6g} to={PROBE_HOLD - PROBE_SHIFT:.6g}
+meas tran probe_clamp avg {CLAMP_CURRENT} from={tail:.6g} to={PROBE_HOLD:.6g}"""
     return block.block_deck(
         f"characterise_probe_{corner}_code{code}", f"probe hold at code {code}", corner, root, network, drive,
-        control, ("probe_a", "probe_early"), code=code,
+        control, ("probe_a", "probe_early", "probe_clamp"), code=code, extra=f"\n.save all {CLAMP_CURRENT}",
     )
 
 
@@ -130,24 +131,85 @@ def probe_readings(runs: dict[int, dict[str, float]], corner: str) -> dict[int, 
     return readings
 
 
-def carrier_at(results: Sequence["CodeResult"], readings: dict[int, float], node_a: float) -> float:
-    """Node A under carrier at the point where node A at no input reads NODE_A.
+def probe_injections(runs: dict[int, dict[str, float]], corner: str) -> dict[int, float]:
+    """The floor clamp's injection under carrier by code, failing on a value that is not finite"""
+    injections = {}
+    for code, values in sorted(runs.items()):
+        if not math.isfinite(values["probe_clamp"]):
+            raise driver.CharacterisationError(f"the probe hold at {corner}, code {code} gives no finite clamp current")
+        injections[code] = values["probe_clamp"]
+    return injections
 
-    Both are interpolated linearly between the two codes whose no-input
-    node A brackets NODE_A, so a fractional optimum between codes keeps
-    its place.
+
+def knee_code(injections: dict[int, float]) -> float:
+    """The code, taken as continuous, whose floor clamp injects KNEE_CURRENT_A at a_low.
+
+    INJECTIONS hold the clamp's mean current of either sign under carrier
+    at a_low by code. A higher code puts the knee at a smaller amplitude, so
+    the injection falls with the code. The code is interpolated linearly in
+    the current between the last code at or above the threshold and the
+    first below it, as headroom.knee_amplitude does in amplitude.
     """
-    points = sorted((result.node_a, readings[result.code]) for result in results if result.code in readings)
-    if len(points) < 2:
-        raise driver.CharacterisationError("the carrier reading needs two or more codes")
-    for (low, low_reading), (high, high_reading) in zip(points, points[1:]):
-        if low <= node_a <= high:
-            if high == low:
-                return low_reading
-            return low_reading + (node_a - low) / (high - low) * (high_reading - low_reading)
+    codes = sorted(injections)
+    if len(codes) < 2:
+        raise driver.CharacterisationError("the knee code needs injections at two or more codes")
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise driver.CharacterisationError(f"the knee code needs injections at neighbouring codes, not at {codes}")
+    if not all(math.isfinite(value) for value in injections.values()):
+        raise driver.CharacterisationError("the knee code needs finite injections")
+    magnitudes = [abs(injections[code]) for code in codes]
+    if magnitudes[0] < headroom.KNEE_CURRENT_A:
+        raise driver.CharacterisationError(
+            f"the clamp injects {magnitudes[0] * 1e9:.2f} nA at a_low at code {codes[0]}, below "
+            f"{headroom.KNEE_CURRENT_A * 1e9:g} nA, so the knee lies below a_low at every code"
+        )
+    for index in range(1, len(codes)):
+        if magnitudes[index] < headroom.KNEE_CURRENT_A:
+            high, low = magnitudes[index - 1], magnitudes[index]
+            return codes[index - 1] + (high - headroom.KNEE_CURRENT_A) / (high - low)
     raise driver.CharacterisationError(
-        f"node A at no input of {node_a:.4f} V lies outside the codes, {points[0][0]:.4f} to {points[-1][0]:.4f} V"
+        f"the clamp injects {magnitudes[-1] * 1e9:.2f} nA at a_low at code {codes[-1]}, so the knee lies above a_low "
+        "at every code"
     )
+
+
+def at_code(values: dict[int, float], code: float) -> float:
+    """VALUES by code at a continuous CODE, interpolated linearly between the codes around it"""
+    codes = sorted(values)
+    if len(codes) < 2 or not codes[0] <= code <= codes[-1]:
+        raise driver.CharacterisationError(f"code {code:.3f} lies outside the codes {codes}")
+    below = min(max(math.floor(code), codes[0]), codes[-2])
+    if below not in values or below + 1 not in values:
+        raise driver.CharacterisationError(f"code {code:.3f} needs values at codes {below} and {below + 1}")
+    fraction = code - below
+    return values[below] + fraction * (values[below + 1] - values[below])
+
+
+def deck_knee_code(
+    detector: dict[int, float], carrier: dict[int, float], line: tuple[float, float, float, float], low_amplitude: float
+) -> float:
+    """The knee code that the tracking bench predicts from its probes, by its own rule.
+
+    DETECTOR is node A at no input and CARRIER node A under carrier at
+    a_low, by code, and LINE the knee line's and the carrier line's offset
+    and slope. As benches/probe_codes.control does, the probes are the
+    first code whose node A at no input lies at or above the knee line's
+    value and the next code, or the end pair. As benches/prediction.control
+    does, the code whose reading meets the carrier line's value is
+    interpolated, or extrapolated, between the two probes' readings.
+    """
+    offset, slope, carrier_offset, carrier_slope = line
+    if sorted(detector) != list(SWEEP_CODES) or not set(SWEEP_CODES) <= set(carrier):
+        raise driver.CharacterisationError("the deck's knee code needs node A at no input and under carrier at every code")
+    target = offset + slope * low_amplitude
+    first = next((code for code in SWEEP_CODES[:-1] if detector[code] >= target > detector[code + 1]), None)
+    if first is None:
+        first = 0 if target > detector[0] else len(SWEEP_CODES) - 2
+    reading_first, reading_second = carrier[first], carrier[first + 1]
+    if reading_first <= reading_second:
+        raise driver.CharacterisationError(f"node A under carrier does not fall from code {first} to code {first + 1}")
+    carrier_target = carrier_offset + carrier_slope * low_amplitude
+    return first + (reading_first - carrier_target) / (reading_first - reading_second)
 
 
 @dataclass(frozen=True)
@@ -183,25 +245,13 @@ def sweep_results(
     return results
 
 
-@dataclass(frozen=True)
-class KneePoint:
-    """The best placed knee at one corner, as node A at no input and under carrier against a_low"""
-
-    corner: str
-    low_amplitude: float
-    code: int
-    error: float
-    node_a: float
-    carrier_a: float
-
-
-def best_node_a(results: Sequence[CodeResult], lower: float) -> tuple[int, float, float]:
-    """The code with the least tracking error, that error and node A at the optimum.
+def best_code(results: Sequence[CodeResult], lower: float) -> tuple[int, float, float]:
+    """The code with the least tracking error, that error and the best code taken as continuous.
 
     Only codes whose curve settles and stays at or above V_low count. Where
-    both neighbours of the best code count too, node A is the vertex of the
-    parabola through the three errors, kept between the neighbours, since
-    the best placement of the knee lies between codes.
+    both neighbours of the best code count too, the continuous code is the
+    vertex of the parabola through the three errors against the code, which
+    lies within half a code of the best one. Elsewhere it is the best code.
     """
     usable = {result.code: result for result in results if result.usable(lower)}
     if not usable:
@@ -209,29 +259,97 @@ def best_node_a(results: Sequence[CodeResult], lower: float) -> tuple[int, float
     best = min(usable.values(), key=lambda result: (result.error, result.code))
     low, high = usable.get(best.code - 1), usable.get(best.code + 1)
     if low is None or high is None:
-        return best.code, best.error, best.node_a
+        return best.code, best.error, float(best.code)
 
-    # Vertex of the parabola through the three codes
-    xs = (low.node_a, best.node_a, high.node_a)
-    ys = (low.error, best.error, high.error)
-    denominator = (xs[0] - xs[1]) * (xs[0] - xs[2]) * (xs[1] - xs[2])
-    if denominator == 0:
-        raise driver.CharacterisationError(f"codes {low.code} to {high.code} share a node A voltage")
-    a = (xs[2] * (ys[1] - ys[0]) + xs[1] * (ys[0] - ys[2]) + xs[0] * (ys[2] - ys[1])) / denominator
-    b = (xs[2] ** 2 * (ys[0] - ys[1]) + xs[1] ** 2 * (ys[2] - ys[0]) + xs[0] ** 2 * (ys[1] - ys[2])) / denominator
-    vertex = -b / (2 * a) if a > 0 else best.node_a
-    return best.code, best.error, min(max(vertex, min(xs[0], xs[2])), max(xs[0], xs[2]))
+    # Vertex of the parabola through the three codes, one code apart
+    curvature = low.error - 2 * best.error + high.error
+    if curvature <= 0:
+        return best.code, best.error, float(best.code)
+    return best.code, best.error, best.code - (high.error - low.error) / (2 * curvature)
+
+
+@dataclass(frozen=True)
+class KneePoint:
+    """The knee and the best code at one corner.
+
+    The knee code is the code, taken as continuous, whose floor clamp
+    injects the knee current at a_low under carrier. NODE_A and CARRIER_A
+    are node A at no input and under carrier at that code. The best code is
+    the sweep's, with its error and its continuous value.
+    """
+
+    corner: str
+    low_amplitude: float
+    code: int
+    error: float
+    best: float
+    knee: float
+    node_a: float
+    carrier_a: float
+
+
+@dataclass(frozen=True)
+class FirstCode:
+    """The tracking bench's first code at one corner: its knee code by the deck's rule, and the offset to the best code"""
+
+    corner: str
+    threshold: float
+    predicted_knee: float
+    offset: float
+    best: float
+
+    @property
+    def first(self) -> float:
+        """The knee code plus the offset, as continuous"""
+        return self.predicted_knee + self.offset
+
+
+# The first code lands this close to the best code at each corner of the sweep
+FIRST_CODE_AGREEMENT = 0.15
+
+
+def check_first_codes(first_codes: Sequence[FirstCode]) -> None:
+    """Fail where a corner's knee code plus its offset lies more than FIRST_CODE_AGREEMENT from its best code"""
+    for first in first_codes:
+        if not (math.isfinite(first.first) and abs(first.first - first.best) <= FIRST_CODE_AGREEMENT):
+            raise driver.CharacterisationError(
+                f"at {first.corner} the knee code {first.predicted_knee:.3f} plus the offset {first.offset:+.3f} gives "
+                f"{first.first:.3f}, {abs(first.first - first.best):.3f} of a code from the best code {first.best:.3f}"
+            )
+
+
+def sweep_corner(
+    first: FirstCode, holds: Sequence[tuple[float, float, float, float]], runs: dict[int, dict[str, float]]
+) -> trim.SweepCorner:
+    """The code sweep of one corner for the tracking bench's local steps: VGB of every code at each held power inside the range"""
+    inside = [(index, offset) for index, (offset, _, _, _) in enumerate(holds, 1) if offset <= 0]
+    missing = [code for code in SWEEP_CODES if code not in runs]
+    if missing:
+        raise driver.CharacterisationError(f"the code sweep at {first.corner} lacks codes {missing}")
+    rows = tuple(tuple(runs[code][f"vgb_hold{index}"] for index, _ in inside) for code in SWEEP_CODES)
+    try:
+        return trim.SweepCorner(
+            first.corner, first.threshold, first.offset, tuple(offset for _, offset in inside), rows
+        )
+    except trim.TrimError as error:
+        raise driver.CharacterisationError(str(error)) from None
 
 
 @dataclass(frozen=True)
 class KneeLine:
-    """The lines of node A at no input and under carrier against a_low, and their points"""
+    """The lines of node A at no input and under carrier against a_low at the knee code, their points and the first codes"""
 
     offset: float
     slope: float
     carrier_offset: float
     carrier_slope: float
     points: tuple[KneePoint, ...]
+    first_codes: tuple[FirstCode, ...] = ()
+
+    @property
+    def lines(self) -> tuple[float, float, float, float]:
+        """The two lines' offsets and slopes, as the network include carries them"""
+        return self.offset, self.slope, self.carrier_offset, self.carrier_slope
 
 
 def knee_line(points: Sequence[tuple[float, float]]) -> tuple[float, float]:

@@ -89,9 +89,10 @@ lmatch match rf_in {match_h:.6g}
 KNEE_LINE = """
 * Knee line and carrier line of the staircase codes
 * The tracking bench probes the two codes whose node A voltage at no input
-* brackets knee_line_offset + knee_line_slope x a_low, and predicts the
-* code whose node A under carrier at a_low reads carrier_line_offset +
-* carrier_line_slope x a_low.
+* brackets knee_line_offset + knee_line_slope x a_low, and finds the knee
+* code, whose node A under carrier at a_low reads carrier_line_offset +
+* carrier_line_slope x a_low. benches/code_sweep.control gives the offset
+* from the knee code to the first code.
 .param knee_line_offset={offset:.6g}
 .param knee_line_slope={slope:.6g}
 .param carrier_line_offset={carrier_offset:.6g}

@@ -30,18 +30,16 @@ GRID_DB = 0.05
 MEETING_AGREEMENT_DB = 0.01
 
 TRACKING_EXPECT = (
-    "supply", "input_top_dbm", "z_opt", "hold_count", "meeting_low_offset_db", "meeting_high_offset_db",
+    "supply", "input_top_dbm", "z_opt", "meeting_low_offset_db", "meeting_high_offset_db",
     "gate_0", "current_0", "bias_0", "load_0", "vgb_no_input_code7", "low_amplitude", "prediction_settled",
-    "predicted_code", "staircase_count", "staircase_reason", "candidate_first", "candidate_second",
+    "knee_code", "code_offset", "first_code_predicted", "first_code_forced", "candidate_first",
 )
 
+# What the deck prints after its first staircase, where its probes settled
+RULE_EXPECT = ("hold_count", "first_error_mv", "predicted_gain_mv", "staircase_count", "staircase_reason", "candidate_second")
 
 # Why the deck ran its staircases, by its staircase_reason
-STAIRCASE_REASONS = {
-    1: "the prediction lies clear of a midpoint",
-    2: "the prediction lies within a quarter of a code of a midpoint",
-    3: "the predicted code sits below V_low at no input",
-}
+STAIRCASE_REASONS = (1, 2, 3, 4)
 
 
 class PostError(Exception):
@@ -451,6 +449,39 @@ def choose(candidates: Sequence[Figures]) -> Figures:
     return min(candidates, key=lambda candidate: (candidate.gain_deviation_db, candidate.code))
 
 
+def staircase_notes(values: dict[str, float]) -> list[str]:
+    """Notes on the first code and on why the deck ran one staircase or two, failing on a reason it does not know"""
+    reason = values["staircase_reason"]
+    count = values["staircase_count"]
+    first, second = int(values["candidate_first"]), int(values["candidate_second"])
+    if reason not in STAIRCASE_REASONS or count != (1 if second < 0 else 2) or count != (2 if reason in (2, 3) else 1):
+        raise PostError(
+            f"the deck printed staircase_reason = {reason:g} with {count:g} staircases and a second code of {second}, "
+            "which its rule does not give"
+        )
+    notes = []
+    if values["first_code_forced"] >= 0:
+        notes.append(f"note: a study forced the first code to {first}")
+    else:
+        notes.append(
+            f"note: the probes under carrier put this die's knee at code {values['knee_code']:.2f}, and with the "
+            f"offset of {values['code_offset']:+.2f} to the best code its first code at {values['first_code_predicted']:.2f}, "
+            f"so code {first} ran first"
+        )
+    if reason == 1:
+        notes.append("note: 1 staircase ran, since no code next to the first is predicted better by more than the threshold")
+    if reason == 2:
+        notes.append(
+            f"note: 2 staircases ran, since code {second} was predicted {values['predicted_gain_mv']:.2f} mV better "
+            f"than code {first}"
+        )
+    if reason == 3:
+        notes.append(f"note: 2 staircases ran, since the lowest level of code {first} lies below V_low, so code {second} ran for the gain row")
+    if reason == 4:
+        notes.append(f"note: 1 staircase ran, and the lowest level of code {first} lies below V_low with no code above it")
+    return notes
+
+
 def tracking(folder: Path, root: Path) -> list[str]:
     """The figure lines of a tracking run"""
     values = read_log(folder / "run.log", TRACKING_EXPECT)
@@ -464,14 +495,11 @@ def tracking(folder: Path, root: Path) -> list[str]:
     ]
     if values["prediction_settled"] != 1:
         raise PostError("a probe hold at a_low moved node A by more than the drift rule allows, so no staircase ran")
+    missing = [name for name in RULE_EXPECT if name not in values]
+    if missing:
+        raise PostError(f"the deck printed no {', '.join(missing)} after its first staircase")
+    lines += staircase_notes(values)
     count = int(values["staircase_count"])
-    reason = STAIRCASE_REASONS.get(values["staircase_reason"])
-    if reason is None:
-        raise PostError(f"the deck printed staircase_reason = {values['staircase_reason']:g}, not one of 1 to 3")
-    lines.append(
-        f"note: the probes under carrier put this die at code {values['predicted_code']:.2f}, "
-        f"and {count} staircase{'s' if count != 1 else ''} ran, since {reason}"
-    )
 
     # Figures of each candidate
     candidates = []
@@ -494,6 +522,13 @@ def tracking(folder: Path, root: Path) -> list[str]:
         lines.append(f"vgb_hold{index} = {hold.vgb:.6g}")
     lines.append(f"least_rise_mv = {least_rise(holds) * 1e3:.6g}")
 
+    # Print each candidate's tracking error and gain deviation, for studies of the rule
+    for candidate in candidates:
+        error = candidate.tracking_error_mv
+        if error is not None:
+            lines.append(f"candidate_error_code{candidate.code}_mv = {error:.6g}")
+        lines.append(f"candidate_gain_deviation_code{candidate.code}_db = {candidate.gain_deviation_db:.6g}")
+
     # Print the chosen candidate, leaving out a figure that has no value
     for name in (
         "tracking_error_mv", "gain_deviation_db", "current_ratio", "residue_mv", "settling_us",
@@ -505,7 +540,8 @@ def tracking(folder: Path, root: Path) -> list[str]:
         else:
             lines.append(f"{name} = {value:.6g}")
     lines.append(f"trim_code = {chosen.code}")
-    lines.append(f"predicted_code = {values['predicted_code']:.6g}")
+    lines.append(f"knee_code = {values['knee_code']:.6g}")
+    lines.append(f"first_code_predicted = {values['first_code_predicted']:.6g}")
     lines.append(f"staircase_count = {count}")
     return lines
 

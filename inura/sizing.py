@@ -10,16 +10,14 @@ from pathlib import Path
 from scipy.optimize import minimize
 from scipy.stats import qmc
 
-from inura import block, driver, networks, ngspice, post, schematic
+from inura import block, driver, networks, ngspice, post, schematic, trim
 
 CORNERS = ("tt", "ss", "ff")
 
 # The tracking deck up to its staircase, which the evaluator runs as it is
 TRACKING_DECK = Path("benches", "tracking.sp")
 FRONT_END = "* Order the holds and write the staircase's envelope"
-FRONT_EXPECT = tuple(name for name in post.TRACKING_EXPECT if name != "hold_count") + tuple(
-    f"vgb_no_input_code{code}" for code in range(7)
-)
+FRONT_EXPECT = post.TRACKING_EXPECT + tuple(f"vgb_no_input_code{code}" for code in range(7))
 
 # Held powers in dB from the top, and the hold of each from the no-input point
 LEVEL_OFFSETS = tuple(-networks.LEVEL_STEP_DB * (networks.LEVELS - 1 - index) for index in range(networks.LEVELS))
@@ -42,7 +40,7 @@ class CornerResult:
     """One corner of an evaluation at the code that the post script's rule chose"""
 
     corner: str
-    predicted_code: float
+    first_code_predicted: float
     candidates: tuple[int, ...]
     figures: post.Figures
     holds: tuple[post.Hold, ...]
@@ -139,20 +137,14 @@ wrdata {WAVEFORM} v(vgb)"""
     )
 
 
-def candidates(values: dict[str, float], corner: str) -> tuple[int, ...]:
-    """The codes that the tracking deck's rule chose from its probes, failing where a probe moved"""
+def first_code(values: dict[str, float], corner: str) -> int:
+    """The first code that the tracking deck's rule chose from its probes, failing where a probe moved"""
     if values["prediction_settled"] != 1:
         raise SizingError(f"at {corner} a probe hold at a_low did not settle, so the rule chose no code")
-    codes = []
-    for name in ("candidate_first", "candidate_second"):
-        code = values[name]
-        if code != int(code) or not -1 <= code <= 7:
-            raise SizingError(f"at {corner} the front printed {name} = {code:g}, not a code or -1")
-        if code >= 0:
-            codes.append(int(code))
-    if not codes:
-        raise SizingError(f"at {corner} the rule chose no code")
-    return tuple(codes)
+    code = values["candidate_first"]
+    if code != int(code) or not 0 <= code <= 7:
+        raise SizingError(f"at {corner} the front printed candidate_first = {code:g}, not a code")
+    return int(code)
 
 
 def corner_holds(
@@ -173,10 +165,11 @@ def corner_holds(
 def evaluate(
     root: Path, corners: Sequence[str] = CORNERS, workers: int | None = None, top_current: bool = False
 ) -> Evaluation:
-    """Run the front of the tracking deck at each corner, then every held power of its codes in parallel.
+    """Run the front of the tracking deck at each corner, then every held power of its first code in parallel,
+    and of a second code where the deck's rule, in inura.trim, asks for one.
 
-    With TOP_CURRENT the second batch also holds the top level at ff, code
-    7, for the block's VDD current there.
+    With TOP_CURRENT the first batch of held powers also holds the top level
+    at ff, code 7, for the block's VDD current there.
     """
     root = Path(root)
     if top_current and TOP_CURRENT_CORNER not in corners:
@@ -191,18 +184,17 @@ def evaluate(
                                seconds=front_seconds)
     seconds += front_seconds
 
-    # Lay out the held powers of every candidate code
+    # Lay out the held powers of each corner's first code
     dies = {corner: post.die_from(values, squares) for corner, values in zip(corners, fronts)}
-    plans: dict[str, dict[int, list[str]]] = {}
+    offsets = {corner: held_offsets(values) for corner, values in zip(corners, fronts)}
+    plans: dict[str, dict[int, list[str]]] = {corner: {} for corner in corners}
     decks = []
     for corner, values in zip(corners, fronts):
-        offsets = held_offsets(values)
-        plans[corner] = {}
-        for code in candidates(values, corner):
-            powers = [power_deck(root, corner, code, index, offset, dies[corner].top_dbm)
-                      for index, offset in enumerate(offsets, 1)]
-            decks += powers
-            plans[corner][code] = [deck.name for deck in powers]
+        code = first_code(values, corner)
+        powers = [power_deck(root, corner, code, index, offset, dies[corner].top_dbm)
+                  for index, offset in enumerate(offsets[corner], 1)]
+        decks += powers
+        plans[corner][code] = [deck.name for deck in powers]
     top_deck = None
     if top_current:
         top_deck = power_deck(
@@ -215,6 +207,31 @@ def evaluate(
     runs = ngspice.run_decks(decks, root=root, workers=workers, seconds=power_seconds)
     seconds += power_seconds
     by_name = {deck.name: values for deck, values in zip(decks, runs)}
+
+    # Choose a second code by the tracking deck's rule, and hold its powers
+    try:
+        sweep = trim.read_sweep(root / trim.SWEEP_FILE)
+    except trim.TrimError as error:
+        raise SizingError(str(error)) from None
+    second_decks = []
+    for corner in corners:
+        (code, names), = plans[corner].items()
+        holds = corner_holds(root, names, [by_name[name] for name in names], code)
+        try:
+            decision = trim.decide(dies[corner], code, [hold.offset_db for hold in holds], [hold.vgb for hold in holds], sweep)
+        except trim.TrimError as error:
+            raise SizingError(f"at {corner}: {error}") from None
+        if decision.second >= 0:
+            powers = [power_deck(root, corner, decision.second, index, offset, dies[corner].top_dbm)
+                      for index, offset in enumerate(offsets[corner], 1)]
+            second_decks += powers
+            plans[corner][decision.second] = [deck.name for deck in powers]
+    if second_decks:
+        print(f"evaluate: {len(second_decks)} held powers of second codes", flush=True)
+        power_seconds = []
+        runs = ngspice.run_decks(second_decks, root=root, workers=workers, seconds=power_seconds)
+        seconds += power_seconds
+        by_name.update({deck.name: values for deck, values in zip(second_decks, runs)})
 
     # Score each corner's codes and choose among them
     results = []
@@ -229,7 +246,8 @@ def evaluate(
         no_input = tuple(values[f"vgb_no_input_code{code}"] for code in range(8))
         results.append(
             CornerResult(
-                corner, values["predicted_code"], tuple(scored), chosen, holds, post.least_rise(holds), die, no_input
+                corner, values["first_code_predicted"], tuple(scored), chosen, holds, post.least_rise(holds), die,
+                no_input,
             )
         )
         error = "none" if chosen.tracking_error_mv is None else f"{chosen.tracking_error_mv:.2f} mV"
@@ -294,7 +312,7 @@ def agreement(result: CornerResult, folder: Path) -> Agreement:
 
 def report(evaluation: Evaluation) -> str:
     """The figures of an evaluation, VGB at each held power and its cost, as text"""
-    lines = ["| Corner | Predicted code | Codes run | Chosen code | Tracking error (mV) | Gain deviation (dB) "
+    lines = ["| Corner | First code predicted | Codes run | Chosen code | Tracking error (mV) | Gain deviation (dB) "
              "| Current ratio | Residue (mV) | Bias current (uA) | Stress (V) | Least rise (mV) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in evaluation.corners:
@@ -302,7 +320,7 @@ def report(evaluation: Evaluation) -> str:
         error = "none" if figures.tracking_error_mv is None else f"{figures.tracking_error_mv:.2f}"
         codes = " and ".join(str(code) for code in result.candidates)
         lines.append(
-            f"| {result.corner} | {result.predicted_code:.2f} | {codes} | {figures.code} | {error} "
+            f"| {result.corner} | {result.first_code_predicted:.2f} | {codes} | {figures.code} | {error} "
             f"| {figures.gain_deviation_db:.3f} | {figures.current_ratio:.3f} | {figures.residue_mv:.2f} "
             f"| {figures.bias_current_ua:.1f} | {figures.stress_v:.3f} | {result.least_rise * 1e3:.2f} |"
         )

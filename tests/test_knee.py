@@ -84,41 +84,57 @@ def test_sweep_results_leave_an_unsettled_code_without_an_error():
     assert results[1].error is None and not results[1].usable(0.537)
 
 
-def test_best_node_a_at_the_vertex():
-    # Errors of 30, 24 and 26 mV at node A 1.08, 1.06 and 1.04 V. In steps u of
-    # 20 mV from 1.06 V the parabola is 24 + 2u + 4u^2 mV, whose vertex lies at
-    # u = -0.25, so node A is 1.055 V by hand.
-    code, error, node_a = knee.best_node_a(sweep([40, 30, 24, 26, 35]), 0.537)
-    print(f"best code {code}, {error * 1e3:.1f} mV, node A {node_a:.4f} V")
+def test_best_code_at_the_vertex():
+    # Errors of 30, 24 and 26 mV at codes 1, 2 and 3. In codes u from code 2
+    # the parabola is 24 - 2u + 4u^2 mV, whose vertex lies at u = 0.25, so
+    # the best code is 2.25 by hand.
+    code, error, best = knee.best_code(sweep([40, 30, 24, 26, 35]), 0.537)
+    print(f"best code {code}, {error * 1e3:.1f} mV, continuous {best:.4f}")
     assert (code, error) == (2, 0.024)
-    assert node_a == pytest.approx(1.055, abs=1e-9)
+    assert best == pytest.approx(2.25, abs=1e-9)
 
 
-def test_best_node_a_in_either_order():
+def test_best_code_in_either_order():
     results = sweep([40, 30, 24, 26, 35])
-    assert knee.best_node_a(results[::-1], 0.537) == knee.best_node_a(results, 0.537)
+    assert knee.best_code(results[::-1], 0.537) == knee.best_code(results, 0.537)
     # Unequal errors at the two ends pick the lesser in both orders
     for errors in ([20, 30, 40], [40, 30, 20]):
-        code, error, _ = knee.best_node_a(sweep(errors), 0.537)
-        assert error == pytest.approx(0.020, abs=1e-12) and code == errors.index(20)
+        code, error, best = knee.best_code(sweep(errors), 0.537)
+        assert error == pytest.approx(0.020, abs=1e-12) and code == errors.index(20) and best == code
+    # Unequal neighbours move the vertex to the lesser side in both orders
+    assert knee.best_code(sweep([26, 24, 30]), 0.537)[2] == pytest.approx(0.75, abs=1e-9)
+    assert knee.best_code(sweep([30, 24, 26]), 0.537)[2] == pytest.approx(1.25, abs=1e-9)
 
 
-def test_best_node_a_at_the_end_of_the_trim():
-    code, error, node_a = knee.best_node_a(sweep([21, 30, 40]), 0.537)
-    assert (code, node_a) == (0, 1.1)
+def test_best_code_at_the_end_of_the_trim():
+    code, error, best = knee.best_code(sweep([21, 30, 40]), 0.537)
+    assert (code, best) == (0, 0.0)
     assert error == pytest.approx(0.021, abs=1e-12)
 
 
-def test_best_node_a_leaves_out_unsettled_and_low_codes():
+def test_best_code_leaves_out_unsettled_and_low_codes():
     results = sweep([None, 30, 24, 26])
     results[2] = dataclasses.replace(results[2], lowest=0.5369)
-    code, error, node_a = knee.best_node_a(results, 0.537)
-    assert (code, node_a) == (3, 1.04)
+    code, error, best = knee.best_code(results, 0.537)
+    assert (code, best) == (3, 3.0)
     assert error == pytest.approx(0.026, abs=1e-12)
     with pytest.raises(driver.CharacterisationError):
-        knee.best_node_a(sweep([None, None]), 0.537)
+        knee.best_code(sweep([None, None]), 0.537)
     with pytest.raises(driver.CharacterisationError):
-        knee.best_node_a(sweep([20, 30], lowest=0.5), 0.537)
+        knee.best_code(sweep([20, 30], lowest=0.5), 0.537)
+
+
+# First code against the best code
+
+
+def test_first_codes_just_past_the_agreement():
+    knee.check_first_codes([knee.FirstCode("tt", 0.3477, 1.52, -0.52 + 0.1499, 1.0)])
+    knee.check_first_codes([knee.FirstCode("ss", 0.3994, 3.70, 0.3 - 0.1499, 4.0)])
+    for offset in (-0.52 + 0.1501, -0.52 - 0.1501):
+        with pytest.raises(driver.CharacterisationError, match="from the best code"):
+            knee.check_first_codes([knee.FirstCode("tt", 0.3477, 1.52, offset, 1.0)])
+    with pytest.raises(driver.CharacterisationError):
+        knee.check_first_codes([knee.FirstCode("tt", 0.3477, math.nan, 0.0, 1.0)])
 
 
 # Code sweep deck
@@ -158,28 +174,91 @@ def test_code_sweep_deck_without_a_top_level_fails(tmp_path):
 
 # Probe holds under carrier
 
-# Node A under carrier falling 22 mV a code, against node A at no input of sweep()
+# Node A under carrier falling 22 mV a code
 CARRIER = {code: 0.85 - 0.022 * code for code in range(8)}
 
 
-def test_carrier_at_between_codes_by_hand():
-    # Node A at no input of 1.055 V lies a quarter of the way from code 2 to code 3,
-    # so the reading is 0.85 V - 2.25 x 22 mV = 0.8005 V by hand
-    results = sweep([30] * 8)
-    reading = knee.carrier_at(results, CARRIER, 1.055)
+def test_at_code_between_codes_by_hand():
+    # A quarter of the way from code 2 to code 3 reads 0.85 V - 2.25 x 22 mV = 0.8005 V by hand
+    reading = knee.at_code(CARRIER, 2.25)
     print(f"node A under carrier {reading:.6f} V")
     assert reading == pytest.approx(0.8005, abs=1e-12)
-    assert knee.carrier_at(results[::-1], CARRIER, 1.055) == pytest.approx(reading, abs=1e-15)
-    assert knee.carrier_at(results, CARRIER, 1.04) == pytest.approx(CARRIER[3], abs=1e-12)
+    assert knee.at_code(CARRIER, 3.0) == pytest.approx(CARRIER[3], abs=1e-12)
+    assert knee.at_code(CARRIER, 7.0) == pytest.approx(CARRIER[7], abs=1e-12)
 
 
-def test_carrier_at_outside_the_codes_fails():
-    results = sweep([30] * 8)
-    for node_a in (1.1001, 0.9599):
+def test_at_code_outside_the_codes_fails():
+    for code in (-0.01, 7.01):
         with pytest.raises(driver.CharacterisationError, match="outside the codes"):
-            knee.carrier_at(results, CARRIER, node_a)
+            knee.at_code(CARRIER, code)
     with pytest.raises(driver.CharacterisationError):
-        knee.carrier_at(results, {2: 0.8}, 1.055)
+        knee.at_code({2: 0.8}, 2.0)
+
+
+# The clamp's injection at a_low, falling from 40 nA at code 0 by 10 nA a code
+INJECTIONS = {code: 40e-9 - 10e-9 * code if code < 4 else 0.2e-9 for code in range(8)}
+
+
+def test_knee_code_by_hand():
+    # Code 3 injects 10 nA exactly, so the knee code is 3. With 2.5 nA more
+    # at codes 0 to 3, 10 nA lies 2.5 of the 12.3 nA from code 3 to code 4.
+    assert knee.knee_code(INJECTIONS) == pytest.approx(3.0, abs=1e-12)
+    shifted = {code: value + 2.5e-9 if code < 4 else value for code, value in INJECTIONS.items()}
+    assert knee.knee_code(shifted) == pytest.approx(3 + 2.5 / 12.3, abs=1e-9)
+
+
+def test_knee_code_just_past_the_knee_current():
+    # Code 2 injects just above or just below 10 nA, and code 3 5 nA
+    for current, code in ((10.001e-9, 2.0), (9.999e-9, 1.0)):
+        injections = {0: 30e-9, 1: 20e-9, 2: current, 3: 5e-9, 4: 1e-9}
+        found = knee.knee_code(injections)
+        print(f"code 2 at {current * 1e9:.3f} nA: knee code {found:.6f}")
+        assert math.floor(found) == code
+
+
+def test_knee_code_takes_the_current_of_either_sign():
+    assert knee.knee_code({0: -30e-9, 1: -20e-9, 2: -5e-9}) == pytest.approx(1.0 + 10 / 15, abs=1e-9)
+
+
+def test_knee_code_beyond_the_range_fails():
+    with pytest.raises(driver.CharacterisationError, match="below a_low at every code"):
+        knee.knee_code({code: 5e-9 for code in range(8)})
+    with pytest.raises(driver.CharacterisationError, match="above a_low at every code"):
+        knee.knee_code({code: 50e-9 for code in range(8)})
+    with pytest.raises(driver.CharacterisationError):
+        knee.knee_code({0: 30e-9, 2: 5e-9})
+    with pytest.raises(driver.CharacterisationError):
+        knee.knee_code({0: 30e-9, 1: math.nan})
+
+
+# Node A at no input of sweep() by code, and lines that put the knee line at 1.045 V and the carrier line at 0.79 V at a_low 0.2 V
+DETECTOR = {code: 1.1 - 0.02 * code for code in range(8)}
+LINES = (1.045 - 0.5 * 0.2, 0.5, 0.79 - 0.25 * 0.2, 0.25)
+
+
+def test_deck_knee_code_by_hand():
+    # The knee line's 1.045 V lies between codes 2 (1.06 V) and 3 (1.04 V),
+    # so the deck probes codes 2 and 3, reads 0.806 and 0.784 V, and 0.79 V
+    # lies 16 of 22 mV past code 2: code 2.727 by hand
+    found = knee.deck_knee_code(DETECTOR, CARRIER, LINES, 0.2)
+    print(f"deck's knee code {found:.6f}")
+    assert found == pytest.approx(2 + 16 / 22, abs=1e-9)
+
+
+def test_deck_knee_code_at_the_end_pairs():
+    # A knee line above code 0's node A probes codes 0 and 1, and one below code 7's probes 6 and 7
+    high = (1.2 - 0.5 * 0.2, 0.5, LINES[2], LINES[3])
+    assert knee.deck_knee_code(DETECTOR, CARRIER, high, 0.2) == pytest.approx((0.85 - 0.79) / 0.022, abs=1e-9)
+    low = (0.9 - 0.5 * 0.2, 0.5, LINES[2], LINES[3])
+    assert knee.deck_knee_code(DETECTOR, CARRIER, low, 0.2) == pytest.approx(6 + (CARRIER[6] - 0.79) / 0.022, abs=1e-9)
+
+
+def test_deck_knee_code_of_garbled_readings_fails():
+    with pytest.raises(driver.CharacterisationError):
+        knee.deck_knee_code({code: DETECTOR[code] for code in range(7)}, CARRIER, LINES, 0.2)
+    flat = {**CARRIER, 3: CARRIER[2]}
+    with pytest.raises(driver.CharacterisationError, match="does not fall"):
+        knee.deck_knee_code(DETECTOR, flat, LINES, 0.2)
 
 
 @pytest.mark.parametrize("drift, settles", [(0.499e-3, True), (-0.499e-3, True), (0.501e-3, False), (-0.501e-3, False)])
@@ -207,4 +286,12 @@ def test_probe_deck_holds_a_low_from_the_no_input_point(tmp_path):
     tail = 0.15e-6 - 20 / 2.4e9
     assert f"meas tran probe_a avg v(xdut.a) from={tail:.6g} to=1.5e-07" in deck.text
     assert f"meas tran probe_early avg v(xdut.a) from={tail - 60e-9:.6g} to=9e-08" in deck.text
-    assert deck.expect == ("probe_a", "probe_early") and deck.corner == "ff"
+    assert f"meas tran probe_clamp avg {knee.CLAMP_CURRENT} from={tail:.6g} to=1.5e-07" in deck.text
+    assert f".save all {knee.CLAMP_CURRENT}" in deck.text
+    assert deck.expect == ("probe_a", "probe_early", "probe_clamp") and deck.corner == "ff"
+
+
+def test_probe_injections_refuse_a_value_that_is_not_finite():
+    assert knee.probe_injections({0: {"probe_clamp": 2e-8}}, "tt") == {0: 2e-8}
+    with pytest.raises(driver.CharacterisationError):
+        knee.probe_injections({0: {"probe_clamp": math.inf}}, "tt")

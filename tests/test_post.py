@@ -683,8 +683,9 @@ def run_log(printed: dict[str, dict[str, float]]) -> str:
 
     # No-input operating points and candidates
     lines += [f"vgb_no_input_code{code} = {0.509 + 0.012 * code:g}" for code in range(8)]
-    lines += ["prediction_settled = 1", "predicted_code = 4.5", "staircase_count = 2", "staircase_reason = 2"]
-    lines += ["candidate_first = 4", "candidate_second = 5"]
+    lines += ["prediction_settled = 1", "knee_code = 4.6", "code_offset = -0.45", "first_code_predicted = 4.15"]
+    lines += ["first_code_forced = -1", "candidate_first = 4", "first_error_mv = 30", "predicted_gain_mv = 4.5"]
+    lines += ["staircase_count = 2", "staircase_reason = 2", "candidate_second = 5"]
 
     # Measures of each staircase, in the form of meas
     for values in printed.values():
@@ -724,10 +725,15 @@ def test_tracking_run_prints_each_figure_once(run):
         assert names.count(name) == 1, name
     notes = [line for line in lines if line.startswith("note:")]
     assert notes == [
-        "note: the probes under carrier put this die at code 4.50, and 2 staircases ran, "
-        "since the prediction lies within a quarter of a code of a midpoint"
+        "note: the probes under carrier put this die's knee at code 4.60, and with the offset of -0.45 to the best "
+        "code its first code at 4.15, so code 4 ran first",
+        "note: 2 staircases ran, since code 5 was predicted 4.50 mV better than code 4",
     ]
-    assert figure_values(lines)["staircase_count"] == 2 and figure_values(lines)["predicted_code"] == 4.5
+    found = figure_values(lines)
+    assert found["staircase_count"] == 2 and found["knee_code"] == 4.6 and found["first_code_predicted"] == 4.15
+    assert found["candidate_error_code4_mv"] == pytest.approx(30.0, abs=0.05)
+    assert found["candidate_error_code5_mv"] == pytest.approx(25.0, abs=0.05)
+    assert found["candidate_gain_deviation_code5_db"] == found["gain_deviation_db"]
 
 
 def test_tracking_run_against_hand_figures(run):
@@ -779,7 +785,7 @@ def test_tracking_run_with_one_staircase(run, tmp_path):
     # Keep code 4 alone, as a clear prediction runs it
     folder, _ = run
     text = (folder / "run.log").read_text()
-    text = text.replace("predicted_code = 4.5", "predicted_code = 4.1").replace("staircase_count = 2", "staircase_count = 1")
+    text = text.replace("staircase_count = 2", "staircase_count = 1").replace("predicted_gain_mv = 4.5", "predicted_gain_mv = 0")
     text = text.replace("staircase_reason = 2", "staircase_reason = 1")
     (tmp_path / "run.log").write_text(text.replace("candidate_second = 5", "candidate_second = -1"))
     shutil.copy(folder / "vgb_code4.txt", tmp_path)
@@ -787,9 +793,23 @@ def test_tracking_run_with_one_staircase(run, tmp_path):
     print("\n".join(lines))
     assert figure_values(lines)["trim_code"] == 4
     assert figure_values(lines)["tracking_error_mv"] == pytest.approx(30.0, abs=0.05)
-    assert [line for line in lines if line.startswith("note:")] == [
-        "note: the probes under carrier put this die at code 4.10, and 1 staircase ran, "
-        "since the prediction lies clear of a midpoint"
+    assert [line for line in lines if line.startswith("note:")][1:] == [
+        "note: 1 staircase ran, since no code next to the first is predicted better by more than the threshold"
+    ]
+
+
+def test_tracking_run_notes_a_code_below_v_low_and_a_forced_code(run, tmp_path):
+    # The deck ran code 5 for the gain row, and a study forced code 4 first
+    folder, _ = run
+    text = (folder / "run.log").read_text().replace("staircase_reason = 2", "staircase_reason = 3")
+    (tmp_path / "run.log").write_text(text.replace("first_code_forced = -1", "first_code_forced = 4"))
+    for code in RUN_LEVELS:
+        shutil.copy(folder / f"vgb_code{code}.txt", tmp_path)
+    notes = [line for line in post.tracking(tmp_path, PROJECT) if line.startswith("note:")]
+    print(notes)
+    assert notes[:2] == [
+        "note: a study forced the first code to 4",
+        "note: 2 staircases ran, since the lowest level of code 4 lies below V_low, so code 5 ran for the gain row",
     ]
 
 
@@ -797,10 +817,18 @@ def test_tracking_run_with_one_staircase(run, tmp_path):
     "old, new, message",
     [
         ("prediction_settled = 1", "prediction_settled = 0", "probe hold"),
-        ("staircase_reason = 2", "staircase_reason = 4", "staircase_reason"),
+        ("staircase_reason = 2", "staircase_reason = 5", "staircase_reason"),
         ("staircase_reason = 2", "staircase_reason = 0", "staircase_reason"),
+        ("staircase_reason = 2", "staircase_reason = 1", "staircase_reason"),
+        ("staircase_reason = 2", "staircase_reason = 4", "staircase_reason"),
+        ("staircase_count = 2", "staircase_count = 1", "staircase_reason"),
+        ("candidate_second = 5", "", "candidate_second"),
+        ("first_error_mv = 30", "", "first_error_mv"),
     ],
-    ids=["unsettled", "reason_past_3", "no_reason"],
+    ids=[
+        "unsettled", "reason_past_4", "no_reason", "one_staircase_reason_with_two", "no_code_above_with_two",
+        "count_against_the_second", "missing_second", "missing_first_error",
+    ],
 )
 def test_tracking_run_with_a_bad_prediction_fails(run, tmp_path, old, new, message):
     folder, _ = run
@@ -888,7 +916,7 @@ def test_read_log_of_the_run(run):
         lambda text: text.replace("z_opt = 11.1", "z_opt = eleven"),
         lambda text: text.replace("ngspice-45 done", "Error: no such vector v(vgb)\nngspice-45 done"),
         lambda text: "\n".join(text.splitlines()[: len(text.splitlines()) // 2]),
-        lambda text: text.replace("candidate_second = 5\n", ""),
+        lambda text: text.replace("candidate_first = 4\n", ""),
         lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("meeting_low_offset_db")),
         lambda text: text.replace("meeting_high_offset_db = -", "meeting_high_offset_db = -1.0x"),
     ],

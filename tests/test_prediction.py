@@ -1,4 +1,4 @@
-"""Probe codes and the staircase codes predicted under carrier"""
+"""Probe codes and the first code predicted under carrier"""
 
 from pathlib import Path
 
@@ -33,11 +33,6 @@ UNEVEN = (1.095, 1.073, 1.040, 1.052, 1.011, 1.030, 0.971, 0.952)
 # Node A under carrier at a_low of the same die, by code
 CARRIER = (0.8457, 0.8192, 0.7950, 0.7722, 0.7505, 0.7297, 0.7096, 0.6900)
 
-# VGB at no input of the same die, by code, all above its V_low of 0.5369 V
-CODES = (0.5379, 0.5406, 0.5435, 0.5465, 0.5497, 0.5530, 0.5564, 0.5600)
-
-# The same die with its floor 7 mV lower, so codes 0 to 2 lie below V_low
-LOW_FLOOR = tuple(value - 0.007 for value in CODES)
 
 
 def run_rule(tmp_path, name, control, vectors, constants, expect) -> dict[str, float]:
@@ -98,67 +93,87 @@ def test_probe_codes_with_a_short_reading_fail(tmp_path):
     assert "detector must hold 8 values" in caught.value.line
 
 
-# Staircase codes from the probes
+# First code from the probes
 
 PREDICTION_EXPECT = (
-    "prediction_settled", "carrier_target", "predicted_code", "candidates_raised", "staircase_count",
-    "staircase_reason", "candidate_first", "candidate_second",
+    "prediction_settled", "carrier_target", "knee_code", "code_offset", "first_code_predicted", "first_code_forced",
+    "candidate_first",
 )
 
 
-def predict(tmp_path, name, target, probes=(3, 4), carrier=CARRIER, drift=(0.0,) * 8, codes=CODES, lower="0.5369", leave_out=""):
-    """The prediction with the carrier line's target at TARGET, and the staircase codes"""
+def predict(
+    tmp_path, name, target, probes=(3, 4), carrier=CARRIER, drift=(0.0,) * 8, offsets=(0.0, 0.0, 0.0),
+    weights=(0.0, 1.0, 0.0), forced="-1", leave_out="",
+):
+    """The prediction with the carrier line's target at TARGET, the corners' offsets and weights, and the first code"""
     constants = {
         "probe_first": str(probes[0]), "probe_second": str(probes[1]), "carrier_line_offset": target,
-        "carrier_line_slope": "0", "low_amplitude": "0.184", "lower": lower, "drift_limit": "0.5e-3",
+        "carrier_line_slope": "0", "low_amplitude": "0.184", "drift_limit": "0.5e-3", "first_code_forced": forced,
     }
     constants = {key: value for key, value in constants.items() if key != leave_out}
-    vectors = {"carrier": carrier, "carrier_drift": drift, "codes": codes}
+    vectors = {"carrier": carrier, "carrier_drift": drift, "sweep_code_offset": offsets, "sweep_weight": weights}
     return run_rule(tmp_path, f"predict_{name}", PREDICTION, vectors, constants, PREDICTION_EXPECT)
 
 
-def staircases(values):
-    return values["staircase_count"], values["candidate_first"], values["candidate_second"]
-
-
-def test_clear_prediction_runs_one_staircase(tmp_path):
-    # 0.7700 V lies 2.2 of 21.7 mV past code 3, so the code is 3.101 and 3 runs alone
+def test_clear_prediction_runs_the_nearest_code(tmp_path):
+    # 0.7700 V lies 2.2 of 21.7 mV past code 3, so the knee code is 3.101 and 3 runs first
     values = predict(tmp_path, "clear", "0.77")
-    assert values["predicted_code"] == pytest.approx(3 + 0.0022 / 0.0217, abs=1e-5)
-    assert staircases(values) == (1, 3, -1) and values["staircase_reason"] == 1
+    assert values["knee_code"] == pytest.approx(3 + 0.0022 / 0.0217, abs=1e-5)
+    assert values["candidate_first"] == 3
     values = predict(tmp_path, "clear_above", "0.7527")
-    assert staircases(values) == (1, 4, -1)
+    assert values["candidate_first"] == 4
 
 
-def test_prediction_near_the_midpoint_runs_two(tmp_path):
-    # 0.7614 V lies 10.8 of 21.7 mV past code 3, code 3.498
-    values = predict(tmp_path, "midpoint", "0.7614")
-    assert staircases(values) == (2, 3, 4) and values["staircase_reason"] == 2
+def test_offset_moves_the_first_code(tmp_path):
+    # The knee code 3.101 less 0.52 is 2.581, which runs code 3, and less 0.7 is 2.401, which runs code 2
+    values = predict(tmp_path, "offset_small", "0.77", offsets=(0.0, -0.52, 0.0))
+    assert values["first_code_predicted"] == pytest.approx(3 + 0.0022 / 0.0217 - 0.52, abs=1e-5)
+    assert values["candidate_first"] == 3
+    assert predict(tmp_path, "offset_large", "0.77", offsets=(0.0, -0.7, 0.0))["candidate_first"] == 2
+
+
+def test_offset_weighs_the_corners(tmp_path):
+    # Offsets of -0.2, -0.5 and 0.3 at weights 0, 0.75 and 0.25 give -0.3 by hand
+    values = predict(tmp_path, "weighed", "0.77", offsets=(-0.2, -0.5, 0.3), weights=(0.0, 0.75, 0.25))
+    assert values["code_offset"] == pytest.approx(-0.3, abs=1e-9)
+    assert values["candidate_first"] == 3
 
 
 # Probe readings 100 mV apart, so the target sets the fraction exactly
 EVEN = (0.9, 0.9, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4)
 
 
-@pytest.mark.parametrize(
-    "fraction, expected",
-    [(0.2499, (1, 3, -1)), (0.2501, (2, 3, 4)), (0.7499, (2, 3, 4)), (0.7501, (1, 4, -1))],
-)
-def test_prediction_just_past_a_quarter_code(tmp_path, fraction, expected):
+@pytest.mark.parametrize("fraction, expected", [(0.4999, 3), (0.5001, 4), (0.5, 4)])
+def test_first_code_just_past_a_half_code(tmp_path, fraction, expected):
     values = predict(tmp_path, f"fraction_{round(fraction * 1e4)}", f"{0.8 - 0.1 * fraction:.6f}", carrier=EVEN)
-    assert values["predicted_code"] == pytest.approx(3 + fraction, abs=1e-5)
-    assert staircases(values) == expected
+    assert values["first_code_predicted"] == pytest.approx(3 + fraction, abs=1e-5)
+    assert values["candidate_first"] == expected
 
 
 def test_prediction_beyond_the_probes(tmp_path):
     # Probes at codes 0 and 1, and the target 1.9 codes on, 0.4 codes before, or past code 7
     values = predict(tmp_path, "beyond", f"{CARRIER[0] - 1.9 * (CARRIER[0] - CARRIER[1]):.6f}", probes=(0, 1))
-    assert staircases(values) == (1, 2, -1)
+    assert values["candidate_first"] == 2
     values = predict(tmp_path, "before_code_0", f"{CARRIER[0] + 0.4 * (CARRIER[0] - CARRIER[1]):.6f}", probes=(0, 1))
-    assert values["predicted_code"] == pytest.approx(-0.4, abs=1e-5)
-    assert staircases(values) == (1, 0, -1)
+    assert values["knee_code"] == pytest.approx(-0.4, abs=1e-5)
+    assert values["candidate_first"] == 0
     values = predict(tmp_path, "past_code_7", "0.6", probes=(6, 7))
-    assert staircases(values) == (1, 7, -1)
+    assert values["candidate_first"] == 7
+    values = predict(tmp_path, "offset_past_code_7", "0.7", probes=(6, 7), offsets=(0.0, 2.0, 0.0))
+    assert values["candidate_first"] == 7
+
+
+def test_forced_first_code(tmp_path):
+    values = predict(tmp_path, "forced", "0.77", forced="5")
+    assert (values["candidate_first"], values["first_code_forced"]) == (5, 5)
+    assert values["knee_code"] == pytest.approx(3 + 0.0022 / 0.0217, abs=1e-5)
+
+
+@pytest.mark.parametrize("forced", ["8", "2.5"])
+def test_garbled_forced_code_fails(tmp_path, forced):
+    with pytest.raises(NgspiceError) as caught:
+        predict(tmp_path, f"forced_{forced.replace('.', '_')}", "0.77", forced=forced)
+    assert "first_code_forced" in caught.value.line
 
 
 @pytest.mark.parametrize("drift, settled", [(0.499e-3, 1), (-0.499e-3, 1), (0.501e-3, 0), (-0.501e-3, 0)])
@@ -167,38 +182,7 @@ def test_probe_hold_just_past_the_drift_limit(tmp_path, drift, settled):
     moving[4] = drift
     values = predict(tmp_path, f"drift_{'up' if drift > 0 else 'down'}_{abs(round(drift * 1e6))}", "0.77", drift=moving)
     assert values["prediction_settled"] == settled
-    assert staircases(values) == ((1, 3, -1) if settled else (0, -1, -1))
-    assert values["staircase_reason"] == settled
-
-
-def test_code_below_v_low_runs_with_the_code_above(tmp_path):
-    # The prediction gives code 2, whose VGB at no input lies below V_low, so codes 2 and 3 run
-    values = predict(tmp_path, "low_floor", "0.7960", probes=(1, 2), codes=LOW_FLOOR)
-    assert staircases(values) == (2, 2, 3)
-    assert (values["staircase_reason"], values["candidates_raised"]) == (3, 0)
-
-
-def test_floor_just_at_v_low_keeps_one_code(tmp_path):
-    # Code 2 sits exactly on V_low, which holds, and 1 mV below it, which adds code 3
-    values = predict(tmp_path, "at_v_low", "0.7960", probes=(1, 2), codes=LOW_FLOOR, lower="codes[2]")
-    assert (staircases(values), values["staircase_reason"]) == ((1, 2, -1), 1)
-    values = predict(tmp_path, "below_v_low", "0.7960", probes=(1, 2), codes=LOW_FLOOR, lower="codes[2] + 0.001")
-    assert (staircases(values), values["staircase_reason"]) == ((2, 2, 3), 3)
-
-
-def test_pair_below_v_low_is_raised(tmp_path):
-    # A midpoint pair of codes 1 and 2 with code 2 below V_low moves up to codes 2 and 3
-    values = predict(tmp_path, "pair_low", f"{CARRIER[1] - 0.5 * (CARRIER[1] - CARRIER[2]):.6f}", probes=(1, 2), codes=LOW_FLOOR)
-    assert staircases(values) == (2, 2, 3)
-    assert (values["staircase_reason"], values["candidates_raised"]) == (2, 1)
-
-
-def test_every_code_below_v_low_stops_at_code_7(tmp_path):
-    values = predict(tmp_path, "all_low", "0.68", probes=(6, 7), lower="0.6")
-    assert staircases(values) == (1, 7, -1)
-    values = predict(tmp_path, "all_low_pair", "0.77", lower="0.6")
-    assert staircases(values) == (2, 6, 7)
-    assert values["candidates_raised"] == 3
+    assert values["candidate_first"] == (3 if settled else -1)
 
 
 def test_garbled_probe_readings_fail(tmp_path):
@@ -213,9 +197,14 @@ def test_garbled_probe_readings_fail(tmp_path):
     with pytest.raises(NgspiceError) as caught:
         predict(tmp_path, "apart", "0.77", probes=(3, 5))
     assert "neighbouring" in caught.value.line
+    with pytest.raises(NgspiceError) as caught:
+        predict(tmp_path, "uneven_corners", "0.77", offsets=(0.0, 0.0))
+    assert "one value for each corner" in caught.value.line
 
 
-@pytest.mark.parametrize("name", ["carrier_line_offset", "low_amplitude", "lower", "drift_limit", "probe_first"])
+@pytest.mark.parametrize(
+    "name", ["carrier_line_offset", "low_amplitude", "drift_limit", "probe_first", "first_code_forced"]
+)
 def test_prediction_without_a_constant_fails(tmp_path, name):
     with pytest.raises(NgspiceError):
         predict(tmp_path, f"without_{name}", "0.77", leave_out=name)

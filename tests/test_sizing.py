@@ -67,29 +67,20 @@ def test_held_offsets_refuse_a_garbled_or_missing_meeting(values):
         sizing.held_offsets(values)
 
 
-@pytest.mark.parametrize(
-    "first, second, codes",
-    [(2, -1, (2,)), (4, 5, (4, 5)), (0, -1, (0,)), (6, 7, (6, 7))],
-)
-def test_candidates_take_the_rule_s_codes(first, second, codes):
-    values = {"prediction_settled": 1, "candidate_first": first, "candidate_second": second}
-    assert sizing.candidates(values, "tt") == codes
+@pytest.mark.parametrize("first", [0, 2, 7])
+def test_first_code_takes_the_rule_s_code(first):
+    values = {"prediction_settled": 1, "candidate_first": first}
+    assert sizing.first_code(values, "tt") == first
 
 
 @pytest.mark.parametrize(
-    "settled, first, second, message",
-    [
-        (0, 2, -1, "did not settle"),
-        (1, 2.5, -1, "not a code"),
-        (1, 8, -1, "not a code"),
-        (1, 3, -2, "not a code"),
-        (1, -1, -1, "no code"),
-    ],
+    "settled, first, message",
+    [(0, 2, "did not settle"), (1, 2.5, "not a code"), (1, 8, "not a code"), (1, -1, "not a code")],
 )
-def test_candidates_refuse_an_unsettled_probe_or_a_garbled_code(settled, first, second, message):
-    values = {"prediction_settled": settled, "candidate_first": first, "candidate_second": second}
+def test_first_code_refuses_an_unsettled_probe_or_a_garbled_code(settled, first, message):
+    values = {"prediction_settled": settled, "candidate_first": first}
     with pytest.raises(sizing.SizingError, match=message):
-        sizing.candidates(values, "tt")
+        sizing.first_code(values, "tt")
 
 
 def test_front_deck_stops_before_the_staircase():

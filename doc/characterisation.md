@@ -1,8 +1,8 @@
 # Characterisation
 
-This page gives the driver's large-signal line, its bias limits and gain at every corner of the kit's cornerMOSlv library, the ideal networks of the benches, and the headroom of the block at tt, ss and ff. `inura characterise` writes it, together with `benches/network.inc` and `benches/characterisation.toml`, so do not edit it by hand. Run the command again after you change a schematic.
+This page gives the driver's large-signal line, its bias limits and gain at every corner of the kit's cornerMOSlv library, the ideal networks of the benches, and the headroom of the block at tt, ss and ff. `inura characterise` writes it, together with `benches/network.inc`, `benches/code_sweep.control` and `benches/characterisation.toml`, so do not edit it by hand. Run the command again after you change a schematic.
 
-The figures below come from `inura characterise` run on 2026-12-24 on the schematics in `cells/`, with the shared settings (reltol 1e-4, KLU and a step of one 32nd of the carrier period).
+The figures below come from `inura characterise` run on 2026-12-25 on the schematics in `cells/`, with the shared settings (reltol 1e-4, KLU and a step of one 32nd of the carrier period).
 
 ## The driver's line and limits
 
@@ -67,41 +67,55 @@ The first line places the knee of the floor clamp. At low input the clamp holds 
 
 The M1 margin is the drain of one M1 unit less its degenerated source and its V_DSsat.
 
-## Knee line and carrier line (staircase codes)
+## Knee code, first code and local steps (staircase codes)
 
 The floor clamp holds VGB near its floor at no input, so VGB alone tells the trim codes apart poorly. The knee of a code is set by the detector's current under carrier, which node A shows as the drop across R1. A lower node A, from a higher code, leaves the floor at a smaller amplitude. Node A at no input can't see the gate swing of the detector, which capacitance at DETECTOR_GATE changes, so the tracking bench reads node A under carrier at the die's own a_low.
 
-The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. The optimum is the best code, or, where both of its neighbours count, the vertex of the parabola through the three errors against node A at no input. The step also holds the corner's a_low for 0.15 us from the no-input point at every code, as the tracking bench does, and reads node A over the last 20 cycles. A hold whose node A moves by more than 0.5 mV over its last 60 ns ends the step with an error. Node A under carrier at the optimum is interpolated between the two codes around it.
+The step runs the tracking bench's staircase at every code at tt, ss and ff, with the nine levels, the corner's two meeting powers and the level 6 dB above the top, and computes each code's tracking error with the post script's own rule. A code counts where every level settles and VGB never falls below V_low, so that the gain row holds. The best code is the one with the least error. Where both of its neighbours count, the best code taken as continuous is the vertex of the parabola through the three errors against the code, and elsewhere it is the best whole code.
 
-Two least-squares lines through the three corners follow, each as offset + slope x a_low. The knee line gives node A at no input at the optimum, and the carrier line node A under carrier. `benches/network.inc` carries both.
+The step also holds the corner's a_low for 0.15 us from the no-input point at every code, as the tracking bench does, and reads node A and the floor clamp's injection through XMCL6 over the last 20 cycles. A hold whose node A moves by more than 0.5 mV over its last 60 ns ends the step with an error. The knee code is the code, taken as continuous, at which the injection falls to 10 nA, interpolated linearly in the current between the two codes around it. That code places the knee at a_low. Node A at no input and under carrier are interpolated there.
+
+Two least-squares lines through the three corners follow, each as offset + slope x a_low. The knee line gives node A at no input at the knee code, and the carrier line node A under carrier. `benches/network.inc` carries both.
 
 | Parameter | Value |
 |---|---|
-| `knee_line_offset` | 672.94 mV |
-| `knee_line_slope` | 2020.42 mV/V |
-| `carrier_line_offset` | 648.75 mV |
-| `carrier_line_slope` | 709.92 mV/V |
+| `knee_line_offset` | 792.45 mV |
+| `knee_line_slope` | 1154.11 mV/V |
+| `carrier_line_offset` | 799.51 mV |
+| `carrier_line_slope` | -352.50 mV/V |
 
-The tracking bench probes the first code whose node A at no input lies at or above the knee line's value at the die's a_low, and the next code, or the end pair where no pair brackets it. It holds a_low at both probe codes and interpolates, between their readings under carrier, the code whose reading meets the carrier line's value. It runs the staircase at the nearest code, or at both neighbours where the predicted code lies within a quarter of a code of their midpoint. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, since such a code may miss the gain row.
+The knee code is not the best code, since the error where the target meets V_high moves with the code too (review finding M1). The step therefore finds at each corner the knee code that the tracking bench's own rule gives from these probes, and the offset from it to the best code, so that the knee code plus the offset lands on the best code. The check fails where it lands more than 0.15 of a code away. `benches/code_sweep.control` carries each corner's offset with the stage's V_i. The tracking bench weighs the corners' offsets linearly in its own fitted V_i between the two corners around it, or takes the end corner beyond them, and runs first the nearest code to its knee code plus that offset.
 
-| Corner | a_low (V) | Best code | Its tracking error (mV) | Node A at no input at the optimum (V) | Node A under carrier at the optimum (V) |
-|---|---|---|---|---|---|
-| tt | 0.1851 | 1 | 23.6 | 1.0601 | 0.7943 |
-| ss | 0.1660 | 4 | 29.2 | 1.0015 | 0.7594 |
-| ff | 0.2049 | 0 | 24.6 | 1.0804 | 0.7873 |
+| Corner | a_low (V) | Knee code | Node A at no input there (V) | Node A under carrier there (V) | The deck's knee code | Offset | First code | Best code | Best whole code, its error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.1851 | 3.373 | 1.0048 | 0.7329 | 3.316 | -2.316 | 1.000 | 1.000 | 1, 23.6 mV |
+| ss | 0.1660 | 4.807 | 0.9846 | 0.7417 | 4.839 | -0.839 | 4.000 | 4.000 | 4, 29.2 mV |
+| ff | 0.2049 | 1.983 | 1.0295 | 0.7280 | 2.007 | -2.007 | 0.000 | 0.000 | 0, 24.6 mV |
 
 The code sweep and the probe holds behind the lines are below.
 
-| Code | Node A (V) tt | under carrier (V) tt | error (mV) tt | Node A (V) ss | under carrier (V) ss | error (mV) ss | Node A (V) ff | under carrier (V) ff | error (mV) ff |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.0847 | 0.8239 | 29.6, below V_low | 1.0898 | 0.8597 | 42.6, below V_low | 1.0804 | 0.7873 | 24.6 |
-| 1 | 1.0601 | 0.7943 | 23.6 | 1.0667 | 0.8317 | 33.9, below V_low | 1.0543 | 0.7560 | 30.8 |
-| 2 | 1.0364 | 0.7672 | 27.2 | 1.0445 | 0.8060 | 27.2, below V_low | 1.0291 | 0.7275 | 43.6 |
-| 3 | 1.0133 | 0.7418 | 35.8 | 1.0227 | 0.7821 | 24.2, below V_low | 1.0045 | 0.7009 | 55.5 |
-| 4 | 0.9907 | 0.7179 | 47.4 | 1.0015 | 0.7594 | 29.2 | 0.9805 | 0.6758 | 66.7 |
-| 5 | 0.9684 | 0.6948 | 58.4 | 0.9806 | 0.7375 | 38.7 | 0.9569 | 0.6517 | 78.2 |
-| 6 | 0.9465 | 0.6726 | 68.8 | 0.9600 | 0.7164 | 49.3 | 0.9336 | 0.6285 | 89.0 |
-| 7 | 0.9249 | 0.6511 | 78.8 | 0.9396 | 0.6959 | 59.4 | 0.9106 | 0.6058 | 99.4 |
+| Code | Node A (V) tt | under carrier (V) tt | injection (nA) tt | error (mV) tt | Node A (V) ss | under carrier (V) ss | injection (nA) ss | error (mV) ss | Node A (V) ff | under carrier (V) ff | injection (nA) ff | error (mV) ff |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.0847 | 0.8239 | 747.40 | 29.6, below V_low | 1.0898 | 0.8597 | 891.21 | 42.6, below V_low | 1.0804 | 0.7873 | 535.13 | 24.6 |
+| 1 | 1.0601 | 0.7943 | 467.35 | 23.6 | 1.0667 | 0.8317 | 643.64 | 33.9, below V_low | 1.0543 | 0.7560 | 237.55 | 30.8 |
+| 2 | 1.0364 | 0.7672 | 219.61 | 27.2 | 1.0445 | 0.8060 | 423.50 | 27.2, below V_low | 1.0291 | 0.7275 | 5.95 | 43.6 |
+| 3 | 1.0133 | 0.7418 | 15.95 | 35.8 | 1.0227 | 0.7821 | 225.86 | 24.2, below V_low | 1.0045 | 0.7009 | 0.12 | 55.5 |
+| 4 | 0.9907 | 0.7179 | 0.01 | 47.4 | 1.0015 | 0.7594 | 51.89 | 29.2 | 0.9805 | 0.6758 | 0.08 | 66.7 |
+| 5 | 0.9684 | 0.6948 | 0.01 | 58.4 | 0.9806 | 0.7375 | 0.00 | 38.7 | 0.9569 | 0.6517 | 0.05 | 78.2 |
+| 6 | 0.9465 | 0.6726 | 0.01 | 68.8 | 0.9600 | 0.7164 | 0.00 | 49.3 | 0.9336 | 0.6285 | 0.03 | 89.0 |
+| 7 | 0.9249 | 0.6511 | 0.00 | 78.8 | 0.9396 | 0.6959 | 0.00 | 59.4 | 0.9106 | 0.6058 | 0.02 | 99.4 |
+
+`benches/code_sweep.control` also carries VGB of every code at every held power inside the range, at each corner. After its first staircase the tracking bench takes the step of VGB between neighbouring codes at each of its own held powers, interpolated linearly in dB between the sweep's powers and weighed over the corners as the offset is. With the staircase's own VGB it predicts the curve of each code next to the first, and the tracking error and lowest level of that curve by the post script's rule. It runs a second staircase at the code above where the first code's lowest level lies below V_low, for the gain row (review finding M3). Else it runs a second staircase at a code predicted better by more than 1 mV whose predicted lowest level holds V_low, the larger gain of two. The steps are not constant in code (review finding M2). Those at the two meeting powers follow, in mV.
+
+| Codes | tt, V_low meeting | tt, V_high meeting | ss, V_low meeting | ss, V_high meeting | ff, V_low meeting | ff, V_high meeting |
+|---|---|---|---|---|---|---|
+| 0 to 1 | 5.18 | 5.94 | 4.81 | 8.71 | 5.68 | 3.03 |
+| 1 to 2 | 5.15 | 3.75 | 4.70 | 6.74 | 6.95 | 2.16 |
+| 2 to 3 | 5.87 | 2.53 | 4.69 | 5.14 | 13.26 | 1.65 |
+| 3 to 4 | 11.71 | 1.85 | 4.98 | 3.53 | 12.73 | 1.29 |
+| 4 to 5 | 11.65 | 1.42 | 9.16 | 2.45 | 12.05 | 1.07 |
+| 5 to 6 | 11.15 | 1.08 | 10.67 | 1.70 | 11.49 | 0.89 |
+| 6 to 7 | 10.61 | 0.90 | 10.22 | 1.24 | 11.04 | 0.76 |
 
 ## Bias current
 
