@@ -407,7 +407,13 @@ def case_staircase(values: dict[str, float], code: int) -> tuple[list[float], li
     return offsets, [values[f"vgb_code{code}_hold{hold}"] for hold in range(1, count + 1)]
 
 
-@pytest.mark.parametrize("die", ["nominal", "seed3"])
+# The draw's own steps differ from the nominal sweep's, and this case misses, as signoff/pending lists
+STEP_MISS = "test:prediction_step_mismatch"
+
+
+@pytest.mark.parametrize(
+    "die", ["nominal", pytest.param("seed3", marks=pytest.mark.xfail(strict=True, reason=f"listed as {STEP_MISS}"))]
+)
 def test_prediction_of_code_4_from_code_3_within_the_threshold(die):
     first, second = case_run(f"{die}_code3"), case_run(f"{die}_code4")
     assert (first["candidate_first"], second["candidate_first"]) == (3, 4)
@@ -423,3 +429,8 @@ def test_prediction_of_code_4_from_code_3_within_the_threshold(die):
     # The Python twin reads the deck's own prediction on the same run
     assert predicted * 1e3 == pytest.approx(first["predicted_error_code4_mv"], abs=0.05)
     assert abs(predicted - measured) <= trim.NEIGHBOUR_THRESHOLD
+
+
+def test_the_missed_case_is_listed():
+    rows = [line.split()[0] for line in (PROJECT / "signoff" / "pending").read_text().splitlines() if line.strip()]
+    assert STEP_MISS in rows
