@@ -56,6 +56,11 @@ rforce force vgb 1T
 xdut rf_in rf_out vgb trim0 trim1 trim2 vdd 0 adaptive_bias_driver
 
 .control
+* Name the benches folder for the control files that source others
+* Sign-off puts the project's path in place of $ROOT in the deck's own text
+* only, so a sourced file reads the folder from this variable.
+set benches = $ROOT/benches
+
 * W/L of MD in driver_core, for the start of the line fit
 let squares = 1279.8 / 0.13
 let period = 1 / 2.4e9

@@ -152,8 +152,10 @@ def run_deck(
 
     The deck runs in ROOT/build/runs/NAME, which is emptied first. Relative
     paths in the deck resolve against that folder, so give absolute ones or
-    start them with $ROOT, which ngspice reads from the environment as
-    sign-off sets it.
+    start them with $ROOT. As sign-off does, the runner puts the project's
+    root in place of $ROOT in the deck's own text only, so a file that the
+    deck sources must take its paths from the deck, such as through a
+    variable that the deck sets.
     The runner adds the corner's models under the title line, so a deck holds
     none of its own. The deck's settings, by default the project's shared
     file, give the .option line and the .spiceinit lines, such as the
@@ -164,6 +166,7 @@ def run_deck(
     spiceinit = kit_spiceinit(kit, deck.name)
     folder = run_folder(deck.name, root)
     text, init = prepare(deck)
+    text = text.replace("$ROOT", str(project_root(root)))
 
     # Find the tools
     if not spiceinit.is_file():
@@ -172,7 +175,7 @@ def run_deck(
     environment["PDK_ROOT"] = str(pdk_root())
     environment["PDK"] = kit
     environment["OMP_NUM_THREADS"] = "1"
-    environment["ROOT"] = str(project_root(root))
+    environment.pop("ROOT", None)
     program = shutil.which("ngspice", path=environment.get("PATH"))
     if program is None:
         raise NgspiceError(deck.name, "ngspice is not on PATH")

@@ -84,6 +84,7 @@ DECK = """Rule {name}
 r1 a 0 1
 v1 a 0 1
 .control
+set benches = {benches}
 setplot const
 compose staircase_offsets values {offsets}
 compose staircase_vgb values {vgbs}
@@ -99,11 +100,6 @@ quit
 
 def run_neighbours(tmp_path, name, first, vgbs, corners, die=DIE, threshold="1e-3", offsets=HOLD_OFFSETS, sweep_file=None):
     """Run benches/neighbours.control on a staircase and a sweep of the test's own"""
-    (tmp_path / "benches").mkdir(exist_ok=True)
-    for control in ("curve_error.control",):
-        link = tmp_path / "benches" / control
-        if not link.exists():
-            link.symlink_to(PROJECT / "benches" / control)
     constants = {
         "slope": die.line.transconductance, "threshold": die.line.threshold, "upper": die.upper, "lower": die.lower,
         "top_gain": die.gain, "load_line": die.load, "top_dbm": die.top_dbm, "candidate_first": first,
@@ -111,6 +107,7 @@ def run_neighbours(tmp_path, name, first, vgbs, corners, die=DIE, threshold="1e-
     }
     text = DECK.format(
         name=name,
+        benches=PROJECT / "benches",
         offsets=trim.values_text(offsets),
         vgbs=trim.values_text(vgbs),
         constants="\n".join(f"let {key} = {value}" for key, value in constants.items()),
@@ -434,3 +431,11 @@ def test_prediction_of_code_4_from_code_3_within_the_threshold(die):
 def test_the_missed_case_is_listed():
     rows = [line.split()[0] for line in (PROJECT / "signoff" / "pending").read_text().splitlines() if line.strip()]
     assert STEP_MISS in rows
+
+
+def test_control_files_take_no_path_from_root():
+    # Sign-off puts the project's path in place of $ROOT in a deck's own text, never in a file that it sources
+    for path in sorted((PROJECT / "benches").glob("*.control")):
+        commands = [line for line in path.read_text().splitlines() if not line.lstrip().startswith("*")]
+        print(f"{path.name}: {len(commands)} command lines")
+        assert not any("$ROOT" in line for line in commands), path.name

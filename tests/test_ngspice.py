@@ -253,3 +253,28 @@ def test_cli_run_fails_on_one_unknown_corner(tmp_path, capsys):
     print(error)
     assert status == 1
     assert "unknown corner hot" in error
+
+
+# $ROOT, as sign-off puts it in place
+
+
+def root_deck(control: str) -> Deck:
+    return Deck("root_path", f"Root path\nr1 a 0 1\nv1 a 0 1\n.control\n{control}\nquit\n.endc\n.end\n", ("value",))
+
+
+def test_root_in_the_deck_s_own_text_names_the_project(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "value.control").write_text("*ng_script\n.control\nlet value = 7\necho value = $&value\n.endc\n")
+    values = run_deck(root_deck("set benches = $ROOT/benches\nsource $benches/value.control"), root=tmp_path)
+    print(values)
+    assert values["value"] == 7
+
+
+def test_root_in_a_sourced_file_fails(tmp_path):
+    # A file that the deck sources sees no $ROOT, in sign-off as here
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "value.control").write_text("*ng_script\n.control\nlet value = 7\necho value = $&value\n.endc\n")
+    (tmp_path / "benches" / "outer.control").write_text("*ng_script\n.control\nsource $ROOT/benches/value.control\n.endc\n")
+    with pytest.raises(NgspiceError) as caught:
+        run_deck(root_deck("source $ROOT/benches/outer.control"), root=tmp_path)
+    print(caught.value)

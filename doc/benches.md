@@ -12,7 +12,7 @@ To run one bench at one corner while you work, use `signoff sim signoff/adaptive
 
 ## Tracking bench
 
-The deck measures one die and prints raw values. `inura.post` then computes every figure with the Python code of the tool, so each equation, fit and selection rule has one implementation, except the line fit that the deck needs to choose its staircase codes.
+The deck measures one die and prints raw values. `inura.post` then computes every figure with the Python code of the tool, so each equation, fit and selection rule has one implementation, except the line fit, the target and the rule for a second staircase, which the deck needs before it can choose its staircases. `inura.trim` holds that rule in Python too, for the sizing evaluator, and `tests/test_neighbours.py` runs both on the same cases.
 
 | Step | What the deck does |
 |---|---|
@@ -20,11 +20,14 @@ The deck measures one die and prints raw values. `inura.post` then computes ever
 | 2 | Fits G_m and V_i with `benches/line_fit.control`, the fit of `inura.fit` in ngspice's control language, for V_high. |
 | 3 | Runs AC at 61 forced biases from 0.3 to 0.9 V with `benches/bias_limits.control` and prints the load's amplitude for a unit port amplitude. It then finds V_low with `benches/lower_limit.control`, walking down from V_high itself to the first bias where the gain is 1 dB below its value at V_high, as `inura.equations.lower_limit` does. |
 | 4 | Inverts equation (2) with `benches/meeting_powers.control`, as `inura.equations.input_dbm_at` does, and prints the two powers where this die's V_target meets V_low and V_high as `meeting_low_offset_db` and `meeting_high_offset_db`, in dB from the top level. |
-| 5 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
-| 6 | Computes this die's a_low from the V_low meeting power and, with `benches/probe_codes.control`, the knee line's node A at no input at a_low. It takes as probe codes the first code whose node A lies at or above that value and the next code, or the end pair where no pair brackets it. |
-| 7 | Holds the port at a_low for 0.15 us from the no-input point at each probe code, and prints node A over the last 20 carrier cycles and 60 ns before. With `benches/prediction.control` it interpolates, between the two readings, the code whose node A under carrier meets the carrier line's value at a_low, and prints it as `predicted_code`. It runs the nearest code, or both neighbours where the predicted code lies within a quarter of a code of their midpoint, and prints the number as `staircase_count`. A probe pair where either node A moves by more than 0.5 mV over the last 60 ns runs again from the no-input point with holds 4 times longer, 0.6 us and then 2.4 us, and the deck prints each try's hold as `probe_stop_try0` onwards and their number as `probe_tries_run`. Where the third try still moves, it prints `prediction_settled = 0`, and no staircase runs. A single code whose VGB at no input lies below V_low runs with the code above it, and a pair moves up one code at a time while its higher code lies below V_low, as far as `candidates_raised` prints. The deck prints why it ran its staircases as `staircase_reason`, 1 for a clear prediction, 2 near a midpoint and 3 for a code below V_low. |
-| 8 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
-| 9 | Runs one staircase for each code, prints the mean VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
+| 5 | Reads the code sweep of `benches/code_sweep.control`, which `inura characterise` writes, and with `benches/sweep_weights.control` weighs its corners by this die's fitted V_i, linearly between the two corners around it, or the end corner alone beyond them. It prints each weight as `sweep_weight_tt` and so on. |
+| 6 | Releases VGB and prints VGB and node A at no input at each of the eight codes. |
+| 7 | Computes this die's a_low from the V_low meeting power and, with `benches/probe_codes.control`, the knee line's node A at no input at a_low. It takes as probe codes the first code whose node A lies at or above that value and the next code, or the end pair where no pair brackets it. |
+| 8 | Holds the port at a_low for 0.15 us from the no-input point at each probe code, and prints node A over the last 20 carrier cycles and 60 ns before. A probe pair where either node A moves by more than 0.5 mV over the last 60 ns runs again from the no-input point with holds 4 times longer, 0.6 us and then 2.4 us, and the deck prints each try's hold as `probe_stop_try0` onwards and their number as `probe_tries_run`. Where the third try still moves, it prints `prediction_settled = 0`, and no staircase runs. |
+| 9 | With `benches/prediction.control` it interpolates, between the two readings, the code whose node A under carrier meets the carrier line's value at a_low, and prints it as `knee_code`. It adds the weighed offset to the best code as `code_offset` and prints the sum as `first_code_predicted` and its nearest code within the range as `candidate_first`. |
+| 10 | Orders the staircase with `benches/staircase.control`, writes its envelope into the port's source, and prints the stop and level of each hold. |
+| 11 | Runs the staircase at the first code, prints the mean VGB, VDD and drain currents and the peak voltages across MD over the last 20 carrier cycles of each hold, and writes VGB on an even time grid to `vgb_codeN.txt`. |
+| 12 | With `benches/neighbours.control` it predicts the curves of the codes next to the first from that staircase and the sweep's local steps, and prints their tracking errors by the post script's rule and their lowest levels as `predicted_error_codeN_mv` and `predicted_lowest_codeN`. It decides on a second staircase by the rule below, prints `candidate_second`, `staircase_reason` and `staircase_count`, and runs the second staircase as in step 11. |
 
 The staircase holds each level for long enough to settle, and the two 10 dB steps for longer, for the settling figure. It holds the two meeting powers among the other levels in rising order, so that no step between holds is larger than a level's. One staircase is 2.4 us long.
 
@@ -58,44 +61,38 @@ The post script also prints G_m, V_i, V_high, V_low and G of the die, VGB of eac
 
 Settling follows the plan's rule on VGB averaged over each whole carrier cycle. The final value is the mean of the last 20 cycles of the hold, and the settling time runs from the step to the end of the last cycle whose average lies more than 3 mV from it. The figure has no value where the average still moves by more than 0.1 mV over the last 0.1 us of the hold, or where no cycle after the step leaves the 3 mV band. With holds of 0.3 us, the rule decides only for tails of a few tens of ns. A tail of 100 ns after a step of 100 mV still drifts by 8.5 mV over the last 0.1 us, so it reads as no value, and `tests/test_post.py` shows both cases.
 
-## Code prediction under carrier
+## First code and second staircase
 
-The deck runs one staircase where it can. Node A at no input can't see the detector's gate swing, which capacitance at DETECTOR_GATE changes, so the deck reads node A under carrier at the die's own a_low and predicts the code from that (review finding K2). The knee line on node A at no input only chooses which two neighbouring codes to probe. The carrier line, which `inura characterise` fits on its code sweep at tt, ss and ff, gives node A under carrier that puts the knee at a_low. The characterisation page gives both lines and the readings behind them.
+The deck runs one staircase where its own evidence allows. Node A at no input can't see the detector's gate swing, which capacitance at DETECTOR_GATE changes, so the deck reads node A under carrier at the die's own a_low (review finding K2). The knee line on node A at no input only chooses which two neighbouring codes to probe. The carrier line gives node A under carrier at the knee code, the code whose floor clamp injects 10 nA at a_low, so the probes place the die's knee code. The knee code is not the best code, because the error where the target meets V_high moves with the code too (review finding M1). `inura characterise` therefore gives each corner's offset from the knee code to its best code, and the deck runs first the nearest code to its knee code plus its weighed offset. The characterisation page gives both lines, the offsets and the sweep behind them.
 
-The table gives how the deck decides, by the fraction of the predicted code above the code below it.
+The first staircase then corrects the prediction. The code sweep gives VGB of every code at each held power at tt, ss and ff, so the step of VGB between two neighbouring codes is known at each power, and it is not constant in code (review finding M2). The deck adds those local steps to its own staircase's VGB to predict the curves of the codes one above and one below, and reads their tracking errors and lowest levels. The table gives how it decides. A first code at the end of the range has one neighbour only.
 
-| Predicted code | Staircases | `staircase_reason` |
+| Case | Staircases | `staircase_reason` |
 |---|---|---|
-| at or below 0, or at or above 7 | the end code alone | 1 |
-| fraction below 0.25 or above 0.75 | the nearest code alone | 1 |
-| fraction from 0.25 to 0.75, ends excluded | both neighbours | 2 |
-| a single code whose VGB at no input lies below V_low | that code and the one above it | 3 |
+| the first code's lowest level lies at or above V_low, and no neighbour is predicted better by more than 1 mV with its predicted lowest level at or above V_low | the first code alone | 1 |
+| the first code's lowest level lies at or above V_low, and a neighbour is predicted better by more than 1 mV with its predicted lowest level at or above V_low | the first code and that neighbour, the larger gain of two and the lower code of equal gains | 2 |
+| the first code's lowest level lies below V_low | the first code and the code above it, for the gain row (review finding M3) | 3 |
+| the same at code 7 | code 7 alone | 4 |
 
-The third case stays until the floor no longer chooses the code (review finding K1). `tests/test_prediction.py` runs both control scripts in ngspice on readings of its own, with a case just past each quarter, a probe hold just past the drift rule in both signs, and missing or garbled readings.
+A neighbour whose predicted lowest level lies below V_low could not hold the gain row, so it does not count as better. The post script then chooses among what ran, by its rule of the least tracking error within 1 dB of gain. No rule raises a code because of the floor (review finding K1), and none looks at the fraction of the knee code. The threshold of 1 mV stands until the calibration study measures the prediction's error over the samples.
 
-ngspice evaluates every term of a condition in its control language, so the scripts index the codes only inside a test of the index. Before 2026-12-24 the deck's raise loop read the codes at index -1 in every run with one staircase, and ngspice warned of the index and read code 0. The loop's outcome did not change, since the index test in the same condition was false, but sign-off fails a run on that warning, and the first 2-core CI of 2026-12-24 failed 21 of its 43 tracking runs that way. `inura run` now fails a run on the warning too (`tests/cases/index_out_of_range.cir`), and `tests/test_prediction.py` catches the old loop.
+`tests/test_neighbours.py` runs `benches/neighbours.control` in ngspice and `inura.trim.decide` on the same made-up staircases and sweeps, and compares their decisions and predictions. Its cases hold a neighbour predicted better by 1.5, 0.5, 1.001 and 0.999 mV, better neighbours above and below in both orders, a neighbour whose floor step takes it under V_low, a first code 0.5 mV under V_low whose code above reads 5 mV worse, which runs both and is chosen for the gain row, and the tt die of review finding M1, which runs code 2 first at 26.9 mV at a_low and -20.4 mV at the V_high meeting and must also run code 1. Missing, garbled and short sweeps fail in both. `tests/test_prediction.py` covers the first code, a probe hold just past the drift rule, and missing or garbled readings.
 
-`inura run benches/tracking.sp --corner tt ss ff` with `python -m inura.post tracking` on each run folder, on 2026-12-23 on the schematic, gave the figures below. The code sweep of `inura characterise` of the same day runs the staircase at all eight codes at each corner, and gives the best code among those that hold the gain row.
+`inura calibrate neighbours` is the second simulation of the prediction. It runs the tracking deck at tt, ss and ff on the schematic, then with the first code forced to each code next to the one the rule chose, and prints each neighbour's predicted error beside the error that its own staircase measured. A forced run sets the threshold to 1 V, so that it runs a second staircase only for the gain row. The same study forces codes 3 and 4 at tt, on the nominal die and on the mismatch draw of seed 3, since review finding M2 named that pair. Its run of 2026-12-25 gave the figures below.
 
-| Corner | Predicted code | Staircases and why | Chosen code, tracking error (mV) | Best code of the sweep, its error (mV) | Loss (mV) |
-|---|---|---|---|---|---|
-| tt | 1.90 | 2 alone, clear | 2, 25.0 | 2, 25.3 | 0 |
-| ss | 4.11 | 4 and 5, code 4 below V_low at no input | 4, 26.4 | 4, 26.6 | 0 |
-| ff | 0.10 | 0 alone, clear | 0, 27.4 | 0, 26.7 | 0 |
+| Corner | Die | First code | Its error (mV) | Neighbour | Predicted (mV) | Measured (mV) | Measured less predicted (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | nominal | 1 | 24.28 | 0 | 30.37 | 30.47 | 0.10 |
+| tt | nominal | 1 | 24.28 | 2 | 26.90 | 26.88 | -0.02 |
+| ss | nominal | 4 | 28.96 | 3 | 23.98 | 24.04 | 0.06 |
+| ss | nominal | 4 | 28.96 | 5 | 38.26 | 38.11 | -0.14 |
+| ff | nominal | 0 | 24.20 | 1 | 30.23 | 30.24 | 0.01 |
+| tt | nominal, code 3 forced | 3 | 34.73 | 4 | 46.37 | 46.36 | -0.02 |
+| tt | seed 3, code 3 forced | 3 | 31.17 | 4 | 42.73 | 38.67 | -4.05 |
 
-At each corner the deck chooses the sweep's best code, so the prediction loses nothing there. The two columns of errors differ by up to 0.7 mV, since the deck fits its own die and holds the levels in the tracking order, where the sweep takes the characterisation's figures and holds them in rising order. The study over the 40 samples belongs to the calibration step.
+On the nominal die every prediction lies within 0.14 mV of the forced run, and each corner runs one staircase at the sweep's best code. At ss code 3 is predicted 4.98 mV better, but its predicted lowest level of 578.62 mV lies 0.10 mV under V_low, so it does not run. Its forced run reads a gain deviation of 1.0009 dB, so that run took code 4 as its second staircase for the gain row and ended there at 28.96 mV. On the mismatch draw the prediction of code 4 lies 4.05 mV off, because the draw's step from code 3 to code 4 differs from the nominal sweep's. That case is kept in `tests/test_neighbours.py`, where it fails, and `test:prediction_step_mismatch` lists it. `--cases tests/cases` writes the four runs of codes 3 and 4 and the sweep they used.
 
-Under mismatch the prediction can miss. In the sign-off of 2026-12-24 on the schematic, samples 3, 9, 18, 24 and 27 read 30.0 to 33.8 mV, each at code 2 alone with a prediction clear of a midpoint. Copies of the decks of samples 3, 9 and 18 with codes 1 and 3 forced gave these figures.
-
-| Sample | Predicted code | Code 1 (mV) | Code 2, chosen (mV) | Code 3 (mV) |
-|---|---|---|---|---|
-| 3 | 1.99 | 36.2, gain 1.001 dB | 30.5 | 29.2 |
-| 9 | 1.80 | 28.8 | 33.8 | 38.8 |
-| 18 | 2.09 | 26.8 | 31.6 | 36.7 |
-
-Each die's best code lay one code from the chosen one, so a reading at a_low does not place these dies' knees within half a code. `spec:tracking_error_mc/schematic` lists them.
-
-The review's case adds 15 fF from DETECTOR_GATE to VSS at ff, about what routing adds to the 7.5 fF that the extracted detector cell already holds there. `doc/detector_gate_15ff.patch` adds it to a copy of the tree, and the run follows.
+The review's case adds 15 fF from DETECTOR_GATE to VSS at ff, about what routing adds to the 7.5 fF that the extracted detector cell already holds there. `doc/detector_gate_15ff.patch` adds it to a copy of the tree, and the run follows. The patch was made again on 2026-12-25 for the present netlist, whose attenuator the sizing search changed.
 
     mkdir -p build/exp/k2 && rsync -a --exclude build --exclude .venv --exclude .git ./ build/exp/k2/
     cd build/exp/k2 && patch -p1 < doc/detector_gate_15ff.patch
@@ -103,7 +100,11 @@ The review's case adds 15 fF from DETECTOR_GATE to VSS at ff, about what routing
     cp build/runs/tracking/stdout.txt build/runs/tracking/run.log
     SIGNOFF_DIR=build/runs/tracking ../../../.venv/bin/python -m inura.post tracking
 
-On 2026-12-23 node A under carrier read 822.9 and 795.0 mV at codes 0 and 1, against the carrier line's 810.1 mV, so the deck predicted code 0.46 and ran both codes. Code 0 read 31.8 mV and code 1 27.4 mV, and the post script chose code 1, the code that the review found best. The same codes without the capacitor read 812.1 and 784.2 mV, and the prediction was 0.10. The capacitor thus moved the prediction by 0.36 of a code, where the best code moved by about one, and code 1 ran only because the prediction fell near the midpoint. `test:prediction_gate_capacitance` lists that margin.
+On 2026-12-25 the capacitor moved the knee code from 2.05 to 2.51 and the first code from 0.05 to 0.50, so the deck ran code 1 first, at 28.66 mV. The local steps predicted code 0 at 26.48 mV, 2.18 mV better, and its second staircase read 27.62 mV, so the post script chose code 0. Without the capacitor ff runs code 0 alone at 24.20 mV. On the sizes of 2026-12-23 the same capacitor had moved the best code from 0 to 1, where on the present sizes it leaves it at code 0, so the reading at a_low moves by half a code where the best code moves by none. `test:prediction_gate_capacitance` lists that.
+
+ngspice evaluates every term of a condition in its control language, so the scripts index a vector only inside a test of the index. Before 2026-12-24 the deck's former raise loop read the codes at index -1 in every run with one staircase, and ngspice warned of the index and read code 0. Sign-off fails a run on that warning, and `inura run` now fails a run on it too (`tests/cases/index_out_of_range.cir`). An `if` condition also leaves the braces of a name such as `sweep_vgb_{$name}_code{$code}` in place, so `benches/neighbours.control` reads such a vector's length with `let` first.
+
+Before 2026-12-25 the deck ran the nearest code to its prediction, both neighbours within a quarter of a code of their midpoint, and the code above one whose VGB at no input lay below V_low, raised further while the higher code lay below V_low. On the sizes of the SciPy search 36 of the 43 tracking runs of sign-off ran two staircases that way, every one for the midpoint (review finding L1). The timing page gives the cost.
 
 ## Meeting holds
 

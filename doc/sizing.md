@@ -6,8 +6,8 @@ The sizing step searches the block's continuous sizes for the least worst tracki
 
 `inura evaluate` gives the tracking curve and the tracking bench's figures of the schematic in `cells/` at tt, ss and ff. It runs in two batches of parallel ngspice runs, one thread each.
 
-1. It runs the tracking deck, `benches/tracking.sp`, at each corner up to its staircase. That part fits the die's line, finds V_low, V_high and the meeting powers, probes two codes at a_low and chooses the codes of the staircase by the deck's own rule.
-2. It then holds every power of the staircase at each chosen code, each power in its own transient of 0.3 us from the no-input point. These are the nine levels, the two meeting powers and 6 dB above the top. Each run prints the names that the tracking deck prints for a hold and writes VGB, so `inura.post` reads it by its own rule of a hold.
+1. It runs the tracking deck, `benches/tracking.sp`, at each corner up to its staircase. That part fits the die's line, finds V_low, V_high and the meeting powers, probes two codes at a_low and chooses the first code of the staircase by the deck's own rule.
+2. It then holds every power of the staircase at the first code, each power in its own transient of 0.3 us from the no-input point. These are the nine levels, the two meeting powers and 6 dB above the top. Each run prints the names that the tracking deck prints for a hold and writes VGB, so `inura.post` reads it by its own rule of a hold. From those held powers `inura.trim` decides, by the deck's rule for a second staircase, whether a second code runs, and the evaluator then holds that code's powers too.
 3. It computes the tracking error, gain deviation, current ratio, residue, bias current, stress and least rise of each code with `inura.post`'s functions, and chooses among the codes with the post script's rule.
 
 You run it from the project's root.
