@@ -205,3 +205,53 @@ The design review's section Review of the knee as built records findings K1 to K
 The same review drew 8 faults at random at tt (seed 20261224). Five failed a row and three survived: RCOPY shorted (tracking error 29.5 mV, every row met), XMT2D doubled in width (no figure moves, since tt chooses code 2) and CA opened (tracking error 26.5 mV, residue met). The issue on the floor and the upper clamp runs each at tt, ss and ff.
 
 It also drew 30 changes to the measurement code at random (seed 20261224), and 9 survived. Three are equivalent to the code they change. Five change only a figure inside an error message: the V_i movement in ``inura/fit.py``, by its scale and by its absolute value, the table's span in ``inura/equations.py``, the depth below V_low in ``inura/shape.py`` and the current of the knee message in ``inura/headroom.py``. Each now has a case that reads the figure out of the message against a hand figure, in ``tests/test_fit.py``, ``tests/test_equations.py``, ``tests/test_shape.py`` and ``tests/test_headroom.py``. The last changed the scale 1.0 of the square law's starts in ``inura/shape.py`` without moving a bound. Every start beyond one a shape gave the same bound within 1 uV on the plan's figures and the present ones, so each shape now keeps one start, and ``tests/test_shape.py`` compares its bound with that of the former starts at tt, ss and ff. The mutation draw was not run again on the changed code.
+
+Review of the sized block
+-------------------------
+
+The design review's section Review of the sized block records findings L1 and L2, from reading the run folders of the sign-off on the sizes of the SciPy search, and M1 to M5, from the review of the plan's answer to them. The issue on one staircase by its own evidence repairs K3, L1, M1 and M2, and its rows name the tests and runs of that repair. The floor issue repairs L2, M3 and M5, and the sign-off time issue M4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - 36 of the 43 tracking runs ran two staircases, each because the prediction lay within a quarter of a code of a midpoint, at 324 s a run against 174 s with one.
+     - high
+     - The midpoint rule goes, and a second staircase runs only on the first staircase's own evidence.
+     - L1_RUN
+   * - L2
+     - ff chooses code 0, so an ff die whose mismatch asks for a lower code can't be trimmed, and the samples, all at tt, never show it.
+     - medium
+     - The range holds 3 sigma of room at both ends of the corners' codes.
+     - The floor issue, with the table of each corner's code against 3 sigma of the code's spread. ff still chooses code 0 here, and with the doubled detector its first code is predicted at -1.70 and clipped to 0.
+   * - M1
+     - The first code places the knee at a_low, but the best code also depends on the error at the V_high meeting. At tt a die run first at code 2 reads 26.9 mV at a_low and -20.4 mV at the V_high meeting, and code 1 is better.
+     - high
+     - The first code is the knee code plus a per-corner offset to the best code, fitted within 0.15 of a code, and tt's best code lies within 0.2 of an integer.
+     - ``inura characterise`` of 2026-12-25 finds the knee codes 3.37, 4.81 and 1.98 at tt, ss and ff by the clamp's injection at a_low, and offsets of -2.32, -0.84 and -2.01 to the best codes 1, 4 and 0, and fails where the first code lands more than 0.15 of a code from the best one (``tests/test_knee.py``). The tracking runs of the same day put the first code at 1.05, 4.03 and 0.05. ``tests/test_neighbours.py`` runs the review's tt die, first at code 2, in ngspice and in ``inura.trim``, and both run code 1 too, predicted 2.6 mV better. tt's best code is code 1 by the sweep, since code 0 lies below V_low there, so the floor issue's window decides how near an integer it stays.
+   * - M2
+     - Steps of VGB per code are not constant. At the V_low meeting they read 5.2, 5.1 and 5.7 mV, then 11.4 and 11.7 mV from code 3 up, and a mismatch draw's step from code 3 to 4 at a_low reads 8.0 against 11.4 mV.
+     - medium
+     - Local steps between the two codes in question at each power, from the code sweep, and the threshold set from the prediction's measured error over the samples.
+     - ``benches/code_sweep.control`` carries VGB of every code at every held power of the sweep, and the characterisation page gives the steps at the meeting powers, 5.18, 5.15, 5.87, then 11.71 and 11.65 mV at tt's V_low meeting. ``inura calibrate neighbours`` of 2026-12-25 (benches page) predicts code 4 from code 3 at tt within 0.02 mV on the nominal die and 4.05 mV off on the draw of seed 3. ``tests/test_neighbours.py`` keeps both cases, and the draw's fails, so ``test:prediction_step_mismatch`` lists it until the calibration study sets the threshold.
+   * - M3
+     - One code lowers the floor by 2.7 to 4.0 mV while VGB rises only 0.8 to 2.9 mV from no input to the lowest level, so a die chosen one code lower may fail the gain row, and no rule runs the code above.
+     - high
+     - The floor window's lower edge at V_low + (floor step - rise to the lowest level) + 3 sigma, and the code above as a second candidate where the first code's lowest level lies below V_low.
+     - The second candidate is built. ``tests/test_neighbours.py`` runs a first code 0.5 mV under V_low whose code above reads 5 mV worse, which runs both and is chosen for the gain row, and first codes 1 uV on either side of V_low. ``inura calibrate neighbours`` of 2026-12-25 forced ss to code 3, which ran code 4 for the gain row and ended there at 28.96 mV. The window is the floor issue's.
+   * - M4
+     - The plan's 35 min counted one staircase in every run, while a run of 174 s holds 150 s of staircase, so the whole CI on the schematic comes near 55 min on 2 cores with lever 2.
+     - high
+     - The schematic row becomes 22 min for the whole CI, lever 1 must undo the rate's doubling, and the stress hold is a few carrier periods.
+     - M4_RUN
+   * - M5
+     - signoff accepts out_of_reach only on spec rows, and a release allows nothing open, so three recorded attempts do not free a fault that the block takes up.
+     - medium
+     - The fault is caught by design or stays pending, and the first attempt places ff as low as 3 sigma of room allows.
+     - The floor issue. With the rule of this issue the doubled detector reads 23.6, 34.5 and 37.2 mV at tt, ss and ff (runs of the fault's netlist of 2026-12-25, timing page), so it still fails the tracking row at ss, where code 1 lies below V_low and the code above runs for the gain row, and at ff, where its first code is clipped at code 0.

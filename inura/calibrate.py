@@ -230,3 +230,90 @@ def neighbours_study(root: Path, workers: int | None, cases: Path | None = None)
         shutil.copyfile(root / trim.SWEEP_FILE, sweep)
         print(f"calibrate: wrote {sweep}", flush=True)
     return 0
+
+
+# Sign-off's tracking runs
+
+
+@dataclass(frozen=True)
+class SignoffRun:
+    """One tracking run of a sign-off: its rule's decision, its chosen figures and its wall time"""
+
+    name: str
+    knee_code: float
+    first_predicted: float
+    first: int
+    second: int
+    reason: int
+    gain_mv: float
+    chosen: int
+    error_mv: float | None
+    deviation_db: float
+    seconds: float
+
+    @property
+    def count(self) -> int:
+        return 1 if self.second < 0 else 2
+
+
+REASON_WORDS = {
+    1: "one staircase",
+    2: "a neighbour predicted better",
+    3: "the first code's lowest level below V_low",
+    4: "the first code's lowest level below V_low at code 7",
+}
+
+
+def signoff_run(folder: Path) -> SignoffRun:
+    """One run folder of sign-off's tracking bench, with the deck's run.log and the post script's post.log"""
+    values = post.read_log(folder / "run.log", post.TRACKING_EXPECT + post.RULE_EXPECT)
+    figures = post.read_log(folder / "post.log", ("trim_code", "gain_deviation_db"))
+    try:
+        seconds = (folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime
+    except OSError as error:
+        raise CalibrateError(f"cannot time {folder}: {error.strerror}") from None
+    return SignoffRun(
+        folder.name, values["knee_code"], values["first_code_predicted"], int(values["candidate_first"]),
+        int(values["candidate_second"]), int(values["staircase_reason"]), values["predicted_gain_mv"],
+        int(figures["trim_code"]), figures.get("tracking_error_mv"), figures["gain_deviation_db"], seconds,
+    )
+
+
+def signoff_table(runs: Sequence[SignoffRun]) -> str:
+    """Each run's decision and figures, and the counts and mean times, as Markdown"""
+    lines = [
+        "| Run | Knee code | First code predicted | First code | Second code | Reason | Predicted gain (mV) | Chosen code | Tracking error (mV) | Gain deviation (dB) | Wall time (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for run in runs:
+        second = "none" if run.second < 0 else str(run.second)
+        lines.append(
+            f"| {run.name} | {run.knee_code:.2f} | {run.first_predicted:.2f} | {run.first} | {second} | {run.reason}, "
+            f"{REASON_WORDS.get(run.reason, 'unknown')} | {run.gain_mv:.2f} | {run.chosen} | {shown(run.error_mv)} "
+            f"| {run.deviation_db:.4f} | {run.seconds:.0f} |"
+        )
+    lines.append("")
+    seconds = {}
+    for count in (1, 2):
+        times = [run.seconds for run in runs if run.count == count]
+        seconds[count] = f"{sum(times) / len(times):.0f} s" if times else "none"
+    twice = [run for run in runs if run.count == 2]
+    lines.append(
+        f"{len(twice)} of {len(runs)} runs ran a second staircase. A run took {seconds[1]} with one staircase "
+        f"and {seconds[2]} with two, on average."
+    )
+    return "\n".join(lines)
+
+
+def signoff_study(folder: Path) -> int:
+    """Print the tracking runs of a sign-off's folder"""
+    try:
+        folders = sorted(path for path in Path(folder).iterdir() if path.is_dir())
+        if not folders:
+            raise CalibrateError(f"{folder} holds no run folders")
+        runs = [signoff_run(path) for path in folders]
+    except (CalibrateError, post.PostError, OSError) as error:
+        print(f"inura calibrate: {error}", flush=True)
+        return 1
+    print(signoff_table(runs), flush=True)
+    return 0

@@ -134,10 +134,15 @@ def main(argv: list[str] | None = None) -> int:
         "run the tracking deck with its first code forced, to measure the second staircase's prediction",
         "With the study neighbours, run the tracking deck at tt, ss and ff, then with the first code forced to "
         "each code next to the one that the rule chose, and at tt with codes 3 and 4 forced on the nominal die "
-        "and one mismatch draw, and print each neighbour's predicted and measured tracking error.",
-        lambda arguments: calibrate.neighbours_study(arguments.root, arguments.workers, arguments.cases),
+        "and one mismatch draw, and print each neighbour's predicted and measured tracking error. With the "
+        "study signoff, print the decision, figures and wall time of each tracking run of a sign-off.",
+        calibrate_command,
     )
-    calibration.add_argument("study", choices=["neighbours"], help="the study to run")
+    calibration.add_argument("study", choices=["neighbours", "signoff"], help="the study to run")
+    calibration.add_argument(
+        "--runs", type=Path, metavar="FOLDER", help="with signoff, a sign-off's tracking folder, such as "
+        "build/signoff/adaptive_bias_driver/spec/tracking, whose runs' decisions, figures and times to print",
+    )
     calibration.add_argument(
         "--cases", type=Path, metavar="FOLDER", help="write the runs of codes 3 and 4 and the code sweep as test cases here"
     )
@@ -154,6 +159,16 @@ def study(commands, name: str, summary: str, description: str, handler, parallel
         command.add_argument("--workers", type=int, help="runs at once, by default the usable cores")
     command.set_defaults(handler=handler)
     return command
+
+
+def calibrate_command(arguments: argparse.Namespace) -> int:
+    # Choose the study
+    if arguments.study == "signoff":
+        if arguments.runs is None:
+            print("inura calibrate: the study signoff needs --runs FOLDER", file=sys.stderr)
+            return 2
+        return calibrate.signoff_study(arguments.runs)
+    return calibrate.neighbours_study(arguments.root, arguments.workers, arguments.cases)
 
 
 def converge_command(arguments: argparse.Namespace) -> int:

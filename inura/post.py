@@ -476,7 +476,10 @@ def staircase_notes(values: dict[str, float]) -> list[str]:
             f"than code {first}"
         )
     if reason == 3:
-        notes.append(f"note: 2 staircases ran, since the lowest level of code {first} lies below V_low, so code {second} ran for the gain row")
+        notes.append(
+            f"note: 2 staircases ran, since the lowest level of code {first} lies below V_low, so code {second}, the first "
+            "code above it predicted to hold V_low or code 7, ran for the gain row"
+        )
     if reason == 4:
         notes.append(f"note: 1 staircase ran, and the lowest level of code {first} lies below V_low with no code above it")
     return notes

@@ -204,6 +204,7 @@ class Decision:
     second: int
     reason: int
     gain: float
+    gain_row_lowest: float = 0.0
 
     @property
     def count(self) -> int:
@@ -256,11 +257,13 @@ def decide(
 ) -> Decision:
     """The second staircase after the first, as benches/neighbours.control decides it.
 
-    OFFSETS and VGBS are the first staircase's holds in hold order. The
-    code above runs where the first code's lowest level lies below V_low.
-    Else a code next to the first runs where the local steps predict it
-    better than the first code by more than THRESHOLD with its lowest level
-    at or above V_low, the larger gain of two, and the lower code of equals.
+    OFFSETS and VGBS are the first staircase's holds in hold order. Where
+    the first code's lowest level lies below V_low, the first code above
+    whose lowest level the local steps predict at or above V_low runs, or
+    code 7 where none does. Else a code next to the first runs where the
+    local steps predict it better than the first code by more than
+    THRESHOLD with its lowest level at or above V_low, the larger gain of
+    two, and the lower code of equals.
     """
     if first not in CODES:
         raise TrimError(f"the first code {first} is not one of 0 to 7")
@@ -279,13 +282,22 @@ def decide(
         predicted = [vgb + direction * step for vgb, step in zip(curve_vgbs, steps)]
         predictions.append(Prediction(neighbour, curve_error(die, curve_offsets, predicted), min(predicted)))
 
-    # Decide
-    second, reason, gain = -1, 1, 0.0
+    # Climb for the gain row, or run a neighbour predicted better
+    second, reason, gain, gain_row_lowest = -1, 1, 0.0, 0.0
     if first_lowest < die.lower:
-        second, reason = (first + 1, 3) if first < CODES[-1] else (-1, 4)
+        reason = 4
+        if first < CODES[-1]:
+            reason, climb, second = 3, [0.0] * len(curve_vgbs), first
+            while True:
+                steps = local_steps(corners, corner_weights, second, curve_offsets)
+                climb = [total + step for total, step in zip(climb, steps)]
+                second += 1
+                gain_row_lowest = min(vgb + total for vgb, total in zip(curve_vgbs, climb))
+                if gain_row_lowest >= die.lower or second >= CODES[-1]:
+                    break
     else:
         for prediction in predictions:
             better = first_error - prediction.error
             if prediction.lowest >= die.lower and better > threshold and better > gain:
                 second, reason, gain = prediction.code, 2, better
-    return Decision(first, first_error, first_lowest, tuple(predictions), second, reason, gain)
+    return Decision(first, first_error, first_lowest, tuple(predictions), second, reason, gain, gain_row_lowest)

@@ -139,6 +139,7 @@ def both(tmp_path, name, first, vgbs, corners, **options) -> Both:
     )
     assert deck["first_error_mv"] == pytest.approx(python.first_error * 1e3, abs=1e-4)
     assert deck["predicted_gain_mv"] == pytest.approx(python.gain * 1e3, abs=1e-4)
+    assert deck["gain_row_lowest"] == pytest.approx(python.gain_row_lowest, abs=2e-6)
     for prediction in python.predictions:
         assert deck[f"predicted_error_code{prediction.code}_mv"] == pytest.approx(prediction.error * 1e3, abs=1e-4)
         assert deck[f"predicted_lowest_code{prediction.code}"] == pytest.approx(prediction.lowest, abs=2e-6)
@@ -234,11 +235,37 @@ def holds(vgbs):
             for offset, vgb in zip(HOLD_OFFSETS, vgbs)]
 
 
+def floor_steps(step: float) -> dict[int, dict[float, float]]:
+    """Steps of STEP at every power below V_low's meeting, from each code to the next, and none at the meeting"""
+    steps = gains()
+    for code in trim.CODES[:-1]:
+        for offset in HELD[:LOW_INDEX]:
+            steps[code][offset] = step
+    return steps
+
+
 @pytest.mark.parametrize("margin, second", [(-1e-6, (4, 3)), (1e-6, (-1, 1))])
 def test_first_code_just_past_v_low(tmp_path, margin, second):
     first = staircase({LOW_MEETING: 10e-3}, floor=margin)
-    result = both(tmp_path, f"first_floor_{'under' if margin < 0 else 'over'}", 3, first, sweep(gains()))
+    result = both(tmp_path, f"first_floor_{'under' if margin < 0 else 'over'}", 3, first, sweep(floor_steps(2.7e-3)))
     assert decision(result) == second
+
+
+def test_gain_row_climbs_to_the_first_code_predicted_to_hold_v_low(tmp_path):
+    # The floor lies 4 mV under V_low, and each code lifts it 2.7 mV, so code 4
+    # is predicted 1.3 mV under V_low and code 5 1.4 mV over it
+    first = staircase({LOW_MEETING: 10e-3}, floor=-4e-3)
+    result = both(tmp_path, "climb", 3, first, sweep(floor_steps(2.7e-3)))
+    assert decision(result) == (5, 3)
+    assert result.python.gain_row_lowest == pytest.approx(DIE.lower + 1.4e-3, abs=1e-9)
+    assert result.deck["gain_row_lowest"] == pytest.approx(DIE.lower + 1.4e-3, abs=2e-6)
+
+
+def test_gain_row_climbs_to_code_7_where_no_code_holds_v_low(tmp_path):
+    first = staircase({LOW_MEETING: 10e-3}, floor=-4e-3)
+    result = both(tmp_path, "climb_to_7", 3, first, sweep(floor_steps(0.5e-3)))
+    assert decision(result) == (7, 3)
+    assert result.python.gain_row_lowest == pytest.approx(DIE.lower - 2e-3, abs=1e-9)
 
 
 def test_first_code_7_under_v_low_has_no_code_above(tmp_path):

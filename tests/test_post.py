@@ -809,7 +809,8 @@ def test_tracking_run_notes_a_code_below_v_low_and_a_forced_code(run, tmp_path):
     print(notes)
     assert notes[:2] == [
         "note: a study forced the first code to 4",
-        "note: 2 staircases ran, since the lowest level of code 4 lies below V_low, so code 5 ran for the gain row",
+        "note: 2 staircases ran, since the lowest level of code 4 lies below V_low, so code 5, the first code above it "
+        "predicted to hold V_low or code 7, ran for the gain row",
     ]
 
 

@@ -59,7 +59,7 @@ The xschem schematics in `xschem/` are the one source of device sizes. After you
 
 ## Simulation settings
 
-Every simulation runs with one Newton tolerance, one solver and one transient step, which `signoff/simulation.toml` holds. The sign-off configuration includes that file, and Inura's runner reads it too, so a bench and a hand deck see the same settings. Write each transient in a deck as `tran $tran_step STOP 0 $tran_step`. A deck holds no model library of its own, since the runner adds the corner's models as sign-off does. The timing page in `doc/` gives the study that chose the settings.
+Every simulation runs with one Newton tolerance, one solver and one transient step, which `signoff/simulation.toml` holds. The sign-off configuration includes that file, and Inura's runner reads it too, so a bench and a hand deck see the same settings. Write each transient in a deck as `tran $tran_step STOP 0 $tran_step`. A deck holds no model library of its own, since the runner adds the corner's models as sign-off does. A deck names the project's files from `$ROOT`, which sign-off and `inura run` put in place in the deck's own text only. A control file that the deck sources therefore takes its paths from a variable that the deck sets, as `benches/neighbours.control` takes `benches` from the tracking deck. The timing page in `doc/` gives the study that chose the settings.
 
 | Command | What it does |
 |---|---|

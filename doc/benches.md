@@ -71,12 +71,12 @@ The first staircase then corrects the prediction. The code sweep gives VGB of ev
 |---|---|---|
 | the first code's lowest level lies at or above V_low, and no neighbour is predicted better by more than 1 mV with its predicted lowest level at or above V_low | the first code alone | 1 |
 | the first code's lowest level lies at or above V_low, and a neighbour is predicted better by more than 1 mV with its predicted lowest level at or above V_low | the first code and that neighbour, the larger gain of two and the lower code of equal gains | 2 |
-| the first code's lowest level lies below V_low | the first code and the code above it, for the gain row (review finding M3) | 3 |
+| the first code's lowest level lies below V_low | the first code and, for the gain row (review finding M3), the first code above it whose lowest level the local steps predict at or above V_low, or code 7 where none does | 3 |
 | the same at code 7 | code 7 alone | 4 |
 
 A neighbour whose predicted lowest level lies below V_low could not hold the gain row, so it does not count as better. The post script then chooses among what ran, by its rule of the least tracking error within 1 dB of gain. No rule raises a code because of the floor (review finding K1), and none looks at the fraction of the knee code. The threshold of 1 mV stands until the calibration study measures the prediction's error over the samples.
 
-`tests/test_neighbours.py` runs `benches/neighbours.control` in ngspice and `inura.trim.decide` on the same made-up staircases and sweeps, and compares their decisions and predictions. Its cases hold a neighbour predicted better by 1.5, 0.5, 1.001 and 0.999 mV, better neighbours above and below in both orders, a neighbour whose floor step takes it under V_low, a first code 0.5 mV under V_low whose code above reads 5 mV worse, which runs both and is chosen for the gain row, and the tt die of review finding M1, which runs code 2 first at 26.9 mV at a_low and -20.4 mV at the V_high meeting and must also run code 1. Missing, garbled and short sweeps fail in both. `tests/test_prediction.py` covers the first code, a probe hold just past the drift rule, and missing or garbled readings.
+`tests/test_neighbours.py` runs `benches/neighbours.control` in ngspice and `inura.trim.decide` on the same made-up staircases and sweeps, and compares their decisions and predictions. Its cases hold a neighbour predicted better by 1.5, 0.5, 1.001 and 0.999 mV, better neighbours above and below in both orders, a neighbour whose floor step takes it under V_low, a first code 0.5 mV under V_low whose code above reads 5 mV worse, which runs both and is chosen for the gain row, a first code 4 mV under V_low that climbs two codes to the first one predicted to hold V_low, or to code 7 where none does, and the tt die of review finding M1, which runs code 2 first at 26.9 mV at a_low and -20.4 mV at the V_high meeting and must also run code 1. Missing, garbled and short sweeps fail in both. `tests/test_prediction.py` covers the first code, a probe hold just past the drift rule, and missing or garbled readings.
 
 `inura calibrate neighbours` is the second simulation of the prediction. It runs the tracking deck at tt, ss and ff on the schematic, then with the first code forced to each code next to the one the rule chose, and prints each neighbour's predicted error beside the error that its own staircase measured. A forced run sets the threshold to 1 V, so that it runs a second staircase only for the gain row. The same study forces codes 3 and 4 at tt, on the nominal die and on the mismatch draw of seed 3, since review finding M2 named that pair. Its run of 2026-12-25 gave the figures below.
 

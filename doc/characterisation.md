@@ -105,7 +105,7 @@ The code sweep and the probe holds behind the lines are below.
 | 6 | 0.9465 | 0.6726 | 0.01 | 68.8 | 0.9600 | 0.7164 | 0.00 | 49.3 | 0.9336 | 0.6285 | 0.03 | 89.0 |
 | 7 | 0.9249 | 0.6511 | 0.00 | 78.8 | 0.9396 | 0.6959 | 0.00 | 59.4 | 0.9106 | 0.6058 | 0.02 | 99.4 |
 
-`benches/code_sweep.control` also carries VGB of every code at every held power inside the range, at each corner. After its first staircase the tracking bench takes the step of VGB between neighbouring codes at each of its own held powers, interpolated linearly in dB between the sweep's powers and weighed over the corners as the offset is. With the staircase's own VGB it predicts the curve of each code next to the first, and the tracking error and lowest level of that curve by the post script's rule. It runs a second staircase at the code above where the first code's lowest level lies below V_low, for the gain row (review finding M3). Else it runs a second staircase at a code predicted better by more than 1 mV whose predicted lowest level holds V_low, the larger gain of two. The steps are not constant in code (review finding M2). Those at the two meeting powers follow, in mV.
+`benches/code_sweep.control` also carries VGB of every code at every held power inside the range, at each corner. After its first staircase the tracking bench takes the step of VGB between neighbouring codes at each of its own held powers, interpolated linearly in dB between the sweep's powers and weighed over the corners as the offset is. With the staircase's own VGB it predicts the curve of each code next to the first, and the tracking error and lowest level of that curve by the post script's rule. Where the first code's lowest level lies below V_low, it runs a second staircase for the gain row (review finding M3), at the first code above whose lowest level the local steps predict at or above V_low, or at code 7 where none does. Else it runs a second staircase at a code predicted better by more than 1 mV whose predicted lowest level holds V_low, the larger gain of two. The steps are not constant in code (review finding M2). Those at the two meeting powers follow, in mV.
 
 | Codes | tt, V_low meeting | tt, V_high meeting | ss, V_low meeting | ss, V_high meeting | ff, V_low meeting | ff, V_high meeting |
 |---|---|---|---|---|---|---|

@@ -76,7 +76,7 @@ The tracking bench predicts the code from node A, the drop of the detector's cur
 | ss | 0.1649 | 4 | 26.6 | 1.0207 | 0.7900 |
 | ff | 0.2041 | 0 | 26.7 | 1.0911 | 0.8106 |
 
-The knee line is node A = 724.06 mV + 1797.09 mV/V x a_low at no input, and the carrier line node A = 702.29 mV + 526.71 mV/V x a_low under carrier. The deck computes its die's a_low from the meeting power of V_low, probes the two codes whose node A at no input brackets the knee line's value, and holds a_low at each to read node A under carrier. It predicts the code whose reading meets the carrier line and runs that code, or both neighbours near their midpoint, as the benches page describes. A single code whose VGB at no input lies below V_low runs with the code above it, because a floor that low may fail the gain row. A sign-off of 2026-12-23 on this schematic without any such step found 4 of the 40 samples above 1 dB of gain deviation, at 1.008 dB at worst. That worst die, sample 33, had VGB at no input about 3 mV below the typical die's at every code. The post script picks among the codes that ran by the measured curves, as before, so the test of review finding R6 stands. `tests/test_prediction.py` runs both control scripts in ngspice on readings of its own, and the characterisation page lists the whole sweep.
+The knee line is node A = 724.06 mV + 1797.09 mV/V x a_low at no input, and the carrier line node A = 702.29 mV + 526.71 mV/V x a_low under carrier. The deck computes its die's a_low from the meeting power of V_low, probes the two codes whose node A at no input brackets the knee line's value, and holds a_low at each to read node A under carrier. At this landing it predicted the code whose reading met the carrier line and ran that code, or both neighbours near their midpoint, and a single code whose VGB at no input lay below V_low ran with the code above it, because a floor that low may fail the gain row. The benches page gives the rule that replaced it, a first code at the knee code plus an offset to the best code and a second staircase only by the first staircase's own evidence. A sign-off of 2026-12-23 on this schematic without any such step found 4 of the 40 samples above 1 dB of gain deviation, at 1.008 dB at worst. That worst die, sample 33, had VGB at no input about 3 mV below the typical die's at every code. The post script picks among the codes that ran by the measured curves, as before, so the test of review finding R6 stands. `tests/test_prediction.py` runs both control scripts in ngspice on readings of its own, and the characterisation page lists the whole sweep.
 
 ## Curves
 
