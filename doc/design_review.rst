@@ -244,7 +244,7 @@ The design review's section Review of the sized block records findings L1 and L2
      - One code lowers the floor by 2.7 to 4.0 mV while VGB rises only 0.8 to 2.9 mV from no input to the lowest level, so a die chosen one code lower may fail the gain row, and no rule runs the code above.
      - high
      - The floor window's lower edge at V_low + (floor step - rise to the lowest level) + 3 sigma, and the code above as a second candidate where the first code's lowest level lies below V_low.
-     - The second candidate is built. ``tests/test_neighbours.py`` runs a first code 0.5 mV under V_low whose code above reads 5 mV worse, which runs both and is chosen for the gain row, and first codes 1 uV on either side of V_low. ``inura calibrate neighbours`` of 2026-12-25 forced ss to code 3, which ran code 4 for the gain row and ended there at 28.96 mV. The window is the floor issue's.
+     - The second candidate is built, at the first code above whose lowest level the local steps predict at or above V_low. ``tests/test_neighbours.py`` runs a first code 0.5 mV under V_low whose code above reads 5 mV worse, which runs both and is chosen for the gain row, first codes 1 uV on either side of V_low, a climb of two codes and one to code 7, in ngspice and in ``inura.trim``. ``inura calibrate neighbours`` of 2026-12-25 forced ss to code 3, which ran code 4 for the gain row and ended there at 28.96 mV. A first sign-off of the rule, when it still ran only the code above, left sample 25 at 1.013 dB of gain deviation, since its V_low lay 6.6 mV above the nominal die's and codes 1 and 2 both fell under it. Run again from that sign-off's deck with the climb, sample 25 ran code 3 for the gain row and held it at 0.989 dB and 25.24 mV. The window is the floor issue's.
    * - M4
      - The plan's 35 min counted one staircase in every run, while a run of 174 s holds 150 s of staircase, so the whole CI on the schematic comes near 55 min on 2 cores with lever 2.
      - high

@@ -261,6 +261,14 @@ def test_gain_row_climbs_to_the_first_code_predicted_to_hold_v_low(tmp_path):
     assert result.deck["gain_row_lowest"] == pytest.approx(DIE.lower + 1.4e-3, abs=2e-6)
 
 
+@pytest.mark.parametrize("margin, second", [(1e-6, 4), (-1e-6, 5)])
+def test_gain_row_climb_just_past_v_low(tmp_path, margin, second):
+    # Code 4 is predicted 1 uV over or under V_low, one floor step of 2.7 mV above the first code
+    first = staircase({LOW_MEETING: 10e-3}, floor=-2.7e-3 + margin)
+    result = both(tmp_path, f"climb_{'over' if margin > 0 else 'under'}", 3, first, sweep(floor_steps(2.7e-3)))
+    assert decision(result) == (second, 3)
+
+
 def test_gain_row_climbs_to_code_7_where_no_code_holds_v_low(tmp_path):
     first = staircase({LOW_MEETING: 10e-3}, floor=-4e-3)
     result = both(tmp_path, "climb_to_7", 3, first, sweep(floor_steps(0.5e-3)))

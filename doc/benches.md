@@ -92,6 +92,19 @@ A neighbour whose predicted lowest level lies below V_low could not hold the gai
 
 On the nominal die every prediction lies within 0.14 mV of the forced run, and each corner runs one staircase at the sweep's best code. At ss code 3 is predicted 4.98 mV better, but its predicted lowest level of 578.62 mV lies 0.10 mV under V_low, so it does not run. Its forced run reads a gain deviation of 1.0009 dB, so that run took code 4 as its second staircase for the gain row and ended there at 28.96 mV. On the mismatch draw the prediction of code 4 lies 4.05 mV off, because the draw's step from code 3 to code 4 differs from the nominal sweep's. That case is kept in `tests/test_neighbours.py`, where it fails, and `test:prediction_step_mismatch` lists it. `--cases tests/cases` writes the four runs of codes 3 and 4 and the sweep they used.
 
+In the sign-off that `bash .ci/run` ran on a fresh clone of commit 9880385 on 2026-12-25, on the schematic, tt, ss and ff each ran one staircase at the sweep's best code and read 24.28, 28.96 and 24.20 mV, where main before it read 24.3, 29.0 and 24.2 mV. Over the 40 samples the tracking error read 22.41 to 27.66 mV and the gain deviation 0.948 to 0.9996 dB. `inura calibrate signoff --runs build/signoff/adaptive_bias_driver/spec/tracking` prints each run's decision, and the table sums them.
+
+| Runs | Second staircase | Its reason | Chosen |
+|---|---|---|---|
+| tt, ss, ff and 16 samples | none | no neighbour predicted better by more than 1 mV | the first code |
+| 15 samples | code 2, and code 3 for sample 25 | the lowest level of code 1 below V_low | the second code in each |
+| 4 samples | code 0 | predicted better by 1.02 to 5.18 mV | code 0 in each |
+| 5 samples | code 2 | predicted better by 2.11 to 3.93 mV | code 2 in each |
+
+So 24 of the 43 runs ran a second staircase, against the plan's budget of one in seven, 6 of 43, and `test:second_staircase_budget` lists the miss. The 15 for the gain row come from the floor. tt's code 1 leaves its lowest level only 2.0 mV above V_low on the nominal die, and VGB at no input spreads with a sigma near 2.2 mV over the samples, so the floor issue's window is what removes them (review findings K1 and M3). The 9 neighbours predicted better each gained in the end, so the prediction of the first code, not the rule that corrects it, leaves them, and the calibration study is to measure how often. Sample 25, whose V_low lies 6.6 mV above the nominal die's, had codes 1 and 2 both under V_low, so the rule climbed to code 3, the first code above predicted to hold V_low, and read 25.24 mV at 0.989 dB. The rule's first version ran the code above alone and left that sample at 1.013 dB, past the gain row.
+
+The corners' weights follow the die's fitted V_i, which mismatch in the driver's stage moves by -4.6 to +5.6 mV over the samples, so a sample takes up to 11% of ss's or ff's offset as well as tt's, although no process moved. Over the 40 samples the first code that the weights gave equals the one that tt's offset alone gives, except at sample 22, whose knee code of 3.78 gives code 2 with the weights and code 1 with tt's offset alone. That sample ran code 2 alone and read 23.47 mV.
+
 The review's case adds 15 fF from DETECTOR_GATE to VSS at ff, about what routing adds to the 7.5 fF that the extracted detector cell already holds there. `doc/detector_gate_15ff.patch` adds it to a copy of the tree, and the run follows. The patch was made again on 2026-12-25 for the present netlist, whose attenuator the sizing search changed.
 
     mkdir -p build/exp/k2 && rsync -a --exclude build --exclude .venv --exclude .git ./ build/exp/k2/

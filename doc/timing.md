@@ -154,7 +154,7 @@ Both cases pass the plan's 40 minutes on 2 cores, by 54.6 min and by 7.7 min. On
 
 `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner tt --samples 0` took 129 s of wall time on 2026-12-23 with the new staircase, for 4.8 us of transient on the block's schematic, which is 26.8 s per simulated us with the DC and AC parts included. The same command took 130 s for the 5.0 us of the earlier staircase. The whole sign-off on the schematic, 43 tracking runs and the faults, is timed in the section below.
 
-The tracking bench now runs one staircase where the prediction under carrier is clear, and two near a midpoint or where the predicted code's VGB at no input lies below V_low (the benches page). The section on CI below gives what that saves, and why it is still not enough.
+The tracking bench now runs its first staircase at the knee code plus the code sweep's offset to the best code, and a second only where the first staircase and the sweep's local steps predict a neighbour better by more than 1 mV, or where the first code's lowest level lies below V_low (the benches page). The section on CI below gives what that saves, and why it is still not enough.
 
 ## The characterisation step
 
