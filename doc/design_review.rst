@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, of the review of the simulation-cost change, of the review at the second landing, of the review of the shape change and of the review of the knee as built, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again on 2026-12-23 on the present schematic, with the trim units, the floor copy and the lower clamp, where a row gives no other schematic. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
+This table keeps the findings of the plan's design review (Inura architecture, design review of the first plan), of the second review of the plan, of the review of the simulation-cost change, of the review at the second landing, of the review of the shape change, of the review of the knee as built and of the review of the sized block, one row each. Each row names the test or run that covers the finding, or the open item in ``signoff/pending`` that will. The starting-sizes runs are ``inura run doc/starting_sizes.sp`` and ``inura run doc/gate_pole.sp`` on the schematic at tt, and ``inura run doc/starting_vlow.sp``, ``inura run doc/buffer_loop.sp`` and ``inura run doc/hold_check.sp`` at tt, ss and ff, described in the starting-sizes page. The starting-sizes runs other than the hold check had MT at its starting width of 2 um, and the hold-check run named here was made again on 2026-12-23 on the present schematic, with the trim units, the floor copy and the lower clamp, where a row gives no other schematic. ``inura characterise`` (``make characterise``) is described in the characterisation page, and its figures here come from its run of 2026-12-23 on the schematic with MT at 3.24 um. The sign-off named here is the one that ``bash .ci/run`` ran on a fresh clone on 2026-12-23 on the block's schematic, and the benches page describes it and ``doc/branch_currents.sp`` and ``doc/residue_without_cd.sp``. The tolerance runs, ``make converge``, ``make solvers`` and ``make rate`` are described in the timing page. Every run named here used the shared settings of ``signoff/simulation.toml`` (reltol 1e-4, KLU, a step of one 32nd of the carrier period) unless its row says otherwise.
 
 First review
 ------------
@@ -195,7 +195,7 @@ The design review's section Review of the knee as built records findings K1 to K
      - The knee line's bracket runs two staircases in nearly every tracking run, and pinned to 2 cores a fresh clone's CI took 3,841 s, over the specification's 60 minutes on the schematic alone.
      - high
      - One staircase a run at the predicted code, and a second only where the die lies within a quarter of a code of the midpoint between two codes.
-     - The same issue. The deck runs one staircase where its prediction is clear, and ``tests/test_prediction.py`` covers the rule, a hold that does not settle and garbled readings. Pinned to 2 cores, a fresh clone's CI of 2026-12-24 took 6232 s, with a second staircase in 22 of the 43 tracking runs, 16 of them for a predicted code below V_low at no input (finding K1), so the CI still misses 60 minutes and ``test:signoff_time`` stays listed. ``inura converge --staircase`` of the same day tried looser trtol and larger steps against the long-hold reference, and no candidate kept the peak stress within the convergence rule's 5 mV, so the settings did not move (timing page, ``test:stress_peak_step``).
+     - The same issue. The deck runs one staircase where its prediction is clear, and ``tests/test_prediction.py`` covers the rule, a hold that does not settle and garbled readings. Pinned to 2 cores, a fresh clone's CI of 2026-12-24 took 6232 s, with a second staircase in 22 of the 43 tracking runs, 16 of them for a predicted code below V_low at no input (finding K1), so the CI still misses 60 minutes and ``test:signoff_time`` stays listed. ``inura converge --staircase`` of the same day tried looser trtol and larger steps against the long-hold reference, and no candidate kept the peak stress within the convergence rule's 5 mV, so the settings did not move (timing page, ``test:stress_peak_step``). The midpoint rule that this fix brought ran two staircases in 36 of the 43 runs on the sizes of the SciPy search (finding L1), and the issue on one staircase by its own evidence replaced it. Its first code is the knee code plus the code sweep's offset to the best code, and a second staircase runs only on the first staircase's evidence. ``tests/test_neighbours.py`` runs that rule in ngspice and in ``inura.trim`` on the same cases, and the fresh-clone CI of 2026-12-25 pinned to 2 cores took 5254 s with 24 runs on two staircases, so ``test:signoff_time`` and ``test:second_staircase_budget`` stay listed.
    * - K4
      - The M2 headroom line allows 1 uA at the top level, which leaves VGB up to 60 mV under the upper clamp. At ff, code 0, M2 carries 0.55 uA and the line holds, yet VGB reads 0.7256 V at the top level against V_high of 0.7514 V, and that sets ff's 27.4 mV.
      - medium
@@ -224,7 +224,7 @@ The design review's section Review of the sized block records findings L1 and L2
      - 36 of the 43 tracking runs ran two staircases, each because the prediction lay within a quarter of a code of a midpoint, at 324 s a run against 174 s with one.
      - high
      - The midpoint rule goes, and a second staircase runs only on the first staircase's own evidence.
-     - L1_RUN
+     - ``benches/prediction.control`` no longer looks at the fraction of the predicted code, and ``benches/neighbours.control`` runs a second staircase only for a neighbour that the first staircase and the local steps predict better by more than 1 mV, or for the gain row. In the fresh-clone CI of 2026-12-25 pinned to 2 cores, 24 of the 43 tracking runs ran a second staircase, 15 for the gain row and 9 for a neighbour predicted better, each of which chose it, against 36 before, and a run took 135 s with one staircase and 263 s with two (timing page). The plan's budget of one run in seven is missed, and ``test:second_staircase_budget`` lists it with the floor as the cause of the 15.
    * - L2
      - ff chooses code 0, so an ff die whose mismatch asks for a lower code can't be trimmed, and the samples, all at tt, never show it.
      - medium
@@ -249,9 +249,9 @@ The design review's section Review of the sized block records findings L1 and L2
      - The plan's 35 min counted one staircase in every run, while a run of 174 s holds 150 s of staircase, so the whole CI on the schematic comes near 55 min on 2 cores with lever 2.
      - high
      - The schematic row becomes 22 min for the whole CI, lever 1 must undo the rate's doubling, and the stress hold is a few carrier periods.
-     - M4_RUN
+     - The sign-off time issue. The fresh-clone CI of 2026-12-25 pinned to 2 cores took 5254 s, with 4517 s for the spec check and 673 s for the faults, and ``test:signoff_time`` lists the miss of the specification's 60 min and of the plan's 22 min (timing page).
    * - M5
      - signoff accepts out_of_reach only on spec rows, and a release allows nothing open, so three recorded attempts do not free a fault that the block takes up.
      - medium
      - The fault is caught by design or stays pending, and the first attempt places ff as low as 3 sigma of room allows.
-     - The floor issue. With the rule of this issue the doubled detector reads 23.6, 34.5 and 37.2 mV at tt, ss and ff (runs of the fault's netlist of 2026-12-25, timing page), so it still fails the tracking row at ss, where code 1 lies below V_low and the code above runs for the gain row, and at ff, where its first code is clipped at code 0.
+     - The floor issue. With the rule of this issue the doubled detector reads 23.6, 34.5 and 37.2 mV at tt, ss and ff (sign-off's fault run in the fresh-clone CI of 9880385 on 2026-12-25, and the same figures by hand on the fault's netlist), so it still fails the tracking row at ss, where code 1 lies below V_low and the code above runs for the gain row, and at ff, where its first code is clipped at code 0.

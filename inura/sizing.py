@@ -214,9 +214,10 @@ def evaluate(
     except trim.TrimError as error:
         raise SizingError(str(error)) from None
     second_decks = []
+    held: dict[tuple[str, int], tuple[post.Hold, ...]] = {}
     for corner in corners:
         (code, names), = plans[corner].items()
-        holds = corner_holds(root, names, [by_name[name] for name in names], code)
+        holds = held[corner, code] = corner_holds(root, names, [by_name[name] for name in names], code)
         try:
             decision = trim.decide(dies[corner], code, [hold.offset_db for hold in holds], [hold.vgb for hold in holds], sweep)
         except trim.TrimError as error:
@@ -239,7 +240,9 @@ def evaluate(
         die = dies[corner]
         scored = {}
         for code, names in plans[corner].items():
-            holds = corner_holds(root, names, [by_name[name] for name in names], code)
+            if (corner, code) not in held:
+                held[corner, code] = corner_holds(root, names, [by_name[name] for name in names], code)
+            holds = held[corner, code]
             scored[code] = (post.curve_figures(die, code, holds), holds)
         chosen = post.choose([figures for figures, _ in scored.values()])
         holds = scored[chosen.code][1]

@@ -19,6 +19,7 @@ NEIGHBOUR_THRESHOLD = 1e-3
 # Offsets of one held power, as the deck compares them
 SAME_OFFSET_DB = 1e-9
 
+
 class TrimError(Exception):
     """A code sweep or a staircase that the rule can't use"""
 

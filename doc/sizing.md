@@ -150,6 +150,8 @@ Against the start's sign-off of the same day (25.0, 26.4 and 27.4 mV, and 5 samp
 
 The two agree within 0.02 mV on the tracking error, against the issue's 2 mV. The run took 63 ngspice runs and 1231.1 core-seconds, more than the start's 894.5, since tt and ss each ran two codes. Three hand runs of the faults below shared the machine with it.
 
+Since 2026-12-25 the evaluator holds the powers of the tracking deck's first code, and `inura.trim` decides a second code from them by the deck's own rule. `inura evaluate --workers 8 --against` the tracking runs of the 2-core CI of commit 8b2b9aa ran that day on the same sizes. `inura.trim` ran no second code at any corner, as the deck had not, and the evaluator chose codes 1, 4 and 0 at tt, ss and ff, at 24.30, 28.97 and 24.21 mV. It agreed with the bench within 0.09 mV of VGB at every held power and 0.02 mV of tracking error, in 39 ngspice runs and 809.3 core-seconds.
+
 ## Faults at the chosen sizes
 
 **The doubled detector.** In the CI of commit 1993414, the fault `detector_width_doubled` read 37.2 mV at ff, past the row, but the faulty die's probes at a_low still moved by more than 0.5 mV at tt and ss after 0.15 us. The deck then ran no staircase there, and sign-off counts a row with a run that gave no value as not measured, so the fault counted as not caught. The tracking deck now runs a probe pair that still moves again from the no-input point with holds 4 times longer, at most twice, as the benches page describes. A die whose probes settle in 0.15 us runs as before, and the nominal tt die read 24.2766 mV with the new deck, the figure of sign-off. `signoff sim signoff/adaptive_bias_driver.toml tracking --schematic --corner C --samples 0` on a copy with the fault's patch, run on 2026-12-24 with the new deck, gave the figures below.

@@ -1,6 +1,6 @@
 # Timing
 
-This page gives the Newton tolerance, solver and transient step that every simulation uses, why the tolerance is tighter than ngspice's default, the study of ngspice's truncation tolerance, the simulation rates of the extracted driver and block at those settings, the projection of a whole sign-off, and the time of CI on 8 and 2 cores. Every figure names the run that made it. The runs were made from 2026-12-22 to 2026-12-24 on a machine with 8 usable cores, one ngspice thread a run, on the schematic of the commit that carries this page (MD of 18 fingers of 71.1 um, and VGB driven by the unity-gain buffer that the starting-sizes page describes). The first tolerance deck below models the coupling and gate feed of the first sizes on its own.
+This page gives the Newton tolerance, solver and transient step that every simulation uses, why the tolerance is tighter than ngspice's default, the study of ngspice's truncation tolerance, the simulation rates of the extracted driver and block at those settings, the projection of a whole sign-off, and the time of CI on 8 and 2 cores. Every figure names the run that made it. The runs were made from 2026-12-22 to 2026-12-25 on a machine with 8 usable cores, one ngspice thread a run, on the schematic of the commit that carries this page (MD of 18 fingers of 71.1 um, and VGB driven by the unity-gain buffer that the starting-sizes page describes). The first tolerance deck below models the coupling and gate feed of the first sizes on its own.
 
 ## Shared settings
 
@@ -191,5 +191,22 @@ The fresh-clone `bash .ci/run` of commit 1993414 on 2026-12-24 ran on all 8 core
 The fresh-clone CI of commit 3796d20 the same day, also on 8 cores with no other simulation running, carried the tracking deck's longer probe tries. It took 2107 s, with 1669 s for the spec check and 370 s for the faults. The faults took 151 s longer than in the run before, since the doubled detector's probes at tt and ss now run a second try of 0.6 us and then a staircase, where before they ended without one.
 
 On 2 cores the spec check would take about (36 x 324 s + 7 x 174 s) / 2 = 107 min on the schematic, against 86 min before the search, and about 1.6 times that with extracted leaf cells. No 2-core CI ran on these sizes. `test:signoff_time` lists the miss.
+
+### With one staircase by its own evidence
+
+The tracking bench now runs its first staircase at the knee code plus the code sweep's offset to the best code, and a second only on the first staircase's own evidence (the benches page). Two fresh-clone runs of `bash .ci/run` with an empty HOME timed it on 2026-12-25, on the sizes of the SciPy search. Run A, of commit 9880385, ran pinned to six cores with `taskset -c 2-7`, while short tests and reads of its run folders ran on the other two. Run B, of commit 8b2b9aa, which changed only documents, the open items and one test, ran pinned to two cores with `taskset -c 0,1`, with nothing else on the machine but reads of its run folders once its spec check had ended. The step times come from sign-off's report.json.
+
+| Step | Run A, 6 cores (s) | Run B, 2 cores (s) |
+|---|---|---|
+| drc, kit's KLayout deck, both cells | 6 | 132 |
+| lvs, Magic and Netgen, both cells | 2 | 2 |
+| pex, Magic R/C extraction, both cells | 135 | 129 |
+| spec, the three benches on the schematic | 1441 | 4517 |
+| faults | 261 | 673 |
+| whole `.ci/run` | 1764 | 5254 |
+
+Both runs gave the same decision and figure in every tracking run. Of the 43 runs, 19 ran one staircase and 24 ran two: 15 for the gain row, where the first code's lowest level lay below V_low, and 9 where a neighbour was predicted better by more than 1 mV. `inura calibrate signoff --runs build/signoff/adaptive_bias_driver/spec/tracking` reads the run folders' times. In run B a run took 135 s of wall time with one staircase and 263 s with two, on average, and in run A 126 and 234 s. One staircase of 2.4 us with its probes and the DC and AC steps is 2.7 us of transient, so 135 s is 50 s per simulated us, near the block's rate of 48.6 s in the rate table. In the faults of run B the doubled detector ran one staircase at tt and ff, in 158 and 179 s, and two at ss, in 487 s, while the other faults ran beside it.
+
+Run B took 87.6 min, over the specification's 60 min and four times the plan's budget of 22 min for the whole CI on the schematic. The fresh-clone CI of main before this change, pinned to 2 cores at the review, took 4,589 s with 36 runs of two staircases, so it ran faster with more second staircases. Its spec check of 4,038 s gives near 110 s a run with one staircase and 205 s with two, taking the ratio of 174 to 324 s that the 8-core CI of those sizes measured, against 135 and 263 s here. No run measured main and this change on the same day, so this page does not say whether the machine or the deck gives the difference. The rule itself costs little, since `tests/test_neighbours.py` runs `benches/neighbours.control` with its three tracking errors in about 0.2 s a case. With 6 second staircases, the plan's budget of one run in seven, the spec check would take (37 x 135 + 6 x 263)/2 = 3,287 s, 55 min on 2 cores, still over the specification's 60 min once the faults and the build are added. The floor issue removes the 15 second staircases of the gain row, and the sign-off time issue the rest of the cost (`test:second_staircase_budget`, `test:signoff_time`).
 
 The first 2-core run of the same day, before the index fix that the benches page describes, took 5068 s for the spec check while the truncation study and a characterisation ran on the other six cores. The issue on one staircase a run quotes 3,841 s on 2 cores for the schematic with the knee line on 2026-12-23, from a run whose run folders are not kept here, so this page does not compare the two.
