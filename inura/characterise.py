@@ -144,14 +144,16 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
         )
 
     # Find each corner's knee code and best code
+    detectors = {
+        corner: {code: operating[corner][f"a_code{code}"] for code in knee.SWEEP_CODES} for corner in driver.TABLE_CORNERS
+    }
     points = []
     sweeps = {}
     for corner in driver.TABLE_CORNERS:
         sweeps[corner] = knee.sweep_results(figures[corner], load, top, holds[corner], table[corner].runs, operating[corner])
         code, error, best = knee.best_code(sweeps[corner], figures[corner].lower)
         knee_code = knee.knee_code(injections[corner])
-        detector = {code: operating[corner][f"a_code{code}"] for code in knee.SWEEP_CODES}
-        node_a = knee.at_code(detector, knee_code)
+        node_a = knee.at_code(detectors[corner], knee_code)
         carrier = knee.at_code(probes[corner], knee_code)
         points.append(knee.KneePoint(corner, lows[corner], code, error, best, knee_code, node_a, carrier))
         report(
@@ -169,8 +171,7 @@ def run(root: Path, workers: int | None = None, report=ngspice.print_progress) -
     # Offset from the deck's knee code to the best code at each corner
     first_codes = []
     for point in points:
-        detector = {code: operating[point.corner][f"a_code{code}"] for code in knee.SWEEP_CODES}
-        predicted = knee.deck_knee_code(detector, probes[point.corner], lines_fitted, point.low_amplitude)
+        predicted = knee.deck_knee_code(detectors[point.corner], probes[point.corner], lines_fitted, point.low_amplitude)
         first = knee.FirstCode(
             point.corner, figures[point.corner].stage.threshold, predicted, point.best - predicted, point.best
         )

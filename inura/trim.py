@@ -16,9 +16,6 @@ SWEEP_FILE = Path("benches", "code_sweep.control")
 # A neighbour runs where it is predicted better than the first code by more than this, until the calibration study measures the prediction's error
 NEIGHBOUR_THRESHOLD = 1e-3
 
-# Offsets of one held power, as the deck compares them
-SAME_OFFSET_DB = 1e-9
-
 
 class TrimError(Exception):
     """A code sweep or a staircase that the rule can't use"""
@@ -213,16 +210,12 @@ class Decision:
 
 
 def held_curve(offsets: Sequence[float], vgbs: Sequence[float]) -> tuple[list[float], list[float]]:
-    """The holds inside the range in rising order of power, the last hold of each power standing for it"""
+    """The holds inside the range in rising order of power, the last hold of each power standing for it, by inura.post's rule"""
     if len(offsets) != len(vgbs) or len(offsets) < 2:
         raise TrimError(f"a staircase needs two or more holds, not {len(offsets)} powers and {len(vgbs)} values")
-    kept = []
-    for index, offset in enumerate(offsets):
-        repeated = any(abs(later - offset) < SAME_OFFSET_DB for later in offsets[index + 1 :])
-        if offset <= 0 and not repeated:
-            kept.append((offset, vgbs[index]))
-    kept.sort(key=lambda pair: pair[0])
-    return [offset for offset, _ in kept], [vgb for _, vgb in kept]
+    return post.held_curve(
+        [post.Hold(0.0, 0.0, offset, vgb, 0.0, 0.0, 0.0, 0.0, 0.0) for offset, vgb in zip(offsets, vgbs) if offset <= 0]
+    )
 
 
 def local_steps(
