@@ -26,7 +26,7 @@ Both create a Python environment in `.venv` inside the clone and install Inura a
 
 The project needs the command `signoff`, which is installed on the machine and is not part of this repository. `make signoff` runs `signoff run signoff/adaptive_bias_driver.toml`. It runs the kit's DRC and LVS on each layout, extracts parasitics with Magic, simulates the benches and holds every figure against the specification's table. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed as open in `signoff/pending`, which CI prints.
 
-Sign-off runs three benches at tt, ss and ff and over 40 mismatch samples, at 27 C and 1.2 V. Until the block is laid out, it holds the schematic to each row. On the schematic the rows hold at 27 C and 1.2 V, with the trim code chosen at that temperature and supply. A code chosen there and held fails the tracking, gain or current-ratio row at -40 C and 125 C and at 1.08 V and 1.32 V. With the extracted leaf cells the tracking row already fails at tt and ss and on part of the 40 samples, since the extracted driver's gain at V_high is lower than the schematic's. The benches page in `doc/` describes the benches and their figures.
+Sign-off runs three benches at tt, ss and ff and over 40 mismatch samples, at 27 C and 1.2 V. Until the block is laid out, it holds the schematic to each row. On the schematic the rows hold there, with the trim code chosen at that temperature and supply. A code chosen there and held fails the tracking, gain or current-ratio row at -40 C and 125 C and at 1.08 V and 1.32 V. With the extracted leaf cells the tracking row already fails at tt and ss and on part of the 40 samples, since the extracted driver's gain at V_high is lower than the schematic's. The benches page in `doc/` describes the benches and their figures.
 
 | Bench | Deck | Figures |
 |---|---|---|
